@@ -1,0 +1,97 @@
+fvf_step: stability of the guard's flipped-voltage-follower loops, trim code 8
+* A current step of 5% of the active follower's input current, 1 ns edge, into that follower's input
+* node (the shunt gate: high impedance, so the step moves it by millivolts): sgc, the copy side, in
+* normal operation; sgt, the threshold side, in the rescue state (pg held at vdd through 1 ohm). The
+* active follower's input current is the guard's copy of icopy (1:1) in normal operation and of
+* ithr (3:4) in rescue (spice/pb_guard.spice); icopy and ithr are read at the guard's ports, so this
+* deck joins the five leaf blocks as spice/pb_top.spice does. Tolerances are tightened here
+* (reltol 1e-5, vntol 1e-9); no value unless the settled change exceeds 100 x vntol.
+* overshoot_pct: 100 * (peak - settled) / (settled - before), the worst of the two states.
+.include $ROOT/benches/fixture.spice
+xcore vdd 0 trim0 trim1 trim2 trim3 pg icopy pb_core
+xthr vdd 0 ithr pb_thr
+xguard vdd 0 icopy ithr pg pb_guard
+xcasbias vdd 0 pg vcn vcp pb_casbias
+xmirrors vdd 0 pg vcn vcp isnk0 isnk1 isrc0 isrc1 pb_mirrors
+.probe i(xguard,3) i(xguard,4)
+Vsup vsup 0 dc {vdd}
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 1
+* the rescue state: pg held at vdd (Rhold is 1 Tohm in normal operation, 1 ohm in rescue)
+Vhold hold 0 dc {vdd}
+Rhold hold pg 1e12
+* the step: a unit step at 2 us (1 ns edge) into a transconductor whose gain is the step in amperes
+Vu ustep 0 pwl(0 0 2u 0 2.001u 1)
+Gc 0 xguard.sgc ustep 0 0
+Gt 0 xguard.sgt ustep 0 0
+.options reltol=1e-5 vntol=1e-9
+.control
+set num_threads=1
+let worst = -1e9
+let valid = 0
+* --- normal operation: step into sgc
+op
+let ic = abs(i(xguard:icopy))
+let step = 0.05*ic
+set stepv = "$&step"
+echo "normal: icopy $&ic A, step $&step A"
+alter @gc[gain] = $stepv
+tran 1n 12u 0 2n
+meas tran vbefore find v(xguard.sgc) at=1.99u
+meas tran vafter avg v(xguard.sgc) from=11u to=12u
+meas tran vmax max v(xguard.sgc) from=2u to=12u
+meas tran vmin min v(xguard.sgc) from=2u to=12u
+let dv = vafter - vbefore
+if abs(dv) > 1e-7
+  if dv > 0
+    let os = 100*(vmax - vafter)/dv
+  else
+    let os = 100*(vafter - vmin)/(-dv)
+  end
+  echo "normal: settled change $&dv V, overshoot $&os %"
+  let worst = os
+  let valid = valid + 1
+else
+  echo "normal: settled change $&dv V is not above 100 x vntol: no value"
+end
+* --- rescue: pg held at vdd, step into sgt
+alter @gc[gain] = 0
+alter @rhold[resistance] = 1
+op
+let it = abs(i(xguard:ithr))
+let step = 0.05*0.75*it
+set stepv = "$&step"
+echo "rescue: ithr $&it A, step $&step A"
+alter @gt[gain] = $stepv
+tran 1n 12u 0 2n
+meas tran vbefore find v(xguard.sgt) at=1.99u
+meas tran vafter avg v(xguard.sgt) from=11u to=12u
+meas tran vmax max v(xguard.sgt) from=2u to=12u
+meas tran vmin min v(xguard.sgt) from=2u to=12u
+meas tran pgr find v(pg) at=1.99u
+echo "rescue: pg at $&pgr V"
+let dv = vafter - vbefore
+if abs(dv) > 1e-7
+  if dv > 0
+    let os = 100*(vmax - vafter)/dv
+  else
+    let os = 100*(vafter - vmin)/(-dv)
+  end
+  echo "rescue: settled change $&dv V, overshoot $&os %"
+  if os > worst
+    let worst = os
+  end
+  let valid = valid + 1
+else
+  echo "rescue: settled change $&dv V is not above 100 x vntol: no value"
+end
+if valid = 2
+  let overshoot_pct = worst
+  print overshoot_pct
+else
+  echo "no overshoot figure: a state gave no settled change"
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+mismatch: output matching of pucker-bias, one mismatch sample a run, trim code 8
+* The sign-off command runs this deck once for each fixed seed, with the kit's mismatch switched on.
+* Operating point (unique: the guard), then 100*(I0-I1)/mean for the two sinks and the two sources.
+.include $ROOT/spice/pb_top.spice
+.include $ROOT/benches/fixture.spice
+xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
+Vsup vsup 0 dc {vdd}
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 1
+.control
+set num_threads=1
+op
+echo "pg at the operating point: $&v(xdut.pg) V"
+let s0 = -i(vl_isnk0)
+let s1 = -i(vl_isnk1)
+let p0 = i(vl_isrc0)
+let p1 = i(vl_isrc1)
+let sink_pct = 100*(s0-s1)/((s0+s1)/2)
+let source_pct = 100*(p0-p1)/((p0+p1)/2)
+let isnk_ua = (s0+s1)/2*1e6
+let isrc_ua = (p0+p1)/2*1e6
+echo "mean sink and source currents (uA): $&isnk_ua $&isrc_ua"
+print sink_pct source_pct
+.endc
+.end

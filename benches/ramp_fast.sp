@@ -1,0 +1,35 @@
+ramp_fast: power-up of pucker-bias from a 1 us supply ramp, trim code 8
+* The operating point (.op, with ngspice's own gmin and source stepping) gives each output's
+* reference; the guard leaves the macro one operating point, so that reference is the A point.
+* Then the supply ramps 0 to vdd in 1 us and the run goes on 100 us after the ramp ends.
+* Figures (benches/settle.ctl): settle_us, iout_min_ua, iout_max_ua.
+.include $ROOT/spice/pb_top.spice
+.include $ROOT/benches/fixture.spice
+xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
+Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 1
+.control
+set num_threads=1
+save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) v(xdut.pg)
+op
+let x = -i(vl_isnk0)
+set r0v = "$&x"
+let x = -i(vl_isnk1)
+set r1v = "$&x"
+let x = i(vl_isrc0)
+set r2v = "$&x"
+let x = i(vl_isrc1)
+set r3v = "$&x"
+echo "operating point: pg at $&v(xdut.pg) V"
+tran 10n 101u 0 100n
+let rr0 = $r0v
+let rr1 = $r1v
+let rr2 = $r2v
+let rr3 = $r3v
+let tev = 1u
+.include $ROOT/benches/settle.ctl
+.endc
+.end

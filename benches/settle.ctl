@@ -1,0 +1,44 @@
+* settle.ctl: the settle measurement shared by ramp_fast, ramp_slow, release_high and release_low
+* (ngspice control language, included inside a deck's .control block after its transient).
+* Expects in the current (transient) plot: rr0..rr3, each output's reference current (A, positive,
+* from an independent source: the .op for ramps, the value before the event for releases), and
+* tev, the time of the event (ramp end or release).
+* Prints settle_us: the last time after tev that any output lies outside 2% of its reference, 0 if
+* never; and no value when any output ends the run more than 2% from its reference (the run ended
+* at another point). Prints iout_min_ua and iout_max_ua, the outputs at the end of the run.
+let a0 = -i(vl_isnk0)
+let a1 = -i(vl_isnk1)
+let a2 = i(vl_isrc0)
+let a3 = i(vl_isrc1)
+let e0 = abs(a0/rr0 - 1)
+let e1 = abs(a1/rr1 - 1)
+let e2 = abs(a2/rr2 - 1)
+let e3 = abs(a3/rr3 - 1)
+let bad = ((e0 gt 0.02) or (e1 gt 0.02) or (e2 gt 0.02) or (e3 gt 0.02)) and (time gt tev)
+let tlast = vecmax(bad * time)
+let n = length(time)
+let ends = vecmax(e0[n-1] ge 0.02) + vecmax(e1[n-1] ge 0.02) + vecmax(e2[n-1] ge 0.02) + vecmax(e3[n-1] ge 0.02)
+let iend = vector(4)
+let iend[0] = a0[n-1]*1e6
+let iend[1] = a1[n-1]*1e6
+let iend[2] = a2[n-1]*1e6
+let iend[3] = a3[n-1]*1e6
+let iout_min_ua = vecmin(iend)
+let iout_max_ua = vecmax(iend)
+let iref_ua = vector(4)
+let iref_ua[0] = rr0*1e6
+let iref_ua[1] = rr1*1e6
+let iref_ua[2] = rr2*1e6
+let iref_ua[3] = rr3*1e6
+echo "outputs at the end, isnk0 isnk1 isrc0 isrc1 (uA): $&iend"
+echo "references, isnk0 isnk1 isrc0 isrc1 (uA): $&iref_ua"
+print iout_min_ua iout_max_ua
+if ends > 0
+  echo "no settle figure: an output ends the run more than 2% from its reference"
+else
+  let settle_us = 0
+  if tlast > tev
+    let settle_us = (tlast - tev)*1e6
+  end
+  print settle_us
+end

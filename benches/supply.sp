@@ -1,0 +1,23 @@
+supply: idle supply current of pucker-bias, trim code 8, from a settled transient
+* Power-up from a 1 us ramp, then 60 us to settle; iq_ua is I(vdd) less the two sourced outputs,
+* averaged over the last 5 us. The sunk outputs draw their current from the 0.9 V sources, not vdd.
+.include $ROOT/spice/pb_top.spice
+.include $ROOT/benches/fixture.spice
+xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
+Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 1
+.control
+set num_threads=1
+save i(vsup) i(vl_isrc0) i(vl_isrc1) v(xdut.pg)
+tran 10n 61u 0 100n
+let iq = -i(vsup) - i(vl_isrc0) - i(vl_isrc1)
+meas tran iq_avg avg iq from=56u to=61u
+meas tran pg_end find v(xdut.pg) at=61u
+echo "pg at the end: $&pg_end V"
+let iq_ua = iq_avg*1e6
+print iq_ua
+.endc
+.end

@@ -1,0 +1,1 @@
+"""pucker-bias: measurement drivers for the self-biased 10 uA reference (loop-break, trim, model)."""

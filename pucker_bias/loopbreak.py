@@ -1,0 +1,383 @@
+"""Loop-break driver: counts the operating points of the pucker-bias core loop.
+
+The core loop is broken at pg, the PMOS gate line of pb_top (node xdut.pg in the deck). A voltage
+source Bbrk holds pg and is swept from 0 to vdd and back in one continuous .dc sweep (pg = vdd -
+|vdd - v(sw)| while v(sw) runs 0 to 2*vdd, so the way down starts from the solution at the top, not
+from a fresh operating point). I(V) is the current that Bbrk delivers INTO the node (I = -i(Bbrk),
+since ngspice gives the current into the source's + terminal). With the
+source removed the node obeys C dV/dt = -I(V), so each sign change of I(V) is an operating point:
+
+    dI/dV > 0   stable     (a small rise of pg draws current out and pulls it back)
+    dI/dV < 0   unstable
+
+("Multiple operating points in a square-root domain first-order filter", Section 3.1: g_o = dI_T/dV_c > 0
+is stable.) The convention is checked against a transient start-up at the same corner and code: pg
+at rest must sit on a crossing that the slope sign calls stable.
+
+Usage (from the project's root, as the sign-off command runs it):
+
+    python3 -m pucker_bias.loopbreak --vdd "$SIGNOFF_VDD"                # leaves from $SIGNOFF_NETLIST
+    python3 -m pucker_bias.loopbreak --vdd "$SIGNOFF_VDD" --schematic    # leaves from spice/*.spice
+
+$SIGNOFF_HEADER (models, .temp, .param vdd) is always included. It prints, per trim code,
+`crossings = N`, `stable = N` and each crossing's voltage and isrc0 output current, or nothing of
+that form and exit status 1 when any check fails for any code.
+"""
+
+import argparse
+import math
+import os
+import sys
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .spice import SimError, check_log, read_table, run_ngspice
+
+CODES = (0, 8, 15)          # untrimmed centre and both ends of the trim range (design review R6)
+STEP_MAX = 2e-3             # V, coarsest sweep step allowed
+STEP_DEFAULT = 1e-3         # V, resolves crossing pairs a few mV apart
+FLOOR = 10e-12              # A, below this |I| has no reliable sign (gmin and abstol are 1e-15)
+AGREE_STEPS = 2             # up and down crossings may differ by this many steps
+START_TOL = 10e-3           # V, start-up pg to its crossing; crossings of the core lie 100s of mV apart
+REST_TOL = 10e-3            # V, pg may move this much over the last 10 us and still be at rest
+SUPPLY_TOL = 1e-3           # V, the deck's supply source against --vdd
+T_STOP = 200e-6             # s, start-up transient length
+T_RAMP = 1e-6               # s, supply ramp 0 to vdd
+T_WINDOW = 10e-6            # s, pg is averaged over the last 10 us
+T_MAX_STEP = 50e-9          # s, at least 200 points in the averaging window
+LEAVES = ("pb_core", "pb_thr", "pb_guard", "pb_casbias", "pb_mirrors")
+OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
+
+SWEEP_COLUMNS = ("v-sweep", "v(xdut.pg)", "i(bbrk)", "i(vhold_isrc0)", "v(vsup)")
+START_COLUMNS = ("time", "v(xdut.pg)", "v(vsup)")
+
+# A loop-break result that cannot be trusted: no figure may be printed.
+LoopBreakError = SimError
+
+
+@dataclass(frozen=True)
+class Sweep:
+    v: np.ndarray       # V, pg held by Bbrk, in the order swept
+    i: np.ndarray       # A, current delivered into pg (-i(Bbrk))
+    iout: np.ndarray    # A, output current of isrc0
+
+
+@dataclass(frozen=True)
+class Crossing:
+    v: float            # V, where I(V) changes sign
+    slope: float        # A/V, dI/dV there
+    iout: float         # A, isrc0 output current there
+
+    @property
+    def stable(self):
+        return self.slope > 0
+
+
+# --- the measurement (pure functions) ---------------------------------------------------------------
+
+def check_sweep(sw, vdd, step, rising, name):
+    """Check one sweep; return it in ascending V. Raises LoopBreakError."""
+    v, i, iout = (np.asarray(a, dtype=float) for a in (sw.v, sw.i, sw.iout))
+    if not (len(v) == len(i) == len(iout)):
+        raise LoopBreakError(f"{name} sweep: columns of unequal length")
+    if len(v) < 2:
+        raise LoopBreakError(f"{name} sweep: {len(v)} points")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i)) and np.all(np.isfinite(iout))):
+        k = int(np.argmin(np.isfinite(v) & np.isfinite(i) & np.isfinite(iout)))
+        raise LoopBreakError(f"{name} sweep: point {k} is not finite (NaN or inf)")
+    first, last = (0.0, vdd) if rising else (vdd, 0.0)
+    if abs(v[0] - first) > step / 2 or abs(v[-1] - last) > step / 2:
+        raise LoopBreakError(f"{name} sweep runs from {v[0]:.4f} V to {v[-1]:.4f} V, "
+                             f"not from {first:.4f} V to {last:.4f} V within half a step")
+    expected = int(round(vdd / step)) + 1
+    if len(v) < expected:
+        raise LoopBreakError(f"{name} sweep: points missing, {len(v)} of {expected}")
+    if len(v) > expected:
+        raise LoopBreakError(f"{name} sweep: {len(v)} points, more than the {expected} swept")
+    dv = np.diff(v) if rising else -np.diff(v)
+    if np.any(dv <= 0):
+        k = int(np.argmax(dv <= 0))
+        raise LoopBreakError(f"{name} sweep is not monotonic at {v[k]:.4f} V")
+    if np.any(dv > 1.5 * step):
+        k = int(np.argmax(dv > 1.5 * step))
+        raise LoopBreakError(f"{name} sweep: points missing after {v[k]:.4f} V")
+    if not rising:
+        v, i, iout = v[::-1], i[::-1], iout[::-1]
+    if np.any(i == 0.0):
+        k = int(np.argmax(i == 0.0))
+        raise LoopBreakError(f"{name} sweep: current exactly zero at {v[k]:.4f} V has no sign")
+    low = np.abs(i) < FLOOR
+    span = low[:-1] & low[1:]
+    if np.any(span):
+        k = int(np.argmax(span))
+        end = k
+        while end + 1 < len(low) and low[end + 1]:
+            end += 1
+        raise LoopBreakError(f"{name} sweep: |I| below the {FLOOR * 1e12:.0f} pA floor from "
+                             f"{v[k]:.4f} V to {v[end]:.4f} V, so the crossing count is undecided")
+    return Sweep(v, i, iout)
+
+
+def place_crossings(sw):
+    """Each sign change of I on an ascending, checked sweep, placed by linear interpolation."""
+    v, i, iout = sw.v, sw.i, sw.iout
+    out = []
+    for k in np.nonzero(np.sign(i[:-1]) != np.sign(i[1:]))[0]:
+        frac = i[k] / (i[k] - i[k + 1])
+        out.append(Crossing(v=float(v[k] + frac * (v[k + 1] - v[k])),
+                            slope=float((i[k + 1] - i[k]) / (v[k + 1] - v[k])),
+                            iout=float(iout[k] + frac * (iout[k + 1] - iout[k]))))
+    return out
+
+
+def find_crossings(up, down, vdd, step, pg_start):
+    """Crossings of the up sweep, checked against the down sweep and the start-up pg (volts).
+
+    up, down: Sweep as swept (0 to vdd, vdd to 0). Raises LoopBreakError on any check.
+    """
+    xu = place_crossings(check_sweep(up, vdd, step, True, "up"))
+    xd = place_crossings(check_sweep(down, vdd, step, False, "down"))
+    if len(xu) != len(xd):
+        raise LoopBreakError(f"up sweep finds {len(xu)} crossings, down sweep {len(xd)}")
+    for k, (a, b) in enumerate(zip(xu, xd), 1):
+        if abs(a.v - b.v) > AGREE_STEPS * step:
+            raise LoopBreakError(f"crossing {k}: up sweep places it at {a.v:.4f} V, down sweep at "
+                                 f"{b.v:.4f} V (more than {AGREE_STEPS} steps apart)")
+        if a.stable != b.stable:
+            raise LoopBreakError(f"crossing {k} at {a.v:.4f} V: up and down sweeps differ in slope sign")
+    if not math.isfinite(pg_start):
+        raise LoopBreakError("start-up pg is not finite")
+    if not xu:
+        raise LoopBreakError(f"start-up pg rests at {pg_start:.4f} V but the sweep finds no crossing")
+    k = min(range(len(xu)), key=lambda n: abs(xu[n].v - pg_start))
+    if abs(xu[k].v - pg_start) > START_TOL:
+        raise LoopBreakError(f"start-up pg rests at {pg_start:.4f} V and matches no crossing (nearest "
+                             f"{xu[k].v:.4f} V, tolerance {START_TOL * 1e3:.0f} mV)")
+    if not xu[k].stable:
+        raise LoopBreakError(f"start-up pg rests at {pg_start:.4f} V on crossing {k + 1}, which the slope "
+                             f"sign calls unstable: the sign convention does not hold")
+    return xu
+
+
+def resting_pg(t, v, vdd, vsup):
+    """Mean pg over the last 10 us of the start-up transient; checks that it is at rest."""
+    t, v, vsup = (np.asarray(a, dtype=float) for a in (t, v, vsup))
+    if not (len(t) == len(v) == len(vsup)) or len(t) < 2:
+        raise LoopBreakError("start-up: columns of unequal length or too few points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.all(np.isfinite(vsup))):
+        raise LoopBreakError("start-up: a point is not finite (NaN or inf)")
+    if np.any(np.diff(t) <= 0):
+        raise LoopBreakError("start-up: time is not monotonic")
+    if abs(t[0]) > 1e-12 or abs(t[-1] - T_STOP) > 1e-9:
+        raise LoopBreakError(f"start-up runs from {t[0] * 1e6:.3f} us to {t[-1] * 1e6:.3f} us, "
+                             f"not 0 to {T_STOP * 1e6:.0f} us")
+    if abs(vsup[-1] - vdd) > SUPPLY_TOL:
+        raise LoopBreakError(f"start-up: supply ends at {vsup[-1]:.4f} V, not at vdd {vdd:.4f} V")
+    t0 = T_STOP - T_WINDOW
+    inside = t > t0
+    if np.count_nonzero(inside) < 10:
+        raise LoopBreakError("start-up: fewer than 10 points in the last 10 us")
+    tw = np.concatenate(([t0], t[inside]))
+    vw = np.concatenate(([np.interp(t0, t, v)], v[inside]))
+    if vw.max() - vw.min() > REST_TOL:
+        raise LoopBreakError(f"start-up: pg moves {(vw.max() - vw.min()) * 1e3:.1f} mV over the last "
+                             f"10 us, not at rest")
+    return float(np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2 / (tw[-1] - tw[0]))
+
+
+def read_sweep(path, vdd):
+    """A sweep file as (sweep variable, Sweep): V from the node, I into it, isrc0 output current."""
+    d = read_table(path, SWEEP_COLUMNS)
+    if np.any(np.abs(d["v(vsup)"] - vdd) > SUPPLY_TOL):
+        raise LoopBreakError(f"data file {Path(path).name}: the deck's supply is "
+                             f"{d['v(vsup)'][0]:.4f} V but --vdd is {vdd:.4f} V")
+    return d["v-sweep"], Sweep(v=d["v(xdut.pg)"], i=-d["i(bbrk)"], iout=d["i(vhold_isrc0)"])
+
+
+def split_sweep(x, sw, vdd, step):
+    """The up and down halves of one sweep whose variable x runs 0 to 2*vdd: the up half is x <= vdd,
+    the down half x >= vdd (both hold the top point). A sweep that stops early leaves a half short,
+    which check_sweep refuses."""
+    up = x <= vdd + step / 2
+    down = x >= vdd - step / 2
+    part = lambda m: Sweep(v=sw.v[m], i=sw.i[m], iout=sw.iout[m])
+    return part(up), part(down)
+
+
+# --- decks and runs ---------------------------------------------------------------------------------
+
+def sweep_step(vdd, step_max=STEP_DEFAULT):
+    """The largest step not above step_max that divides 0..vdd into whole steps."""
+    return vdd / math.ceil(vdd / step_max - 1e-9)
+
+
+def _common(header, leaves, top, code, supply):
+    trims = [f"Vtrim{b} trim{b} 0 dc {'{vdd}' if code >> b & 1 else '0'}" for b in range(4)]
+    lines = [f".include {header}"]
+    lines += [f".include {f}" for f in leaves]
+    lines += [f".include {top}", "",
+              f"Vsup vsup 0 {supply}", "Rsup vsup vdd 1", *trims,
+              "xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top",
+              "* each output held at 0.9 V through its line"]
+    for p in OUTPUTS:
+        lines += [f"Rline_{p} {p} hold_{p} 1k", f"Cline_{p} {p} 0 2p", f"Vhold_{p} hold_{p} 0 dc 0.9"]
+    # gmin and abstol set the 10 pA floor; itl1 and itl2 give Newton enough iterations to converge at
+    # pg = 0 (every PMOS fully on) and at the guard's hand-over without gmin or source stepping,
+    # which the log check refuses: a converged Newton point is a true solution of the circuit.
+    lines += [".options gmin=1e-15 abstol=1e-15 itl1=500 itl2=500", ""]
+    return lines
+
+
+def write_decks(folder, header, leaves, top, code, vdd, step):
+    """Write the sweep deck and the start-up deck of one trim code; return their paths."""
+    folder = Path(folder)
+    tag = f"lb_code{code:02d}"
+    n = f"{vdd:.9g}"
+    s = f"{step:.9g}"
+    sweep = [f"* pucker-bias loop-break sweep at pg, trim code {code}",
+             *_common(header, leaves, top, code, "{vdd}"),
+             "* pg = vdd - |vdd - v(sw)|: up 0 to vdd, then down to 0, in one sweep of v(sw)",
+             "Vsw sw 0 dc 0",
+             f"Bbrk xdut.pg 0 V={n}-abs({n}-v(sw))",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save v(xdut.pg) i(bbrk) i(vhold_isrc0) v(vsup)",
+             f"dc Vsw 0 {2 * vdd:.9g} {s}",
+             f"wrdata {tag}_sweep.dat v(xdut.pg) i(bbrk) i(vhold_isrc0) v(vsup)",
+             ".endc", ".end"]
+    start = [f"* pucker-bias start-up with pg free, trim code {code}",
+             *_common(header, leaves, top, code, f"pwl(0 0 {T_RAMP:g} {{vdd}})"),
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save v(xdut.pg) v(vsup)",
+             f"tran 10n {T_STOP:g} 0 {T_MAX_STEP:g}",
+             f"wrdata {tag}_startup.dat v(xdut.pg) v(vsup)",
+             ".endc", ".end"]
+    paths = folder / f"{tag}_sweep.sp", folder / f"{tag}_startup.sp"
+    for p, text in zip(paths, (sweep, start)):
+        p.write_text("\n".join(text) + "\n")
+    return paths
+
+
+def run_code(folder, header, leaves, top, code, vdd, step, timeout):
+    """Sweep, start-up and checks for one trim code.
+
+    Returns the crossings, the resting start-up pg and the up sweep's margin()."""
+    folder = Path(folder)
+    tag = f"lb_code{code:02d}"
+    for suffix in ("_sweep.dat", "_startup.dat"):
+        (folder / (tag + suffix)).unlink(missing_ok=True)
+    sweep_deck, start_deck = write_decks(folder, header, leaves, top, code, vdd, step)
+    run_ngspice(sweep_deck, timeout)
+    up, down = split_sweep(*read_sweep(folder / f"{tag}_sweep.dat", vdd), vdd, step)
+    run_ngspice(start_deck, timeout)
+    d = read_table(folder / f"{tag}_startup.dat", START_COLUMNS)
+    pg = resting_pg(d["time"], d["v(xdut.pg)"], vdd, d["v(vsup)"])
+    xs = find_crossings(up, down, vdd, step, pg)
+    return xs, pg, margin(up)
+
+
+def margin(sw):
+    """(|I|, V) of the closest approach of I to zero that is not a crossing: a sweep end or a dip of
+    |I| with one sign on both sides. It shows how far a dead state near vdd is from the floor."""
+    i = np.asarray(sw.i)
+    a, sgn = np.abs(i), np.sign(i)
+    cand = [k for k in range(1, len(i) - 1)
+            if a[k] <= a[k - 1] and a[k] <= a[k + 1] and sgn[k - 1] == sgn[k] == sgn[k + 1]]
+    cand += [k for k, n in ((0, 1), (len(i) - 1, len(i) - 2)) if sgn[k] == sgn[n]]
+    if not cand:
+        return math.nan, math.nan
+    k = min(cand, key=lambda n: (a[n], n))
+    return float(a[k]), float(sw.v[k])
+
+
+def say(line, stream=sys.stdout):
+    """An information line: never in the figure form 'name = number'."""
+    print(line.replace(" = ", " is "), file=stream)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m pucker_bias.loopbreak", description=__doc__.split("\n")[0])
+    ap.add_argument("--vdd", type=float, required=True, help="the corner's supply in volts (no default)")
+    ap.add_argument("--schematic", action="store_true",
+                    help="leaves from ROOT/spice/*.spice, not from $SIGNOFF_NETLIST")
+    ap.add_argument("--root", default=".", help="the project's root (default: the working directory)")
+    ap.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else a temporary folder)")
+    ap.add_argument("--codes", type=int, nargs="+", default=list(CODES), help="trim codes (default 0 8 15)")
+    ap.add_argument("--step", type=float, default=STEP_DEFAULT, help="largest sweep step in volts (<= 2 mV)")
+    ap.add_argument("--timeout", type=float, default=1800, help="seconds for one ngspice run")
+    a = ap.parse_args(argv)
+
+    try:
+        if not (math.isfinite(a.vdd) and a.vdd > 0):
+            raise LoopBreakError(f"--vdd {a.vdd} V is not a supply")
+        if not 0 < a.step <= STEP_MAX:
+            raise LoopBreakError(f"--step {a.step} V is not in (0, {STEP_MAX}] V")
+        if any(not 0 <= c <= 15 for c in a.codes):
+            raise LoopBreakError("trim codes are 0 to 15")
+        root = Path(a.root).resolve()
+        header = os.environ.get("SIGNOFF_HEADER")
+        if not header:
+            raise LoopBreakError("SIGNOFF_HEADER is not set")
+        if a.schematic:
+            leaves = [root / "spice" / f"{c}.spice" for c in LEAVES]
+        else:
+            netlist = os.environ.get("SIGNOFF_NETLIST")
+            if not netlist:
+                raise LoopBreakError("SIGNOFF_NETLIST is not set (use --schematic for the spice/ files)")
+            leaves = [Path(netlist)]
+        top = root / "spice" / "pb_top.spice"
+        files = [Path(header), *leaves, top]
+        for f in files:
+            if not f.is_file():
+                raise LoopBreakError(f"missing file {f}")
+        header, *leaves, top = (f.resolve() for f in files)
+    except LoopBreakError as exc:
+        say(f"loopbreak FAIL: {exc}", sys.stderr)
+        return 1
+
+    step = sweep_step(a.vdd, a.step)
+    folder = a.dir or os.environ.get("SIGNOFF_DIR")
+    tmp = None
+    if not folder:
+        tmp = tempfile.TemporaryDirectory(prefix="loopbreak_")
+        folder = tmp.name
+    Path(folder).mkdir(parents=True, exist_ok=True)
+
+    results, failures = {}, []
+    try:
+        for code in a.codes:
+            try:
+                results[code] = run_code(folder, header, leaves, top, code, a.vdd, step, a.timeout)
+            except LoopBreakError as exc:
+                failures.append(f"code {code}: {exc}")
+    finally:
+        if tmp:
+            tmp.cleanup()
+
+    say(f"loop-break at pg, vdd {a.vdd:.4f} V, step {step * 1e3:.4f} mV, "
+        f"{'schematic leaves' if a.schematic else 'leaves from SIGNOFF_NETLIST'}")
+    if failures:
+        for f in failures:
+            say(f"loopbreak FAIL {f}")
+            say(f"loopbreak FAIL {f}", sys.stderr)
+        say("no figure printed: the loop-break result cannot be trusted")
+        return 1
+    for code in a.codes:
+        xs, pg, (i_min, v_min) = results[code]
+        say(f"code {code}: start-up pg rests at {pg:.4f} V; closest approach of I to zero away from "
+            f"crossings {i_min * 1e12:.1f} pA at {v_min:.4f} V (floor {FLOOR * 1e12:.0f} pA)")
+        for k, x in enumerate(xs, 1):
+            say(f"code {code}: crossing {k} at {x.v:.4f} V, dI/dV {x.slope * 1e6:.3f} uA/V, "
+                f"{'stable' if x.stable else 'unstable'}")
+        print(f"crossings = {len(xs)}")
+        print(f"stable = {sum(x.stable for x in xs)}")
+        for k, x in enumerate(xs, 1):
+            print(f"code{code}_x{k}_v = {x.v:.5f}")
+            print(f"code{code}_x{k}_iout_ua = {x.iout * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,96 @@
+"""Running ngspice for the project's measurements (loop-break, trim) and reading what it wrote.
+
+A run that cannot be trusted raises SimError: ngspice missing, a non-zero exit, a time-out, any
+convergence aid or failure in the log (a failed DC point still returns a value), or a data file that
+is missing, garbled or short.
+"""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimError(Exception):
+    """A simulation or data file that cannot be trusted: no figure may come from it."""
+
+
+# Lower-case fragments of ngspice 45 messages that void a run. A DC point that fails Newton falls back
+# to gmin stepping, source stepping and finally a transient op, and still returns a point: only the
+# log tells.
+LOG_FAILURES = (
+    ("gmin step", "gmin stepping"),             # Starting dynamic/true gmin stepping, gmin step failed
+    ("trying gmin", "gmin stepping"),
+    ("source step", "source stepping"),         # Starting source stepping, One successful source step
+    ("supplies reduced", "source stepping"),
+    ("transient op", "transient operating point"),  # Transient op started / finished / failed
+    ("singular", "singular matrix"),            # Warning: singular matrix:  check node ...
+    ("timestep too small", "convergence failure"),
+    ("iteration limit", "convergence failure"),
+    ("too many iterations", "convergence failure"),
+    ("doanalyses", "convergence failure"),      # doAnalyses: TRAN:  Timestep too small; ...
+    ("no convergence", "convergence failure"),
+    ("non-convergence", "convergence failure"),
+    ("solution failed", "convergence failure"),  # DC solution failed -, Transient solution failed -
+    ("is nan", "convergence failure"),          # Warning: non-convergence, node ... is nan
+    ("aborted", "aborted run"),                 # tran simulation(s) aborted
+    ("interrupted", "aborted run"),
+)
+
+
+
+def check_log(text, name="ngspice log"):
+    """Fail on any ngspice message of a convergence aid or failure."""
+    for n, line in enumerate(text.splitlines(), 1):
+        low = line.lower()
+        for frag, what in LOG_FAILURES:
+            if frag in low:
+                raise SimError(f"{name} line {n} shows {what}: {line.strip()}")
+        words = low.replace(":", " ").replace("(", " ").split()
+        if "error" in words:
+            raise SimError(f"{name} line {n} shows an error: {line.strip()}")
+
+
+def read_table(path, columns):
+    """Read a wrdata file (wr_singlescale, wr_vecnames); return {column: array}."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as exc:
+        raise SimError(f"data file {path.name} cannot be read: {exc.strerror}") from None
+    if not lines or [c.lower() for c in lines[0].split()] != list(columns):
+        raise SimError(f"data file {path.name}: header is not {' '.join(columns)}")
+    rows = []
+    for n, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            row = [float(f) for f in fields]
+        except ValueError:
+            raise SimError(f"data file {path.name} line {n} is garbled: {line.strip()}") from None
+        if len(row) != len(columns):
+            raise SimError(f"data file {path.name} line {n} has {len(row)} fields, "
+                                 f"not {len(columns)}")
+        rows.append(row)
+    if not rows:
+        raise SimError(f"data file {path.name} holds no points")
+    data = np.array(rows)
+    return {c: data[:, k] for k, c in enumerate(columns)}
+
+
+def run_ngspice(deck, timeout):
+    """Run one deck in its folder; check exit status and log. The data files are read afterwards."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    try:
+        r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                           text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{deck.name}: ngspice ran past {timeout:.0f} s") from None
+    log.write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise SimError(f"{deck.name}: ngspice exited with status {r.returncode} (see {log.name})")
+    check_log(r.stdout + r.stderr, log.name)

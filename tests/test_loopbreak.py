@@ -1,0 +1,419 @@
+"""Tests of the loop-break driver: curves with known crossings, each failure of design review R3, and
+an end-to-end run of ngspice on a toy top cell (tests/cases/loopbreak/)."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pucker_bias import loopbreak as lb
+from pucker_bias.loopbreak import LoopBreakError, Sweep
+
+CASES = Path(__file__).resolve().parent / "cases" / "loopbreak"
+ROOT = Path(__file__).resolve().parents[1]
+VDD = 1.8
+STEP = 1e-3
+
+
+def sweeps(f, vdd=VDD, step=STEP, iout=lambda v: 12.5e-6 * v):
+    """Up and down sweeps of the current f(V) into pg, sampled as ngspice samples them."""
+    v = np.linspace(0.0, vdd, int(round(vdd / step)) + 1)
+    return Sweep(v, f(v), iout(v)), Sweep(v[::-1], f(v[::-1]), iout(v[::-1]))
+
+
+def cubic(v):
+    """Three crossings, between samples: 0.3004 V stable, 0.9004 V unstable, 1.5004 V stable."""
+    return 10e-6 * (v - 0.3004) * (v - 0.9004) * (v - 1.5004)
+
+
+# --- curves with known answers ----------------------------------------------------------------------
+
+def test_one_stable_crossing_position_and_output():
+    # exponential I(V), crossing at 0.8613 V between the 2 mV samples; isrc0 output 10 uA * (V/0.8)^2
+    f = lambda v: 2e-6 * (np.exp((v - 0.8613) / 0.08) - 1.0)
+    iout = lambda v: 10e-6 * (v / 0.8) ** 2
+    up, down = sweeps(f, step=2e-3, iout=iout)
+    xs = lb.find_crossings(up, down, VDD, 2e-3, pg_start=0.8620)
+    assert len(xs) == 1
+    assert abs(xs[0].v - 0.8613) < 0.1e-3
+    assert xs[0].stable and xs[0].slope == pytest.approx(2e-6 / 0.08, rel=0.02)
+    assert xs[0].iout == pytest.approx(10e-6 * (0.8613 / 0.8) ** 2, rel=0.01)
+
+
+def test_three_crossings_stable_unstable_stable():
+    up, down = sweeps(cubic)
+    xs = lb.find_crossings(up, down, VDD, STEP, pg_start=0.3)
+    assert [x.v for x in xs] == pytest.approx([0.3004, 0.9004, 1.5004], abs=20e-6)
+    assert [x.stable for x in xs] == [True, False, True]
+    assert [x.slope * 1e6 for x in xs] == pytest.approx([7.2, -3.6, 7.2], rel=1e-3)
+    assert [x.iout * 1e6 for x in xs] == pytest.approx([3.755, 11.255, 18.755], rel=1e-3)
+    # the start-up may rest on either stable crossing: the nearest one is picked, in both orders
+    assert len(lb.find_crossings(up, down, VDD, STEP, pg_start=1.5)) == 3
+
+
+def test_slope_signs_both_ways():
+    rising = lambda v: 10e-6 * (v - 0.8604)
+    up, down = sweeps(rising)
+    (x,) = lb.find_crossings(up, down, VDD, STEP, pg_start=0.86)
+    assert x.stable and x.slope == pytest.approx(10e-6)
+    falling = lambda v: -rising(v)
+    (y,) = lb.place_crossings(lb.check_sweep(sweeps(falling)[0], VDD, STEP, True, "up"))
+    assert not y.stable and y.slope == pytest.approx(-10e-6)
+    assert y.v == pytest.approx(0.8604, abs=1e-6)
+
+
+def test_swapped_sign_is_caught_by_the_convention_check():
+    # I read as i(Vbrk) instead of -i(Vbrk): the stable points are called unstable
+    up, down = sweeps(lambda v: -cubic(v))
+    with pytest.raises(LoopBreakError, match="unstable"):
+        lb.find_crossings(up, down, VDD, STEP, pg_start=0.3)
+
+
+def test_single_sample_below_floor_is_a_crossing():
+    # a crossing 2 fV from a sample: one point below 10 pA is a sign change, not an undecided span
+    up, down = sweeps(lambda v: 10e-6 * (v - 0.860000000000002))
+    assert np.sum(np.abs(up.i) < lb.FLOOR) == 1
+    assert len(lb.find_crossings(up, down, VDD, STEP, pg_start=0.86)) == 1
+
+
+# --- each failure of design review R3 ---------------------------------------------------------------
+
+def good():
+    return sweeps(lambda v: 10e-6 * (v - 0.8604))
+
+
+def cut(sw, keep):
+    return Sweep(sw.v[keep], sw.i[keep], sw.iout[keep])
+
+
+def test_truncated_sweep_fails():
+    up, down = good()
+    with pytest.raises(LoopBreakError, match="runs from 0.0000 V to 1.2000 V"):
+        lb.find_crossings(cut(up, slice(0, 1201)), down, VDD, STEP, 0.86)
+    with pytest.raises(LoopBreakError, match="down sweep runs from 1.8000 V to 0.5000 V"):
+        lb.find_crossings(up, cut(down, slice(0, 1301)), VDD, STEP, 0.86)
+
+
+def test_missing_points_fail():
+    up, down = good()
+    keep = np.ones(len(up.v), bool)
+    keep[700] = False
+    with pytest.raises(LoopBreakError, match="points missing, 1800 of 1801"):
+        lb.find_crossings(cut(up, keep), down, VDD, STEP, 0.86)
+
+
+def test_non_monotonic_sweep_fails():
+    up, down = good()
+    order = np.arange(len(up.v))
+    order[[500, 501]] = [501, 500]
+    with pytest.raises(LoopBreakError, match="not monotonic at 0.5010 V"):
+        lb.find_crossings(cut(up, order), down, VDD, STEP, 0.86)
+
+
+def test_nan_fails():
+    up, down = good()
+    i = up.i.copy()
+    i[900] = np.nan
+    with pytest.raises(LoopBreakError, match="point 900 is not finite"):
+        lb.find_crossings(Sweep(up.v, i, up.iout), down, VDD, STEP, 0.86)
+    iout = down.iout.copy()
+    iout[3] = np.inf
+    with pytest.raises(LoopBreakError, match="down sweep: point 3 is not finite"):
+        lb.find_crossings(up, Sweep(down.v, down.i, iout), VDD, STEP, 0.86)
+
+
+def test_exact_zero_fails():
+    # crossing exactly on a sample: 0.0 has no sign
+    up, down = sweeps(lambda v: np.where(np.abs(v - 0.86) < 1e-9, 0.0, 10e-6 * (v - 0.86)))
+    assert np.any(up.i == 0.0)
+    with pytest.raises(LoopBreakError, match="exactly zero at 0.8600 V"):
+        lb.find_crossings(up, down, VDD, STEP, 0.86)
+
+
+def test_wrong_end_voltage_fails():
+    # a sweep that ends at 1.8 V at a corner whose vdd is 1.95 V
+    up, down = sweeps(lambda v: 10e-6 * (v - 0.86), vdd=1.8)
+    with pytest.raises(LoopBreakError, match="to 1.8000 V, not from 0.0000 V to 1.9500 V"):
+        lb.find_crossings(up, down, 1.95, STEP, 0.86)
+    # and the reverse: a 1.95 V sweep judged at 1.8 V
+    up, down = sweeps(lambda v: 10e-6 * (v - 0.86), vdd=1.95)
+    with pytest.raises(LoopBreakError, match="to 1.9500 V, not from 0.0000 V to 1.8000 V"):
+        lb.find_crossings(up, down, 1.8, STEP, 0.86)
+
+
+def test_up_down_disagreement_fails_in_both_orders():
+    up, down = good()
+    shifted = sweeps(lambda v: 10e-6 * (v - 0.8634))[1]         # 3 steps away
+    with pytest.raises(LoopBreakError, match="0.8604 V, down sweep at 0.8634 V"):
+        lb.find_crossings(up, shifted, VDD, STEP, 0.86)
+    near = sweeps(lambda v: 10e-6 * (v - 0.8619))[1]             # 1.5 steps away: agrees
+    assert len(lb.find_crossings(up, near, VDD, STEP, 0.86)) == 1
+    up3, down3 = sweeps(cubic)
+    with pytest.raises(LoopBreakError, match="up sweep finds 3 crossings, down sweep 1"):
+        lb.find_crossings(up3, down, VDD, STEP, 0.3)
+    with pytest.raises(LoopBreakError, match="up sweep finds 1 crossings, down sweep 3"):
+        lb.find_crossings(up, down3, VDD, STEP, 0.86)
+
+
+def test_undecided_span_below_floor_fails():
+    # a dead state: above 1.6 V only 1 pA flows, no sign can be trusted
+    f = lambda v: np.where(v < 1.5995, 10e-6 * (v - 0.8604), 1e-12)
+    up, down = sweeps(f)
+    with pytest.raises(LoopBreakError, match="below the 10 pA floor from 1.6000 V to 1.8000 V"):
+        lb.find_crossings(up, down, VDD, STEP, 0.86)
+    # 15 pA everywhere above 1.6 V is decided; two points at 7 pA are already a span
+    up, down = sweeps(lambda v: np.where(v < 1.5995, 10e-6 * (v - 0.8604), 15e-12))
+    assert len(lb.find_crossings(up, down, VDD, STEP, 0.86)) == 1
+    up, down = sweeps(lambda v: np.where(np.abs(v - 1.7005) < 0.001, 7e-12, 10e-6 * (v - 0.8604)))
+    with pytest.raises(LoopBreakError, match="from 1.7000 V to 1.7010 V"):
+        lb.find_crossings(up, down, VDD, STEP, 0.86)
+
+
+def test_startup_matching_no_crossing_fails():
+    up, down = good()
+    with pytest.raises(LoopBreakError, match="rests at 0.8750 V and matches no crossing .nearest 0.8604 V"):
+        lb.find_crossings(up, down, VDD, STEP, pg_start=0.875)
+    assert len(lb.find_crossings(up, down, VDD, STEP, pg_start=0.8694)) == 1  # within 10 mV
+    assert len(lb.find_crossings(up, down, VDD, STEP, pg_start=0.8514)) == 1
+    with pytest.raises(LoopBreakError, match="matches no crossing"):
+        lb.find_crossings(up, down, VDD, STEP, pg_start=0.845)
+    with pytest.raises(LoopBreakError, match="not finite"):
+        lb.find_crossings(up, down, VDD, STEP, pg_start=float("nan"))
+
+
+def test_startup_on_unstable_crossing_fails():
+    up, down = sweeps(cubic)
+    with pytest.raises(LoopBreakError, match="crossing 2, which the slope sign calls unstable"):
+        lb.find_crossings(up, down, VDD, STEP, pg_start=0.9)
+
+
+def test_no_crossing_at_all_fails():
+    up, down = sweeps(lambda v: 1e-6 + 1e-6 * v)
+    with pytest.raises(LoopBreakError, match="finds no crossing"):
+        lb.find_crossings(up, down, VDD, STEP, pg_start=1.8)
+
+
+def test_margin_is_the_closest_approach_to_zero_that_is_not_a_crossing():
+    up, _ = good()
+    assert lb.margin(up) == pytest.approx((8.604e-6, 0.0))             # low end
+    up, _ = sweeps(lambda v: 10e-6 * (1.2404 - v))
+    assert lb.margin(up) == pytest.approx((5.596e-6, 1.8))             # high end
+    up, _ = sweeps(lambda v: np.where(v < 1.5995, 10e-6 * (v - 0.8604), 15e-12))
+    assert lb.margin(up) == pytest.approx((15e-12, 1.6))
+    up, _ = sweeps(lambda v: np.where(np.abs(v - 1.4) < 0.5e-3, 20e-12, 10e-6 * (v - 0.8604)))
+    assert lb.margin(up) == pytest.approx((20e-12, 1.4))                # a dip that does not cross
+
+
+# --- start-up transient -----------------------------------------------------------------------------
+
+def test_resting_pg_is_the_mean_of_the_last_10_us():
+    t = np.linspace(0.0, 200e-6, 2001)                        # 0.1 us grid
+    v = np.where(t < 189.95e-6, 0.84, 0.86) + 3.5e-3 * np.sin(2 * np.pi * t / 2e-6)
+    vsup = np.full_like(t, VDD)
+    assert lb.resting_pg(t, v, VDD, vsup) == pytest.approx(0.86, abs=50e-6)
+
+
+def test_startup_not_at_rest_fails():
+    t = np.linspace(0.0, 200e-6, 2001)
+    v = 0.5 + 1.5e3 * t                                       # 1.5 mV/us: 15 mV over the window
+    with pytest.raises(LoopBreakError, match="moves 15.0 mV"):
+        lb.resting_pg(t, v, VDD, np.full_like(t, VDD))
+
+
+def test_startup_truncated_or_wrong_supply_fails():
+    t = np.linspace(0.0, 150e-6, 1501)
+    with pytest.raises(LoopBreakError, match="to 150.000 us"):
+        lb.resting_pg(t, np.full_like(t, 0.86), VDD, np.full_like(t, VDD))
+    t = np.linspace(0.0, 200e-6, 2001)
+    with pytest.raises(LoopBreakError, match="supply ends at 1.8000 V, not at vdd 1.9500 V"):
+        lb.resting_pg(t, np.full_like(t, 0.86), 1.95, np.full_like(t, 1.8))
+    v = np.full_like(t, 0.86)
+    v[-3] = np.nan
+    with pytest.raises(LoopBreakError, match="not finite"):
+        lb.resting_pg(t, v, VDD, np.full_like(t, VDD))
+
+
+# --- ngspice logs -----------------------------------------------------------------------------------
+
+def test_clean_log_passes():
+    lb.check_log((CASES / "log_clean.txt").read_text())
+
+
+@pytest.mark.parametrize("name, what", [
+    ("log_gmin.txt", "line 1 shows gmin stepping"),
+    ("log_source.txt", "line 1 shows source stepping"),
+    ("log_noconv.txt", "shows convergence failure: doAnalyses: TRAN:  Timestep too small"),
+    ("log_singular.txt", "line 1 shows singular matrix"),
+    ("log_transient_op.txt", "shows transient operating point"),
+])
+def test_log_with_convergence_aid_or_failure_fails(name, what):
+    with pytest.raises(LoopBreakError, match=re.escape(what)):
+        lb.check_log((CASES / name).read_text())
+
+
+# --- data files -------------------------------------------------------------------------------------
+
+def test_read_sweep_turns_the_source_current_into_the_current_delivered():
+    x, sw = lb.read_sweep(CASES / "sweep_good.dat", VDD)
+    assert list(x) == [0.0, 1e-3, 2e-3]
+    assert list(sw.v) == [0.0, 1e-3, 2e-3]
+    assert list(sw.i) == [-8.6e-6, -8.59e-6, -8.58e-6]        # I = -i(Bbrk)
+    assert sw.iout[1] == 1.25e-8                               # + i(Vhold_isrc0), out of the pin
+
+
+def test_read_sweep_checks_the_deck_supply_against_vdd():
+    with pytest.raises(LoopBreakError, match="supply is 1.8000 V but --vdd is 1.9500 V"):
+        lb.read_sweep(CASES / "sweep_good.dat", 1.95)
+
+
+@pytest.mark.parametrize("name, what", [
+    ("absent.dat", "cannot be read"),
+    ("sweep_garbled.dat", "line 3 is garbled"),
+    ("sweep_short_row.dat", "line 3 has 3 fields, not 5"),
+    ("sweep_wrong_header.dat", "header is not"),
+])
+def test_missing_or_garbled_sweep_file_fails(name, what):
+    assert (CASES / name).exists() == (name != "absent.dat")
+    with pytest.raises(LoopBreakError, match=what):
+        lb.read_sweep(CASES / name, VDD)
+
+
+def test_split_sweep_halves_share_the_top_and_a_short_sweep_fails():
+    x = np.arange(0, 7) * 0.3                                  # 0 .. 1.8 .. 0 with vdd 0.9
+    v = 0.9 - np.abs(0.9 - x)
+    sw = lb.Sweep(v=v, i=v - 0.45, iout=np.zeros_like(v))
+    up, down = lb.split_sweep(x, sw, 0.9, 0.3)
+    assert list(up.v) == pytest.approx([0, 0.3, 0.6, 0.9]) and list(down.v) == pytest.approx([0.9, 0.6, 0.3, 0])
+    up, down = lb.split_sweep(x[:5], lb.Sweep(v=v[:5], i=v[:5] - 0.45, iout=v[:5]), 0.9, 0.3)
+    with pytest.raises(LoopBreakError, match="down sweep runs from 0.9000 V to 0.6000 V"):
+        lb.check_sweep(down, 0.9, 0.3, False, "down")
+
+
+# --- deck writer ------------------------------------------------------------------------------------
+
+def test_sweep_step_divides_the_range():
+    assert lb.sweep_step(1.95) == pytest.approx(1e-3)
+    assert lb.sweep_step(1.7, 2e-3) == pytest.approx(2e-3)
+    s = lb.sweep_step(1.8, 0.7e-3)
+    assert s <= 0.7e-3 and round(1.8 / s) == pytest.approx(1.8 / s)
+
+
+def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
+    sweep, start = lb.write_decks(tmp_path, "/h.spice", ["/leaf.spice"], "/top.spice", 5, 1.95, 1e-3)
+    s, t = sweep.read_text(), start.read_text()
+    for b, level in enumerate(["{vdd}", "0", "{vdd}", "0"]):   # 5 = 0101: trim0 and trim2 high
+        assert f"Vtrim{b} trim{b} 0 dc {level}\n" in s and f"Vtrim{b} trim{b} 0 dc {level}\n" in t
+    assert s.index("/h.spice") < s.index("/leaf.spice") < s.index("/top.spice")
+    assert "Bbrk xdut.pg 0 V=1.95-abs(1.95-v(sw))\n" in s and "Bbrk" not in t
+    assert "dc Vsw 0 3.9 0.001\n" in s
+    assert "Vsup vsup 0 {vdd}\n" in s and "Vsup vsup 0 pwl(0 0 1e-06 {vdd})\n" in t
+    assert "tran 10n 0.0002 0 5e-08" in t
+    for d in (s, t):
+        assert "Rsup vsup vdd 1\n" in d and ".options gmin=1e-15 abstol=1e-15" in d
+        assert "set num_threads=1" in d
+        for p in lb.OUTPUTS:
+            assert f"Rline_{p} {p} hold_{p} 1k\n" in d and f"Cline_{p} {p} 0 2p\n" in d
+            assert f"Vhold_{p} hold_{p} 0 dc 0.9\n" in d
+
+
+# --- the command, end to end on a toy top cell ------------------------------------------------------
+
+def figures(text):
+    return re.findall(r"^(\w+) = (\S+)$", text, re.M)
+
+
+def run_driver(tmp_path, *args, leaves="toy_leaves.spice", header="toy_header.spice", schematic=False):
+    root = tmp_path / "root"
+    (root / "spice").mkdir(parents=True)
+    shutil.copy(CASES / "toy_top.spice", root / "spice" / "pb_top.spice")
+    if schematic:
+        shutil.copy(CASES / leaves, root / "spice" / "pb_core.spice")
+        for c in ("pb_thr", "pb_guard", "pb_casbias", "pb_mirrors"):
+            (root / "spice" / f"{c}.spice").write_text(f"* {c}: no part in the toy\n")
+    netlist = CASES / ("absent.spice" if schematic else leaves)   # --schematic must not read it
+    env = dict(os.environ, SIGNOFF_HEADER=str(CASES / header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_DIR=str(tmp_path / "run"), PYTHONPATH=str(ROOT))
+    return subprocess.run([sys.executable, "-m", "pucker_bias.loopbreak", "--root", str(root), *args],
+                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+
+
+@pytest.mark.parametrize("schematic", [False, True])
+def test_end_to_end_on_toy_top(tmp_path, schematic):
+    r = run_driver(tmp_path, "--vdd", "1.8", *(["--schematic"] if schematic else []), schematic=schematic)
+    assert r.returncode == 0, r.stdout + r.stderr
+    got = figures(r.stdout)
+    assert [n for n, _ in got] == ["crossings", "stable", "code0_x1_v", "code0_x1_iout_ua"] + \
+        ["crossings", "stable", "code8_x1_v", "code8_x1_iout_ua"] + \
+        ["crossings", "stable", "code15_x1_v", "code15_x1_iout_ua"]
+    val = [float(x) for _, x in got]
+    assert val[0::4] == [1, 1, 1] and val[1::4] == [1, 1, 1]
+    assert val[2::4] == pytest.approx([0.70, 0.86, 1.00], abs=0.1e-3)
+    assert val[3::4] == pytest.approx([8.75, 10.75, 12.5], rel=1e-3)
+    for line in r.stdout.splitlines():
+        assert " = " not in line or re.match(r"^\w+ = \S+$", line)
+    assert (tmp_path / "run" / "lb_code08_sweep.sp").is_file()
+
+
+def test_end_to_end_dead_state_at_one_code_prints_no_figure(tmp_path):
+    r = run_driver(tmp_path, "--vdd", "1.8", leaves="toy_leaves_dead.spice")
+    assert r.returncode == 1
+    assert figures(r.stdout) == []
+    assert "FAIL code 15: up sweep: |I| below the 10 pA floor from 1.5010 V to 1.8000 V" in r.stdout
+    assert r.stdout.count("loopbreak FAIL code") == 1
+
+
+def test_end_to_end_gmin_stepping_in_the_log_prints_no_figure(tmp_path):
+    r = run_driver(tmp_path, "--vdd", "1.8", "--codes", "8", header="toy_header_noopiter.spice")
+    assert r.returncode == 1 and figures(r.stdout) == []
+    assert "lb_code08_startup.log line" in r.stdout and "shows gmin stepping" in r.stdout
+
+
+def test_end_to_end_wrong_vdd_prints_no_figure(tmp_path):
+    # the toy header sets vdd 1.8 V; the corner says 1.95 V
+    r = run_driver(tmp_path, "--vdd", "1.95")
+    assert r.returncode == 1 and figures(r.stdout) == []
+    assert "supply is 1.8000 V but --vdd is 1.9500 V" in r.stdout
+
+
+def test_command_without_vdd_or_files_fails(tmp_path):
+    r = run_driver(tmp_path)
+    assert r.returncode != 0 and figures(r.stdout) == []
+    r = run_driver(tmp_path / "b", "--vdd", "1.8", leaves="absent.spice")
+    assert r.returncode == 1 and figures(r.stdout) == [] and "missing file" in r.stderr
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    """An ngspice stand-in on PATH, for the runner's own checks."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    exe = bindir / "ngspice"
+    exe.write_text("#!/bin/sh\n" + body + "\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", str(bindir))
+
+
+def test_runner_fails_on_ngspice_exit_status(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Simulation executed from .control section'; exit 3")
+    deck = tmp_path / "d.sp"
+    deck.write_text("* d\n.end\n")
+    with pytest.raises(LoopBreakError, match="exited with status 3"):
+        lb.run_ngspice(deck, 60)
+
+
+def test_runner_fails_on_a_missing_data_file(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Simulation executed from .control section'")
+    with pytest.raises(LoopBreakError, match="lb_code08_sweep.dat cannot be read"):
+        lb.run_code(tmp_path, "/h", ["/l"], "/t", 8, VDD, STEP, 60)
+
+
+def test_runner_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    deck = tmp_path / "d.sp"
+    deck.write_text("* d\n.end\n")
+    with pytest.raises(LoopBreakError, match="ngspice is not on PATH"):
+        lb.run_ngspice(deck, 60)

@@ -1,10 +1,14 @@
 """Loop-break driver: counts the operating points of the pucker-bias core loop.
 
 The core loop is broken at pg, the PMOS gate line of pb_top (node xdut.pg in the deck). A voltage
-source Bbrk holds pg and is swept from 0 to vdd and back in one continuous .dc sweep (pg = vdd -
-|vdd - v(sw)| while v(sw) runs 0 to 2*vdd, so the way down starts from the solution at the top, not
-from a fresh operating point). I(V) is the current that Bbrk delivers INTO the node (I = -i(Bbrk),
-since ngspice gives the current into the source's + terminal). With the
+source Vbrk holds pg and is swept from 0 to vdd and back. The sweep is a quasi-static transient (a
+PWL ramp of T_PER_STEP = 0.1 s a step, read back on the step grid with `linearize`), not a .dc sweep:
+under the sign-off command's HSPICE compatibility mode (ngbehavior=hsa) ngspice solves every .dc point
+as a fresh operating point (gmin stepping included), so a .dc sweep would neither follow one branch
+nor pass the log check; a transient continues each point from the last. The displacement current of
+pg's capacitance is C*dV/dt, about 0.15 pA for 15 pF, far below the 10 pA floor. I(V) is the current
+that Vbrk delivers INTO the node (I = -i(Vbrk), since ngspice gives the current into the source's
++ terminal). With the
 source removed the node obeys C dV/dt = -I(V), so each sign change of I(V) is an operating point:
 
     dI/dV > 0   stable     (a small rise of pg draws current out and pulls it back)
@@ -48,10 +52,11 @@ T_STOP = 200e-6             # s, start-up transient length
 T_RAMP = 1e-6               # s, supply ramp 0 to vdd
 T_WINDOW = 10e-6            # s, pg is averaged over the last 10 us
 T_MAX_STEP = 50e-9          # s, at least 200 points in the averaging window
+T_PER_STEP = 0.1            # s of simulated time per sweep step: quasi-static (see the docstring)
 LEAVES = ("pb_core", "pb_thr", "pb_guard", "pb_casbias", "pb_mirrors")
 OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
 
-SWEEP_COLUMNS = ("v-sweep", "v(xdut.pg)", "i(bbrk)", "i(vhold_isrc0)", "v(vsup)")
+SWEEP_COLUMNS = ("time", "v(xdut.pg)", "i(vbrk)", "i(vhold_isrc0)", "v(vsup)")
 START_COLUMNS = ("time", "v(xdut.pg)", "v(vsup)")
 
 # A loop-break result that cannot be trusted: no figure may be printed.
@@ -60,8 +65,8 @@ LoopBreakError = SimError
 
 @dataclass(frozen=True)
 class Sweep:
-    v: np.ndarray       # V, pg held by Bbrk, in the order swept
-    i: np.ndarray       # A, current delivered into pg (-i(Bbrk))
+    v: np.ndarray       # V, pg held by Vbrk, in the order swept
+    i: np.ndarray       # A, current delivered into pg (-i(Vbrk))
     iout: np.ndarray    # A, output current of isrc0
 
 
@@ -189,20 +194,20 @@ def resting_pg(t, v, vdd, vsup):
 
 
 def read_sweep(path, vdd):
-    """A sweep file as (sweep variable, Sweep): V from the node, I into it, isrc0 output current."""
+    """A sweep file as (time, Sweep): V from the node, I into it, isrc0 output current."""
     d = read_table(path, SWEEP_COLUMNS)
     if np.any(np.abs(d["v(vsup)"] - vdd) > SUPPLY_TOL):
         raise LoopBreakError(f"data file {Path(path).name}: the deck's supply is "
                              f"{d['v(vsup)'][0]:.4f} V but --vdd is {vdd:.4f} V")
-    return d["v-sweep"], Sweep(v=d["v(xdut.pg)"], i=-d["i(bbrk)"], iout=d["i(vhold_isrc0)"])
+    return d["time"], Sweep(v=d["v(xdut.pg)"], i=-d["i(vbrk)"], iout=d["i(vhold_isrc0)"])
 
 
-def split_sweep(x, sw, vdd, step):
-    """The up and down halves of one sweep whose variable x runs 0 to 2*vdd: the up half is x <= vdd,
-    the down half x >= vdd (both hold the top point). A sweep that stops early leaves a half short,
-    which check_sweep refuses."""
-    up = x <= vdd + step / 2
-    down = x >= vdd - step / 2
+def split_sweep(x, sw, top, step):
+    """The up and down halves of one sweep whose variable x (time) runs 0 to 2*top: the up half is
+    x <= top, the down half x >= top (both hold the top point). A sweep that stops early leaves a
+    half short, which check_sweep refuses."""
+    up = x <= top + step / 2
+    down = x >= top - step / 2
     part = lambda m: Sweep(v=sw.v[m], i=sw.i[m], iout=sw.iout[m])
     return part(up), part(down)
 
@@ -231,21 +236,26 @@ def _common(header, leaves, top, code, supply):
     return lines
 
 
+def sweep_time(vdd, step):
+    """Simulated time of each half of the quasi-static sweep: T_PER_STEP for each step to vdd."""
+    return round(vdd / step) * T_PER_STEP
+
+
 def write_decks(folder, header, leaves, top, code, vdd, step):
     """Write the sweep deck and the start-up deck of one trim code; return their paths."""
     folder = Path(folder)
     tag = f"lb_code{code:02d}"
     n = f"{vdd:.9g}"
-    s = f"{step:.9g}"
+    half = sweep_time(vdd, step)
     sweep = [f"* pucker-bias loop-break sweep at pg, trim code {code}",
              *_common(header, leaves, top, code, "{vdd}"),
-             "* pg = vdd - |vdd - v(sw)|: up 0 to vdd, then down to 0, in one sweep of v(sw)",
-             "Vsw sw 0 dc 0",
-             f"Bbrk xdut.pg 0 V={n}-abs({n}-v(sw))",
+             "* pg up from 0 to vdd and back down, quasi-static: T_PER_STEP seconds a step",
+             f"Vbrk xdut.pg 0 pwl(0 0 {half:.9g} {n} {2 * half:.9g} 0)",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save v(xdut.pg) i(bbrk) i(vhold_isrc0) v(vsup)",
-             f"dc Vsw 0 {2 * vdd:.9g} {s}",
-             f"wrdata {tag}_sweep.dat v(xdut.pg) i(bbrk) i(vhold_isrc0) v(vsup)",
+             "save v(xdut.pg) i(vbrk) i(vhold_isrc0) v(vsup)",
+             f"tran {T_PER_STEP:g} {2 * half:.9g} 0 {T_PER_STEP:g}",
+             f"linearize v(xdut.pg) i(vbrk) i(vhold_isrc0) v(vsup)",
+             f"wrdata {tag}_sweep.dat v(xdut.pg) i(vbrk) i(vhold_isrc0) v(vsup)",
              ".endc", ".end"]
     start = [f"* pucker-bias start-up with pg free, trim code {code}",
              *_common(header, leaves, top, code, f"pwl(0 0 {T_RAMP:g} {{vdd}})"),
@@ -270,7 +280,8 @@ def run_code(folder, header, leaves, top, code, vdd, step, timeout):
         (folder / (tag + suffix)).unlink(missing_ok=True)
     sweep_deck, start_deck = write_decks(folder, header, leaves, top, code, vdd, step)
     run_ngspice(sweep_deck, timeout)
-    up, down = split_sweep(*read_sweep(folder / f"{tag}_sweep.dat", vdd), vdd, step)
+    up, down = split_sweep(*read_sweep(folder / f"{tag}_sweep.dat", vdd), sweep_time(vdd, step),
+                           T_PER_STEP)
     run_ngspice(start_deck, timeout)
     d = read_table(folder / f"{tag}_startup.dat", START_COLUMNS)
     pg = resting_pg(d["time"], d["v(xdut.pg)"], vdd, d["v(vsup)"])

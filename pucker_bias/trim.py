@@ -63,7 +63,10 @@ def write_deck(folder, header, leaves, top, fixture):
     lines += [f".include {f}" for f in leaves]
     lines += [f".include {top}", f".include {fixture}",
               "xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top",
-              f"Vsup vsup 0 dc {{vdd}} pwl(0 0 {T_RAMP:g} {{vdd}})"]
+              f"Vsup vsup 0 dc {{vdd}} pwl(0 0 {T_RAMP:g} {{vdd}})",
+              # Newton's iterations for the operating point at t = 0, so that it converges without the
+              # gmin stepping that the log check refuses
+              ".options itl1=500"]
     lines += [f"Vc{b} c{b} 0 {bit_pwl(b)}" for b in range(4)]
     stop = window_end(CODES[-1])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",

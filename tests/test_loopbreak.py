@@ -262,7 +262,7 @@ def test_read_sweep_turns_the_source_current_into_the_current_delivered():
     x, sw = lb.read_sweep(CASES / "sweep_good.dat", VDD)
     assert list(x) == [0.0, 1e-3, 2e-3]
     assert list(sw.v) == [0.0, 1e-3, 2e-3]
-    assert list(sw.i) == [-8.6e-6, -8.59e-6, -8.58e-6]        # I = -i(Bbrk)
+    assert list(sw.i) == [-8.6e-6, -8.59e-6, -8.58e-6]        # I = -i(Vbrk)
     assert sw.iout[1] == 1.25e-8                               # + i(Vhold_isrc0), out of the pin
 
 
@@ -309,8 +309,8 @@ def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
     for b, level in enumerate(["{vdd}", "0", "{vdd}", "0"]):   # 5 = 0101: trim0 and trim2 high
         assert f"Vtrim{b} trim{b} 0 dc {level}\n" in s and f"Vtrim{b} trim{b} 0 dc {level}\n" in t
     assert s.index("/h.spice") < s.index("/leaf.spice") < s.index("/top.spice")
-    assert "Bbrk xdut.pg 0 V=1.95-abs(1.95-v(sw))\n" in s and "Bbrk" not in t
-    assert "dc Vsw 0 3.9 0.001\n" in s
+    assert "Vbrk xdut.pg 0 pwl(0 0 195 1.95 390 0)\n" in s and "Vbrk" not in t
+    assert "tran 0.1 390 0 0.1\n" in s and "linearize v(xdut.pg) i(vbrk)" in s
     assert "Vsup vsup 0 {vdd}\n" in s and "Vsup vsup 0 pwl(0 0 1e-06 {vdd})\n" in t
     assert "tran 10n 0.0002 0 5e-08" in t
     for d in (s, t):
@@ -363,14 +363,17 @@ def test_end_to_end_dead_state_at_one_code_prints_no_figure(tmp_path):
     r = run_driver(tmp_path, "--vdd", "1.8", leaves="toy_leaves_dead.spice")
     assert r.returncode == 1
     assert figures(r.stdout) == []
-    assert "FAIL code 15: up sweep: |I| below the 10 pA floor from 1.5010 V to 1.8000 V" in r.stdout
+    # the load drops to 1 pA above 1.5005 V; the first point on the step grid wholly past it is 1.501 V,
+    # or 1.502 V where the transient's own point falls after 1.501 V and linearize interpolates
+    assert re.search(r"FAIL code 15: up sweep: \|I\| below the 10 pA floor from 1\.50[12]0 V to 1\.8000 V",
+                     r.stdout)
     assert r.stdout.count("loopbreak FAIL code") == 1
 
 
 def test_end_to_end_gmin_stepping_in_the_log_prints_no_figure(tmp_path):
     r = run_driver(tmp_path, "--vdd", "1.8", "--codes", "8", header="toy_header_noopiter.spice")
     assert r.returncode == 1 and figures(r.stdout) == []
-    assert "lb_code08_startup.log line" in r.stdout and "shows gmin stepping" in r.stdout
+    assert "lb_code08_sweep.log line" in r.stdout and "shows gmin stepping" in r.stdout
 
 
 def test_end_to_end_wrong_vdd_prints_no_figure(tmp_path):

@@ -5,7 +5,9 @@ source Vbrk holds pg and is swept from 0 to vdd and back. The sweep is a quasi-s
 PWL ramp of T_PER_STEP = 0.1 s a step, read back on the step grid with `linearize`), not a .dc sweep:
 under the sign-off command's HSPICE compatibility mode (ngbehavior=hsa) ngspice solves every .dc point
 as a fresh operating point (gmin stepping included), so a .dc sweep would neither follow one branch
-nor pass the log check; a transient continues each point from the last. The displacement current of
+nor pass the log check; a transient continues each point from the last. It starts from rest (uic,
+every node and source at 0 V), ramps the supply up over T_PRE/2 with pg held at 0 V, and sweeps from
+T_PRE on, so no operating point is solved from scratch at all. The displacement current of
 pg's capacitance is C*dV/dt, about 0.15 pA for 15 pF, far below the 10 pA floor. I(V) is the current
 that Vbrk delivers INTO the node (I = -i(Vbrk), since ngspice gives the current into the source's
 + terminal). With the
@@ -53,6 +55,9 @@ T_RAMP = 1e-6               # s, supply ramp 0 to vdd
 T_WINDOW = 10e-6            # s, pg is averaged over the last 10 us
 T_MAX_STEP = 50e-9          # s, at least 200 points in the averaging window
 T_PER_STEP = 0.1            # s of simulated time per sweep step: quasi-static (see the docstring)
+T_PRE = 1.0                 # s, supply ramp (first half) and rest with pg at 0 V before the sweep
+POINTS_FACTOR = 5           # a run may take at most this many times its least number of timepoints:
+                            # an oscillating circuit is stopped by count (`stop after`), not by seconds
 LEAVES = ("pb_core", "pb_thr", "pb_guard", "pb_casbias", "pb_mirrors")
 OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
 
@@ -193,9 +198,13 @@ def resting_pg(t, v, vdd, vsup):
     return float(np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2 / (tw[-1] - tw[0]))
 
 
-def read_sweep(path, vdd):
-    """A sweep file as (time, Sweep): V from the node, I into it, isrc0 output current."""
+def read_sweep(path, vdd, t0=0.0):
+    """A sweep file as (time, Sweep) from t0 on: V from the node, I into it, isrc0 output current."""
     d = read_table(path, SWEEP_COLUMNS)
+    keep = d["time"] >= t0 - 1e-6           # the step grid, to the precision that wrdata writes
+    if not np.any(keep):
+        raise LoopBreakError(f"data file {Path(path).name} ends before the sweep starts at {t0:g} s")
+    d = {c: x[keep] for c, x in d.items()}
     if np.any(np.abs(d["v(vsup)"] - vdd) > SUPPLY_TOL):
         raise LoopBreakError(f"data file {Path(path).name}: the deck's supply is "
                              f"{d['v(vsup)'][0]:.4f} V but --vdd is {vdd:.4f} V")
@@ -203,8 +212,8 @@ def read_sweep(path, vdd):
 
 
 def split_sweep(x, sw, top, step):
-    """The up and down halves of one sweep whose variable x (time) runs 0 to 2*top: the up half is
-    x <= top, the down half x >= top (both hold the top point). A sweep that stops early leaves a
+    """The up and down halves of one sweep whose variable x (time) runs to 2*top - start: the up half
+    is x <= top, the down half x >= top (both hold the top point). A sweep that stops early leaves a
     half short, which check_sweep refuses."""
     up = x <= top + step / 2
     down = x >= top - step / 2
@@ -248,12 +257,14 @@ def write_decks(folder, header, leaves, top, code, vdd, step):
     n = f"{vdd:.9g}"
     half = sweep_time(vdd, step)
     sweep = [f"* pucker-bias loop-break sweep at pg, trim code {code}",
-             *_common(header, leaves, top, code, "{vdd}"),
-             "* pg up from 0 to vdd and back down, quasi-static: T_PER_STEP seconds a step",
-             f"Vbrk xdut.pg 0 pwl(0 0 {half:.9g} {n} {2 * half:.9g} 0)",
+             *_common(header, leaves, top, code, f"pwl(0 0 {T_PRE / 2:g} {{vdd}})"),
+             "* from rest, supply up with pg at 0 V; then pg up to vdd and back down, quasi-static:",
+             "* T_PER_STEP seconds a step",
+             f"Vbrk xdut.pg 0 pwl(0 0 {T_PRE:g} 0 {T_PRE + half:.9g} {n} {T_PRE + 2 * half:.9g} 0)",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save v(xdut.pg) i(vbrk) i(vhold_isrc0) v(vsup)",
-             f"tran {T_PER_STEP:g} {2 * half:.9g} 0 {T_PER_STEP:g}",
+             f"stop after {POINTS_FACTOR * (round(T_PRE / T_PER_STEP) + 2 * round(vdd / step))}",
+             f"tran {T_PER_STEP:g} {T_PRE + 2 * half:.9g} 0 {T_PER_STEP:g} uic",
              f"linearize v(xdut.pg) i(vbrk) i(vhold_isrc0) v(vsup)",
              f"wrdata {tag}_sweep.dat v(xdut.pg) i(vbrk) i(vhold_isrc0) v(vsup)",
              ".endc", ".end"]
@@ -261,6 +272,7 @@ def write_decks(folder, header, leaves, top, code, vdd, step):
              *_common(header, leaves, top, code, f"pwl(0 0 {T_RAMP:g} {{vdd}})"),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save v(xdut.pg) v(vsup)",
+             f"stop after {POINTS_FACTOR * round(T_STOP / T_MAX_STEP)}",
              f"tran 10n {T_STOP:g} 0 {T_MAX_STEP:g}",
              f"wrdata {tag}_startup.dat v(xdut.pg) v(vsup)",
              ".endc", ".end"]
@@ -280,8 +292,8 @@ def run_code(folder, header, leaves, top, code, vdd, step, timeout):
         (folder / (tag + suffix)).unlink(missing_ok=True)
     sweep_deck, start_deck = write_decks(folder, header, leaves, top, code, vdd, step)
     run_ngspice(sweep_deck, timeout)
-    up, down = split_sweep(*read_sweep(folder / f"{tag}_sweep.dat", vdd), sweep_time(vdd, step),
-                           T_PER_STEP)
+    up, down = split_sweep(*read_sweep(folder / f"{tag}_sweep.dat", vdd, T_PRE),
+                           T_PRE + sweep_time(vdd, step), T_PER_STEP)
     run_ngspice(start_deck, timeout)
     d = read_table(folder / f"{tag}_startup.dat", START_COLUMNS)
     pg = resting_pg(d["time"], d["v(xdut.pg)"], vdd, d["v(vsup)"])

@@ -19,6 +19,8 @@ class SimError(Exception):
 # to gmin stepping, source stepping and finally a transient op, and still returns a point: only the
 # log tells.
 LOG_FAILURES = (
+    ("condition met", "a stop at its timepoint limit"),   # 1 : condition met: stop  after N
+    ("pause requested", "a stop at its timepoint limit"),  # doAnalyses: pause requested
     ("gmin step", "gmin stepping"),             # Starting dynamic/true gmin stepping, gmin step failed
     ("trying gmin", "gmin stepping"),
     ("source step", "source stepping"),         # Starting source stepping, One successful source step

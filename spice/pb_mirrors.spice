@@ -91,13 +91,17 @@ XNC1 isnk1 vcn y1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=4 ad=11.6 as=11.6 pd=8
 * drain, the guard's corrective drain and the route put up to ~50 fF there. pg's impedance is the core's,
 * so above its pole Vsg moves by C_vss/C_vdd of a supply step: 250x (12.5 pF) keeps that within 0.4% of it,
 * 2.6% of output current per volt at gm/Id 6.5, >= 26 dB at 1 MHz even with no help from the core.
-* The gates on pg in both blocks give 4.8 to 5.4 pF; four of w=80 l=5 nf=4 (400 um2, 2.2 to 2.7 pF each) add the rest,
-* pfet_01v8_lvt so the channel is inverted at Vsg 0.66 V (ff_hot). pg sees 13.5 pF (ss_cold) to 16 pF (ff_hot)
-* from pb_mirrors and pb_casbias: the guard's 5 uA moves it 0.9 V in about 3 us.
+* The gates on pg in both blocks give 4.8 to 5.4 pF; six of w=80 l=5 nf=4 (400 um2, 2.2 to 2.7 pF each) add the rest,
+* pfet_01v8_lvt so the channel is inverted at Vsg 0.66 V (ff_hot). Four were enough at code 8; at code 15 the
+* source outputs gave 25.6 dB at 1 MHz (ss_cold) with four, 26.8 with five, 27.7 with six. pg sees about
+* 18 pF (ss_cold) to 21 pF (ff_hot) from pb_mirrors and pb_casbias: the guard's 15 uA or more moves it 0.9 V
+* in about 1.3 us.
 XCPG0 vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XCPG1 vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XCPG2 vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XCPG3 vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XCPG4 vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XCPG5 vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
 * ng to vss: ng's stray to vdd is 6 fF here (XPCR's drain junction to its n-well) and ~15 fF of route;
 * ng moves the sinks at their full gm/Id, so 250x+ again: four of w=40 l=5 nf=2 (200 um2, 1.45 pF each;
 * nfet_01v8_lvt, inverted at ng = 0.8 V), 5.8 pF besides the 0.5 pF of the NMOS gates

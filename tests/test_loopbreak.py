@@ -249,6 +249,7 @@ def test_clean_log_passes():
     ("log_source.txt", "line 1 shows source stepping"),
     ("log_noconv.txt", "shows convergence failure: doAnalyses: TRAN:  Timestep too small"),
     ("log_singular.txt", "line 1 shows singular matrix"),
+    ("log_interrupted.txt", "shows a stop at its timepoint limit: 1 : condition met: stop  after 36000"),
     ("log_transient_op.txt", "shows transient operating point"),
 ])
 def test_log_with_convergence_aid_or_failure_fails(name, what):
@@ -264,6 +265,13 @@ def test_read_sweep_turns_the_source_current_into_the_current_delivered():
     assert list(sw.v) == [0.0, 1e-3, 2e-3]
     assert list(sw.i) == [-8.6e-6, -8.59e-6, -8.58e-6]        # I = -i(Vbrk)
     assert sw.iout[1] == 1.25e-8                               # + i(Vhold_isrc0), out of the pin
+
+
+def test_read_sweep_drops_the_power_up_before_the_sweep():
+    x, sw = lb.read_sweep(CASES / "sweep_good.dat", VDD, t0=1e-3)
+    assert list(x) == [1e-3, 2e-3] and list(sw.i) == [-8.59e-6, -8.58e-6]
+    with pytest.raises(LoopBreakError, match="ends before the sweep starts"):
+        lb.read_sweep(CASES / "sweep_good.dat", VDD, t0=1.0)
 
 
 def test_read_sweep_checks_the_deck_supply_against_vdd():
@@ -309,9 +317,12 @@ def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
     for b, level in enumerate(["{vdd}", "0", "{vdd}", "0"]):   # 5 = 0101: trim0 and trim2 high
         assert f"Vtrim{b} trim{b} 0 dc {level}\n" in s and f"Vtrim{b} trim{b} 0 dc {level}\n" in t
     assert s.index("/h.spice") < s.index("/leaf.spice") < s.index("/top.spice")
-    assert "Vbrk xdut.pg 0 pwl(0 0 195 1.95 390 0)\n" in s and "Vbrk" not in t
-    assert "tran 0.1 390 0 0.1\n" in s and "linearize v(xdut.pg) i(vbrk)" in s
-    assert "Vsup vsup 0 {vdd}\n" in s and "Vsup vsup 0 pwl(0 0 1e-06 {vdd})\n" in t
+    assert "Vbrk xdut.pg 0 pwl(0 0 1 0 196 1.95 391 0)\n" in s and "Vbrk" not in t
+    assert "tran 0.1 391 0 0.1 uic\n" in s and "linearize v(xdut.pg) i(vbrk)" in s
+    # the most timepoints a run may take: five times its least (1950 steps up, 1950 down, 10 at rest;
+    # 4000 for the start-up at its largest step)
+    assert "stop after 19550\n" in s and "stop after 20000\n" in t
+    assert "Vsup vsup 0 pwl(0 0 0.5 {vdd})\n" in s and "Vsup vsup 0 pwl(0 0 1e-06 {vdd})\n" in t
     assert "tran 10n 0.0002 0 5e-08" in t
     for d in (s, t):
         assert "Rsup vsup vdd 1\n" in d and ".options gmin=1e-15 abstol=1e-15" in d

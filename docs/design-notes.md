@@ -39,3 +39,80 @@ so the part of vdd that Mpc1 lets through to Mp1's drain changes Mp1 but not Mp2
 the icopy device and the NMOS cascodes were ruled out the same way. Fix: Mpc at L=3 (W=48) for gm*ro:
 the core alone goes from 41.8 / 38.4 / 50.2 dB to 47.8 / 44.2 / 70.5 dB (tt / ss_cold / ff_hot, DC, code
 8). M1 and M2 at L=4 would add 3 dB at ss_cold but lose 20 dB at ff_hot; not taken.
+
+**The NMOS side's cascode bias and the icopy copy were measured wrongly at first.** The design-time deck
+took the core branch current as (I(vdd) - I(icopy))/2, but icopy is not drawn from the core's vdd: the
+branch current was 0.75 uA higher than it read, and the first macro gave 11.53 uA outputs at tt. Fix: the
+unit resistor went from l=2.6 to l=3.1 um; the macro then gives 10.07 uA (bench ramp_fast, tt).
+
+## pb_thr and pb_guard
+
+Block-level figures (design-time decks around pb_thr joined to pb_guard, icopy pulled by an ideal sink
+at each code's value, kick held by a source; schematic):
+
+| figure | tt | ss_cold | ff_hot | ss_cold, R x1.18 | ff_hot, R x0.80 |
+|---|---|---|---|---|---|
+| ithr (uA); band 0.35 to 0.68 simulated, 0.30 to 0.86 with tc | 0.479 | 0.361 | 0.660 | 0.309 | 0.812 |
+| switch-over icopy (uA), up and down sweeps alike | 0.368 | 0.278 | 0.508 | 0.238 | 0.628 |
+| icopy at code 0 over switch-over (need >= 2, >= 1.5 with tc) | 2.83 | 2.52 | 2.86 | 2.95 | 2.31 |
+| V(a), normal, codes 0 / 8 / 15 (V) | .147/.139/.131 | .131/.119/.111 | .176/.165/.150 | .123/.110/.103 | .195/.185/.169 |
+| V(a), rescue (V) | 0.188 | 0.162 | 0.228 | 0.159 | 0.238 |
+| corrective gate: normal / rescue | 8 nV / vdd | 6 nV / vdd | 70 nV / vdd | | |
+| corrective on-current, kick at 0.9 V / vdd-0.5 V (uA) | 16.8 / 17.5 | 18.1 / 18.3 | 14.6 / 16.3 | | |
+
+ithr over icopy at the switch-over is 1.30 at every corner: the threshold side wins below 0.77 x ithr.
+The corrective's gate-source voltage in normal operation is the inverter's low output, nanovolts.
+
+**ithr sat at the band's upper edge.** The first string (8 x 53 um of res_xhigh_po) gave 0.680 uA at
+ff_hot; the spread from ss_cold to ff_hot is 1.83:1 inside a band of 1.94:1, so the centring is tight.
+Fix: 8 x 54.75 um. A wider diode did not narrow the spread.
+
+**Node A sat too low.** The first replica (a regular-Vt diode on a self-cascode) put A at 0.05 to 0.09 V
+at ss_cold: every weak-inversion offset scales with temperature. Fix: low-Vt followers against a
+regular-Vt replica diode (L=10) to vss; the threshold step between the two flavours barely moves with
+corner, giving A at 0.11 to 0.23 V.
+
+**The follower loops overshot 43%.** A capacitor from the follower's input node to vss fixed the normal
+state but took the rescue state to 22% at ff_hot: the losing follower, in triode, hangs its input node's
+capacitance on node A. Fix: a MIM capacitor (16 x 16 um) across each shunt (Miller), which the loser
+barely charges; smaller shunts (2/2). Overshoot is now 5.9 to 6.4% (bench fvf_step, macro).
+
+**The thr and guard operating point from a cold start often needed gmin stepping** (ngspice's .op, normal
+state, about a third of the cases at block level). The point it reached was the right one. It matters
+only to the project's own measurements, which refuse a log with gmin stepping: the loop-break driver
+and the trim search start their transients from rest or with more Newton iterations (itl1 500).
+
+## pb_casbias and pb_mirrors
+
+**The PMOS mismatch coefficient was the wrong flavour's.** The architecture sized the source outputs
+with 5.9 mV*um, the standard-threshold PMOS's; the kit gives pfet_01v8_lvt 10.89 mV*um
+(models_global.spice). Four parallel units (80 um2) gave a sigma of 1.02% at block level. Fix: each
+source output is 16 units (8 parallel strings of 2 in series, the same W/L as four units, 320 um2):
+0.47% in the macro (bench mismatch, 30 seeds).
+
+**The PMOS mains sat in their knee.** With 0.05 to 0.17 V above Vdsat the lvt L=4 unit loses 15 to 60% of
+its current per volt, and the mirrors' own DC rejection was 45 to 48 dB. Fix: the vcp stack uses a
+standard-threshold PMOS over an lvt one, holding the mains 0.21 to 0.25 V above Vdsat at every corner.
+
+**A large PMOS output cascode killed the high-frequency rejection.** W=80 L=4 took 10 MHz rejection to
+4 dB: its drain junction to the n-well (vdd) sits on the output pin. Fix: W=30 L=1.5.
+
+**The sinks lost 1.4% at the 0.45 V compliance end at ff_hot.** Fix: NMOS unit W=3.5 L=5 (gm/Id 7.7) and
+longer replica devices: 0.67%.
+
+**Supply rejection at 1 MHz fell to 25.6 dB at ss_cold at trim code 15** (the project's own row), set by
+the source outputs. Fix: six pg decoupling capacitors instead of four (27.7 dB, bench psrr).
+
+## Loop-break driver
+
+**Under the sign-off command's ngspice settings the .dc sweep did not follow one branch.** The command
+runs ngspice with ngbehavior=hsa, under which every .dc point is solved as a fresh operating point: the
+sweep needed gmin stepping at most of its 3600 points, ran for minutes a code, and the log check refused
+it. Fix: the sweep is a quasi-static transient from rest (supply up with pg at 0 V, then 0.1 s a 1 mV
+step up to vdd and back), read back on the step grid with linearize; pg's displacement current is
+about 0.15 pA against the 10 pA floor. About 6 s a code.
+
+**A guard that oscillates ran the sweep for ever.** With the planted slip kick_on_icopy the guard
+oscillates at ss_cold and the transient took microsecond steps for hours of simulated time. Fix: each
+run stops after five times its least number of timepoints (ngspice `stop after`), which the log check
+reports.

@@ -17,7 +17,7 @@ bench that printed it. Figures quoted were read from the sign-off report of the 
 | R7 | A square-law core misses the untrimmed window | pb_core's M2 in weak inversion (four copies of M1). Rows function_corners_low/high | Met: code 8 outputs 7.36 (ss_cold), 10.07 (tt), 14.57 uA (ff_hot), inside the 6.5 to 16 uA budget |
 | R8 | 20 um2 per output cannot give 1% matching | pb_mirrors: outputs from its own strong-inversion diode, areas from the formula. Rows mismatch_sink, mismatch_source (30 fixed seeds, tt) | Met (sigma 0.50% sinks, 0.47% sources). See P3: the PMOS coefficient that R8 used is the standard-threshold one |
 | R9 | The threshold band ignored res_xhigh_po's temperature coefficient | pb_thr sized to the band stated twice; the block-level runs with the resistor scaled by 1.18 (ss_cold) and 0.80 (ff_hot) gave ithr 0.309 and 0.812 uA (band 0.30 to 0.86) and guard margins 2.95 and 2.31 (docs/design-notes.md) | Block level done; the crossings run at macro level is not built yet (signoff/pending: crossings) |
-| S1 | Rejection falls below 40 dB at codes that close several trim switches, and is judged at code 8 only | The four trim switches are sized to about 5 ohm each, 20 ohm in all at code 15 (spice/pb_core.spice). The psrr bench also runs code 15; the project's own rows rejection_dc_code15 and rejection_1mhz_code15 judge it at every corner | rejection_dc_code15 met (41.7 dB at ss_cold). rejection_1mhz_code15 missed at the first attempt (25.6 dB at ss_cold) and mended by more pg decoupling (see P4) |
+| S1 | Rejection falls below 40 dB at codes that close several trim switches, and is judged at code 8 only | The case holds for the plan: with the plan's 20 ohm a switch (W=40, L=0.15) in a copy of pb_core, bench psrr gave 37.0 dB at code 15 and 39.2 dB at code 8 (ss_cold), 39.4 dB at code 15 (tt). The four trim switches are sized to about 5 ohm each, 20 ohm in all at code 15 (spice/pb_core.spice). The psrr bench also runs code 15; the project's own rows rejection_dc_code15 and rejection_1mhz_code15 judge it at every corner | rejection_dc_code15 met (41.7 dB at ss_cold). rejection_1mhz_code15 missed at the first attempt (25.6 dB at ss_cold) and mended by more pg decoupling (see P4) |
 | S2 | The one-off crossings omit fast-and-hot at low supply and passives against transistors | The three corners it names (ff at 125 C and 1.7 V; ss with res low at 125 C and 1.7 V; ff with res high at -40 C and 1.95 V) are in the Makefile's crossings target and in signoff/pending | Not built yet (signoff/pending: crossings) |
 | P1 | Under the sign-off command's ngspice settings (ngbehavior=hsa) every .dc point is solved as a fresh operating point: the loop-break .dc sweep needed gmin stepping at most points and ran for minutes | The driver sweeps pg as a quasi-static transient from rest (0.1 s a 1 mV step, read back with linearize); displacement current about 0.15 pA | Done; tests updated (deck text, power-up rows dropped, end-to-end toy runs) |
 | P2 | The core alone rejected the supply by only 38 dB at ss_cold | Longer PMOS cascodes in pb_core (docs/design-notes.md) | rejection_dc 40.3 dB at ss_cold, code 8: met, thin margin; to improve with the corners work |

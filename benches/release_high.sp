@@ -1,5 +1,5 @@
 release_high: the core node pg forced to the upper rail and released, trim code 8
-* Power-up from a 1 us ramp; at 50 us a kit PMOS (pfet_01v8, W=20 L=0.15, about 200 ohm on) pulls
+* Power-up from a 1 us ramp; at 50 us a kit PMOS (pfet_01v8, W=20 L=0.15) pulls
 * xdut.pg to vdd, its gate driven with 1 ns edges, for 5 us; then it lets go. With pg at vdd the
 * core is in its dead state; the guard must bring it back.
 * References: each output at 49 us, before the event. settle_us counts from the release at 55 us.

@@ -1,5 +1,5 @@
 release_low: the core node pg forced to the lower rail and released, trim code 8
-* Power-up from a 1 us ramp; at 50 us a kit NMOS (nfet_01v8, W=20 L=0.15, about 100 ohm on) pulls
+* Power-up from a 1 us ramp; at 50 us a kit NMOS (nfet_01v8, W=20 L=0.15) pulls
 * xdut.pg to vss, its gate driven with 1 ns edges, for 5 us; then it lets go. With pg at vss the
 * core carries its largest current; the loop must come back to A.
 * References: each output at 49 us, before the event. settle_us counts from the release at 55 us.

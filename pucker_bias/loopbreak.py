@@ -1,16 +1,8 @@
 """Loop-break driver: counts the operating points of the pucker-bias core loop.
 
 The core loop is broken at pg, the PMOS gate line of pb_top (node xdut.pg in the deck). A voltage
-source Vbrk holds pg and is swept from 0 to vdd and back. The sweep is a quasi-static transient (a
-PWL ramp of T_PER_STEP = 0.1 s a step, read back on the step grid with `linearize`), not a .dc sweep:
-under the sign-off command's HSPICE compatibility mode (ngbehavior=hsa) ngspice solves every .dc point
-as a fresh operating point (gmin stepping included), so a .dc sweep would neither follow one branch
-nor pass the log check; a transient continues each point from the last. It starts from rest (uic,
-every node and source at 0 V), ramps the supply up over T_PRE/2 with pg held at 0 V, and sweeps from
-T_PRE on, so no operating point is solved from scratch at all. The displacement current of
-pg's capacitance is C*dV/dt, about 0.15 pA for 15 pF, far below the 10 pA floor. I(V) is the current
-that Vbrk delivers INTO the node (I = -i(Vbrk), since ngspice gives the current into the source's
-+ terminal). With the
+source Vbrk holds pg and is swept from 0 to vdd and back. I(V) is the current that Vbrk delivers INTO
+the node (I = -i(Vbrk), since ngspice gives the current into the source's positive terminal). With the
 source removed the node obeys C dV/dt = -I(V), so each sign change of I(V) is an operating point:
 
     dI/dV > 0   stable     (a small rise of pg draws current out and pulls it back)
@@ -19,6 +11,16 @@ source removed the node obeys C dV/dt = -I(V), so each sign change of I(V) is an
 ("Multiple operating points in a square-root domain first-order filter", Section 3.1: g_o = dI_T/dV_c > 0
 is stable.) The convention is checked against a transient start-up at the same corner and code: pg
 at rest must sit on a crossing that the slope sign calls stable.
+
+The sweep is a quasi-static transient, not a .dc sweep: under the sign-off command's HSPICE
+compatibility mode (ngbehavior=hsa) ngspice solves every .dc point as a fresh operating point (gmin
+stepping included), so a .dc sweep would neither follow one branch nor pass the log check, while a
+transient continues each point from the last. The run starts from rest (uic: no operating point,
+nodes that no source holds at 0 V), ramps the supply up over T_PRE/2 with pg held at 0 V, then
+moves pg by one step every T_PER_STEP (0.1 s) up to vdd and back down; `linearize` reads it back on
+the step grid. The displacement current of pg's capacitance, C*dV/dt, is about 0.15 pA for 15 pF,
+far below the 10 pA floor. Each run stops after POINTS_FACTOR times its least number of timepoints, so a circuit that
+oscillates ends the run by count.
 
 Usage (from the project's root, as the sign-off command runs it):
 
@@ -211,12 +213,12 @@ def read_sweep(path, vdd, t0=0.0):
     return d["time"], Sweep(v=d["v(xdut.pg)"], i=-d["i(vbrk)"], iout=d["i(vhold_isrc0)"])
 
 
-def split_sweep(x, sw, top, step):
-    """The up and down halves of one sweep whose variable x (time) runs to 2*top - start: the up half
-    is x <= top, the down half x >= top (both hold the top point). A sweep that stops early leaves a
-    half short, which check_sweep refuses."""
-    up = x <= top + step / 2
-    down = x >= top - step / 2
+def split_sweep(x, sw, top, dx):
+    """The up and down halves of one sweep, by its variable x (time, on a grid of dx): the up half is
+    x <= top, the down half x >= top (both hold the top point). A sweep that stops early leaves a half
+    short, which check_sweep refuses."""
+    up = x <= top + dx / 2
+    down = x >= top - dx / 2
     part = lambda m: Sweep(v=sw.v[m], i=sw.i[m], iout=sw.iout[m])
     return part(up), part(down)
 
@@ -238,10 +240,10 @@ def _common(header, leaves, top, code, supply):
               "* each output held at 0.9 V through its line"]
     for p in OUTPUTS:
         lines += [f"Rline_{p} {p} hold_{p} 1k", f"Cline_{p} {p} 0 2p", f"Vhold_{p} hold_{p} 0 dc 0.9"]
-    # gmin and abstol set the 10 pA floor; itl1 and itl2 give Newton enough iterations to converge at
-    # pg = 0 (every PMOS fully on) and at the guard's hand-over without gmin or source stepping,
-    # which the log check refuses: a converged Newton point is a true solution of the circuit.
-    lines += [".options gmin=1e-15 abstol=1e-15 itl1=500 itl2=500", ""]
+    # gmin and abstol set the 10 pA floor; itl1 gives Newton enough iterations for the start-up deck's
+    # operating point at t = 0 (supply at 0 V) to converge without the gmin stepping that the log check
+    # refuses; the sweep deck solves no operating point (uic)
+    lines += [".options gmin=1e-15 abstol=1e-15 itl1=500", ""]
     return lines
 
 

@@ -19,8 +19,8 @@ transient continues each point from the last. The run starts from rest (uic: no 
 nodes that no source holds at 0 V), ramps the supply up over T_PRE/2 with pg held at 0 V, then
 moves pg by one step every T_PER_STEP (0.1 s) up to vdd and back down; `linearize` reads it back on
 the step grid. The displacement current of pg's capacitance, C*dV/dt, is about 0.15 pA for 15 pF,
-far below the 10 pA floor. Each run stops after POINTS_FACTOR times its least number of timepoints, so a circuit that
-oscillates ends the run by count.
+far below the 10 pA floor. Each run stops after POINTS_FACTOR times its least number of timepoints,
+so a circuit that oscillates ends the run by count.
 
 Usage (from the project's root, as the sign-off command runs it):
 

@@ -45,9 +45,10 @@ Pins: `vdd vss trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1` (`spice/pb_top.s
 ## Results
 
 All figures are from the schematic (`spice/pb_*.spice`, no layout yet), simulated in ngspice 45 with the
-kit's models, from one run of `signoff run signoff/pucker_bias.toml` (the configuration that CI runs) on
-2026-12-23 at commit 31a5125, whose sources this README describes; the benches are in `benches/` and
-`pucker_bias/`, the per-corner values in that run's `build/signoff/pucker_bias/spec/values.csv`.
+kit's models, from `.ci/run` (which runs `signoff run signoff/pucker_bias.toml`) on a clean clone of
+commit ee7d257 on 2026-12-23; an earlier run at commit 31a5125 gave the same values to the last digit.
+The benches are in `benches/` and `pucker_bias/`; the per-corner values are in the run's
+`build/signoff/pucker_bias/spec/values.csv`.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.95 V, 125 C, res
 and cap low). Outputs held at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, code 8 unless stated.
 

@@ -99,7 +99,4 @@ XS0 n4 trim0 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=46.4 as=46.4 
 *     (a little over I/4: its drain sits near vdd-0.7 V, M1's near 0.1 V).
 XMcp icopy ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* --- estimated wire loads on the nets that leave the block (about 30 um of metal each)
-Cw_pg pg vss 10f
-Cw_icopy icopy vss 5f
 .ends pb_core

@@ -83,6 +83,4 @@ XIn cg h vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * held at vss its drain current at ff_hot is about 20 pA (5 pA of it channel), far below 0.1% of the
 * core branch
 XMk kick cg vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* estimated wire load of the kick route to pg
-Cwk kick vss 5f
 .ends pb_guard

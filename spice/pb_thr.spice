@@ -8,17 +8,17 @@
 * the plain schematic.
 * Block current = resistor branch + ithr, about 2 x ithr (<= 2 uA).
 
-.subckt pb_thr vdd vss ithr rx_lscale=1
+.subckt pb_thr vdd vss ithr
 * Rx: eight equal series bodies (one interdigitated string in layout); w=0.35 is the narrowest standard
 * width (highest ohms per um); 54.75 um each centres ithr in the band in log terms at ss_cold and ff_hot
-XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l={54.75*rx_lscale}
-XR2 r1 r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l={54.75*rx_lscale}
-XR3 r2 r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l={54.75*rx_lscale}
-XR4 r3 r4 vss sky130_fd_pr__res_xhigh_po w=0.35 l={54.75*rx_lscale}
-XR5 r4 r5 vss sky130_fd_pr__res_xhigh_po w=0.35 l={54.75*rx_lscale}
-XR6 r5 r6 vss sky130_fd_pr__res_xhigh_po w=0.35 l={54.75*rx_lscale}
-XR7 r6 r7 vss sky130_fd_pr__res_xhigh_po w=0.35 l={54.75*rx_lscale}
-XR8 r7 nd vss sky130_fd_pr__res_xhigh_po w=0.35 l={54.75*rx_lscale}
+XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=54.75
+XR2 r1 r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=54.75
+XR3 r2 r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=54.75
+XR4 r3 r4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=54.75
+XR5 r4 r5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=54.75
+XR6 r5 r6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=54.75
+XR7 r6 r7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=54.75
+XR8 r7 nd vss sky130_fd_pr__res_xhigh_po w=0.35 l=54.75
 * diode: low-Vt and weak inversion (W/L 2.5 at 0.5 uA) keeps Vgs at 0.34 to 0.47 V, so that vdd - Vgs,
 * and with it ithr, spreads least over the corners; L=8 for matching with the output device
 XMd nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -10,7 +10,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := loopbreak loopbreak_schematic ramp_fast ramp_slow release_high release_low trim \
            psrr leak fvf_step mismatch supply
 
-.PHONY: all check test signoff sim crossings clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+.PHONY: all check test signoff sim crossings layout clean
 
 all: check
 
@@ -20,7 +23,15 @@ test:
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-check: test signoff
+check: test layout signoff
+
+layout: $(LAYOUTS)
+
+# each script writes build/layout/CELL.gds, relative to the project's root
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
 
 sim:
 	@set -e; for b in $(BENCHES); do signoff sim signoff/pucker_bias.toml $$b --corner tt; done

@@ -15,8 +15,8 @@ at rest must sit on a crossing that the slope sign calls stable.
 The sweep is a quasi-static transient, not a .dc sweep: under the sign-off command's HSPICE
 compatibility mode (ngbehavior=hsa) ngspice solves every .dc point as a fresh operating point (gmin
 stepping included), so a .dc sweep would neither follow one branch nor pass the log check, while a
-transient continues each point from the last. The run starts from rest (uic: no operating point,
-nodes that no source holds at 0 V), ramps the supply up over T_PRE/2 with pg held at 0 V, then
+transient continues each point from the last. Both runs, the sweep and the start-up, start from rest
+(uic: no operating point, nodes that no source holds at 0 V). The sweep ramps the supply up over T_PRE/2 with pg held at 0 V, then
 moves pg by one step every T_PER_STEP (0.1 s) up to vdd and back down; `linearize` reads it back on
 the step grid. The displacement current of pg's capacitance, C*dV/dt, is about 0.15 pA for 15 pF,
 far below the 10 pA floor. Each run stops after POINTS_FACTOR times its least number of timepoints,
@@ -54,6 +54,7 @@ REST_TOL = 10e-3            # V, pg may move this much over the last 10 us and s
 SUPPLY_TOL = 1e-3           # V, the deck's supply source against --vdd
 T_STOP = 200e-6             # s, start-up transient length
 T_RAMP = 1e-6               # s, supply ramp 0 to vdd
+T_FIRST = 1e-9              # s, latest first point of the start-up: a run from rest keeps no t = 0 point
 T_WINDOW = 10e-6            # s, pg is averaged over the last 10 us
 T_MAX_STEP = 50e-9          # s, at least 200 points in the averaging window
 T_PER_STEP = 0.1            # s of simulated time per sweep step: quasi-static (see the docstring)
@@ -183,9 +184,9 @@ def resting_pg(t, v, vdd, vsup):
         raise LoopBreakError("start-up: a point is not finite (NaN or inf)")
     if np.any(np.diff(t) <= 0):
         raise LoopBreakError("start-up: time is not monotonic")
-    if abs(t[0]) > 1e-12 or abs(t[-1] - T_STOP) > 1e-9:
-        raise LoopBreakError(f"start-up runs from {t[0] * 1e6:.3f} us to {t[-1] * 1e6:.3f} us, "
-                             f"not 0 to {T_STOP * 1e6:.0f} us")
+    if not 0 <= t[0] <= T_FIRST or abs(t[-1] - T_STOP) > 1e-9:
+        raise LoopBreakError(f"start-up runs from {t[0] * 1e9:.3f} ns to {t[-1] * 1e6:.3f} us, "
+                             f"not from {T_FIRST * 1e9:.0f} ns or less to {T_STOP * 1e6:.0f} us")
     if abs(vsup[-1] - vdd) > SUPPLY_TOL:
         raise LoopBreakError(f"start-up: supply ends at {vsup[-1]:.4f} V, not at vdd {vdd:.4f} V")
     t0 = T_STOP - T_WINDOW
@@ -240,10 +241,9 @@ def _common(header, leaves, top, code, supply):
               "* each output held at 0.9 V through its line"]
     for p in OUTPUTS:
         lines += [f"Rline_{p} {p} hold_{p} 1k", f"Cline_{p} {p} 0 2p", f"Vhold_{p} hold_{p} 0 dc 0.9"]
-    # gmin and abstol set the 10 pA floor; itl1 gives Newton enough iterations for the start-up deck's
-    # operating point at t = 0 (supply at 0 V) to converge without the gmin stepping that the log check
-    # refuses; the sweep deck solves no operating point (uic)
-    lines += [".options gmin=1e-15 abstol=1e-15 itl1=500", ""]
+    # gmin and abstol set the 10 pA floor. Neither deck solves an operating point (uic): at t = 0 the
+    # supply is at 0 V, and that point can need gmin stepping at cold corners, which the log check refuses.
+    lines += [".options gmin=1e-15 abstol=1e-15", ""]
     return lines
 
 
@@ -275,7 +275,7 @@ def write_decks(folder, header, leaves, top, code, vdd, step):
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save v(xdut.pg) v(vsup)",
              f"stop after {POINTS_FACTOR * round(T_STOP / T_MAX_STEP)}",
-             f"tran 10n {T_STOP:g} 0 {T_MAX_STEP:g}",
+             f"tran 10n {T_STOP:g} 0 {T_MAX_STEP:g} uic",
              f"wrdata {tag}_startup.dat v(xdut.pg) v(vsup)",
              ".endc", ".end"]
     paths = folder / f"{tag}_sweep.sp", folder / f"{tag}_startup.sp"

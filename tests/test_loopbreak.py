@@ -229,6 +229,9 @@ def test_startup_truncated_or_wrong_supply_fails():
     t = np.linspace(0.0, 150e-6, 1501)
     with pytest.raises(LoopBreakError, match="to 150.000 us"):
         lb.resting_pg(t, np.full_like(t, 0.86), VDD, np.full_like(t, VDD))
+    t = np.linspace(5e-9, 200e-6, 2001)                       # the first 5 ns missing
+    with pytest.raises(LoopBreakError, match="from 5.000 ns"):
+        lb.resting_pg(t, np.full_like(t, 0.86), VDD, np.full_like(t, VDD))
     t = np.linspace(0.0, 200e-6, 2001)
     with pytest.raises(LoopBreakError, match="supply ends at 1.8000 V, not at vdd 1.9500 V"):
         lb.resting_pg(t, np.full_like(t, 0.86), 1.95, np.full_like(t, 1.8))
@@ -323,7 +326,7 @@ def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
     # 4000 for the start-up at its largest step)
     assert "stop after 19550\n" in s and "stop after 20000\n" in t
     assert "Vsup vsup 0 pwl(0 0 0.5 {vdd})\n" in s and "Vsup vsup 0 pwl(0 0 1e-06 {vdd})\n" in t
-    assert "tran 10n 0.0002 0 5e-08" in t
+    assert "tran 10n 0.0002 0 5e-08 uic\n" in t
     for d in (s, t):
         assert "Rsup vsup vdd 1\n" in d and ".options gmin=1e-15 abstol=1e-15" in d
         assert "set num_threads=1" in d
@@ -385,6 +388,20 @@ def test_end_to_end_gmin_stepping_in_the_log_prints_no_figure(tmp_path):
     r = run_driver(tmp_path, "--vdd", "1.8", "--codes", "8", header="toy_header_noopiter.spice")
     assert r.returncode == 1 and figures(r.stdout) == []
     assert "lb_code08_sweep.log line" in r.stdout and "shows gmin stepping" in r.stdout
+
+
+def test_startup_deck_starts_from_rest(tmp_path):
+    # the toy's operating point at t = 0 holds pg at 1 V; from rest it starts at 0 V and rises as 1 - exp(-t/1 us)
+    top = tmp_path / "top.spice"
+    top.write_text((CASES / "toy_top.spice").read_text())
+    _, start = lb.write_decks(tmp_path, CASES / "toy_header.spice", [CASES / "toy_leaves_biased.spice"],
+                              top, 8, VDD, STEP)
+    lb.run_ngspice(start, 120)
+    d = lb.read_table(tmp_path / "lb_code08_startup.dat", lb.START_COLUMNS)
+    t, pg = d["time"], d["v(xdut.pg)"]
+    assert t[0] <= lb.T_FIRST and pg[0] < 1e-3
+    assert np.interp(1e-6, t, pg) == pytest.approx(1 - np.exp(-1), abs=0.02)
+    assert pg[-1] == pytest.approx(1.0, abs=1e-3)
 
 
 def test_end_to_end_wrong_vdd_prints_no_figure(tmp_path):

@@ -1,10 +1,5 @@
-# pucker-bias: build, check and simulate.
-#   make check     the test command: pytest, then `signoff run` on each configuration in signoff/
-#   make sim       the whole circuit at tt: every bench of signoff/pucker_bias.toml, with its figures
-#   make crossings the one-off corners outside CI (not built yet: see signoff/pending)
-# The sign-off command (`signoff`) is a tool this project needs; only SIGNOFF PASS is signed off.
-
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := loopbreak loopbreak_schematic ramp_fast ramp_slow release_high release_low trim \
@@ -36,13 +31,19 @@ build/layout/%.gds: layout/%.tcl
 sim:
 	@set -e; for b in $(BENCHES); do signoff sim signoff/pucker_bias.toml $$b --corner tt; done
 
-# The crossings the specification's ranges allow, run once before the corners count as closed,
-# results and failures recorded in docs/records/: ss at 125 C and 1.7 V; ff at -40 C and 1.7 V;
-# tt with res high and with res low; ff at 125 C and 1.7 V; ss with res low at 125 C and 1.7 V;
-# ff with res high at -40 C and 1.95 V; loop-break and ramp_fast at codes 0 and 15; pb_thr and
-# pb_guard with res_xhigh_po's length scaled by 1.18 at ss_cold and 0.80 at ff_hot.
-crossings:
-	@echo "make crossings: not built yet (listed in signoff/pending)"; exit 1
+# one-off crossings outside CI, recorded in doc/records/crossings.md: the whole scratch configuration,
+# then psrr at each corner's trimmed code (the trim bench's best code at 27 C)
+CROSSINGS := benches/crossings.toml
+crossings: layout
+	@mkdir -p build/crossings
+	-signoff run $(CROSSINGS) > build/crossings/run.txt 2>&1
+	@tail -2 build/crossings/run.txt
+	@set -e; for d in build/signoff/crossings/spec/trim/*_temp_27; do \
+	  c=$$(basename $$d _temp_27); \
+	  code=$$(sed -n 's/^best code \([0-9]*\):.*/\1/p' $$d/command.log); \
+	  test -n "$$code" || { echo "crossings: no trimmed code at $$c"; exit 1; }; \
+	  signoff sim $(CROSSINGS) psrr_code --corner $$c --at trim_code=$$code | head -1; \
+	done | tee build/crossings/psrr_trimmed.txt
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,12 +1,5 @@
-fvf_step: stability of the guard's flipped-voltage-follower loops, trim code 8
-* A current step of 5% of the active follower's input current, 1 ns edge, into that follower's input
-* node (the shunt gate: high impedance, so the step moves it by millivolts): sgc, the copy side, in
-* normal operation; sgt, the threshold side, in the rescue state (pg held at vdd through 1 ohm). The
-* active follower's input current is the guard's copy of icopy (1:1) in normal operation and of
-* ithr (3:4) in rescue (spice/pb_guard.spice); icopy and ithr are read at the guard's ports, so this
-* deck joins the five leaf blocks as spice/pb_top.spice does. Tolerances are tightened here
-* (reltol 1e-5, vntol 1e-9); no value unless the settled change exceeds 100 x vntol.
-* overshoot_pct: 100 * (peak - settled) / (settled - before), the worst of the two states.
+fvf_step: guard follower loops, 5% current step into the active input node
+* icopy and ithr are read at the guard's ports, so the leaves are joined here as in pb_top
 .include $ROOT/benches/fixture.spice
 xcore vdd 0 trim0 trim1 trim2 trim3 pg icopy pb_core
 xthr vdd 0 ithr pb_thr
@@ -19,10 +12,10 @@ Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
-* the rescue state: pg held at vdd (Rhold is 1 Tohm in normal operation, 1 ohm in rescue)
+* rescue hold of pg
 Vhold hold 0 dc {vdd}
 Rhold hold pg 1e12
-* the step: a unit step at 2 us (1 ns edge) into a transconductor whose gain is the step in amperes
+* current step at 2 us, gain set per state
 Vu ustep 0 pwl(0 0 2u 0 2.001u 1)
 Gc 0 xguard.sgc ustep 0 0
 Gt 0 xguard.sgt ustep 0 0
@@ -31,7 +24,7 @@ Gt 0 xguard.sgt ustep 0 0
 set num_threads=1
 let worst = -1e9
 let valid = 0
-* --- normal operation: step into sgc
+* normal operation, step into sgc
 op
 let ic = abs(i(xguard:icopy))
 let step = 0.05*ic
@@ -56,7 +49,7 @@ if abs(dv) > 1e-7
 else
   echo "normal: settled change $&dv V is not above 100 x vntol: no value"
 end
-* --- rescue: pg held at vdd, step into sgt
+* rescue, pg at vdd, step into sgt
 alter @gc[gain] = 0
 alter @rhold[resistance] = 1
 op

@@ -1,9 +1,5 @@
-leak: the guard's corrective transistor in normal operation, as a share of the core current, code 8
-* ngspice reads a port current only for an instance at the deck's top level, so this deck joins the
-* five leaf blocks as spice/pb_top.spice does (kick on pg) instead of instantiating pb_top.
-* Power-up from a 1 us ramp, 60 us to settle; leak_pct = 100 * I(kick, into the guard) / I(core
-* branch), the core branch current being half of the core's own supply current (two branches; its
-* icopy is drawn from the guard, not from vdd). Averaged over the last 5 us.
+leak: corrective drain current over the core branch current, trim code 8
+* ngspice reads a port current only for an instance at the deck's top, so the leaves are joined here as in pb_top
 .include $ROOT/benches/fixture.spice
 xcore vdd 0 trim0 trim1 trim2 trim3 pg icopy pb_core
 xthr vdd 0 ithr pb_thr

@@ -1,6 +1,4 @@
-mismatch: output matching of pucker-bias, one mismatch sample a run, trim code 8
-* The sign-off command runs this deck once for each fixed seed, with the kit's mismatch switched on.
-* Operating point (unique: the guard), then 100*(I0-I1)/mean for the two sinks and the two sources.
+mismatch: output pair matching, one mismatch sample a run, trim code 8
 .include $ROOT/spice/pb_top.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top

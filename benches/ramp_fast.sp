@@ -1,8 +1,4 @@
-ramp_fast: power-up of pucker-bias from a 1 us supply ramp, trim code 8
-* The operating point (.op, with ngspice's own gmin and source stepping) gives each output's
-* reference; the guard leaves the macro one operating point, so that reference is the A point.
-* Then the supply ramps 0 to vdd in 1 us and the run goes on 100 us after the ramp ends.
-* Figures (benches/settle.ctl): settle_us, iout_min_ua, iout_max_ua.
+ramp_fast: power-up from a 1 us supply ramp, trim code 8
 .include $ROOT/spice/pb_top.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top

@@ -1,9 +1,4 @@
-release_high: the core node pg forced to the upper rail and released, trim code 8
-* Power-up from a 1 us ramp; at 50 us a kit PMOS (pfet_01v8, W=20 L=0.15) pulls
-* xdut.pg to vdd, its gate driven with 1 ns edges, for 5 us; then it lets go. With pg at vdd the
-* core is in its dead state; the guard must bring it back.
-* References: each output at 49 us, before the event. settle_us counts from the release at 55 us.
-* Figures (benches/settle.ctl): settle_us, iout_min_ua, iout_max_ua.
+release_high: pg forced to vdd for 5 us and released, trim code 8
 .include $ROOT/spice/pb_top.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
@@ -12,7 +7,7 @@ Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
-* force switch: gate low (on) from 50 us to 55 us, high (off) otherwise
+* force switch, on from 50 to 55 us
 Bfg fgd 0 V=v(vdd)*v(fctl)
 Vfctl fctl 0 pwl(0 1 50u 1 50.001u 0 55u 0 55.001u 1)
 Rfg fgd fg 100

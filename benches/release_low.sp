@@ -1,9 +1,4 @@
-release_low: the core node pg forced to the lower rail and released, trim code 8
-* Power-up from a 1 us ramp; at 50 us a kit NMOS (nfet_01v8, W=20 L=0.15) pulls
-* xdut.pg to vss, its gate driven with 1 ns edges, for 5 us; then it lets go. With pg at vss the
-* core carries its largest current; the loop must come back to A.
-* References: each output at 49 us, before the event. settle_us counts from the release at 55 us.
-* Figures (benches/settle.ctl): settle_us, iout_min_ua, iout_max_ua.
+release_low: pg forced to vss for 5 us and released, trim code 8
 .include $ROOT/spice/pb_top.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
@@ -12,7 +7,7 @@ Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
-* force switch: gate high (on) from 50 us to 55 us, low (off) otherwise
+* force switch, on from 50 to 55 us
 Bfg fgd 0 V=v(vdd)*v(fctl)
 Vfctl fctl 0 pwl(0 0 50u 0 50.001u 1 55u 1 55.001u 0)
 Rfg fgd fg 100

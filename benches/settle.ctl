@@ -1,11 +1,4 @@
-* settle.ctl: the settle measurement shared by ramp_fast, ramp_slow, release_high and release_low
-* (ngspice control language, included inside a deck's .control block after its transient).
-* Expects in the current (transient) plot: rr0..rr3, each output's reference current (A, positive,
-* from an independent source: the .op for ramps, the value before the event for releases), and
-* tev, the time of the event (ramp end or release).
-* Prints settle_us: the last time after tev that any output lies outside 2% of its reference, 0 if
-* never; and no value when any output ends the run more than 2% from its reference (the run ended
-* at another point). Prints iout_min_ua and iout_max_ua, the outputs at the end of the run.
+* the deck sets rr0..rr3 (reference currents) and tev (event time)
 let a0 = -i(vl_isnk0)
 let a1 = -i(vl_isnk1)
 let a2 = i(vl_isrc0)

@@ -1,6 +1,4 @@
-supply: idle supply current of pucker-bias, trim code 8, from a settled transient
-* Power-up from a 1 us ramp, then 60 us to settle; iq_ua is I(vdd) less the two sourced outputs,
-* averaged over the last 5 us. The sunk outputs draw their current from the 0.9 V sources, not vdd.
+supply: idle supply current less the sourced outputs, trim code 8
 .include $ROOT/spice/pb_top.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top

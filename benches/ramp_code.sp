@@ -1,0 +1,37 @@
+ramp_code: power-up from a 1 us supply ramp at trim code {trim_code}
+.include $ROOT/spice/pb_top.spice
+.include $ROOT/benches/fixture.spice
+xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
+.param b0={trim_code-2*floor(trim_code/2)} b1={floor(trim_code/2)-2*floor(trim_code/4)}
+.param b2={floor(trim_code/4)-2*floor(trim_code/8)} b3={floor(trim_code/8)}
+Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
+Vc0 c0 0 {b0}
+Vc1 c1 0 {b1}
+Vc2 c2 0 {b2}
+Vc3 c3 0 {b3}
+.control
+set num_threads=1
+save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) v(xdut.pg) v(c0) v(c1) v(c2) v(c3)
+
+* references from the operating point
+op
+let x = -i(vl_isnk0)
+set r0v = "$&x"
+let x = -i(vl_isnk1)
+set r1v = "$&x"
+let x = i(vl_isrc0)
+set r2v = "$&x"
+let x = i(vl_isrc1)
+set r3v = "$&x"
+let code = 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)
+echo "operating point: pg at $&v(xdut.pg) V, code $&code"
+
+tran 10n 101u 0 100n
+let rr0 = $r0v
+let rr1 = $r1v
+let rr2 = $r2v
+let rr3 = $r3v
+let tev = 1u
+.include $ROOT/benches/settle.ctl
+.endc
+.end

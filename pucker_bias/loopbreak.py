@@ -232,7 +232,8 @@ def sweep_step(vdd, step_max=STEP_DEFAULT):
 
 
 def _common(header, leaves, top, code, supply):
-    trims = [f"Vtrim{b} trim{b} 0 dc {'{vdd}' if code >> b & 1 else '0'}" for b in range(4)]
+    # a trim pin set high follows the supply, as the register's output does
+    trims = [f"Vtrim{b} trim{b} 0 {supply if code >> b & 1 else 'dc 0'}" for b in range(4)]
     lines = [f".include {header}"]
     lines += [f".include {f}" for f in leaves]
     lines += [f".include {top}", "",

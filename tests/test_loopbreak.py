@@ -317,8 +317,9 @@ def test_sweep_step_divides_the_range():
 def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
     sweep, start = lb.write_decks(tmp_path, "/h.spice", ["/leaf.spice"], "/top.spice", 5, 1.95, 1e-3)
     s, t = sweep.read_text(), start.read_text()
-    for b, level in enumerate(["{vdd}", "0", "{vdd}", "0"]):   # 5 = 0101: trim0 and trim2 high
-        assert f"Vtrim{b} trim{b} 0 dc {level}\n" in s and f"Vtrim{b} trim{b} 0 dc {level}\n" in t
+    for b, high in enumerate([True, False, True, False]):      # 5 = 0101: trim0 and trim2 high
+        assert f"Vtrim{b} trim{b} 0 {'pwl(0 0 0.5 {vdd})' if high else 'dc 0'}\n" in s
+        assert f"Vtrim{b} trim{b} 0 {'pwl(0 0 1e-06 {vdd})' if high else 'dc 0'}\n" in t
     assert s.index("/h.spice") < s.index("/leaf.spice") < s.index("/top.spice")
     assert "Vbrk xdut.pg 0 pwl(0 0 1 0 196 1.95 391 0)\n" in s and "Vbrk" not in t
     assert "tran 0.1 391 0 0.1 uic\n" in s and "linearize v(xdut.pg) i(vbrk)" in s

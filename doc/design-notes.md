@@ -116,3 +116,9 @@ about 0.15 pA against the 10 pA floor. About 6 s a code.
 oscillates at ss_cold and the transient took microsecond steps for hours of simulated time. Fix: each
 run stops after five times its least number of timepoints (ngspice `stop after`), which the log check
 reports.
+
+**The sweep stopped at its first timepoint at ff, -40 C, 1.7 V, code 8** (crossings run, schematic):
+"Timestep too small" at 1 ms on the core's NMOS gate line. From rest, the set trim pins were held at vdd
+while the supply still sat at 0 V. Fix: a trim pin set high follows the supply's own ramp in both
+decks, as the register's output does. The same run then gives one stable crossing at codes 0, 8 and 15.
+

@@ -14,14 +14,16 @@ Rsup vsup vdd 1
 
 .control
 set num_threads=1
-save i(vm) v(ithr) v(xdut.nd)
+save i(vm) i(vsup) v(ithr) v(xdut.nd)
 * transient from rest: res_xhigh_po can give a false operating point
 tran 10n 20u 0 100n
 meas tran ithr_a avg i(vm) from=18u to=20u
 meas tran ithr_10u find i(vm) at=10u
+meas tran isup_a avg i(vsup) from=18u to=20u
 meas tran vnd find v(xdut.nd) at=20u
 meas tran vithr find v(ithr) at=20u
-echo "nd at $&vnd V, ithr pin at $&vithr V, ithr at 10 us $&ithr_10u A"
+let ibranch = -isup_a - ithr_a
+echo "nd at $&vnd V, ithr pin at $&vithr V, ithr at 10 us $&ithr_10u A, resistor branch $&ibranch A"
 let ithr_ua = 1e6*ithr_a
 print ithr_ua
 .endc

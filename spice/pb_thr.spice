@@ -1,7 +1,7 @@
 .subckt pb_thr vdd vss ithr
-* threshold resistor
-XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2 $ narrowest width, most ohms per um
-XR2 r1 r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2 $ l centres ithr in its band
+* threshold resistor, one array
+XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2 $ narrowest width; l centres ithr in its band
+XR2 r1 r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2
 XR3 r2 r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2
 XR4 r3 r4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2
 XR5 r4 r5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2
@@ -10,6 +10,6 @@ XR7 r6 r7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2
 XR8 r7 nd vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2
 
 * diode and copy
-XMd nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt in weak inversion: least Vgs spread
-XMo ithr nd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 copy; 160 um2 for about 1% error
+XMd nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt, weak inversion: least Vgs spread; l=8 to match Mo
+XMo ithr nd vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1 copy, least block current; 160 um2 for matching
 .ends pb_thr

@@ -82,6 +82,84 @@ state, about a third of the cases at block level). The point it reached was the 
 only to the project's own measurements, which refuse a log with gmin stepping: the loop-break driver
 and the trim search start their transients from rest or with more Newton iterations (itl1 500).
 
+### pb_thr layout
+
+pb_thr takes the guard's threshold from the supply, so it stays alive when the core is dead:
+ithr = (vdd - Vgs(Md)) / Rx, with Rx eight series bodies of res_xhigh_po at w=0.35 (the narrowest fixed
+width, most ohms per um), about 3.3 Mohm at the typical sheet resistance. Md is low-Vt in weak inversion
+(W/L 2.5), which keeps its Vgs low and its spread small, so that vdd - Vgs, and with it ithr, spreads
+least over the corners; L=8 is for matching with Mo. Mo is a 1:1 copy, the lowest block current for a
+given ithr. Its drain, the ithr pin, sits on the guard's PMOS diode 0.30 to 0.70 V below vdd, where Md
+sits at 0.34 to 0.47 V, so Mo carries 12 to 16% more than the resistor branch.
+
+| figure (bench thr_ithr, extracted) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ithr (uA); row ithr_band 0.35 to 0.68 | 0.481 | 0.360 | 0.664 |
+| Vgs of Md, node nd (V) | 0.413 | 0.474 | 0.342 |
+| vdd - V(ithr) (V) | 0.516 | 0.700 | 0.297 |
+| block current from vdd, resistor branch plus ithr (uA); budget 2 | 0.90 | 0.68 | 1.24 |
+
+The schematic gives the same ithr within 0.04% (0.481, 0.360, 0.664 uA).
+
+The layout (`layout/pb_thr.tcl`, 1,099 um2 against 4,000) is two groups in one column. The resistor
+array is the kit's res_xhigh_po_0p35 generator with ten bodies side by side in one guard ring. Bodies 1
+to 8 are the string, joined alternately at the two ends on metal1. Bodies 0 and 9 are dummies with both
+ends on the guard ring (vss), so LVS drops them as shorted. Md and Mo are one nfet_01v8_lvt row of eight
+fingers (w=5, l=8) with shared sources. Its four drain strips run Md, Mo, Mo, Md, a common centroid. Two
+fingers share each drain strip, so a pair of fingers is the finest interleave that a shared-diffusion
+row allows. The gates are contacted at the top only and joined by one metal1 bar, which Md's drains
+reach directly (the diode). The sources tie to the guard ring in local interconnect at the bottom, and
+Mo's two drains join under the row on metal1 and leave as ithr. The two guard rings overlap and are
+labelled vss. Ports vdd, vss and ithr are labelled on metal1 in the subcircuit's order, and nd is
+labelled too.
+
+Extracted capacitance (`signoff extract`, parasitics "c"): ithr 1.6 fF to vss, 2.6 fF to nd, none to
+vdd; vdd 0.7 fF to vss; nd 26 fF to vss.
+
+With pb_thr extracted in `signoff/pucker_bias.toml` and the other blocks on their schematics, the
+macro's start-up and loop-break are unchanged against the all-schematic runs (code 8 unless stated):
+
+| bench, figure | netlist of pb_thr | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ramp_fast, settle_us | extracted | 5.90 | 6.30 | 3.96 |
+| ramp_fast, settle_us | schematic | 5.89 | 6.28 | 3.86 |
+| ramp_fast, outputs (uA) | either | 10.074 to 10.075 | 7.360 to 7.361 | 14.573 to 14.574 |
+| loopbreak, crossings and stable, codes 0, 8, 15 | either | 1 and 1 | 1 and 1 | 1 and 1 |
+| loopbreak, crossing pg at code 8 (V) | either | 1.0352 | 0.8174 | 1.3077 |
+
+**ithr sat just over the band at ff_hot.** With 8 x 54.75 um, bench thr_ithr on the schematic gave
+0.493, 0.369 and 0.680 uA (tt, ss_cold, ff_hot): 0.6802 at ff_hot is over the row's 0.68, where the
+first cut's design-time deck had given 0.660. Fix: 8 x 56.2 um, which centres the simulated pair in log
+terms and leaves 2.4 to 2.8% to each end (table above).
+
+**A plain corner parameter does not reach res_xhigh_po.** The kit's parameter file defines the sheet
+resistance with a random term:
+
+```
+.param sw_sky130_fd_pr__res_xhigh_po_rs = {2000.0+corner_factor*300.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)
+```
+
+A corner with `params = {sw_sky130_fd_pr__res_xhigh_po_rs = 2714}` puts `.param ...=2714` after it in
+the run's deck, and ngspice 45 keeps the kit's definition: ithr did not move in the fifth digit, on the
+schematic or extracted, at ss_cold (2714) or ff_hot (1360). One-resistor decks show the cause. A later
+plain `.param` loses to an earlier one that holds a GAUSS term, and a later one that holds a GAUSS term
+wins. Fix: give the value as a string with a zero random term, which reaches both netlists:
+
+```
+params = {sw_sky130_fd_pr__res_xhigh_po_rs = "{2714} + 0*GAUSS(0,0.04,1)"}
+```
+
+| bench thr_ithr, ithr (uA) | ss_cold | ss_cold, rs 2714 | ff_hot | ff_hot, rs 1360 |
+|---|---|---|---|---|
+| schematic | 0.3600 | 0.3084 | 0.6640 | 0.8151 |
+| extracted | 0.3598 | 0.3083 | 0.6642 | 0.8154 |
+| plain numeric parameter, either netlist | | 0.360 (no change) | | 0.664 (no change) |
+
+ithr moves by 1/1.167 and 1/0.815 against the plain corner (sheet resistance 1.18x and 0.80x; the heads
+and Md's Vgs do not scale). The band with the coefficient applied, 0.30 to 0.86 uA, holds, with 0.308 uA
+at its low end and 0.815 uA at its high end. These runs are `signoff sim` of bench thr_ithr on a scratch
+configuration that adds the two corners; they are not rows.
+
 ## pb_casbias and pb_mirrors
 
 **The PMOS mismatch coefficient was the wrong flavour's.** The architecture sized the source outputs

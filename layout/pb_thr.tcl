@@ -21,7 +21,8 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
-# placement: Md and Mo in one row, the resistor array above it, guard rings overlapping
+# placement: Md and Mo in one row, the resistor array above it, guard rings overlapping;
+# offsets below are the generators' own geometry (bodies 0.83 um apart, diffusion strips 8.29 um)
 set l 56.2
 set hl [expr {$l / 2.0}]
 set mx 34.5
@@ -89,7 +90,9 @@ pin vdd 1 metal1 [expr {$xnd - 1.5}] [expr {$yvdd - 0.25}] [expr {$xnd - 1.0}] [
 rect mcon [expr {$mx + 16.0}] [expr {$my - 3.245}] [expr {$mx + 16.5}] [expr {$my - 3.015}]
 pin vss 2 metal1 [expr {$mx + 16.0}] [expr {$my - 3.9}] [expr {$mx + 16.5}] [expr {$my - 3.015}]
 pin ithr 3 metal1 [expr {$mx - 0.25}] [expr {$my - 3.9}] [expr {$mx + 0.25}] [expr {$my - 2.83}]
-box values [expr {round(($xnd - 0.115) * 200)}]i [expr {round(($my + 4.0) * 200)}]i [expr {round(($xnd + 0.115) * 200)}]i [expr {round(($my + 4.5) * 200)}]i
+
+# inner net named for the benches
+box values [expr {$xnd - 0.115}]um [expr {$my + 4.0}]um [expr {$xnd + 0.115}]um [expr {$my + 4.5}]um
 label nd c metal1
 
 select top cell

@@ -47,8 +47,11 @@ unit resistor went from l=2.6 to l=3.1 um; the macro then gives 10.07 uA (bench 
 
 ## pb_thr and pb_guard
 
-Block-level figures (design-time decks around pb_thr joined to pb_guard, icopy pulled by an ideal sink
-at each code's value, kick held by a source; schematic):
+Block-level figures of the first cut (design-time decks around pb_thr joined to pb_guard, icopy pulled
+by an ideal sink at each code's value, kick held by a source; schematic, with pb_thr's bodies at 54.75 um
+and the resistor's coefficient applied by scaling its length). pb_thr's bodies are now 56.2 um, which
+lowers ithr by about 2.4% at every corner (pb_thr layout, below); the guard's own figures on the drawn
+block are under pb_guard layout.
 
 | figure | tt | ss_cold | ff_hot | ss_cold, R x1.18 | ff_hot, R x0.80 |
 |---|---|---|---|---|---|
@@ -143,10 +146,11 @@ A corner with `params = {sw_sky130_fd_pr__res_xhigh_po_rs = 2714}` puts `.param 
 the run's deck, and ngspice 45 keeps the kit's definition: ithr did not move in the fifth digit, on the
 schematic or extracted, at ss_cold (2714) or ff_hot (1360). One-resistor decks show the cause. A later
 plain `.param` loses to an earlier one that holds a GAUSS term, and a later one that holds a GAUSS term
-wins. Fix: give the value as a string with a zero random term, which reaches both netlists:
+wins. Fix: give the value as a string in the kit's own form, random term included, which reaches both
+netlists (benches/crossings.toml):
 
 ```
-params = {sw_sky130_fd_pr__res_xhigh_po_rs = "{2714} + 0*GAUSS(0,0.04,1)"}
+params = {sw_sky130_fd_pr__res_xhigh_po_rs = "{2714.0} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.04,1)"}
 ```
 
 | bench thr_ithr, ithr (uA) | ss_cold | ss_cold, rs 2714 | ff_hot | ff_hot, rs 1360 |

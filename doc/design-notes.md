@@ -82,6 +82,113 @@ state, about a third of the cases at block level). The point it reached was the 
 only to the project's own measurements, which refuse a log with gmin stepping: the loop-break driver
 and the trim search start their transients from rest or with more Newton iterations (itl1 500).
 
+### pb_guard layout
+
+The guard follows the corrective circuit built on a winner-take-all cell in "Multiple operating
+points in a square-root domain first-order filter", Section 4.1. Two NMOS flipped voltage followers
+(followers Mac and Mat, shunts Mbc and Mbt) share their low-impedance node a. The side with the larger
+input current wins: its shunt carries both currents, and the losing shunt's gate falls to about V(a),
+below its threshold. The copy side's input is 1 x icopy (four PMOS units off a four-unit diode) and the
+threshold side's 3/4 x ithr (three units off four), so the threshold side wins below icopy = 0.75 x
+ithr, a dead or nearly dead core, and the copy side wins with about 2.5 times margin at the lowest core
+current (ss_cold, code 0, icopy about 0.7 uA). The PMOS unit is pfet_01v8_lvt w=2 l=4: low Vt for
+headroom at 1.7 V, long L for copy accuracy over 0.9 V of drain swing. The icopy diode's four units
+carry 0.7 to 2.3 uA at a Vsg of 0.45 V (ff_hot) to 0.8 V (ss_cold), which leaves at least 0.9 V for the
+core's NMOS copy.
+
+The follower gates vb come from a vss-referred replica, a regular-Vt diode (W/L 0.1) fed with ithr/2,
+not from vdd. The followers are low-Vt, so the threshold step between the two flavours (about 0.11 V
+at matched size, nearly the same at every corner) and their weak-inversion offset put node a 0.11 to
+0.23 V above vss, and the losing shunt, regular-Vt, is off at every corner. A MOS capacitor of about
+0.5 pF holds vb while a moves. The rail-to-rail stage compares Mh, a copy of the threshold side's
+shunt (3/4 x ithr in rescue, nanoamperes in normal operation), with ithr/4 from one PMOS unit at node
+h; an inverter drives the corrective gate cg to vss in normal operation and to vdd in rescue. The
+corrective Mk (W/L 1/8) gives about 18 uA at ss_cold with its gate at vdd and kick at 0.9 V, against
+the 5 uA needed; with its gate at vss it leaks about 20 pA at ff_hot, 5 pA of it through the channel.
+Each follower loop has a MIM capacitor (16 x 16 um, about 0.53 pF) across its shunt. Unlike a
+capacitor to vss, it does not hang on node a through the losing follower, which sits in triode. The
+shunts are small (2/2) so that their gate capacitance stays well below it, which keeps the
+non-dominant pole near gm_b/(C_a + C_sg) high.
+
+`layout/pb_guard.tcl` places the kit's generators and draws every wire. The two PMOS rows share one
+n-well inside an n-tap ring. Row A holds the icopy diode (d) and the copy side (c) in the pattern
+dum d c c d d c c d dum, a common centroid. Row B holds the ithr diode (t), the threshold side (s),
+the replica feed (r) and the h feed in dum t s r t s h t r s t dum; each group is mirrored about the
+row's centre except the pair that one s unit shares with the h unit, which puts the s group's
+centroid 0.17 of a pitch off the diode's. The dummies have gate, drain and source at vdd. Row A's gates
+are contacted on top and row B's at the bottom, so both rows drain into one channel between them,
+where each unit's letter picks its metal2 track (c sgc, s sgt, r vb, h h). The sources drop through one
+mcon each onto the channel's tap strip, which carries no metal1, so drains cross it. The followers and
+shunts sit in one row mirrored about node a (Mac, Mbc, axis, Mbt, Mat, with the shunts' drains on the
+axis). The replica, its decoupling, Mh, the inverter's NMOS and Mk sit in a second row, and one p-tap
+ring holds both rows. The inverter's PMOS sits at the end of row A. The two MIM capacitors sit side by
+side under the pair, mirrored about the same axis, with their bottom plates joined there; their top
+plates are reached on metal4. Nets leave the channels on metal3 trunks.
+
+| figure (run) | value |
+|---|---|
+| cell area, budget 5,000 um2 (`signoff run signoff/pb_guard.toml`) | 2,997 um2 (68.0 x 44.1 um) |
+| LVS (same run) | 30 devices and 5 ports match; the four dummies drop out, XCvb's two fingers merge into w=8 |
+| extracted wiring capacitance (same run) | 259 fF |
+
+Extracted wiring capacitance of each labelled net (`signoff extract signoff/pb_guard.toml pb_guard`,
+build/extracted/pb_guard.spice; device junctions are in the device models, not here):
+
+| net | to vss (fF) | to vdd (fF) |
+|---|---|---|
+| icopy | 0.4 | 14.2 |
+| ithr | 0.6 | 17.6 |
+| kick | 0.1 | 0 |
+| sgc, sgt | 4.3, 4.5 | 2.8, 3.9 |
+| a | 14.2 | 0 |
+| vb | 12.7 | 2.4 |
+| h, cg | 2.5, 5.3 | 2.9, 1.7 |
+
+kick adds 0.1 fF of its own wiring to pg's 5 fF budget to vss. Besides these, a has 24 fF of
+wiring to each of sgc and sgt, in parallel with the MIM capacitors.
+
+Figures on the extracted guard (layout key in `signoff/pucker_bias.toml`, `parasitics = "c"`, the other
+four blocks schematic) against the schematic, from `signoff sim ... --corner tt,ss_cold,ff_hot`:
+
+| bench, figure | netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| guard_decide (block alone), icopy/ithr at switch-over, up / down | extracted | 0.776 / 0.767 | 0.777 / 0.768 | 0.777 / 0.768 |
+| | schematic | 0.776 / 0.768 | 0.776 / 0.769 | 0.776 / 0.769 |
+| guard_decide, V(a) normal / rescue (V) | both | 0.162 / 0.191 | 0.147 / 0.172 | 0.183 / 0.218 |
+| fvf_step, overshoot_pct, worst state (rescue) | extracted | 9.47 | 8.89 | 9.60 |
+| | schematic | 6.33 | 5.90 | 6.35 |
+| leak, leak_pct | extracted | 2.27e-5 | 2.26e-5 | 2.67e-4 |
+| | schematic | 2.35e-5 | 2.33e-5 | 2.69e-4 |
+| release_high, settle_us | extracted | 5.48 | 5.47 | 5.05 |
+| | schematic | 5.34 | 5.22 | 5.02 |
+| loopbreak, crossings and stable, codes 0, 8, 15 | extracted | 1, 1 | 1, 1 | 1, 1 |
+| loopbreak_schematic | schematic | 1, 1 | 1, 1 | 1, 1 |
+
+In guard_decide, icopy rises from 0.2 to 1.6 x ithr (ithr 0.5 uA) in 1.6 ms and falls back; the gap
+between up and down is the stage's lag, not hysteresis, since a sweep four times faster widened it 3.7
+times. The loop-break crossings sit at the same pg as on the schematic, to the printed 0.1 mV. The corrective's
+gate in normal operation is 8 nV (tt), 6 nV (ss_cold) and 71 nV (ff_hot), on both netlists.
+
+**The extracted follower loops overshoot more.** fvf_step's rescue state goes from 6.3% to 9.5% at tt.
+The MIM bottom plates put 14 fF to the substrate on node a. With only that capacitor removed from the
+extracted netlist, the rescue state gives 7.1% (plain ngspice run of the bench's deck at tt). It stays
+inside the 20% row, and the plates stay on a, since on sgc and sgt the same capacitance would load
+the followers' high-impedance inputs.
+
+**Metal3 came too close to the MIM capacitors.** The first route ended the sgc and sgt trunks 0.4 um
+above the bottom plates; the kit's rules want 1.34 um from a capacitor to unrelated metal3 (capm.11)
+and 1.2 um from a bottom plate (capm.2b_a). Fix: the trunks end 1.6 um above the plates and reach the
+top plates on metal4.
+
+**A failed script left the previous GDS in place.** A Tcl error stopped the script before it wrote,
+Magic still exited 0, and `make layout` passed on the old build/layout/pb_guard.gds. Fix: the script
+deletes its GDS first, so a failed run leaves none and the Makefile's size test stops the build.
+
+**A planted schematic fault of the guard no longer reaches the extracted rows.** With the layout key
+set, `loopbreak` simulates the guard extracted from the GDS, so the schematic slip
+corrective_pmos_to_vdd leaves it at one crossing (tt, run in a patched copy). The schematic loop-break
+sees it: 3 crossings, 2 stable, at tt.
+
 ## pb_casbias and pb_mirrors
 
 **The PMOS mismatch coefficient was the wrong flavour's.** The architecture sized the source outputs

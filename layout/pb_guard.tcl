@@ -1,7 +1,5 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pb_guard.tcl
-# Coordinates in um; x = 0 is the axis of the follower pair and of the two MIM capacitors.
-
 drc off
+# Magic exits 0 after a script error, so delete the old GDS first: a failed run must leave none.
 file delete -force build/layout/pb_guard.gds
 load pb_guard -silent
 snap internal
@@ -146,6 +144,7 @@ proc pin {name layer x y {n 0}} {
 # on top, row B (ithr) at the bottom; both drain into one channel between them, where each unit's
 # letter picks its track: c sgc, s sgt, r vb, h h; d and t are the diodes, dum the dummies.
 
+# coordinates in um, x = 0 on the axis of the follower pair and the MIM pair
 set pitch 5.4
 set row_a {dum d c c d d c c d dum}
 set row_b {dum t s r t s h t r s t dum}
@@ -292,8 +291,11 @@ set y_nc [expr {$y_g2 - 4.975}]
 set y_p3 [expr {$y_nc - 0.9}]
 
 # MOS decoupling of vb: two fingers, drains at both ends, shared source
-foreach x {-31.79 -23.5 -15.21} { vwire metal1 $x $y_p3 [expr {$dev_y(xcvb) - 2.0}] 0.23 }
-hwire metal1 -31.51 -15.49 [gy xcvb top] 0.23
+set e [expr {$dev_l(xcvb) + 0.29}]
+foreach dx [list -$e 0 $e] {
+    vwire metal1 [expr {$dev_x(xcvb) + $dx}] $y_p3 [expr {$dev_y(xcvb) - $dev_w(xcvb) / 2.0}] 0.23
+}
+hwire metal1 [expr {$dev_x(xcvb) - $e + 0.28}] [expr {$dev_x(xcvb) + $e - 0.28}] [gy xcvb top] 0.23
 gstub xcvb top -20.0 $y_nb1
 via 1 -20.0 $y_nb1
 

@@ -25,6 +25,7 @@ layout: $(LAYOUTS)
 # each script writes build/layout/CELL.gds, relative to the project's root
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
 

@@ -8,7 +8,7 @@ BENCHES := loopbreak loopbreak_schematic ramp_fast ramp_slow release_high releas
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all check test signoff sim crossings layout clean
+.PHONY: all check test signoff sim crossings layout plots clean
 
 all: check
 
@@ -31,6 +31,11 @@ build/layout/%.gds: layout/%.tcl
 
 sim:
 	@set -e; for b in $(BENCHES); do signoff sim signoff/pucker_bias.toml $$b --corner tt; done
+
+# layout pictures, generated from the built GDS
+PYTHON_EXE ?= python3
+plots: layout
+	$(PYTHON_EXE) doc/plots/layout_png.py $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 # one-off crossings outside CI, recorded in doc/records/crossings.md: the whole scratch configuration,
 # then psrr at each corner's trimmed code (the trim bench's best code at 27 C)

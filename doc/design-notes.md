@@ -269,7 +269,8 @@ deletes its GDS first, so a failed run leaves none and the Makefile's size test 
 **A planted schematic fault of the guard no longer reaches the extracted rows.** With the layout key
 set, `loopbreak` simulates the guard extracted from the GDS, so the schematic slip
 corrective_pmos_to_vdd leaves it at one crossing (tt, run in a patched copy). The schematic loop-break
-sees it: 3 crossings, 2 stable, at tt.
+sees it: 3 crossings, 2 stable, at tt. Fix: the fault entry names the row on the schematic loop-break,
+one_crossing_schematic, since the slip is in the schematic.
 
 ## pb_casbias and pb_mirrors
 

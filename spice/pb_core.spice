@@ -1,21 +1,21 @@
 .subckt pb_core vdd vss trim0 trim1 trim2 trim3 pg icopy
-XMp1a xa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMp1b xa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMp2a xb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMp2b xb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMpc1 z1 pcg xa vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=8 ad=55.68 as=55.68 pd=384.6 ps=384.6
+XMp1a xa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMp1b xa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMp2a xb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMp2b xb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMpc1 z1 pcg xa vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=2 nf=8 ad=74.24 as=74.24 pd=512.6 ps=512.6
 XMpd1 ng pdg z1 vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMpc2 pg pcg xb vdd sky130_fd_pr__pfet_01v8_lvt w=192 l=2 nf=8 ad=55.68 as=55.68 pd=384.6 ps=384.6
-XMnc1 ng ncg ya vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMnc2 z2 ncg yb vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMpc2 pg pcg xb vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=2 nf=8 ad=74.24 as=74.24 pd=512.6 ps=512.6
+XMnc1 ng ncg ya vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMnc2 z2 ncg yb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMnd2 pg ndg z2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM1 ya ng vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2a yb ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2b yb ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2c yb ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2d yb ng rs vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMrqa mq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMrqb ndg pg mq vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMrqa mq pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMrqb ndg pg mq vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XRn2 ndg ncg vss sky130_fd_pr__res_high_po w=0.35 l=153
 XMrn2 ncg ncg rn vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRBf1 rn bf1 vss sky130_fd_pr__res_high_po w=0.35 l=5
@@ -43,11 +43,11 @@ XSB3 bn1 trim3 bn2 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd
 XSB2 bn2 trim2 bn3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSB1 bn3 trim1 bn4 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSB0 bn4 trim0 vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMrp1 rp pcg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMrp2 pcg pcg rp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMrs3 pcg ndg ws vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMrp1 rp pcg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=5.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMrp2 pcg pcg rp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
+XMrs3 pcg ndg ws vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrs2 ws ncg rn vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMf vdd pcg pdg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMf vdd pcg pdg pdg sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMfs pdg ng vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XRf1 rs f1 vss sky130_fd_pr__res_high_po w=1.41 l=3.1
 XRf2 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=3.1

@@ -10,7 +10,7 @@ XN1B yb vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2
 XN2B vcp vcn yb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XP2 vcp vcp xb vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XP1 xb vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPST vss pg vcp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPST vss vcn vcp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 CWN vcn vss 5f
 CWP vcp vss 5f
 .ends pb_casbias

@@ -48,7 +48,7 @@ XMrp2 pcg pcg rp vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=2 ad=18.56 as=18.56
 XMrs3 pcg ndg ws vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMrs2 ws ncg rn vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMf vdd pcg pdg pdg sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMfs pdg ng vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMfs pdg ncg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRf1 rs f1 vss sky130_fd_pr__res_high_po w=1.41 l=3.1
 XRf2 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=3.1
 XRf3 f2 f3 vss sky130_fd_pr__res_high_po w=1.41 l=3.1

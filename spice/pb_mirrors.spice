@@ -80,8 +80,8 @@ XCNG0 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 nf=2 ad=11.6 as=11.6 p
 XCNG1 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCNG2 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCNG3 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* cascode gates: vcp to vdd, vcn to vss
-XCVCP vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* cascode gates: vcp to vdd (doubled for 10 MHz), vcn to vss
+XCVCP vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCVCN vss vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * route estimates on the output ports

@@ -8,6 +8,41 @@ repository); the macro's figures come from the benches in benches/ and are named
 
 ## pb_core
 
+### Design
+
+The core is a beta multiplier: I = dVgs/R with dVgs = Vgs(M1) - Vgs(M2), where M2 is four copies of M1
+(K = 4) in weak inversion and M1 is in moderate inversion, so I follows n*UT*ln(K)/R plus M1's share and
+is PTAT. The PMOS mirror (Mp1, Mp2, two pg units a side) copies branch 2's current into branch 1; pg, the
+drain of Mpc2, is the PMOS gate line and the node the loop-break driver holds. icopy is a quarter copy
+of M1 for the guard. The dead state (pg at vdd) is a solution of this block alone; pb_guard removes it.
+
+The pg unit is pfet_01v8_lvt w=7.5 l=4. Every copy of pg in pb_casbias and pb_mirrors is built from it,
+so the whole pg family has one current density.
+
+The ladder R is 21 equal res_high_po units (w=1.41 l=3.1, about 1.0 kohm each with heads) with NMOS
+switches across the binary segments at its low end:
+
+    R(code) = 33*dR + (bit3 ? Ron : 8*dR) + (bit2 ? Ron : 4*dR) + (bit1 ? Ron : 2*dR) + (bit0 ? Ron : dR)
+
+with dR = a quarter unit, so code 8 is nominal (40*dR), code 0 is +20% and code 15 is -17.5%.
+
+The cascodes are biased from replicas, not from self-bias resistors in the branches:
+
+| node | made by | sets |
+|---|---|---|
+| pcg | Mrp1 (triode, gate pcg) over Mrp2 (a quarter copy of Mpc, diode), sunk by a quarter copy of the nmos replica | Vsd(Mp1) = Vsd(Mp2) = Vsd(Mrp1), tracking Mp's Vdsat with code and corner |
+| pdg | Mf, an lvt follower from pcg with its body on its source, sunk by Mfs (gate ncg) | gate of Mpd1, the second pmos cascode of branch 1 |
+| ncg | Mrn2 (a quarter copy of M1, diode) on the replica ladder rn, fed by a quarter pg copy (Mrqa, Mrqb) | Vds(M1) about Vds(rn); ncg stays above ng at any current |
+| ndg | Rn2 (140 kohm) above ncg in the same branch | gate of Mnd2, the second nmos cascode of branch 2 |
+
+The replica ladder under Mrn2 repeats the main ladder's pattern in w=0.35 l=5 units with its own
+switches on the same trim bits, so I*R_b(code) is a fixed multiple of I*R(code), code-independent and
+PTAT. The block draws 14.2 uA from vdd at tt (2 x 5.15 uA branches, 2 x 1.29 uA replicas, 1.4 uA
+follower; icopy comes from the guard), 20.8 uA at ff_hot (core_alone deck with a supply meter,
+design-time).
+
+### Failures and fixes
+
 **Standard-threshold PMOS leaves no headroom at ss_cold.** The plain pfet_01v8 needs Vsg of 1.29 V at
 ss, -40 C for 1 uA per square (W=20, L=2, Vds 0.6 V), so a cascoded PMOS mirror over a cascoded NMOS
 stack cannot fit in 1.7 V. Fix: the core's PMOS (and every copy of pg) is pfet_01v8_lvt: 0.85 V at the
@@ -15,35 +50,111 @@ same point, 0.67 V at tt, 0.44 V at ff_hot.
 
 **The trim step is smaller than one resistor's heads.** The ladder's step is 2.5% of R, about 255 ohm,
 but each separate res_high_po device carries its heads (about 720 ohm at w=0.35, 220 ohm at w=1.41), so
-one step cannot be one device. Fix: 21 equal units of about 1.0 kohm (w=1.41, l=2.6, heads included),
-each step a series or parallel group of units (bit 0: four in parallel; bit 1: two in parallel; bit 2:
-one; bit 3: two in series; the fixed 33 steps: eight in series plus four in parallel). All segments are
-the same device, so they track in process and temperature and the ladder is monotonic by construction.
-At tt the core current runs 4.21 uA (code 0) to 6.44 uA (code 15) around 5.16 uA (code 8), steps of 2.3%
-to 3.4% (design-time deck, core alone, icopy held at vdd-0.7 V).
-
-**A resistor self-bias cannot suit a PMOS cascode over the whole temperature range.** The cascode gate
-pcg is I*Rbp below pg. I*Rbp is PTAT (1.75 times larger at ff_hot than at ss_cold, since I is PTAT and
-Rbp tracks R), while the lvt cascode's threshold falls with temperature. The first cut (Mpc W=2 L=1,
-Rbp 47 kohm) left Mp1 0.03 V short of saturation at tt and Mpc2 0.08 V into triode at ff_hot. Fix: wide
-cascodes (W/L 16), so their Vdsat is small, and Rbp about 37 kohm: Mp1 and Mp2 then have 0.09 to 0.11 V
-above Vdsat at all three corners and Mpc2 sits at the edge of saturation (-0.03 V) at ff_hot only. This
-window stays narrow; a cascode bias that follows a threshold rather than I*R is the next step if the
-crossings show a problem.
-
-**The core alone rejected the supply by only 38 dB at ss_cold.** With the supply split into separate
-sources for Mp1, Mp2 and the cascodes' wells, an .ac run showed each of Mp1's and Mp2's supplies moving
-the core current tenfold (relative), in opposite directions: the loop multiplies any imbalance of the
-mirror. What is left is the imbalance: Mpc1's drain (ncg) is fixed to vss while Mpc2's (pg) follows vdd,
-so the part of vdd that Mpc1 lets through to Mp1's drain changes Mp1 but not Mp2. Longer trim switches,
-the icopy device and the NMOS cascodes were ruled out the same way. Fix: Mpc at L=3 (W=48) for gm*ro:
-the core alone goes from 41.8 / 38.4 / 50.2 dB to 47.8 / 44.2 / 70.5 dB (tt / ss_cold / ff_hot, DC, code
-8). M1 and M2 at L=4 would add 3 dB at ss_cold but lose 20 dB at ff_hot; not taken.
+one step cannot be one device. Fix: 21 equal units of about 1.0 kohm, each step a series or parallel
+group of units (bit 0: four in parallel; bit 1: two in parallel; bit 2: one; bit 3: two in series; the
+fixed 33 steps: eight in series plus four in parallel). All segments are the same device, so they track
+in process and temperature and the ladder is monotonic by construction.
 
 **The NMOS side's cascode bias and the icopy copy were measured wrongly at first.** The design-time deck
 took the core branch current as (I(vdd) - I(icopy))/2, but icopy is not drawn from the core's vdd: the
 branch current was 0.75 uA higher than it read, and the first macro gave 11.53 uA outputs at tt. Fix: the
-unit resistor went from l=2.6 to l=3.1 um; the macro then gives 10.07 uA (bench ramp_fast, tt).
+unit resistor went from l=2.6 to l=3.1 um; the macro then gave 10.07 uA (bench ramp_fast, tt). The
+replica branches now also draw from the core's vdd, so the branch current is M1's drain current
+(bench core_alone), not a share of the supply current.
+
+**The first cut moved its current by up to 1.4%/V of supply** (bench core_alone on the first-cut
+netlist, schematic; the budget is 0.2%/V at every code, corner and crossing). Three causes, found with
+operating points at vdd and vdd + 10 mV and with the supply split by device (design-time decks):
+
+- Mp2 and Mpc2 share exactly Vsg(Mp), and the self-bias Rbp took I*Rbp = 0.23, 0.29 and 0.36 V at codes
+  0, 8 and 15 (ff, res low, 125 C, 1.7 V): Mpc2 went from 34 mV above its Vdsat to 45 mV into triode and
+  Mp1, Mp2 sat 50 to 110 mV above theirs, in the knee (gds/Id 20 to 35%/V).
+- Mpc1's drain (the NMOS diode) is vss-referred while Mpc2's (pg) follows vdd: Mp1's drain moved 5 to
+  9 mV/V more than Mp2's, and the loop multiplies a mirror imbalance about twofold. Mnc2's drain follows
+  vdd in the same way and moved M2's drain 6 mV/V with M2 80 mV above its Vdsat at ss_cold
+  (gds/Id 130%/V).
+- The trim switches' on-resistance follows vdd through their gate drive: 0.16%/V at code 15 with
+  W=160 (ff, res low, 125 C, 1.7 V).
+
+Fix, in four steps, each kept only when the core-alone slope fell at every corner and code:
+
+1. Cascode gates from replicas at the branch's density instead of Rbp and Rbn. Trimming Rbp and Rbn with
+   R was the other choice, but their switches would float at 0.6 to 1.0 V with a 1.7 V gate and hang
+   on pg (design review, U4), and a resistor drop is PTAT while the lvt cascode's threshold falls with temperature.
+   The cascodes became W/L 128 (Mpc) so that their Vdsat is the least part of Vsg(Mp).
+2. A second cascode where the drain is referred to the wrong rail: Mpd1 under Mpc1 (gate pdg, vdd-
+   referred) and Mnd2 over Mnc2 (gate ndg, vss-referred). The follower that makes pdg has its body on
+   its source: with the body at vss its gain is about 0.86, Mpc1's drain then moved 130 mV/V and the
+   slope at ss_cold was 0.16%/V instead of 0.06%/V. This needs an isolated p-well (deep n-well) for Mf
+   in the layout.
+3. The NMOS replica ladder trimmed with R. With a triode device in its place, M1's drain voltage
+   followed the current and mobility (0.12 V at ss_cold, code 0, to 0.38 V at ss, res low, 125 C, code
+   15), which cost either M2's knee cold or Mnc1's room hot.
+4. Trim switches W=400 (about 2.5 ohm each hot). W=640 gave 0.14%/V at code 15 but their gate
+   capacitance, driven by the trim pins from vdd, injects into the open segments below: 1 MHz rejection
+   at code 8 fell to 23.4 dB (ss_cold). W=160 gives 30.0 dB there but 0.31%/V at code 15 hot.
+
+**The replica cascode bias created a second stable state.** The first replica fed ncg from a pg copy and
+derived it from an lvt copy of the cascode; at low current ncg fell 0.11 V below ng, the NMOS cascodes
+starved branch 2, and the core's own curve crossed zero at 2.5 uA output, above the guard's threshold
+(bench loopbreak_schematic, tt, res low, 125 C, 1.7 V, code 15: three crossings). Fix: Mrn2 is a copy of
+M1 (standard Vt, M1's density), so ncg = Vgs(M1) + I*R_b stays above ng at every current; the returned
+current then stays positive (1.7 uA at pg = 1.22 V) up to where the guard takes over.
+
+**ng could float high and fool the guard.** With pg near vdd the ncg replica has no current, Mnc1 is off
+and nothing holds ng; a DC solution sat at ng = 1.6 V with icopy large and the guard idle (ss, 125 C,
+1.7 V, code 0). Fix: the clamp Mcl (diode from ng to ncg), off in operation.
+
+**pdg stayed high after power-up.** At ss_cold the supply ramp left pdg at 1.44 V (the follower only pulls
+up) with its sink on ng, which was still low, so Mpd1 blocked branch 1 and the guard held pg at 0.66 V
+for good (ramp_fast, ss_cold). Fix: the follower's sink Mfs is gated by ncg, which the pg copy brings up
+as soon as the guard pulls pg down. ramp_fast then settles in 7.3 us at ss_cold.
+
+**The new core was worse at 1 MHz.** With the path unchanged, the new core gave 25.8 dB at code 0,
+ss_cold, against 27.4 dB for the first cut. The core injects about 140 nA/V into pg at 1 MHz (pg held to
+vdd, design-time deck), about half of it through Mpd1's drain junction on ng and Mnd2 on pg. Fix: Mpd1
+and Mnd2 small (W=24 L=1, W=10 L=1), NMOS cascodes W=20 L=2 (106 nA/V), and two more pg capacitors in
+pb_mirrors.
+
+### Figures
+
+Core alone (bench core_alone, schematic): supply slope, worst of codes 0, 8 and 15, and the smallest of
+the four margins Vds - Vdsat of Mp1, Mp2, Mpc1, Mpc2, first cut and now. The last six columns are the
+hot 1.7 V crossings and the other crossings of the architecture (scratch configuration, same benches).
+
+| corner | first cut %/V | now %/V | first cut mV | now mV |
+|---|---|---|---|---|
+| tt | 0.73 | 0.067 | 54 | 79 |
+| ss_cold | 1.23 | 0.092 | 54 | 69 |
+| ff_hot | 0.43 | 0.053 | -45 | 66 |
+| ff, res low, 125 C, 1.7 V | 1.37 | 0.102 | -45 | 67 |
+| ss, res low, 125 C, 1.7 V | 1.16 | 0.130 | 57 | 89 |
+| ss, res high, 125 C, 1.7 V | 0.58 | 0.094 | 69 | 87 |
+| tt, res low, 125 C, 1.7 V | 1.20 | 0.114 | 47 | 85 |
+| tt, res high, 125 C, 1.7 V | 0.52 | 0.079 | 39 | 84 |
+| ss, 125 C, 1.7 V | 0.71 | 0.107 | 64 | 88 |
+| tt, res high (1.8 V, 27 C) | 0.73 | 0.056 | 58 | 79 |
+| tt, res low (1.8 V, 27 C) | 0.76 | 0.071 | 48 | 79 |
+| ff, -40 C, 1.7 V | 0.98 | 0.062 | 45 | 62 |
+| ff, res high, -40 C, 1.95 V | 0.90 | 0.045 | 49 | 63 |
+
+Margins at ff, res low, 125 C, 1.7 V (bench core_alone, schematic), Vds - Vdsat in mV:
+
+| code | Mp1 | Mp2 | Mpc1 | Mpc2 |
+|---|---|---|---|---|
+| 0, first cut | 54 | 49 | 371 | 34 |
+| 8, first cut | 85 | 77 | 230 | 1 |
+| 15, first cut | 125 | 114 | 53 | -45 |
+| 0 | 82 | 80 | 178 | 66 |
+| 8 | 84 | 82 | 176 | 69 |
+| 15 | 87 | 84 | 173 | 72 |
+
+Mp1 and Mp2 keep 69 to 72 mV at ss_cold and 79 to 82 mV at tt. Mp's margin is bounded by Vsg(Mp) -
+Vdsat(Mp) - Vdsat(Mpc), about 150 mV at ff, res low, 125 C, 1.7 V, which the replica splits evenly.
+
+The layout estimate from device areas is about 3,600 um2 of gates and diffusions and 500 um2 of
+resistors with heads, about 7,000 um2 drawn with wells, taps and the deep n-well of Mf: inside 8,000 um2
+but with little room.
 
 ## pb_thr and pb_guard
 
@@ -84,24 +195,117 @@ and the trim search start their transients from rest or with more Newton iterati
 
 ## pb_casbias and pb_mirrors
 
-**The PMOS mismatch coefficient was the wrong flavour's.** The architecture sized the source outputs
-with 5.9 mV*um, the standard-threshold PMOS's; the kit gives pfet_01v8_lvt 10.89 mV*um
-(models_global.spice). Four parallel units (80 um2) gave a sigma of 1.02% at block level. Fix: each
-source output is 16 units (8 parallel strings of 2 in series, the same W/L as four units, 320 um2):
-0.47% in the macro (bench mismatch, 30 seeds).
+### Design
 
-**The PMOS mains sat in their knee.** With 0.05 to 0.17 V above Vdsat the lvt L=4 unit loses 15 to 60% of
-its current per volt, and the mirrors' own DC rejection was 45 to 48 dB. Fix: the vcp stack uses a
-standard-threshold PMOS over an lvt one, holding the mains 0.21 to 0.25 V above Vdsat at every corner.
+Sources isrc0 and isrc1 are 16 pg units each, 8 strings of 2 in series (the W/L of 4 units, twice a
+core branch), cascoded on vcp. The sinks take an 8-unit pg copy (5 uA at tt) into the block's own
+strong-inversion NMOS diode (unit w=3.5 l=5, gm/Id 7.7 at tt) and mirror it 1:2 into two NMOS outputs,
+all cascoded on vcn. A pair's mismatch is set by the source mains and the sink mains; each matched device
+has WL >= 2*(gm/Id)^2*A^2/0.0075^2 (0.75% design sigma), with A 10.89 mV*um for pfet_01v8_lvt and
+3.36 mV*um for nfet_01v8 (the kit's models_global.spice).
+
+pb_casbias makes both cascode gates from replicas of the same flavour and length as the cascodes they
+bias. The vcn branch is a copy of pg (two strings of two units, half a core branch), cascoded on vcp
+like the mains, into a copy of the sink cascode (lvt, l=2) over a triode device that sets the sink
+mains' Vds. The vcp branch sinks an equal current from a copy of the source cascode (lvt, l=1.5) over a
+triode device (w=5 l=12) that sets the source mains' Vsd. The start-up device XPST (gate vcn) pulls vcp
+down while vcn is low; it is off in operation (Vsg -0.1 to -0.3 V).
+
+Decoupling: pg to vdd (eight lvt MOS capacitors of 400 um2), ng to vss, vcp to vdd, vcn to vss. Above
+pg's pole, Vsg of every copy moves by the ratio of pg's capacitance to vss against its capacitance to
+vdd, so pg's decoupling is sized for 1 MHz against the current the core and the route inject.
+
+Compliance, from the sized devices (cascode at its Vdsat, mains as set by pb_casbias, pin swept from
+the 0.9 V operating point by the cascode's margin; design-time operating points at code 8):
+
+| output | tt, 1.8 V, 27 C | 1.7 V, 125 C (ff, res low), 14.4 uA | 1.7 V, 125 C (ss, res low), 14.7 uA |
+|---|---|---|---|
+| isrc0, isrc1 | 0 to vdd - 0.48 V | 0 to vdd - 0.69 V | 0 to vdd - 0.65 V |
+| isnk0, isnk1 | 0.44 V to vdd | 0.57 V to vdd | 0.60 V to vdd |
+
+With the 0.1 V margins of the path budget kept, the sources reach vdd - 0.79 V at 1.7 V and 125 C. The
+architecture's vdd - 0.6 V for the sources and 0.45 V for the sinks hold at tt only.
+
+### Failures and fixes
+
+**The PMOS mismatch coefficient was the wrong flavour's.** The architecture sized the source outputs
+with 5.9 mV*um, the standard-threshold PMOS's; the kit gives pfet_01v8_lvt 10.89 mV*um. Four parallel
+units (80 um2) gave a sigma of 1.02% at block level. Fix: each source output is 16 units (8 parallel
+strings of 2 in series, the W/L of four units).
 
 **A large PMOS output cascode killed the high-frequency rejection.** W=80 L=4 took 10 MHz rejection to
-4 dB: its drain junction to the n-well (vdd) sits on the output pin. Fix: W=30 L=1.5.
+4 dB: its drain junction to the n-well (vdd) sits on the output pin. The same happened again at W=60
+L=1.5 (1 MHz 25.0 dB, 10 MHz 7.0 dB at ss_cold, bench psrr): about 10 fF of junction and as much overlap
+to vcp on the pin inject 60 nA/V each at 1 MHz. Fix: W=30 L=1.5, and the headroom found elsewhere (next
+note).
 
-**The sinks lost 1.4% at the 0.45 V compliance end at ff_hot.** Fix: NMOS unit W=3.5 L=5 (gm/Id 7.7) and
-longer replica devices: 0.67%.
+**The source path had no room at 1.7 V and 125 C, and its cascode bias was of the wrong flavour (T1).**
+In the first cut vcp came from a standard-Vt copy over an lvt triode device; its extra Vsg gave the
+mains 0.5 to 0.6 V of Vsd, and at 14.5 uA (ff, res low, 125 C, 1.7 V, code 8) the source cascode sat
+48 mV into triode with the pin at 0.9 V; DC rejection there was 34.8 dB (sources). Within the 0.8 V from
+the pin to vdd the main's Vdsat (0.38 V at the first cut's density) and the cascode's (0.2 V) left 0.2 V
+for both margins. Fix: the pg family's W/L raised 1.5x (unit w=7.5 l=4, main Vdsat about 0.32 V), the
+vcp replica made of an lvt l=1.5 copy of the cascode, and its triode device sized so that the mains sit
+0.12 to 0.13 V above their Vdsat hot. The core was retuned for the new unit (pb_core).
 
-**Supply rejection at 1 MHz fell to 25.6 dB at ss_cold at trim code 15** (the project's own row), set by
-the source outputs. Fix: six pg decoupling capacitors instead of four (27.7 dB, bench psrr).
+**The bias branches followed the supply.** The vcn branch's pg copy had its drain on the vss-referred
+stack, so its current moved a few %/V, and the triode devices turned that into 10 mV/V of the mains'
+Vsd. Fix: the copy is cascoded on vcp (XPAC), which needed lvt NMOS cascodes to keep vcn low enough at
+125 C and 1.7 V. What is left is the output cascode's own DIBL: the mains' drains move 9 to 30 mV/V.
+
+**pb_casbias kept a dead state at ss_cold.** With the copy cascoded on vcp, vcn = 0 holds vcp high and
+the copy off; the first start-up device (gate pg) turned on only while the guard pulled pg down, too
+weakly at -40 C, and the outputs rested at 23 nA after a supply ramp (ramp_fast, release_high, ss_cold).
+Fix: XPST gated by vcn.
+
+**Supply rejection at 1 MHz fell to 25.6 dB at ss_cold at trim code 15** in the first cut, set by the
+source outputs. Fix then: six pg capacitors instead of four (27.7 dB). With the new core, code 0 at
+ss_cold needed eight (27.8 dB) and the vcp capacitor doubled (10 MHz at code 8, ss_cold, 11.9 to
+12.1 dB).
+
+### Figures
+
+Output path at the pin's 0.9 V, code 8, 1.7 V and 125 C (design-time operating points of the macro,
+schematic), Vds - Vdsat in mV; the source main's figure is its lower unit's (the upper one of each string
+works in triode):
+
+| corner | current | source main | source cascode | sink main | sink cascode |
+|---|---|---|---|---|---|
+| ff, res low | 14.4 uA | 130 | 113 | 118 | 330 |
+| ss, res low | 14.7 uA | 131 | 154 | 136 | 300 |
+| tt, res low | 14.6 uA | 130 | 136 | 126 | 316 |
+| ss, res high | 10.7 uA | 116 | 231 | 127 | 371 |
+| tt, res high | 10.6 uA | 117 | 213 | 119 | 384 |
+
+Output path share of the supply slope at code 8 (macro output slope from a design-time AC run at 1 Hz,
+less the core's from bench core_alone, schematic; the budget is 0.2 %/V): worst output 0.04 %/V at tt,
+0.11 %/V at ss_cold, 0.14 %/V at ff, res low, 125 C, 1.7 V and 0.12 %/V at ss, res low, 125 C, 1.7 V,
+the sources in each case.
+
+Supply rejection, worst output, DC / 1 MHz in dB (bench psrr, schematic; locked corners from
+signoff/pucker_bias.toml, the others from a scratch configuration with the same cells and benches):
+
+| corner | code 0 first cut | code 0 now | code 8 first cut | code 8 now | code 15 first cut | code 15 now |
+|---|---|---|---|---|---|---|
+| tt | 39.5 / 30.8 | 55.7 / 31.4 | 43.7 / 34.8 | 56.7 / 31.0 | 44.2 / 32.8 | 55.3 / 34.3 |
+| ss_cold | 35.7 / 27.4 | 49.1 / 27.8 | 40.3 / 31.9 | 50.6 / 28.3 | 41.7 / 29.7 | 50.5 / 30.7 |
+| ff_hot | 43.2 / 33.7 | 58.8 / 34.7 | 46.2 / 37.3 | 61.7 / 33.6 | 44.9 / 34.8 | 58.4 / 37.4 |
+| ff, res low, 125 C, 1.7 V | 37.3 / 27.3 | 54.2 / 34.1 | 34.8 / 26.0 | 50.3 / 34.3 | 28.1 / 22.9 | 43.7 / 32.3 |
+| ss, res low, 125 C, 1.7 V | 38.2 / 30.4 | 55.4 / 33.3 | 34.6 / 30.1 | 50.6 / 34.1 | 27.7 / 24.4 | 37.9 / 30.7 |
+| ss, res high, 125 C, 1.7 V | 40.7 / 30.6 | 55.9 / 31.8 | 42.3 / 32.6 | 55.2 / 32.1 | 36.9 / 29.2 | 51.2 / 33.5 |
+| tt, res low, 125 C, 1.7 V | 38.7 / 30.0 | 55.1 / 33.8 | 35.9 / 29.3 | 51.6 / 34.3 | 28.8 / 24.7 | 43.1 / 32.0 |
+| tt, res high, 125 C, 1.7 V | 41.3 / 30.5 | 56.3 / 32.3 | 42.2 / 31.8 | 55.4 / 32.3 | 37.9 / 29.1 | 51.8 / 34.2 |
+| ss, 125 C, 1.7 V | 40.0 / 30.8 | 56.1 / 32.6 | 39.8 / 31.9 | 54.4 / 33.1 | 32.6 / 27.3 | 47.1 / 32.8 |
+| tt, res high | 39.6 / 30.0 | 54.5 / 30.4 | 43.9 / 33.8 | 55.8 / 30.1 | 44.8 / 32.2 | 55.0 / 33.4 |
+| tt, res low | 39.3 / 31.6 | 57.0 / 32.5 | 43.3 / 35.9 | 57.8 / 32.2 | 43.3 / 33.3 | 55.4 / 35.4 |
+| ff, -40 C, 1.7 V | 37.8 / 30.1 | 53.4 / 30.4 | 42.0 / 34.2 | 54.8 / 30.0 | 43.4 / 32.2 | 54.4 / 33.3 |
+| ff, res high, -40 C, 1.95 V | 37.5 / 28.8 | 52.2 / 28.8 | 42.0 / 33.1 | 54.1 / 27.8 | 45.0 / 31.3 | 55.4 / 31.8 |
+
+Not met, printed: code 15 at ss, res low, 125 C, 1.7 V gives 37.9 dB DC (18.3 uA outputs, 43.1 to 43.7 dB
+at the other fast or typical res-low hot corners). At that current the source main's Vdsat and the
+cascode's leave no room within 0.8 V; code 15 is never the trimmed code at a low-resistance corner (the
+trim bench picks codes below 8 there), so the row is not bound (design review, U3). The 10 MHz stretch row is 11.9 dB
+at code 0, ss_cold (12.1 dB at code 8).
 
 ## Loop-break driver
 

@@ -239,7 +239,7 @@ L=1.5 (1 MHz 25.0 dB, 10 MHz 7.0 dB at ss_cold, bench psrr): about 10 fF of junc
 to vcp on the pin inject 60 nA/V each at 1 MHz. Fix: W=30 L=1.5, and the headroom found elsewhere (next
 note).
 
-**The source path had no room at 1.7 V and 125 C, and its cascode bias was of the wrong flavour (T1).**
+**The source path had no room at 1.7 V and 125 C, and its cascode bias was of the wrong flavour (design review, T1).**
 In the first cut vcp came from a standard-Vt copy over an lvt triode device; its extra Vsg gave the
 mains 0.5 to 0.6 V of Vsd, and at 14.5 uA (ff, res low, 125 C, 1.7 V, code 8) the source cascode sat
 48 mV into triode with the pin at 0.9 V; DC rejection there was 34.8 dB (sources). Within the 0.8 V from

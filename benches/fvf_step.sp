@@ -6,6 +6,10 @@ xthr vdd 0 ithr pb_thr
 xguard vdd 0 icopy ithr pg pb_guard
 xcasbias vdd 0 pg vcn vcp pb_casbias
 xmirrors vdd 0 pg vcn vcp isnk0 isnk1 isrc0 isrc1 pb_mirrors
+Cr_pg_vdd pg vdd 10f $ route estimates as in pb_top
+Cr_pg_vss pg 0 2f
+Cr_icopy icopy 0 5f
+Cr_ithr ithr 0 3f
 .probe i(xguard,3) i(xguard,4)
 Vsup vsup 0 dc {vdd}
 Vc0 c0 0 0

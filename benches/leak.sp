@@ -6,7 +6,11 @@ xthr vdd 0 ithr pb_thr
 xguard vdd 0 icopy ithr pg pb_guard
 xcasbias vdd 0 pg vcn vcp pb_casbias
 xmirrors vdd 0 pg vcn vcp isnk0 isnk1 isrc0 isrc1 pb_mirrors
-.probe i(xguard,5) i(xcore,1)
+Cr_pg_vdd pg vdd 10f $ route estimates as in pb_top
+Cr_pg_vss pg 0 2f
+Cr_icopy icopy 0 5f
+Cr_ithr ithr 0 3f
+.probe i(xguard,5)
 Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
 Vc0 c0 0 0
 Vc1 c1 0 0
@@ -16,7 +20,8 @@ Vc3 c3 0 1
 set num_threads=1
 tran 10n 61u 0 100n
 let ikick = i(xguard:kick)
-let ibranch = i(xcore:vdd)/2
+* the core branch is read as half of isrc0, a copy of pg at twice a branch
+let ibranch = i(vl_isrc0)/2
 meas tran ikick_avg avg ikick from=56u to=61u
 meas tran ibranch_avg avg ibranch from=56u to=61u
 meas tran pg_end find v(pg) at=61u

@@ -21,4 +21,177 @@ a later change would fail a row; low, the project's form.
      - fix
      - covered by
      - status
-@ROWS@
+   * - R1
+     - Follower gates at vdd: the guard never decides and its corrective gate is never off; leakage 2 to 6% at ff_hot, DC rejection 34 to 39 dB
+     - high
+     - NMOS followers behind PMOS copies, follower gates from a vss-referred replica, rail-to-rail stage, long-L NMOS corrective (spice/pb_guard.spice)
+     - rows corrective_leakage, rejection_dc (CI, every corner); guard_decision (signoff/pb_guard.toml)
+     - Met in CI at every corner (README results)
+   * - R2
+     - A kick on the NMOS line makes the guard sense its own kick
+     - high
+     - kick on pg by the NMOS corrective; icopy from the NMOS line (spice/pb_top.spice)
+     - rows one_crossing, crossing_stable and their schematic pair at codes 0, 8, 15 (CI); release_high; faults corrective_pmos_to_vdd, kick_on_icopy
+     - Met in CI at every corner and code; corrective_pmos_to_vdd caught; kick_on_icopy a listed miss (signoff/pending): the driver refuses that circuit and prints no figure
+   * - R3
+     - A sweep that stops early or ends at the wrong voltage reads as one stable crossing
+     - high
+     - pucker_bias/loopbreak.py refuses wrong ends, missing, non-monotonic or non-finite points, convergence aids, up/down disagreement, an undecided span, a start-up point on no crossing or an unstable one
+     - tests/test_loopbreak.py, a case for each
+     - Done
+   * - R4
+     - The settle figure was measured against the run's own end
+     - high
+     - benches/settle.ctl: an independent reference (the .op for ramps, the value before the event for releases); no value when the run ends away from it
+     - tests/test_settle.py; rows settle_\* (CI)
+     - Met in CI at every corner
+   * - R5
+     - The guard's stability step measured simulator noise
+     - medium
+     - step into the active follower's input node, tightened tolerances, no value below 100 x vntol (benches/fvf_step.sp)
+     - row guard_loop_overshoot (CI)
+     - Met in CI at every corner, on the extracted guard
+   * - R6
+     - Trim span and step did not add up
+     - medium
+     - ladder specified in R: 21 equal units, +20% at code 0, -17.5% at code 15, about 2.5% a code
+     - rows trimmed_low, trimmed_high (CI); loop-break at codes 0, 8, 15 (CI); ramp_code at codes 0 and 15 (crossings)
+     - Met in CI; codes 0 and 15 settle in 5.2 to 8.3 us at every crossing (crossings record)
+   * - R7
+     - A square-law core misses the untrimmed window
+     - high
+     - M2 in weak inversion, so I ~ n\*UT\*ln(K)/R
+     - rows function_corners_low, function_corners_high (CI); function_low/high at the crossings
+     - Met in CI and at every crossing (7.16 to 14.69 uA at code 8)
+   * - R8
+     - 20 um2 a device cannot give 1% matching
+     - high
+     - outputs from pb_mirrors' own strong-inversion diode, areas from the formula
+     - rows mismatch_sink, mismatch_source, 30 fixed seeds (CI)
+     - Met in CI (30 seeds)
+   * - R9
+     - The threshold band ignored res_xhigh_po's temperature coefficient
+     - medium
+     - band stated twice (0.35 to 0.68 uA simulated, 0.30 to 0.86 uA with the coefficient); see U5 for how the coefficient is applied
+     - row ithr_band (signoff/pb_thr.toml); ithr_band_tc at ss_cold_rx and ff_hot_rx (crossings)
+     - Met: ithr 0.308 to 0.815 uA with the coefficient applied, extracted pb_thr (crossings record)
+   * - S1
+     - Rejection below 40 dB at codes that close several trim switches, judged at code 8 only
+     - high
+     - closed switches together at most 20 ohm at any code; psrr judged at codes 0 and 15 too
+     - rows rejection_dc_code0, rejection_dc_code15 and their 1 MHz pair (CI)
+     - Met in CI at every locked corner; code 15 misses at one crossing where it is never the trimmed code (T1)
+   * - S2
+     - The crossings omitted fast and hot at low supply, and passives against transistors
+     - medium
+     - the crossings list in the plan, run by make crossings
+     - crossings record; signoff/pucker_bias_crossings.toml (CI) for the cases that failed
+     - Done: crossings record; failures kept in signoff/pucker_bias_crossings.toml
+   * - T1
+     - Rejection misses 40 dB at codes other than 8 and at 125 C, 1.7 V (35.7 dB code 0 ss_cold; 34.6 to 34.8 dB code 8 with res low, 125 C, 1.7 V)
+     - high
+     - pb_core: cascode gates from replicas at the branch's density, second cascodes on the wrong-rail drains, replica ladder trimmed with R, trim switches W=400; output paths: pg unit W/L 1.5x, vcp from an lvt replica of the output cascode (doc/design-notes.md)
+     - psrr at codes 0, 8, 15 at every locked corner (CI); core_alone; the hot 1.7 V crossings in signoff/pucker_bias_crossings.toml (CI)
+     - Met: DC 49.1 dB or more at every locked corner and code, 49.85 dB or more at code 8 and the trimmed code at every crossing (schematic); code 15 at ss, res low, 125 C, 1.7 V gives 37.9 dB, printed since it is never the trimmed code there
+   * - T2
+     - The loop-break start-up needed gmin stepping at sf, -40 C, 1.7 V, res high, code 15, and was refused
+     - medium
+     - the start-up transient starts from rest (uic)
+     - tests/test_loopbreak.py::test_startup_deck_starts_from_rest; loopbreak at sf_cold_lv_reshigh (crossings)
+     - Done: one stable crossing at sf_cold_lv_reshigh at codes 0, 8, 15 (crossings record)
+   * - T3
+     - The review table was not where the specification puts it
+     - low
+     - this file, doc/design_review.rst
+     - this file
+     - Done
+   * - T4
+     - Inner nets that benches reach would lose their names once drawn
+     - high
+     - every port and every inner net a bench reaches is labelled on metal (pb_guard: sgc, sgt, a, vb, h, cg; pb_thr: nd; pb_core: ng, pcg, ncg)
+     - fvf_step, leak, release_high on the extracted guard (CI)
+     - Met: every bench probe of an inner net worked on the extracted guard
+   * - T5
+     - Drawn blocks would fail LVS on their own wire loads
+     - high
+     - drawn blocks hold no ideal element; the route estimates between blocks are capacitors in spice/pb_top.spice
+     - lvs in signoff/pb_core.toml, pb_thr.toml, pb_guard.toml (CI)
+     - Met: LVS match for each drawn block
+   * - T6
+     - Comments and file openings did not read as the house style
+     - low
+     - short lower-case labels, the reason for a size beside the device, a deck's title line only; explanations in doc/design-notes.md
+     - reading spice/, benches/, layout/
+     - Done for spice/, benches/ and layout/
+   * - U1
+     - The rejection budgets did not add up at 1.95 V
+     - high
+     - one ledger per output at 1.95 V: core with switches 0.2%/V, guard 0.01%/V, path 0.2%/V
+     - rows rejection_dc at every code (CI); core_supply_slope (signoff/pb_core.toml)
+     - Met: core alone 0.045 to 0.130 %/V at every corner, code and crossing (core_alone, schematic); each output path 0.04 to 0.14 %/V at 1.7 V, 125 C
+   * - U2
+     - The core's self-biased cascodes slide with the trim code
+     - high
+     - replica-biased cascodes (no Rbp, Rbn), the NMOS replica on a ladder trimmed with R
+     - core_alone margins at codes 0, 8, 15 at ff, res low, 125 C, 1.7 V (crossings)
+     - Met: Mp1, Mp2, Mpc1, Mpc2 at least 66 mV above Vdsat at codes 0, 8, 15 at ff, res low, 125 C, 1.7 V (core_alone, schematic)
+   * - U3
+     - The source outputs had no room for their path budget at 1.7 V and 125 C
+     - high
+     - pg unit W/L raised 1.5x; vcp from an lvt l=1.5 replica of the output cascode; source compliance restated as vdd - 0.69 V at 1.7 V, 125 C
+     - psrr at the hot 1.7 V crossings (signoff/pucker_bias_crossings.toml, CI)
+     - Met: main 116 to 131 mV and cascode 113 to 231 mV above Vdsat at 1.7 V, 125 C, code 8 (schematic); psrr at the hot 1.7 V crossings 50.3 dB or more at code 8
+   * - U4
+     - Extraction puts capacitance from pg to vss, and the plan took pg out of the n-well
+     - medium
+     - Rbp beside the PMOS mirror, pg and pcg over the n-well, pg's capacitance to vss budgeted at 5 fF with pb_top's routes
+     - extracted pg capacitance (signoff extract); rejection_1mhz rows on the extracted core (CI)
+     - @U4@
+   * - U5
+     - The resistor's temperature stand-in could not reach the drawn pb_thr
+     - medium
+     - the sheet-resistance corner parameter; a plain number does not override the kit's definition, which holds a random term, so the value is given in the kit's own form
+     - ithr_band_tc at ss_cold_rx and ff_hot_rx on the extracted pb_thr (crossings)
+     - Done: the kit's own form reaches the schematic and the extracted pb_thr (ithr 1/1.167 and 1/0.815 of the plain corner)
+   * - P1
+     - Under the sign-off command's ngspice settings every .dc point is a fresh operating point
+     - high
+     - the loop-break sweep is a quasi-static transient from rest
+     - tests/test_loopbreak.py (deck text, end-to-end toy runs)
+     - Done
+   * - P2
+     - The core alone rejected the supply by only 38 dB at ss_cold
+     - medium
+     - longer PMOS cascodes; superseded by T1
+     - as T1
+     - Superseded by T1; met
+   * - P3
+     - pfet_01v8_lvt's mismatch coefficient is 10.89 mV\*um, not the 5.9 that the plan used
+     - high
+     - source outputs of 16 units (320 um2)
+     - row mismatch_source (CI)
+     - Met in CI
+   * - P4
+     - rejection_1mhz_code15 25.6 dB at ss_cold
+     - medium
+     - six pg decoupling capacitors instead of four
+     - row rejection_1mhz_code15 (CI)
+     - Met in CI
+   * - P5
+     - The loop-break sweep stopped at its first timepoint at ff, -40 C, 1.7 V, code 8: set trim pins at vdd while the supply was still at 0 V
+     - high
+     - a set trim pin follows the supply's ramp in both decks
+     - one_crossing at ff_cold_lv (signoff/pucker_bias_crossings.toml, CI)
+     - Met at ff_cold_lv in CI (signoff/pucker_bias_crossings.toml)
+   * - P6
+     - A Magic script that failed left the previous GDS, and make layout passed on it
+     - medium
+     - the Makefile and each script remove the GDS before drawing
+     - a planted layout fault's build (guard_unit_wrong_side)
+     - Done
+   * - P7
+     - A schematic fault of the guard no longer reached the extracted loop-break once the guard was drawn
+     - medium
+     - corrective_pmos_to_vdd is judged on one_crossing_schematic
+     - faults (CI)
+     - Caught in CI

@@ -43,7 +43,7 @@ a later change would fail a row; low, the project's form.
      - The settle figure was measured against the run's own end
      - high
      - benches/settle.ctl: an independent reference (the .op for ramps, the value before the event for releases); no value when the run ends away from it
-     - tests/test_settle.py; rows settle_\* (CI)
+     - tests/test_settle.py; rows ``settle_*`` (CI)
      - Met in CI at every corner
    * - R5
      - The guard's stability step measured simulator noise

@@ -4,7 +4,7 @@ ramp_code: power-up from a 1 us supply ramp at trim code {trim_code}
 xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
 .param b0={trim_code-2*floor(trim_code/2)} b1={floor(trim_code/2)-2*floor(trim_code/4)}
 .param b2={floor(trim_code/4)-2*floor(trim_code/8)} b3={floor(trim_code/8)}
-Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
+Vsup vsup 0 dc {vdd}
 Vc0 c0 0 {b0}
 Vc1 c1 0 {b1}
 Vc2 c2 0 {b2}
@@ -26,6 +26,11 @@ set r3v = "$&x"
 let code = 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0)
 echo "operating point: pg at $&v(xdut.pg) V, code $&code"
 
+* the ramp is set only after the operating point: a failed op falls back to a transient op, which
+* would solve the circuit at the ramp's t = 0 value, a 0 V supply
+let vddx = @vsup[dc]
+set vddv = "$&vddx"
+alter @vsup[pwl] = [ 0 0 1e-6 $vddv ]
 tran 10n 101u 0 100n
 let rr0 = $r0v
 let rr1 = $r1v

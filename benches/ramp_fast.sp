@@ -2,7 +2,7 @@ ramp_fast: power-up from a 1 us supply ramp, trim code 8
 .include $ROOT/spice/pb_top.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
-Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
+Vsup vsup 0 dc {vdd}
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
@@ -20,6 +20,11 @@ set r2v = "$&x"
 let x = i(vl_isrc1)
 set r3v = "$&x"
 echo "operating point: pg at $&v(xdut.pg) V"
+* the ramp is set only after the operating point: a failed op falls back to a transient op, which
+* would solve the circuit at the ramp's t = 0 value, a 0 V supply
+let vddx = @vsup[dc]
+set vddv = "$&vddx"
+alter @vsup[pwl] = [ 0 0 1e-6 $vddv ]
 tran 10n 101u 0 100n
 let rr0 = $r0v
 let rr1 = $r1v

@@ -69,7 +69,8 @@ proc sx {cx nf l k} { return [expr {$cx + ($k - $nf / 2.0) * ($l + 0.29)}] }
 # of gate contacts, w/2 + 0.87 with two; a PMOS ring w/2 + 0.74; rings are 0.17 wide, and
 # nf fingers take nf * (l + 0.29) / 2 + 0.655 each side; one contact row shifts the diffusion
 # 0.155 (NMOS) or 0.18 (PMOS) away from it
-set x0 23.5
+set nwm 2.5                             ;# n-well margin around the PMOS band
+set x0 [expr {$lbp / 2 + 2.775 + $nwm + 0.2}]
 set rh 0.17
 
 # --- bands, bottom to top
@@ -89,7 +90,7 @@ set hcp [expr {$wcp / 2 + 0.715}]
 set ycp [expr {$ym + $hn + $hcp - $rh}]
 set hrn [expr {$wb / 2 + 0.65}]
 set yrn [expr {$yc + $hn + $hrn + 0.3}]
-set yp [expr {$yrn + $hrn + 7.9}]
+set yp [expr {$yrn + $hrn + 0.6 + $nwm + $wc / 2 + 0.74}]
 set hrp [expr {$wb / 2 + 0.955}]
 set yrp [expr {$yp + $wc / 2 + 0.74 + 1.16 + $hrp}]
 
@@ -108,8 +109,7 @@ magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrbp w $wb l $lbp nx 1 gua
 select cell xrbp
 rotate 90
 place xrbp $x0 $yrp
-set rbx [expr {$lbp / 2 + 1.0}]
-r nwell [expr {$x0 - $lbp / 2 - 2.955}] [expr {$yp - $wc / 2 - 0.92}] [expr {$x0 + $lbp / 2 + 2.955}] [expr {$yrp + $hrp + 0.18}]
+r nwell [expr {$x0 - $lbp / 2 - 2.775 - $nwm}] [expr {$yp - $wc / 2 - 0.74 - $nwm}] [expr {$x0 + $lbp / 2 + 2.775 + $nwm}] [expr {$yrp + $hrp + $nwm}]
 
 # mirror rows: bottom xa vdd xb, top xb vdd xa (Mp1a, Mp2a below; Mp2b, Mp1b above)
 set ro [expr {$wm / 2 + 0.59}]

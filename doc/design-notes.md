@@ -156,6 +156,111 @@ The layout estimate from device areas is about 3,600 um2 of gates and diffusions
 resistors with heads, about 7,000 um2 drawn with wells, taps and the deep n-well of Mf: inside 8,000 um2
 but with little room.
 
+### pb_core layout
+
+`layout/pb_core.tcl` places the kit's generators in rows; sizes and counts are variables at its top,
+the ladders' order and the switches are lists, and each row is placed by one procedure. Area 7,269 um2
+against a budget of 8,000 (`signoff run signoff/pb_core.toml`: DRC clean in KLayout and Magic, LVS
+match of 80 devices and 8 ports).
+
+| part | devices | arrangement |
+|---|---|---|
+| PMOS row (one n-well) | Mrp2, Mpc2, replica and mirror column, Mpc1, Mpd1 | the mirror as two rows of two units, xb vdd xa below and xa vdd xb above (common centroid); Mrqa and Mrqb (strips vdd mq ndg) under it and Mrp1 over it in the same column; each cascode (8 fingers of 32 um) beside its side of the mirror, Mpd1 beside Mpc1 |
+| channel | ng ncg ndg pcg pg | metal2 tracks in the n-well under the PMOS row; drains come down on metal1, the devices below reach them on metal3 |
+| cascode row | Mrs3, Mrs2/Mrn2, Mcl, Mnc1, Mnc2, Mnd2, Mf, Mfs, Mcp | Mnc1 over the left M2 units, Mnc2 over the right ones; Mrs2 and Mrn2 one row of strips ws rn ncg; Mf in its own p-well (body on pdg): a deep n-well with the kit's n-well ring, merged into the PMOS n-well |
+| NMOS row | dummy, M2a, M2b, M1, M2c, M2d, dummy | units of two 10 um fingers in three rings; each dummy shares a strip with its M2 unit and has gate, drain and source on rs |
+| R ladder | 21 units, 2 dummies | one res_high_po_1p41 array of 23 bodies, each segment symmetric about the centre body (R2), fixed and switched segments alternating; dummies with both ends on the ring; 5 metal2 tracks above, 4 below |
+| S0..S3 | 20 fingers each | under the R ladder, one metal3 drop a net to its track; gates contacted on both sides |
+| Rb ladder, SB0..SB3 | 21 units, 2 dummies; 2 fingers each | the R ladder's pattern and wiring in res_high_po_0p35, at the left, its switches under it |
+| Rn2a..Rn2d | 4 bodies | one array at the right side, joined alternately below and above; ndg and ncg up to the channel |
+
+The trim pins are metal2 tracks along the bottom that join each S and SB gate of a bit; a metal2 line
+over the switch rings and two metal3 lines (left and right) tie every substrate ring to vss. pg leaves
+the n-well only for Mnd2's drain. Ports are labelled on metal in the subcircuit's order; ng, ncg, pcg
+and ndg are labelled too.
+
+How the schematic's devices are drawn (nothing in `spice/pb_core.spice` was changed for LVS): M1 and the
+M2 units as two fingers of w=10, as Mnc1 and Mnc2 are written; every other device with the schematic's
+nf. The schematic's w=20 single-finger M1 and M2 simulate within 0.1% of the drawn fingers (bench psrr,
+ss_cold, pb_core extracted alone: 7.274 against 7.269 uA, DC rejection at code 15 50.5 dB either way).
+
+Extracted capacitance (`signoff extract`, parasitics "c", build/extracted/pb_core.spice), fF:
+
+| net | to vss | to vdd | total |
+|---|---|---|---|
+| pg | 0.26 | 18.88 | 59.56 |
+| pcg | 5.31 | 22.22 | 126.1 |
+| ncg | 10.28 | 1.12 | 26.1 |
+| ng | 12.74 | 3.61 | 42.7 |
+| ndg | 2.81 | 2.40 | 16.7 |
+| icopy | 0.75 | 0 | 1.11 |
+| trim0 / trim1 / trim2 / trim3 | 18.4 / 6.9 / 6.8 / 8.9 | 0 | 27 to 31 |
+| vdd | 312 | | 407 |
+
+pg to vss with pb_top's route estimate (2 fF) is 2.26 fF against the 5 fF budget (U4). pg's largest
+coupling is to pcg, 23 fF (Mpc2's drain strips beside its gates, and the adjacent channel tracks).
+
+Core alone (bench core_branch, trim code 8; the figure is four times icopy, since only the ports reach
+the extracted block, and core_alone's device probes do not exist there). The schematic's M1 drain
+current (bench core_alone) is 5.155, 3.758 and 7.523 uA.
+
+| figure | netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| core branch, 4 x icopy (uA); row core_branch 3.5 to 8.5 | extracted | 5.261 | 3.674 | 7.969 |
+| core branch, 4 x icopy (uA) | schematic | 5.214 | 3.606 | 7.955 |
+| core supply current (uA) | extracted and schematic | 14.20 | 10.28 | 20.76 |
+
+Macro with pb_core, pb_thr and pb_guard extracted (`signoff sim signoff/pucker_bias.toml BENCH`)
+against every block on its schematic (`--schematic`), code 8 unless stated:
+
+| bench, figure | netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| psrr, DC / 1 MHz / 10 MHz (dB) | extracted | 56.73 / 31.11 / 14.79 | 50.58 / 28.37 / 12.20 | 61.72 / 33.77 / 17.61 |
+| psrr, DC / 1 MHz / 10 MHz (dB) | schematic | 56.73 / 31.02 / 14.67 | 50.64 / 28.34 / 12.09 | 61.73 / 33.62 / 17.48 |
+| psrr, code 0, DC / 1 MHz (dB) | extracted | 55.67 / 30.32 | 49.14 / 26.64 | 58.81 / 33.62 |
+| psrr, code 0, DC / 1 MHz (dB) | schematic | 55.66 / 31.37 | 49.10 / 27.77 | 58.83 / 34.70 |
+| psrr, code 15, DC / 1 MHz (dB) | extracted | 55.32 / 33.27 | 45.97 / 29.70 | 58.42 / 36.31 |
+| psrr, code 15, DC / 1 MHz (dB) | schematic | 55.32 / 34.34 | 50.47 / 30.74 | 58.43 / 37.42 |
+| ramp_fast, settle_us | extracted | 7.09 | no figure | 5.79 |
+| ramp_fast, settle_us | schematic | 6.93 | 7.40 | 5.68 |
+| ramp_fast, outputs (uA) | extracted | 9.976 to 9.978 | 7.274 to 7.276 | 14.428 to 14.430 |
+| ramp_fast, outputs (uA) | schematic | 9.973 to 9.975 | 7.269 to 7.272 | 14.428 to 14.430 |
+| loopbreak, crossings and stable, codes 0, 8, 15 | either | 1 and 1 | 1 and 1 | 1 and 1 |
+| loopbreak, crossing pg at code 8 (V) | extracted / schematic | 1.0888 / 1.0888 | 0.8527 / 0.8528 | 1.3874 / 1.3874 |
+
+The drawn core costs about 1.1 dB of 1 MHz rejection at codes 0 and 15 and none at code 8 (pb_core
+extracted alone gives the same);
+code 0 at ss_cold keeps 0.64 dB over the project's 26 dB row. Two figures at ss_cold depend on
+ngspice's operating point rather than on the layout. psrr's .op at ss_cold fails gmin and source
+stepping on the schematic too, and ngspice then takes a transient operating point: with the three drawn
+blocks extracted, code 15 reads 46.0 dB at DC, against 50.5 dB with pb_core alone extracted or none.
+ramp_fast's .op reference at ss_cold lands on a false point (sinks near 0, sources -36.6 uA) whenever
+two of the three drawn blocks are extracted, pb_core's layout or not, so settle_us is not printed; the
+transient itself ends on the right outputs.
+
+**Rings of unequal height that share a strip break licon spacing.** The generators' contact rows along a
+shared strip line up only when the two rings have the same extent: Mrp2 beside Mpc2, the mirror column
+beside the cascodes and Rbn's ring on the cascodes' gave 135 to 273 licon.2 errors. Fix: such rings
+stand 0.3 um apart, joined in li; only equal neighbours (the NMOS row's three rings, the switch rows)
+share strips.
+
+**The deep n-well of Mf was too close to the PMOS n-well** (nwell.7, 4.5 um, where only part of its
+ring met the n-well above). Fix: the deep n-well's ring merged with the PMOS n-well along its whole
+width.
+
+**A source strip of Mrp2 was left floating**, the rp line stopping short of it, and LVS saw Mrp2 split
+in two; and M1's sources reached vss only through the substrate until the cascode row's rings had a
+metal path to the vss line. Fix: the line spans every strip it serves; the rings tied on metal2.
+
+**The switches' gate strap and via pads.** The metal1 strap that joins a switch's two gate bars sat
+0.12 um from the via pad on the outer strip (met1.2), and via1 and via2 pads on 0.3 um lines left
+0.11 um notches (met2.2). Fix: the strap 0.05 um further out; switch lines and ladder tracks as wide as
+the via2 pad.
+
+**pg picked up capacitance to vss inside the n-well.** Magic gives a wire over an n-well a fringe to the
+substrate beyond the well's edge several micrometres away: with the n-well at the rings' own margin pg
+had 0.63 fF to vss in the first drawn core. Fix: the n-well reaches 2.5 um past the PMOS row (`nwm`).
+
 ## pb_thr and pb_guard
 
 Block-level figures of the first cut (design-time decks around pb_thr joined to pb_guard, icopy pulled

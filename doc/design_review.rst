@@ -146,7 +146,7 @@ a later change would fail a row; low, the project's form.
      - medium
      - Rbp beside the PMOS mirror, pg and pcg over the n-well, pg's capacitance to vss budgeted at 5 fF with pb_top's routes
      - extracted pg capacitance (signoff extract); rejection_1mhz rows on the extracted core (CI)
-     - @U4@
+     - Met: pg 0.26 fF to vss in the extracted pb_core, 2.26 fF with pb_top's route estimate (budget 5 fF); the pg decoupling was kept at eight capacitors, sized on the schematic; the extracted core costs up to 1.1 dB at 1 MHz at codes 0 and 15 and none at code 8
    * - U5
      - The resistor's temperature stand-in could not reach the drawn pb_thr
      - medium
@@ -195,3 +195,15 @@ a later change would fail a row; low, the project's form.
      - corrective_pmos_to_vdd is judged on one_crossing_schematic
      - faults (CI)
      - Caught in CI
+   * - P8
+     - ramp_fast's reference at ss_cold came from ngspice's transient-op fallback, solved at the ramp's t = 0 value (a 0 V supply), once two drawn blocks were extracted
+     - high
+     - the ramp benches hold the supply at its DC value for the operating point and set the ramp after it
+     - rows settle_ramp_1us, settle_ramp_1ms at ss_cold (CI)
+     - Met in CI
+   * - P9
+     - the loop-break driver prints no figure for the slip kick_on_icopy, which the fault check counts as no catch
+     - medium
+     - none in the driver (refusing is right); a second entry of the same patch, kick_on_icopy_startup, is judged by function_corners_low
+     - faults (CI)
+     - kick_on_icopy a listed miss (signoff/pending); kick_on_icopy_startup caught

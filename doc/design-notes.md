@@ -234,9 +234,14 @@ code 0 at ss_cold keeps 0.64 dB over the project's 26 dB row. Two figures at ss_
 ngspice's operating point rather than on the layout. psrr's .op at ss_cold fails gmin and source
 stepping on the schematic too, and ngspice then takes a transient operating point: with the three drawn
 blocks extracted, code 15 reads 46.0 dB at DC, against 50.5 dB with pb_core alone extracted or none.
-ramp_fast's .op reference at ss_cold lands on a false point (sinks near 0, sources -36.6 uA) whenever
-two of the three drawn blocks are extracted, pb_core's layout or not, so settle_us is not printed; the
-transient itself ends on the right outputs.
+ramp_fast's .op reference at ss_cold landed on a false point (sinks near 0, sources -36.6 uA) whenever
+two of the three drawn blocks were extracted, so settle_us was not printed; the transient itself ended
+on the right outputs. Cause: the .op failed gmin and source stepping, and ngspice's transient-op
+fallback solves the sources at their t = 0 value, which for a ramped supply is 0 V. Fix: the ramp
+benches (ramp_fast, ramp_slow, ramp_code) hold the supply at its DC value for the operating point and
+set the ramp with `alter @vsup[pwl]` after it; the fallback then solves at full supply and lands on the
+A point (7.274 uA at ss_cold, extracted, against 7.274 uA at the run's end), and ramp_fast settles in
+7.44 us there.
 
 **Rings of unequal height that share a strip break licon spacing.** The generators' contact rows along a
 shared strip line up only when the two rings have the same extent: Mrp2 beside Mpc2, the mirror column

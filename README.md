@@ -13,10 +13,13 @@ transistor on the core's PMOS gate line, off in normal operation. A loop-break d
 (`pucker_bias/loopbreak.py`) breaks the core loop at that line, sweeps it rail to rail and back, and
 shows that one stable crossing remains.
 
-Status: first cut of the whole circuit, every block in transistors (hand-written SPICE on the kit's
-devices), every locked row benched and met on the schematic at the three locked corners, except the
-model's rows (the model comes later). Nothing is drawn yet. What is not built or not met is listed, with
-its reason, in `signoff/pending`.
+Status: the whole circuit in transistors (hand-written SPICE on the kit's devices); blocks 1 to 3
+(pb_core, pb_thr, pb_guard) drawn in Magic, DRC clean and LVS matched, and simulated from their
+extracted layouts in every row of `signoff/pucker_bias.toml`; pb_casbias and pb_mirrors stay on their
+schematics. Every locked row is met at the three locked corners except the model's rows (the model
+comes later). The crossings are run and recorded (doc/records/crossings.md); the cases that failed
+there once are rows of `signoff/pucker_bias_crossings.toml`. What is not built or not met is listed,
+with its reason, in `signoff/pending`.
 
 ## Block diagram
 
@@ -42,42 +45,65 @@ its reason, in `signoff/pending`.
 Pins: `vdd vss trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1` (`spice/pb_top.spice`). Trim code 8
 (1000) is the untrimmed centre; code 0 raises the core resistor 20%, code 15 lowers it 17.5%.
 
+## Blocks
+
+| # | cell | drawn | area (um2) | budget (um2) | row on the block alone (extracted, tt / ss_cold / ff_hot) |
+|---|---|---|---|---|---|
+| 1 | pb_core | layout/pb_core.tcl | 7,269 | 8,000 | core_branch 5.26 / 3.67 / 7.97 uA (3.5 to 8.5) |
+| 2 | pb_thr | layout/pb_thr.tcl | 1,099 | 4,000 | ithr_band 0.481 / 0.360 / 0.664 uA (0.35 to 0.68) |
+| 3 | pb_guard | layout/pb_guard.tcl | 2,997 | 5,000 | guard_decision 0.767 to 0.777 (0.5 to 1.0) |
+| 4 | pb_casbias | schematic only | | | |
+| 5 | pb_mirrors | schematic only | | | |
+
+Areas and block rows are from `signoff run signoff/CELL.toml` at commit 8bb1b0c (SIGNOFF PASS for each
+of the three). Pictures: doc/plots/pb_core_layout.png, pb_thr_layout.png, pb_guard_layout.png, drawn
+from the built GDS by doc/plots/layout_png.py (`make plots`).
+
 ## Results
 
-All figures are from the schematic (`spice/pb_*.spice`, no layout yet), simulated in ngspice 45 with the
-kit's models, from `.ci/run` (which runs `signoff run signoff/pucker_bias.toml`) on a clean clone of
-commit ee7d257 on 2026-12-23; an earlier run at commit 31a5125 gave the same values to the last digit.
-The benches are in `benches/` and `pucker_bias/`; the per-corner values are in the run's
-`build/signoff/pucker_bias/spec/values.csv`.
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.95 V, 125 C, res
-and cap low). Outputs held at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, code 8 unless stated.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.95 V, 125 C,
+res and cap low). Outputs held at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, code 8 unless
+stated. Simulated in ngspice 45 with the kit's models.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| loop-break crossings, codes 0, 8, 15 (each) | 1 | 1 | 1 | 1 | loopbreak, loopbreak_schematic |
-| stable crossings, codes 0, 8, 15 (each) | 1 | 1 | 1 | 1 | loopbreak, loopbreak_schematic |
-| settle after a 1 us supply ramp | <= 20 us | 5.85 | 6.23 | 3.95 | ramp_fast |
-| settle after a 1 ms supply ramp | <= 20 us | 0 | 0 | 0 | ramp_slow |
-| settle after pg released from vdd | <= 20 us | 5.34 | 5.18 | 5.02 | release_high |
-| settle after pg released from vss | <= 20 us | 5.30 | 4.90 | 5.27 | release_low |
-| outputs after power-up, untrimmed | 9.5 to 10.5 uA at tt; 5 to 20 uA | 10.074 to 10.075 | 7.360 to 7.361 | 14.573 to 14.574 | ramp_fast |
-| outputs at the best trim code, 27 C | 9.5 to 10.5 uA | 10.074 to 10.075 | 9.877 to 9.878 | 9.965 to 9.967 | trim |
-| untrimmed mean output, 27 C (reported) | - | 10.07 | 8.81 | 11.89 | trim |
-| supply rejection at DC | >= 40 dB | 43.7 | 40.3 | 46.2 | psrr |
-| supply rejection at 1 MHz | >= 26 dB | 32.9 | 29.7 | 35.6 | psrr |
-| supply rejection at 10 MHz (stretch) | >= 12 dB | 16.0 | 13.8 | 18.2 | psrr |
-| supply rejection at DC, code 15 (project row) | >= 40 dB | 44.2 | 41.7 | 44.9 | psrr |
-| supply rejection at 1 MHz, code 15 (project row) | >= 26 dB | 30.9 | 27.7 | 33.0 | psrr |
-| corrective leakage / core current | <= 1% | 0.00003% | 0.00002% | 0.00027% | leak |
-| guard follower overshoot, worst state | <= 20% | 6.3 | 5.9 | 6.4 | fvf_step |
-| sink pair mismatch, sigma of 30 seeds | <= 1% | 0.50 | - | - | mismatch |
-| source pair mismatch, sigma of 30 seeds | <= 1% | 0.47 | - | - | mismatch |
-| supply current less sourced outputs | <= 100 uA | 24.4 | - | - | supply |
-| model agreement with transistors | <= 2% | not built | not built | not built | model (later) |
+The "extracted" columns are from `signoff run signoff/pucker_bias.toml` at commit 8bb1b0c: pb_core,
+pb_thr and pb_guard extracted from their layouts (capacitance only), pb_casbias and pb_mirrors on
+their schematics, which the sign-off report labels "met on the schematic" since part of the netlist is
+schematic. The "schematic" columns are `signoff sim signoff/pucker_bias.toml BENCH --schematic` (every
+block on its schematic) at commit 7a9b71b, which changes no circuit against 8bb1b0c. Per-corner values
+of the extracted run are in its `build/signoff/pucker_bias/spec/values.csv`.
 
-The margins that are thin: DC rejection at ss_cold (40.3 dB against 40), the core's PMOS cascode window
-at ff_hot (docs/design-notes.md). Not yet run: the one-off crossings outside the locked corners, the
-extracted netlists, the model; all listed in `signoff/pending`.
+| row | limit | schematic tt / ss_cold / ff_hot | extracted tt / ss_cold / ff_hot | bench |
+|---|---|---|---|---|
+| loop-break crossings, codes 0, 8, 15 (each) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | loopbreak (extracted), loopbreak_schematic |
+| stable crossings, codes 0, 8, 15 (each) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | as above |
+| settle after a 1 us supply ramp (us) | <= 20 | 6.93 / 7.40 / 5.68 | 7.09 / 7.44 / 5.79 | ramp_fast |
+| settle after a 1 ms supply ramp (us) | <= 20 | 0 / 0 / 0 | 0 / 0 / 0 | ramp_slow |
+| settle after pg released from vdd (us) | <= 20 | 5.85 / 5.65 / 5.63 | 5.98 / 5.76 / 5.81 | release_high |
+| settle after pg released from vss (us) | <= 20 | 5.60 / 5.04 / 5.85 | 5.66 / 5.08 / 5.79 | release_low |
+| outputs after power-up, untrimmed (uA) | 9.5 to 10.5 at tt; 5 to 20 | 9.973 to 9.975 / 7.27 / 14.43 | 9.976 to 9.978 / 7.27 to 7.28 / 14.43 | ramp_fast |
+| outputs at the best trim code, 27 C (uA) | 9.5 to 10.5 | 9.97 / 10.13 / 10.04 | 9.98 / 10.14 / 10.04 | trim |
+| untrimmed mean output, 27 C (uA, reported) | - | 9.97 / 8.75 / 11.75 | 9.98 / 8.75 / 11.75 | trim |
+| supply rejection at DC (dB) | >= 40 | 56.7 / 50.6 / 61.7 | 56.7 / 50.6 / 61.7 | psrr |
+| supply rejection at 1 MHz (dB) | >= 26 | 31.0 / 28.3 / 33.6 | 31.1 / 28.4 / 33.8 | psrr |
+| supply rejection at 10 MHz (dB, stretch) | >= 12 | 14.7 / 12.1 / 17.5 | 14.8 / 12.2 / 17.6 | psrr |
+| rejection at DC, code 0 (project row, dB) | >= 40 | 55.7 / 49.1 / 58.8 | 55.7 / 49.1 / 58.8 | psrr |
+| rejection at 1 MHz, code 0 (project row, dB) | >= 26 | 31.4 / 27.8 / 34.7 | 30.3 / 26.6 / 33.6 | psrr |
+| rejection at DC, code 15 (project row, dB) | >= 40 | 55.3 / 50.5 / 58.4 | 55.3 / 46.0 / 58.4 | psrr |
+| rejection at 1 MHz, code 15 (project row, dB) | >= 26 | 34.3 / 30.7 / 37.4 | 33.3 / 29.7 / 36.3 | psrr |
+| corrective leakage / core current (%) | <= 1 | 0.00003 / 0.00002 / 0.00028 | 0.00002 / 0.00002 / 0.00028 | leak |
+| guard follower overshoot, worst state (%) | <= 20 | 6.3 / 5.9 / 6.3 | 9.5 / 8.9 / 9.6 | fvf_step |
+| sink pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.61 (tt) | 0.73 (tt) | mismatch |
+| source pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.42 (tt) | 0.59 (tt) | mismatch |
+| supply current less sourced outputs (uA) | <= 100 | 28.3 (tt) | 28.4 (tt) | supply |
+| model agreement with transistors | <= 2% | not built | not built | model (later) |
+
+At the crossings (doc/records/crossings.md, schematic core with pb_thr and pb_guard extracted) every
+bound row is met: DC rejection 49.9 dB or more and 1 MHz 27.8 dB or more at code 8 and at each corner's
+trimmed code, one stable crossing at codes 0, 8 and 15. One printed row misses there: code 15 at ss,
+res low, 125 C, 1.7 V gives 37.9 dB at DC, a code that the trim never picks at a low-resistor corner.
+The thin margins: 1 MHz rejection at code 0, ss_cold, extracted (26.6 dB against 26), and the 10 MHz
+stretch row at ss_cold (12.2 dB against 12). The source outputs' compliance is 0 to vdd - 0.69 V at
+1.7 V and 125 C (vdd - 0.48 V at tt), from the sized devices (doc/design-notes.md).
 
 ## Commands
 
@@ -88,16 +114,23 @@ that all that failed stands in `signoff/pending`.
 - `make check`: the test command, as CI runs it: `pytest` (tests/), then `signoff run` on each
   configuration in `signoff/`.
 - `make sim`: the whole circuit at tt: every bench of `signoff/pucker_bias.toml` with its figures.
-- `.ci/run`: installs what the checks use (numpy and pytest by pip), runs `make check`, prints
-  `signoff/pending`.
+- `make layout`: runs each Magic script in layout/, writing build/layout/CELL.gds.
+- `make crossings`: the one-off crossings outside CI (benches/crossings.toml), recorded by hand in
+  doc/records/crossings.md.
+- `make plots`: the layout pictures in doc/plots/.
+- `.ci/run`: installs what the checks use (numpy and pytest by pip), runs `make check` (pytest, the
+  layouts, then `signoff run` on each configuration in signoff/), prints `signoff/pending`.
 
 ## Files
 
 ```
-spice/      pb_core pb_thr pb_guard pb_casbias pb_mirrors (leaf blocks), pb_top (joins them)
-benches/    plain ngspice decks; fixture.spice (loads and drives), settle.ctl (settle measurement)
+spice/       pb_core pb_thr pb_guard pb_casbias pb_mirrors (leaf blocks), pb_top (joins them, route estimates)
+layout/      pb_core.tcl pb_thr.tcl pb_guard.tcl (Magic scripts; GDS is built, never committed)
+benches/     plain ngspice decks; fixture.spice (loads and drives), settle.ctl; crossings.toml (one-off corners)
 pucker_bias/ loopbreak.py (loop-break driver), trim.py (trim search), spice.py (ngspice runs, log check)
-signoff/    pucker_bias.limits.toml (locked copy), pucker_bias.toml (cells, benches, faults), pending
-tests/      pytest; tests/cases/ own inputs; tests/faults/*.patch planted bugs
-docs/       design-notes.md (each design failure, cause and fix), review.md (review table)
+signoff/     pucker_bias.limits.toml (locked copy), pucker_bias.toml, pucker_bias_crossings.toml,
+             pb_core.toml pb_thr.toml pb_guard.toml (drawn blocks), pending
+tests/       pytest; tests/cases/ own inputs; tests/faults/*.patch planted bugs
+doc/         design_review.rst (review table), design-notes.md (each failure: cause and fix),
+             records/crossings.md, plots/
 ```

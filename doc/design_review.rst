@@ -186,7 +186,7 @@ a later change would fail a row; low, the project's form.
    * - P6
      - A Magic script that failed left the previous GDS, and make layout passed on it
      - medium
-     - the Makefile and each script remove the GDS before drawing
+     - make layout removes the GDS before it runs each script
      - a planted layout fault's build (guard_unit_wrong_side)
      - Done
    * - P7

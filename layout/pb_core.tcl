@@ -45,7 +45,7 @@ set switchesb {}; foreach s $switches { lappend switchesb [list [lindex $s 0] [b
 # channel under the PMOS row, bottom to top
 set channel {ng ncg ndg pcg pg}
 
-# --- drawing procs (um)
+# drawing procs (um)
 proc r {layer x1 y1 x2 y2} {
     set a [expr {round(200 * min($x1, $x2))}]
     set b [expr {round(200 * min($y1, $y2))}]
@@ -146,7 +146,7 @@ proc sline {inst k0 y {x1 ""} {x2 ""} {wd 0.3}} {
 }
 set rh 0.17
 
-# --- switch rows on the trim tracks; each ring row tied to the vss line under it
+# switch rows on the trim tracks; each ring row tied to the vss line under it
 set ytrim {0.6 1.3 2.0 2.7}
 set yrb 3.3
 set xB 10.5
@@ -197,7 +197,7 @@ proc switchrow {pre xc yc w nf sw da dtap} {
 switchrow s $x0 $ys $wsw $nfsw $switches 1.9 2.0
 switchrow b $xB $ysb $wsb $nfsb $switchesb 0.5 -0.7
 
-# --- ladders: one array of equal units each, metal2 tracks above and below; returns its right ring strip
+# ladders: one array of equal units each, metal2 tracks above and below; returns its right ring strip
 proc ladder {inst gen w l xc yc bodies tt bt} {
     set nr [llength $bodies]
     set pr [expr {$w + 0.48}]
@@ -237,7 +237,7 @@ foreach net [array names drop] {
     }
 }
 
-# --- NMOS row: M2 units, M1, M2 units (a dummy at each end)
+# NMOS row: M2 units, M1, M2 units (a dummy at each end)
 set hn [expr {$wn / 2 + 0.715}]
 set ym [expr {$ty(rs) + 0.5 + $hn}]
 set xm [expr {$x0 - 11.0}]
@@ -275,7 +275,7 @@ foreach d {xgl xgr} k0 [list 0 $nfg] k1 [list 1 [expr {$nfg - 1}]] {
 hw metal2 $yyb [kx xgl 2] [kx xgr [expr {$nfg - 2}]]
 for {set k 0} {$k <= $nfu} {incr k 2} { sring xm1 $k }
 
-# --- cascode row above it: Mnc1 over the left M2 units, Mnc2 over the right; the replica devices
+# cascode row above it: Mnc1 over the left M2 units, Mnc2 over the right; the replica devices
 # to the left, the follower and Mcp to the right
 set yb0 [expr {$ym + $hn + $gap}]
 mos xnc1 nfet_01v8_lvt $xgl [expr {$yb0 + $hn}] $wn $ln $nfu
@@ -353,7 +353,7 @@ foreach track [array names reach] {
     hw metal2 $ty($track) [expr {[lindex $xs 0] - 0.19}] [expr {[lindex $xs end] + 0.19}] 0.38
 }
 
-# --- PMOS row over the channel, all in one n-well
+# PMOS row over the channel, all in one n-well
 set ynw [expr {max([y2 xnc1], $dny2 + 0.4) + 0.6}]
 set k 0
 foreach n $channel { set cy($n) [expr {$ynw + 0.5 + 0.7 * $k}]; incr k }
@@ -492,7 +492,7 @@ foreach net $channel {
     hw metal2 $cy($net) [expr {[lindex $xs 0] - 0.19}] [expr {[lindex $xs end] + 0.19}] 0.38
 }
 
-# --- Rn2: four bodies in series in one array at the right side, both ends up (ndg, ncg) to the channel
+# Rn2: four bodies in series in one array at the right side, both ends up (ndg, ncg) to the channel
 set hrn [expr {$lrn / 2 + 2.73}]
 set xrn [expr {max([x2 xcp], $xvr + 0.17) + 0.5 + $nrn * ($wrb + 0.48) / 2 + 0.41}]
 set yrn [expr {$ynw - 0.6 - $hrn}]
@@ -518,7 +518,7 @@ tap1 [expr {$xrn}] $ysr
 hw metal2 $ysr $xvr $xrn 0.3
 v2 $xvr $ysr
 
-# --- vss: the switch rings' line along the bottom, metal3 up both sides to the other rings
+# vss: the switch rings' line along the bottom, metal3 up both sides to the other rings
 set yv [expr {$yrb + 0.085}]
 hw metal2 $yv $xvl $xvr 0.3
 v2 $xvl $yv
@@ -533,7 +533,7 @@ hw metal2 $y [expr {[x2 xnd2] - 0.085}] [expr {max([x2 xcp] - 0.085, $xvr)}] 0.3
 v2 $xvr $y
 vw metal3 $xvr $yv [expr {max($y, $ysr)}] 0.34
 
-# --- ports, in the order of the subcircuit
+# ports, in the order of the subcircuit
 pin vdd 1 metal3 [expr {$xmc - 0.17}] [expr {$ytop - 0.6}] [expr {$xmc + 0.17}] [expr {$ytop - 0.2}]
 pin vss 2 metal3 [expr {$xvr - 0.17}] [expr {$yl - 1.0}] [expr {$xvr + 0.17}] [expr {$yl + 1.0}]
 foreach k {0 1 2 3} {

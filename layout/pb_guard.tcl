@@ -1,6 +1,4 @@
 drc off
-# Magic exits 0 after a script error, so delete the old GDS first: a failed run must leave none.
-file delete -force build/layout/pb_guard.gds
 load pb_guard -silent
 snap internal
 box values 0 0 0 0

@@ -1,4 +1,3 @@
-* pb_top
 .subckt pb_top vdd vss trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1
 xcore vdd vss trim0 trim1 trim2 trim3 pg icopy pb_core
 xthr vdd vss ithr pb_thr

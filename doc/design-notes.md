@@ -484,8 +484,9 @@ and 1.2 um from a bottom plate (capm.2b_a). Fix: the trunks end 1.6 um above the
 top plates on metal4.
 
 **A failed script left the previous GDS in place.** A Tcl error stopped the script before it wrote,
-Magic still exited 0, and `make layout` passed on the old build/layout/pb_guard.gds. Fix: the script
-deletes its GDS first, so a failed run leaves none and the Makefile's size test stops the build.
+Magic still exited 0, and `make layout` passed on the old build/layout/pb_guard.gds. Fix: `make layout`
+deletes the GDS before it runs a script, so a failed run leaves none and the Makefile's size test stops
+the build.
 
 **A planted schematic fault of the guard no longer reaches the extracted rows.** With the layout key
 set, `loopbreak` simulates the guard extracted from the GDS, so the schematic slip

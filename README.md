@@ -70,7 +70,7 @@ pb_thr and pb_guard extracted from their layouts (capacitance only), pb_casbias 
 their schematics, which the sign-off report labels "met on the schematic" since part of the netlist is
 schematic. The "schematic" columns are `signoff sim signoff/pucker_bias.toml BENCH --schematic` (every
 block on its schematic) at commit 7a9b71b, which changes no circuit against 8bb1b0c. Per-corner values
-of the extracted run are in its `build/signoff/pucker_bias/spec/values.csv`. `.ci/run` on a clean clone of commit d109ab7
+of the extracted run are in its `build/signoff/pucker_bias/spec/values.csv`. `.ci/run` on a clean clone of commit 3925cc5
 with an empty HOME passed in 6 minutes and printed the same extracted values to the last digit.
 
 | row | limit | schematic tt / ss_cold / ff_hot | extracted tt / ss_cold / ff_hot | bench |

@@ -3,12 +3,14 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := loopbreak loopbreak_schematic ramp_fast ramp_slow release_high release_low trim \
-           psrr leak fvf_step mismatch supply
+           psrr leak fvf_step mismatch supply model
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all check test signoff sim crossings layout plots clean
+OSDI := build/model/pb_model.osdi
+
+.PHONY: all check test signoff sim crossings layout model plots clean
 
 all: check
 
@@ -18,9 +20,17 @@ test:
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-check: test layout signoff
+check: test layout model signoff
 
 layout: $(LAYOUTS)
+
+model: $(OSDI)
+
+$(OSDI): model/pb_model.va
+	@mkdir -p build/model
+	@rm -f $@
+	openvaf $< -o $@
+	@test -s $@ || { echo "model: openvaf wrote no $@"; exit 1; }
 
 # each script writes build/layout/CELL.gds, relative to the project's root
 build/layout/%.gds: layout/%.tcl
@@ -32,10 +42,15 @@ build/layout/%.gds: layout/%.tcl
 sim:
 	@set -e; for b in $(BENCHES); do signoff sim signoff/pucker_bias.toml $$b --corner tt; done
 
-# layout pictures, generated from the built GDS
+# the datasheet's pictures, generated: layouts from the built GDS, curves from the run folders of
+# `signoff run signoff/pucker_bias.toml`; RUN names that run in each plot
 PYTHON_EXE ?= python3
+SPEC ?= build/signoff/pucker_bias/spec
+RUN ?= signoff run signoff/pucker_bias.toml at $(shell git describe --always --dirty)
 plots: layout
 	$(PYTHON_EXE) doc/plots/layout_png.py $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots/curves.py $(SPEC) "$(RUN)"
 
 # one-off crossings outside CI, recorded in doc/records/crossings.md: the whole scratch configuration,
 # then psrr at each corner's trimmed code (the trim bench's best code at 27 C)

@@ -26,6 +26,10 @@ let vddx = @vsup[dc]
 set vddv = "$&vddx"
 alter @vsup[pwl] = [ 0 0 1e-6 $vddv ]
 tran 10n 101u 0 100n
+* waveforms for the datasheet's start-up plot (make plots)
+set wr_singlescale
+set wr_vecnames
+wrdata ramp_fast.dat i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) v(xdut.pg)
 let rr0 = $r0v
 let rr1 = $r1v
 let rr2 = $r2v

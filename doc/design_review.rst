@@ -207,3 +207,27 @@ a later change would fail a row; low, the project's form.
      - none in the driver (refusing is right); a second entry of the same patch, kick_on_icopy_startup, is judged by function_corners_low
      - faults (CI)
      - kick_on_icopy a listed miss (signoff/pending); kick_on_icopy_startup caught
+   * - P10
+     - The model's fit points as operating points: a .dc sweep of the macro needed gmin stepping, source stepping or a transient op at most points (blocks 1 to 3 extracted, every corner)
+     - high
+     - fit and held-out points are settled windows of quasi-static transients; only the .ac keeps an .op, held to the transient's code-8 window within 0.1%
+     - row model_agreement (CI, every corner); tests/test_model.py
+     - Met in CI: 0.43 / 0.51 / 0.46% against 2% (extracted)
+   * - P11
+     - The model's first knee function put a false supply slope on the sources: model DC rejection 46.8 dB against the transistors' 56.7 dB at tt
+     - medium
+     - a knee with an exponential tail, tanh(x^n)^(1/n); the static slope from the .ac's lowest frequency
+     - bench model prints both rejections at DC, 1 MHz, 10 MHz (CI); test_fit_recovers_known_parameters
+     - Model within 0.6 dB of the transistors at each corner and frequency (doc/design-notes.md)
+   * - P12
+     - A supply PWL of 10,000 points given by alter in a control section was dropped without a message: the aggressor ran on the previous stimulus
+     - medium
+     - the aggressor has its own deck with the PWL in the netlist
+     - row model_aggressor (stretch, CI); test_aggressor_is_prbs7_with_1ns_edges
+     - Printed in CI: 0.67 to 1.44%
+   * - P13
+     - pb_core drew 20.8 uA at ff_hot against the architecture's 20 uA block budget (bench core_branch's supply reading); the pdg follower's sink took 2.1 uA
+     - low
+     - Mfs at l=8 (spice/pb_core.spice, layout/pb_core.tcl)
+     - bench core_branch prints the block's supply current (signoff/pb_core.toml, CI)
+     - 19.7 uA at ff_hot, extracted

@@ -15,7 +15,7 @@ set wr3 5.0;  set lr3 2.0                 ;# Mrs3
 set wr2 5.0;  set lr2 2.0                 ;# Mrs2, Mrn2 (one row: ws rn ncg)
 set wcl 1.0;  set lcl 1.0                 ;# Mcl
 set wf 4.0;   set lf 1.0                  ;# Mf, in its own p-well
-set wfs 1.0;  set lfs 4.0                 ;# Mfs
+set wfs 1.0;  set lfs 8.0                 ;# Mfs
 set wcp 5.0;  set lcp 2.0                 ;# Mcp
 set wsw 20.0; set nfsw 20                 ;# S0..S3, l=0.15
 set wsb 10.0; set nfsb 2                  ;# SB0..SB3, l=0.15

@@ -5,7 +5,11 @@ convergence aid or failure in the log (a failed DC point still returns a value),
 is missing, garbled or short.
 """
 
+import os
 import subprocess
+import sys
+import tempfile
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +17,27 @@ import numpy as np
 
 class SimError(Exception):
     """A simulation or data file that cannot be trusted: no figure may come from it."""
+
+
+@contextmanager
+def run_folder(given, prefix):
+    """The run folder: `given`, else $SIGNOFF_DIR, else a temporary folder removed afterwards."""
+    folder = given or os.environ.get("SIGNOFF_DIR")
+    if folder:
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        yield Path(folder)
+    else:
+        with tempfile.TemporaryDirectory(prefix=prefix) as tmp:
+            yield Path(tmp)
+
+
+def refuse(tool, exc, what):
+    """Report a SimError on stdout and stderr, never in the figure form; return the exit status 1."""
+    line = f"{tool} FAIL: {exc}".replace(" = ", " is ")
+    print(line)
+    print(line, file=sys.stderr)
+    print(f"no figure printed: {what} cannot be trusted")
+    return 1
 
 
 # Lower-case fragments of ngspice 45 messages that void a run. A DC point that fails Newton falls back
@@ -81,8 +106,9 @@ def read_table(path, columns):
     return {c: data[:, k] for k, c in enumerate(columns)}
 
 
-def run_ngspice(deck, timeout):
-    """Run one deck in its folder; check exit status and log. The data files are read afterwards."""
+def run_ngspice(deck, timeout, check=None):
+    """Run one deck in its folder; check exit status and log (check_log, or `check`). The data files
+    are read afterwards."""
     deck = Path(deck)
     log = deck.with_suffix(".log")
     try:
@@ -95,4 +121,4 @@ def run_ngspice(deck, timeout):
     log.write_text(r.stdout + r.stderr)
     if r.returncode != 0:
         raise SimError(f"{deck.name}: ngspice exited with status {r.returncode} (see {log.name})")
-    check_log(r.stdout + r.stderr, log.name)
+    (check or check_log)(r.stdout + r.stderr, log.name)

@@ -20,12 +20,11 @@ import argparse
 import math
 import os
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from .spice import SimError, read_table, run_ngspice
+from .spice import SimError, read_table, refuse, run_folder, run_ngspice
 
 TARGET = 10e-6          # A, the specified output current
 CODES = range(16)
@@ -143,7 +142,6 @@ def main(argv=None):
     ap.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR, else a temporary folder)")
     ap.add_argument("--timeout", type=float, default=1800, help="seconds for the ngspice run")
     a = ap.parse_args(argv)
-    tmp = None
     try:
         if not (math.isfinite(a.vdd) and a.vdd > 0):
             raise SimError(f"--vdd {a.vdd} V is not a supply")
@@ -156,27 +154,16 @@ def main(argv=None):
         for f in files:
             if not f.is_file():
                 raise SimError(f"missing file {f}")
-        folder = a.dir or os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            tmp = tempfile.TemporaryDirectory(prefix="trim_")
-            folder = tmp.name
-        Path(folder).mkdir(parents=True, exist_ok=True)
         header, netlist, top, fixture = (f.resolve() for f in files)
-        (Path(folder) / "trim.dat").unlink(missing_ok=True)
-        deck = write_deck(folder, header, [netlist], top, fixture)
-        run_ngspice(deck, a.timeout)
-        d = read_table(Path(folder) / "trim.dat", COLUMNS)
+        with run_folder(a.dir, "trim_") as folder:
+            (folder / "trim.dat").unlink(missing_ok=True)
+            run_ngspice(write_deck(folder, header, [netlist], top, fixture), a.timeout)
+            d = read_table(folder / "trim.dat", COLUMNS)
         table = code_currents(d["time"], [d[c] for c in COLUMNS[1:]])
         code, err = best_code(table)
         figs = figures(table)
     except SimError as exc:
-        say(f"trim FAIL: {exc}")
-        say(f"trim FAIL: {exc}", sys.stderr)
-        say("no figure printed: the trim result cannot be trusted")
-        return 1
-    finally:
-        if tmp:
-            tmp.cleanup()
+        return refuse("trim", exc, "the trim result")
     say(f"trim search at vdd {a.vdd:.4f} V; outputs isnk0 isnk1 isrc0 isrc1 (uA) by code:")
     for c in CODES:
         say(f"  code {c:2d}: " + " ".join(f"{x * 1e6:8.4f}" for x in table[c]))

@@ -74,8 +74,8 @@ XMrs2 ws ncg rn vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=
 
 * pdg: follower from pcg, body on its source (isolated p-well in deep n-well)
 XMf vdd pcg pdg pdg sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* follower sink on ncg, alive while the guard pulls pg down
-XMfs pdg ncg vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower sink on ncg, alive while the guard pulls pg down; l=8 holds it near 1 uA at ff_hot
+XMfs pdg ncg vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim ladder R: 21 units w=1.41 l=3.1, dR = a quarter unit
 XRf1 rs f1 vss sky130_fd_pr__res_high_po w=1.41 l=3.1

@@ -16,10 +16,11 @@ shows that one stable crossing remains.
 Status: the whole circuit in transistors (hand-written SPICE on the kit's devices); blocks 1 to 3
 (pb_core, pb_thr, pb_guard) drawn in Magic, DRC clean and LVS matched, and simulated from their
 extracted layouts in every row of `signoff/pucker_bias.toml`; pb_casbias and pb_mirrors stay on their
-schematics. Every locked row is met at the three locked corners except the model's rows (the model
-comes later). The crossings are run and recorded (doc/records/crossings.md); the cases that failed
-there once are rows of `signoff/pucker_bias_crossings.toml`. What is not built or not met is listed,
-with its reason, in `signoff/pending`.
+schematics. A Verilog-A model (model/pb_model.va, compiled with OpenVAF) is fitted to the transistors
+at each corner by the command bench `model` and held to points that the fit did not use. Every locked
+row is met at the three locked corners. The crossings are run and recorded (doc/records/crossings.md);
+the cases that failed there once are rows of `signoff/pucker_bias_crossings.toml`. The datasheet is
+doc/datasheet.md. What is not met is listed, with its reason, in `signoff/pending`.
 
 ## Block diagram
 
@@ -49,14 +50,15 @@ Pins: `vdd vss trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1` (`spice/pb_top.s
 
 | # | cell | drawn | area (um2) | budget (um2) | row on the block alone (extracted, tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|
-| 1 | pb_core | layout/pb_core.tcl | 7,269 | 8,000 | core_branch 5.26 / 3.67 / 7.97 uA (3.5 to 8.5) |
+| 1 | pb_core | layout/pb_core.tcl | 7,680 | 8,000 | core_branch 5.26 / 3.67 / 7.97 uA (3.5 to 8.5) |
 | 2 | pb_thr | layout/pb_thr.tcl | 1,099 | 4,000 | ithr_band 0.481 / 0.360 / 0.664 uA (0.35 to 0.68) |
 | 3 | pb_guard | layout/pb_guard.tcl | 2,997 | 5,000 | guard_decision 0.767 to 0.777 (0.5 to 1.0) |
 | 4 | pb_casbias | schematic only | | | |
 | 5 | pb_mirrors | schematic only | | | |
 
-Areas and block rows are from `signoff run signoff/CELL.toml` at commit 8bb1b0c (SIGNOFF PASS for each
-of the three). Pictures: doc/plots/pb_core_layout.png, pb_thr_layout.png, pb_guard_layout.png, drawn
+Areas and block rows are from `signoff run signoff/CELL.toml` (SIGNOFF PASS for each of the three):
+pb_thr and pb_guard at commit 8bb1b0c, pb_core on the tree that adds the model, where its follower
+sink was lengthened to keep the block inside its 20 uA budget (19.7 uA at ff_hot, extracted). Pictures: doc/plots/pb_core_layout.png, pb_thr_layout.png, pb_guard_layout.png, drawn
 from the built GDS by doc/plots/layout_png.py (`make plots`).
 
 ## Results
@@ -65,38 +67,41 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot 
 res and cap low). Outputs held at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, code 8 unless
 stated. Simulated in ngspice 45 with the kit's models.
 
-The "extracted" columns are from `signoff run signoff/pucker_bias.toml` at commit 8bb1b0c: pb_core,
-pb_thr and pb_guard extracted from their layouts (capacitance only), pb_casbias and pb_mirrors on
-their schematics, which the sign-off report labels "met on the schematic" since part of the netlist is
-schematic. The "schematic" columns are `signoff sim signoff/pucker_bias.toml BENCH --schematic` (every
-block on its schematic) at commit 7a9b71b, which changes no circuit against 8bb1b0c. Per-corner values
-of the extracted run are in its `build/signoff/pucker_bias/spec/values.csv`. `.ci/run` on a clean clone of commit 3925cc5
-with an empty HOME passed in 6 minutes and printed the same extracted values to the last digit.
+The "extracted" columns are from `signoff run signoff/pucker_bias.toml` on the working tree of the
+commit that adds the model (run E of doc/datasheet.md): pb_core, pb_thr and pb_guard extracted from
+their layouts (capacitance only), pb_casbias and pb_mirrors on their schematics, which the sign-off
+report labels "met on the schematic" since part of the netlist is schematic. The "schematic" columns
+are `signoff sim signoff/pucker_bias.toml BENCH --corner tt,ss_cold,ff_hot --schematic` (every block
+on its schematic) on the same tree. Per-corner values of the extracted run are in its
+`build/signoff/pucker_bias/spec/values.csv`. The model rows are figures of the fitted Verilog-A model
+and its held-out comparison with the extracted transistors.
 
 | row | limit | schematic tt / ss_cold / ff_hot | extracted tt / ss_cold / ff_hot | bench |
 |---|---|---|---|---|
 | loop-break crossings, codes 0, 8, 15 (each) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | loopbreak (extracted), loopbreak_schematic |
 | stable crossings, codes 0, 8, 15 (each) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | as above |
-| settle after a 1 us supply ramp (us) | <= 20 | 6.93 / 7.40 / 5.68 | 7.09 / 7.44 / 5.79 | ramp_fast |
+| settle after a 1 us supply ramp (us) | <= 20 | 6.95 / 7.33 / 5.66 | 7.07 / 7.47 / 5.80 | ramp_fast |
 | settle after a 1 ms supply ramp (us) | <= 20 | 0 / 0 / 0 | 0 / 0 / 0 | ramp_slow |
-| settle after pg released from vdd (us) | <= 20 | 5.85 / 5.65 / 5.63 | 5.98 / 5.76 / 5.81 | release_high |
-| settle after pg released from vss (us) | <= 20 | 5.60 / 5.04 / 5.85 | 5.66 / 5.08 / 5.79 | release_low |
-| outputs after power-up, untrimmed (uA) | 9.5 to 10.5 at tt; 5 to 20 | 9.973 to 9.975 / 7.27 / 14.43 | 9.976 to 9.978 / 7.27 to 7.28 / 14.43 | ramp_fast |
+| settle after pg released from vdd (us) | <= 20 | 5.92 / 5.65 / 5.66 | 5.99 / 5.78 / 5.86 | release_high |
+| settle after pg released from vss (us) | <= 20 | 5.60 / 5.04 / 5.85 | 5.66 / 5.08 / 5.78 | release_low |
+| outputs after power-up, untrimmed (uA) | 9.5 to 10.5 at tt; 5 to 20 | 9.972 to 9.974 / 7.27 / 14.43 | 9.975 to 9.977 / 7.27 to 7.28 / 14.43 | ramp_fast |
 | outputs at the best trim code, 27 C (uA) | 9.5 to 10.5 | 9.97 / 10.13 / 10.04 | 9.98 / 10.14 / 10.04 | trim |
-| untrimmed mean output, 27 C (uA, reported) | - | 9.97 / 8.75 / 11.75 | 9.98 / 8.75 / 11.75 | trim |
-| supply rejection at DC (dB) | >= 40 | 56.7 / 50.6 / 61.7 | 56.7 / 50.6 / 61.7 | psrr |
-| supply rejection at 1 MHz (dB) | >= 26 | 31.0 / 28.3 / 33.6 | 31.1 / 28.4 / 33.8 | psrr |
+| untrimmed mean output, 27 C (uA, reported) | - | 9.97 / 8.75 / 11.74 | 9.98 / 8.75 / 11.74 | trim |
+| supply rejection at DC (dB) | >= 40 | 56.7 / 50.7 / 61.5 | 56.7 / 50.8 / 61.5 | psrr |
+| supply rejection at 1 MHz (dB) | >= 26 | 31.0 / 28.3 / 33.6 | 31.1 / 28.3 / 33.8 | psrr |
 | supply rejection at 10 MHz (dB, stretch) | >= 12 | 14.7 / 12.1 / 17.5 | 14.8 / 12.2 / 17.6 | psrr |
-| rejection at DC, code 0 (project row, dB) | >= 40 | 55.7 / 49.1 / 58.8 | 55.7 / 49.1 / 58.8 | psrr |
+| rejection at DC, code 0 (project row, dB) | >= 40 | 55.6 / 49.1 / 58.7 | 55.6 / 49.1 / 58.7 | psrr |
 | rejection at 1 MHz, code 0 (project row, dB) | >= 26 | 31.4 / 27.8 / 34.7 | 30.3 / 26.6 / 33.6 | psrr |
-| rejection at DC, code 15 (project row, dB) | >= 40 | 55.3 / 50.5 / 58.4 | 55.3 / 46.0 / 58.4 | psrr |
-| rejection at 1 MHz, code 15 (project row, dB) | >= 26 | 34.3 / 30.7 / 37.4 | 33.3 / 29.7 / 36.3 | psrr |
-| corrective leakage / core current (%) | <= 1 | 0.00003 / 0.00002 / 0.00028 | 0.00002 / 0.00002 / 0.00028 | leak |
+| rejection at DC, code 15 (project row, dB) | >= 40 | 55.3 / 50.5 / 58.3 | 55.3 / 50.6 / 58.3 | psrr |
+| rejection at 1 MHz, code 15 (project row, dB) | >= 26 | 34.3 / 30.7 / 37.4 | 33.3 / 29.6 / 36.3 | psrr |
+| corrective leakage / core current (%) | <= 1 | 0.00003 / 0.00003 / 0.00028 | 0.00002 / 0.00002 / 0.00028 | leak |
 | guard follower overshoot, worst state (%) | <= 20 | 6.3 / 5.9 / 6.3 | 9.5 / 8.9 / 9.6 | fvf_step |
 | sink pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.61 (tt) | 0.73 (tt) | mismatch |
 | source pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.42 (tt) | 0.59 (tt) | mismatch |
-| supply current less sourced outputs (uA) | <= 100 | 28.3 (tt) | 28.4 (tt) | supply |
-| model agreement with transistors | <= 2% | not built | not built | model (later) |
+| supply current less sourced outputs (uA) | <= 100 | 27.7 (tt) | 27.7 (tt) | supply |
+| model agreement with transistors, held-out points (%) | <= 2 | - | 0.43 / 0.51 / 0.46 | model |
+| model: untrimmed drift, -40 to 125 C (ppm/C, stretch) | - | - | 2402 / 2409 / 2396 | model |
+| model: peak ripple under the digital aggressor (%, stretch) | - | - | 1.02 / 1.44 / 0.67 | model |
 
 At the crossings (doc/records/crossings.md, schematic core with pb_thr and pb_guard extracted) every
 bound row is met: DC rejection 49.9 dB or more and 1 MHz 27.8 dB or more at code 8 and at each corner's
@@ -108,7 +113,8 @@ stretch row at ss_cold (12.2 dB against 12). The source outputs' compliance is 0
 
 ## Commands
 
-The sign-off command `signoff` is a tool this project needs; it is installed on the project's machines
+Tools on PATH: ngspice 45, Magic, OpenVAF and `signoff`; `make plots` also uses KLayout's Python module
+and matplotlib. The sign-off command `signoff` is a tool this project needs; it is installed on the project's machines
 (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that all that failed stands in `signoff/pending`.
 
@@ -116,11 +122,15 @@ that all that failed stands in `signoff/pending`.
   configuration in `signoff/`.
 - `make sim`: the whole circuit at tt: every bench of `signoff/pucker_bias.toml` with its figures.
 - `make layout`: runs each Magic script in layout/, writing build/layout/CELL.gds.
-- `make crossings`: the one-off crossings outside CI (benches/crossings.toml), recorded by hand in
+- `make crossings`: the one-off crossings outside CI (benches/crossings.toml), recorded in
   doc/records/crossings.md.
-- `make plots`: the layout pictures in doc/plots/.
+- `make model`: compiles model/pb_model.va with OpenVAF into build/model/pb_model.osdi.
+- `make plots`: the pictures in doc/plots/, generated: the layouts from the built GDS
+  (doc/plots/layout_png.py, with `$PYTHON_EXE`, which has the klayout module) and the curves from the run
+  folders of `signoff run signoff/pucker_bias.toml` (doc/plots/curves.py, matplotlib; `RUN="..."` names
+  the run in each plot).
 - `.ci/run`: installs what the checks use (numpy and pytest by pip), runs `make check` (pytest, the
-  layouts, then `signoff run` on each configuration in signoff/), prints `signoff/pending`.
+  layouts, the model, then `signoff run` on each configuration in signoff/), prints `signoff/pending`.
 
 ## Files
 
@@ -128,10 +138,12 @@ that all that failed stands in `signoff/pending`.
 spice/       pb_core pb_thr pb_guard pb_casbias pb_mirrors (leaf blocks), pb_top (joins them, route estimates)
 layout/      pb_core.tcl pb_thr.tcl pb_guard.tcl (Magic scripts; GDS is built, never committed)
 benches/     plain ngspice decks; fixture.spice (loads and drives), settle.ctl; crossings.toml (one-off corners)
-pucker_bias/ loopbreak.py (loop-break driver), trim.py (trim search), spice.py (ngspice runs, log check)
+model/       pb_model.va (Verilog-A model; the .osdi is built, never committed)
+pucker_bias/ loopbreak.py (loop-break driver), trim.py (trim search), model.py (model fit and its figures),
+             spice.py (ngspice runs, log check)
 signoff/     pucker_bias.limits.toml (locked copy), pucker_bias.toml, pucker_bias_crossings.toml,
              pb_core.toml pb_thr.toml pb_guard.toml (drawn blocks), pending
 tests/       pytest; tests/cases/ own inputs; tests/faults/*.patch planted bugs
-doc/         design_review.rst (review table), design-notes.md (each failure: cause and fix),
-             records/crossings.md, plots/
+doc/         datasheet.md, design_review.rst (review table), design-notes.md (each failure: cause and
+             fix), records/crossings.md, plots/ (generated pictures and their generators)
 ```

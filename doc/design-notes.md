@@ -37,11 +37,17 @@ The cascodes are biased from replicas, not from self-bias resistors in the branc
 
 The replica ladder under Mrn2 repeats the main ladder's pattern in w=0.35 l=5 units with its own
 switches on the same trim bits, so I*R_b(code) is a fixed multiple of I*R(code), code-independent and
-PTAT. The block draws 14.2 uA from vdd at tt (2 x 5.15 uA branches, 2 x 1.29 uA replicas, 1.4 uA
-follower; icopy comes from the guard), 20.8 uA at ff_hot (core_alone deck with a supply meter,
-design-time).
+PTAT. The block draws 13.5 uA from vdd at tt (2 x 5.15 uA branches, 2 x 1.29 uA replicas, 0.7 uA
+follower; icopy comes from the guard), 19.7 uA at ff_hot (bench core_branch, extracted, `signoff run
+signoff/pb_core.toml`).
 
 ### Failures and fixes
+
+**The block drew 20.8 uA at ff_hot against its 20 uA budget** (bench core_branch, extracted and
+schematic alike): the replica branches and the pdg follower came with the rejection fix, and the
+follower's sink Mfs (w=1 l=4, gate on ncg) alone took 2.1 uA there. Fix: Mfs at l=8, about 1 uA at
+ff_hot; the block draws 19.7 uA at ff_hot and 13.5 uA at tt (extracted), and grows from 7,269 to 7,680
+um2.
 
 **Standard-threshold PMOS leaves no headroom at ss_cold.** The plain pfet_01v8 needs Vsg of 1.29 V at
 ss, -40 C for 1 uA per square (W=20, L=2, Vds 0.6 V), so a cascoded PMOS mirror over a cascoded NMOS
@@ -159,7 +165,7 @@ but with little room.
 ### pb_core layout
 
 `layout/pb_core.tcl` places the kit's generators in rows; sizes and counts are variables at its top,
-the ladders' order and the switches are lists, and each row is placed by one procedure. Area 7,269 um2
+the ladders' order and the switches are lists, and each row is placed by one procedure. Area 7,680 um2
 against a budget of 8,000 (`signoff run signoff/pb_core.toml`: DRC clean in KLayout and Magic, LVS
 match of 80 devices and 8 ports).
 
@@ -208,7 +214,8 @@ current (bench core_alone) is 5.155, 3.758 and 7.523 uA.
 |---|---|---|---|---|
 | core branch, 4 x icopy (uA); row core_branch 3.5 to 8.5 | extracted | 5.261 | 3.674 | 7.969 |
 | core branch, 4 x icopy (uA) | schematic | 5.214 | 3.606 | 7.955 |
-| core supply current (uA) | extracted and schematic | 14.20 | 10.28 | 20.76 |
+| core supply current (uA), Mfs l=4 | extracted and schematic | 14.20 | 10.28 | 20.76 |
+| core supply current (uA), Mfs l=8 | extracted | 13.54 | 9.87 | 19.69 |
 
 Macro with pb_core, pb_thr and pb_guard extracted (`signoff sim signoff/pucker_bias.toml BENCH`)
 against every block on its schematic (`--schematic`), code 8 unless stated:
@@ -627,3 +634,58 @@ reports.
 while the supply still sat at 0 V. Fix: a trim pin set high follows the supply's own ramp in both
 decks, as the register's output does. The same run then gives one stable crossing at codes 0, 8 and 15.
 
+
+## Verilog-A model
+
+### Design
+
+model/pb_model.va writes the macro's outputs as the core's equations: I_core = n*UT*ln(K)/R, taken as
+inom*(T/Tnom) over the resistor's temperature law (the res_high_po body's tc1 and tc2 from the kit,
+times the body's share of a unit), a fitted quadratic correction for n and M1's moderate inversion, and
+the ladder's designed ratio R(code)/R(8) raised to a fitted power pexp (1.11 to 1.12: M1 is not in weak
+inversion). Each output adds its ratio to the core, a static supply slope, a first-order ripple term
+(the supply less its low-pass through ddt on an internal node, one per output family) and a knee
+against its pin voltage (sinks) or headroom (sources). pucker_bias/model.py fits these from one
+transient at the corner (codes 0 to 15, supplies 1.7 to 1.95 V, compliance steps), one transient at
+each of eight temperatures (codes 8, 0 and 15, supplies 1.7 and 1.95 V) and an .ac, then runs the
+compiled model on the same stimuli. The fit uses codes 0, 8 and 15 at the corner, code 8 at five
+temperatures and the compliance steps; the 54 other windows are held out.
+
+### Failures and fixes
+
+**The fit points could not be operating points.** A .dc sweep of supply or temperature on the macro
+(blocks 1 to 3 extracted) needed gmin stepping, source stepping or ngspice's transient op at most
+points, at every corner, and the log check refuses them. Fix: every fit and held-out point is a window
+of a quasi-static transient from rest, averaged over its last 4 us and refused if its two halves differ
+by more than 0.1%. Only the .ac keeps an .op; that one may be found by stepping, and the run is kept only
+if its outputs equal the transient's code-8 window within 0.1% (ss_cold needs ngspice's transient op).
+
+**The first knee function put a false slope on the sources.** x/(1+x^n)^(1/n) approaches 1
+algebraically: at 0.8 to 1.05 V of headroom it still moved 0.3%, and the fit read that as supply
+dependence; the model's DC rejection came out at 46.8 dB against the transistors' 56.7 dB (tt). Fix:
+tanh(x^n)^(1/n), whose tail is exponential, and the static slope taken from the .ac's lowest frequency:
+across the supply windows the current moves by about 2e-4 of itself, too little for windows averaged
+to 1e-3. The model now gives 56.7, 50.8 and 62.1 dB at DC against 56.7, 50.8 and 61.5 dB.
+
+**The knee's flat slope was 13% off** in the test that fits data of known parameters: taken from the
+highest knee level alone, it carried the knee's own residue at 0.5 V. Fix: the slope is solved at each
+(vk, n) of the search grid, and two finer grids follow the coarse one.
+
+**The aggressor ran on the previous stimulus.** A supply PWL of 10,000 points given by `alter` in the
+control section was dropped without a message, and the aggressor run started from the last transient's
+PWL (supply from 0 V): 111% of ripple. Fix: the aggressor has its own deck with the PWL in the netlist.
+
+### Figures
+
+Run E of doc/datasheet.md (bench model, blocks 1 to 3 extracted):
+
+| corner | agree_pct | fit_pct | worst held-out window | rejection DC / 1 MHz / 10 MHz, transistors | model | compliance sink / source |
+|---|---|---|---|---|---|---|
+| tt | 0.43 | 0.24 | -40 C, code 15, isnk0 | 56.7 / 31.1 / 14.8 dB | 56.7 / 31.1 / 14.8 dB | 0.33 V / vdd - 0.37 V |
+| ss_cold | 0.51 | 0.29 | 75 C, code 0, isnk0 | 50.8 / 28.3 / 12.2 dB | 50.8 / 28.3 / 12.2 dB | 0.24 V / vdd - 0.28 V |
+| ff_hot | 0.46 | 0.23 | -40 C, code 15, isnk0 | 61.5 / 33.8 / 17.6 dB | 62.1 / 33.8 / 17.7 dB | 0.44 V / vdd - 0.49 V |
+
+The worst held-out windows sit at the far ends of code and temperature together: pexp is fitted at the
+corner's own temperature. The planted slip trim_bit1_wrong_tap (tests/faults/) takes agree_pct to 12.0
+to 12.2% at the three corners (code 11, isrc1, 10.9 uA in the model against 12.4 uA in the transistors
+at tt).

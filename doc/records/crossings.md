@@ -30,7 +30,7 @@ bench of their own; psrr is theirs.
 ## First run: the first cut
 
 Commit 83f42c5, `signoff run benches/crossings.toml -j 2 --out build/crossings_pre`, then psrr_code at
-each trimmed code by hand (the steps that `make crossings` now makes). All blocks schematic. The two
+each trimmed code as separate commands (the steps that `make crossings` now makes). All blocks schematic. The two
 `_rx` corners of this run did not apply their sheet resistance: a plain number does not override the
 kit's definition (doc/design-notes.md, pb_thr layout), so they repeat ss_cold and ff_hot. The
 core_alone, thr_ithr and guard_decide benches did not exist yet.
@@ -110,6 +110,35 @@ design review U3 states.
 Operating points: ngspice's .op reached its point only through its transient fallback in psrr at
 sf_cold_lv_reshigh, in fvf_step at three cold corners and in core_alone at three cold corners; psrr's
 printed DC outputs there (7.20 uA) equal the loop-break's stable crossing at code 8.
+
+## Third run: the follower sink lengthened
+
+The tree that adds the model, where pb_core's follower sink Mfs went from l=4 to l=8 (block supply
+current 19.7 uA at ff_hot, extracted). `make crossings`, same configuration and netlists as the second
+run (pb_thr and pb_guard extracted, pb_core schematic). Verdict: SIGNOFF PASS. The worst figures
+move little from the second run's; the largest change is the 1 us settling, 7.77 to 7.88 us:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| loop-break crossings and stable, codes 0, 8, 15 | 1 and 1 | 1 and 1 at every corner | |
+| settle after a 1 us ramp, code 8 | <= 20 us | 7.88 us | ff_cold_hv_reshigh |
+| settle after a 1 us ramp, codes 0 and 15 | <= 20 us | 8.28 us | ff_cold_hv_reshigh, code 0 |
+| outputs after power-up, code 8 | 5 to 20 uA | 7.16 to 14.69 uA | ff_cold_hv_reshigh, ss_hot_lv_reslow |
+| psrr DC, code 8 | >= 40 dB | 49.86 dB | sf_cold_lv_reshigh |
+| psrr 1 MHz, code 8 | >= 26 dB | 27.75 dB | sf_cold_lv_reshigh |
+| psrr DC, code 0 (printed) | >= 40 dB | 48.09 dB | sf_cold_lv_reshigh |
+| psrr DC, code 15 (printed) | >= 40 dB | 37.95 dB, missed | ss_hot_lv_reslow |
+| psrr 1 MHz, code 15 (printed) | >= 26 dB | 30.51 dB | sf_cold_lv_reshigh |
+| trimmed outputs, 27 C | 9.5 to 10.5 uA | 9.88 to 10.13 uA | |
+| corrective leakage | <= 1% | 0.0003% | ss_hot_lv_reshigh |
+| guard follower overshoot (extracted guard) | <= 20% | 10.2% | tt_reslow |
+| ithr with the coefficient applied (extracted pb_thr) | 0.30 to 0.86 uA | 0.308 to 0.815 uA | ss_cold_rx, ff_hot_rx |
+| core_alone supply slope, worst code | <= 0.2 %/V | 0.138 %/V | ss_hot_lv_reslow |
+| core_alone smallest PMOS margin, codes 0, 8, 15 | >= 50 mV | 62.3 mV | ff_cold_lv |
+| guard_decide icopy/ithr at the switch-over (extracted guard) | 0.5 to 1.0 | 0.767 to 0.779 | |
+
+psrr at the trimmed code: 50.45 to 59.33 dB at DC and 30.00 to 35.70 dB at 1 MHz over the eleven
+corners (ff_cold_lv at code 8 the lowest at 1 MHz, sf_cold_lv_reshigh at code 13 the lowest at DC).
 
 ## Kept as rows
 

@@ -57,7 +57,7 @@ Pins: `vdd vss trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1` (`spice/pb_top.s
 | 5 | pb_mirrors | schematic only | | | |
 
 Areas and block rows are from `signoff run signoff/CELL.toml` (SIGNOFF PASS for each of the three):
-pb_thr and pb_guard at commit 8bb1b0c, pb_core on the tree that adds the model, where its follower
+pb_thr and pb_guard at commit 8bb1b0c, pb_core at commit 5768b3e, where its follower
 sink was lengthened to keep the block inside its 20 uA budget (19.7 uA at ff_hot, extracted). Pictures: doc/plots/pb_core_layout.png, pb_thr_layout.png, pb_guard_layout.png, drawn
 from the built GDS by doc/plots/layout_png.py (`make plots`).
 
@@ -67,14 +67,17 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot 
 res and cap low). Outputs held at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, code 8 unless
 stated. Simulated in ngspice 45 with the kit's models.
 
-The "extracted" columns are from `signoff run signoff/pucker_bias.toml` on the working tree of the
-commit that adds the model (run E of doc/datasheet.md): pb_core, pb_thr and pb_guard extracted from
+The "extracted" columns are from `signoff run signoff/pucker_bias.toml` at commit 5768b3e (run E of
+doc/datasheet.md): pb_core, pb_thr and pb_guard extracted from
 their layouts (capacitance only), pb_casbias and pb_mirrors on their schematics, which the sign-off
 report labels "met on the schematic" since part of the netlist is schematic. The "schematic" columns
 are `signoff sim signoff/pucker_bias.toml BENCH --corner tt,ss_cold,ff_hot --schematic` (every block
-on its schematic) on the same tree. Per-corner values of the extracted run are in its
+on its schematic) on the same commit's tree. Per-corner values of the extracted run are in its
 `build/signoff/pucker_bias/spec/values.csv`. The model rows are figures of the fitted Verilog-A model
-and its held-out comparison with the extracted transistors.
+and its held-out comparison with the extracted transistors. `.ci/run` on a clean clone of commit
+5768b3e beside a copy of shared/, with an empty HOME, exited 0 in 8.5 minutes (90 pytest cases passed;
+pb_core, pb_thr, pb_guard and pucker_bias_crossings SIGNOFF PASS; pucker_bias SIGNOFF OPEN with only
+the listed miss kick_on_icopy open) and printed the same extracted values to the last digit.
 
 | row | limit | schematic tt / ss_cold / ff_hot | extracted tt / ss_cold / ff_hot | bench |
 |---|---|---|---|---|

@@ -64,11 +64,11 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot 
 res and cap low). Outputs at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, code 8 unless stated.
 Min and max are over the three corners; typ is tt. Sources:
 
-- **E**: `signoff run signoff/pucker_bias.toml` on the commit that adds this datasheet (README.md names
-  the clean-clone CI run that repeats it): pb_core, pb_thr and pb_guard extracted from their layouts
+- **E**: `signoff run signoff/pucker_bias.toml` at commit 5768b3e, repeated to the last digit by
+  `.ci/run` on a clean clone of that commit: pb_core, pb_thr and pb_guard extracted from their layouts
   with capacitance, pb_casbias and pb_mirrors on their schematics.
 - **S**: the same rows with every block on its schematic, `signoff sim signoff/pucker_bias.toml BENCH
-  --schematic` at commit 7a9b71b (README.md).
+  --schematic` on the tree of commit 5768b3e (README.md).
 - **M**: the Verilog-A model, model/pb_model.va, fitted at each corner by bench model in run E.
 
 | parameter | condition | min | typ | max | unit | source |

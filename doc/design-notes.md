@@ -677,7 +677,8 @@ PWL (supply from 0 V): 111% of ripple. Fix: the aggressor has its own deck with 
 
 ### Figures
 
-Run E of doc/datasheet.md (bench model, blocks 1 to 3 extracted):
+Run E of doc/datasheet.md (`signoff run signoff/pucker_bias.toml` at commit 5768b3e, bench model,
+blocks 1 to 3 extracted):
 
 | corner | agree_pct | fit_pct | worst held-out window | rejection DC / 1 MHz / 10 MHz, transistors | model | compliance sink / source |
 |---|---|---|---|---|---|---|

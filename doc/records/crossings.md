@@ -113,7 +113,7 @@ printed DC outputs there (7.20 uA) equal the loop-break's stable crossing at cod
 
 ## Third run: the follower sink lengthened
 
-The tree that adds the model, where pb_core's follower sink Mfs went from l=4 to l=8 (block supply
+The tree of commit 5768b3e, where pb_core's follower sink Mfs went from l=4 to l=8 (block supply
 current 19.7 uA at ff_hot, extracted). `make crossings`, same configuration and netlists as the second
 run (pb_thr and pb_guard extracted, pb_core schematic). Verdict: SIGNOFF PASS. The worst figures
 move little from the second run's; the largest change is the 1 us settling, 7.77 to 7.88 us:

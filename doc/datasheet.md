@@ -89,7 +89,7 @@ Min and max are over the three corners; typ is tt. Sources:
 | settling after pg released from a rail | 2% band | 5.08 | 5.99 | 5.99 | us | E, release_high, release_low |
 | operating points | loop-break sweep, codes 0, 8, 15 | 1 | 1 | 1 | stable crossing | E and S, loopbreak |
 | corrective-transistor leakage | share of core current | | 0.00002 | 0.00028 | % | E, leak |
-| mismatch, sink pair and source pair | sigma, 30 fixed seeds, tt | | 0.73 / 0.59 | | % | E, mismatch |
+| mismatch, sink pair and source pair | sigma, 30 fixed seeds, tt | | 0.73 / 0.59 (E); 0.61 / 0.42 (S) | | % | E and S, mismatch |
 | supply current less sourced outputs | code 8 | 20.1 | 27.7 | 40.3 | uA | E, supply (tt); M, iq (corners) |
 | model agreement | worst output, held-out points | 0.43 | 0.43 | 0.51 | % | E, model |
 

@@ -533,29 +533,17 @@ def fit_ripple(s, f, a):
     return s_ * (tz / tp - 1), tp
 
 
-def _is_fit_main(plan):
-    fit = []
-    for k, st in enumerate(plan):
-        if k < len(CODES):
-            fit.append(st.code in FIT_CODES)
-        elif k < len(CODES) + len(SUPPLIES):
-            fit.append(False)                               # the supply slope comes from the ac
-        else:
-            fit.append(k == len(CODES) + len(SUPPLIES))     # the 0.9 V window before the knee steps
-    return np.array(fit)
-
-
 def points(data, vdd, temp):
     """Every window as (code, temp, vdd, pin, cur, fit, held, label, group); group is one of code,
-    supply, knee (the main run) and temp (the temperature runs)."""
+    supply, knee (the main run) and temp (the temperature runs). The fit takes codes FIT_CODES, the
+    0.9 V window before the knee steps, and code 8 at FIT_TEMPS; the knee steps serve the knee alone."""
     rows = []
-    plan = main_plan(vdd)
-    fit = _is_fit_main(plan)
     n_supply = len(CODES) + len(SUPPLIES)
-    for k, st in enumerate(plan):
+    for k, st in enumerate(main_plan(vdd)):
         group = "code" if k < len(CODES) else "supply" if k < n_supply else "knee"
-        held = not fit[k] and group != "knee"
-        rows.append((st.code, temp, data.main.vdd[k], data.main.pin[k], data.main.cur[k], bool(fit[k]), held,
+        is_fit = (group == "code" and st.code in FIT_CODES) or k == n_supply
+        held = not is_fit and group != "knee"
+        rows.append((st.code, temp, data.main.vdd[k], data.main.pin[k], data.main.cur[k], is_fit, held,
                      f"{temp:g} C, code {st.code}, supply {st.vsup:g} V" +
                      (f", isnk0 line {st.vsnk:g} V, isrc0 line {st.vsrc:g} V" if k > n_supply else ""), group))
     for t, w in zip(TEMPS, data.temps):
@@ -573,19 +561,18 @@ def dc_slope(p, temp, vdd, pin, dv=1e-3):
     return (up - dn) / (2 * dv) / mid
 
 
-def fit(data, ac, vdd, temp, base=None):
+def fit(data, ac, vdd, temp):
     """Fitted Params from transistor windows and the ac run (vdd_op, idc, f, h)."""
-    p = replace(base or Params())
+    p = Params()
     m = data.main
     plan = main_plan(vdd)
     i_ref = len(CODES) + len(SUPPLIES)
-    knees = range(i_ref, len(plan))
+    knees = list(range(i_ref, len(plan)))
 
     # knee of each family: isnk0 against its pin, isrc0 against its headroom
-    v = m.pin[list(knees), 0]
-    p.vksnk, p.nksnk, p.gosnk = fit_knee(v, m.cur[list(knees), 0] / m.cur[i_ref, 0], p.vout0)
-    h = m.vdd[list(knees)] - m.pin[list(knees), 2]
-    p.vksrc, p.nksrc, p.gosrc = fit_knee(h, m.cur[list(knees), 2] / m.cur[i_ref, 2], p.vnom - p.vout0)
+    p.vksnk, p.nksnk, p.gosnk = fit_knee(m.pin[knees, 0], m.cur[knees, 0] / m.cur[i_ref, 0], p.vout0)
+    p.vksrc, p.nksrc, p.gosrc = fit_knee(m.vdd[knees] - m.pin[knees, 2], m.cur[knees, 2] / m.cur[i_ref, 2],
+                                         p.vnom - p.vout0)
 
     # static supply slope of each family: the ac's dI/dV / I at its lowest frequency, less what the
     # knee adds through the pin (a source's headroom moves with the supply)
@@ -761,7 +748,7 @@ def record(path, vdd, temp, rows, p, tr, mod, ac, mac, dr):
     def acj(x):
         return {"vdd": x[0], "idc": list(x[1]), "f": list(x[2]), "mag": np.abs(x[3]).tolist()}
     out = {"vdd": vdd, "temp": temp, "params": asdict(p),
-           "windows": [{"code": r[0], "temp": r[1], "vdd": float(r[2]), "fit": r[5], "held": r[6],
+           "windows": [{"code": r[0], "temp": r[1], "fit": r[5], "held": r[6],
                         "label": r[7], "group": r[8], "supply": float(r[2]),
                         "pin": [float(x) for x in r[3]], "tr": list(tr_cur[j]), "model": list(mod_cur[j])}
                        for j, r in enumerate(rows)],

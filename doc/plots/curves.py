@@ -148,11 +148,11 @@ def startup(spec, run):
     finish(fig, ax, run, "bench ramp_fast, pb_core, pb_thr, pb_guard extracted", "startup.png", 6.5)
 
 
-def loop_break(spec, run):
+def loop_break(spec, models, run):
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
     for c, label, col in CORNERS:
         f = spec / "loopbreak" / c / "lb_code08_sweep.dat"
-        vdd = {"tt": 1.8, "ss_cold": 1.7, "ff_hot": 1.95}[c]
+        vdd = models[c]["vdd"]                    # the corner's supply, as the model bench got it
         t, sw = lb.read_sweep(f, vdd, lb.T_PRE)
         up, down = lb.split_sweep(t, sw, lb.T_PRE + lb.sweep_time(vdd, lb.STEP_DEFAULT), lb.T_PER_STEP)
         ax.plot(up.v, np.array(up.i), "-", color=col, lw=1.2, label=f"{label}, up")
@@ -175,7 +175,7 @@ def main(argv):
     iout_vs_code(models, run)
     rejection(models, run)
     startup(spec, run)
-    loop_break(spec, run)
+    loop_break(spec, models, run)
 
 
 if __name__ == "__main__":

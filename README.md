@@ -77,7 +77,8 @@ on its schematic) on the same commit's tree. Per-corner values of the extracted 
 and its held-out comparison with the extracted transistors. `.ci/run` on a clean clone of commit
 5768b3e beside a copy of shared/, with an empty HOME, exited 0 in 8.5 minutes (90 pytest cases passed;
 pb_core, pb_thr, pb_guard and pucker_bias_crossings SIGNOFF PASS; pucker_bias SIGNOFF OPEN with only
-the listed miss kick_on_icopy open) and printed the same extracted values to the last digit.
+the listed miss kick_on_icopy open) and printed the same extracted values to the last digit; so did
+the same run on commit c46e933 (7.6 minutes), which tidies the model bench's code.
 
 | row | limit | schematic tt / ss_cold / ff_hot | extracted tt / ss_cold / ff_hot | bench |
 |---|---|---|---|---|

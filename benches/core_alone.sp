@@ -1,5 +1,5 @@
 core_alone: pb_core alone, branch current, supply slope and pmos margins, codes 0, 8, 15
-xcore vdd 0 trim0 trim1 trim2 trim3 pg icopy pb_core
+xcore vdd 0 trim0 trim1 trim2 trim3 pg icopy 0 vdd pb_core
 Vsup vsup 0 dc {vdd}
 Rsup vsup vdd 1
 

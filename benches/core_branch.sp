@@ -1,5 +1,5 @@
 core_branch: pb_core alone, pg loop closed, icopy into the guard's diode
-xdut vcore 0 0 0 0 vdd pg icopy pb_core
+xdut vcore 0 0 0 0 vdd pg icopy 0 vcore pb_core
 
 * core supply through its own ammeter; trim code 8 (trim3 at vdd)
 Vsup vsup 0 dc {vdd}

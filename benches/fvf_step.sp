@@ -1,21 +1,31 @@
 fvf_step: guard follower loops, 5% current step into the active input node
 * icopy and ithr are read at the guard's ports, so the leaves are joined here as in pb_top
 .include $ROOT/benches/fixture.spice
-xcore vdd 0 trim0 trim1 trim2 trim3 pg icopy pb_core
-xthr vdd 0 ithr pb_thr
-xguard vdd 0 icopy ithr pg pb_guard
-xcasbias vdd 0 pg vcn vcp pb_casbias
-xmirrors vdd 0 pg vcn vcp isnk0 isnk1 isrc0 isrc1 pb_mirrors
+xcore vdd 0 trim0 trim1 trim2 trim3 pg icopy pdi pdib pb_core
+xthr vdd 0 ithr pdi pb_thr
+xguard vdd 0 icopy ithr pg pdi alive itim pb_guard
+xcasbias vdd 0 pg vcn vcp pdi pdib pb_casbias
+xmirrors vdd 0 pg vcn vcp isnk0 isnk1 isrc0 isrc1 en enb pb_mirrors
+xztc vdd 0 trim0 trim1 trim2 trim3 pg itc en enb vref pb_ztc
+xwake vdd 0 pd alive itim vref pdi pdib en enb rdy pb_wake
 Cr_pg_vdd pg vdd 10f $ route estimates as in pb_top
 Cr_pg_vss pg 0 2f
 Cr_icopy icopy 0 5f
 Cr_ithr ithr 0 3f
+Cr_pdi pdi 0 10f
+Cr_pdib pdib 0 10f
+Cr_en en 0 10f
+Cr_enb enb 0 10f
+Cr_alive alive 0 3f
+Cr_itim itim 0 3f
+Cr_vref vref 0 3f
 .probe i(xguard,3) i(xguard,4)
 Vsup vsup 0 dc {vdd}
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
+Vcpd cpd 0 0
 * rescue hold of pg
 Vhold hold 0 dc {vdd}
 Rhold hold pg 1e12
@@ -26,6 +36,9 @@ Gt 0 xguard.sgt ustep 0 0
 .options reltol=1e-5 vntol=1e-9
 .control
 set num_threads=1
+* where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
+* timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
+optran 1 1 1 100n 40u 0
 let worst = -1e9
 let valid = 0
 * normal operation, step into sgc

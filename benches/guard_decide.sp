@@ -1,5 +1,5 @@
 guard_decide: pb_guard switch-over, icopy swept across ithr up and down
-xdut vdd 0 icopy ithr kick pb_guard
+xdut vdd 0 icopy ithr kick 0 alive itim pb_guard
 .probe i(xdut,3) i(xdut,4)
 
 * supply from rest

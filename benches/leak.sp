@@ -1,21 +1,31 @@
 leak: corrective drain current over the core branch current, trim code 8
 * ngspice reads a port current only for an instance at the deck's top, so the leaves are joined here as in pb_top
 .include $ROOT/benches/fixture.spice
-xcore vdd 0 trim0 trim1 trim2 trim3 pg icopy pb_core
-xthr vdd 0 ithr pb_thr
-xguard vdd 0 icopy ithr pg pb_guard
-xcasbias vdd 0 pg vcn vcp pb_casbias
-xmirrors vdd 0 pg vcn vcp isnk0 isnk1 isrc0 isrc1 pb_mirrors
+xcore vdd 0 trim0 trim1 trim2 trim3 pg icopy pdi pdib pb_core
+xthr vdd 0 ithr pdi pb_thr
+xguard vdd 0 icopy ithr pg pdi alive itim pb_guard
+xcasbias vdd 0 pg vcn vcp pdi pdib pb_casbias
+xmirrors vdd 0 pg vcn vcp isnk0 isnk1 isrc0 isrc1 en enb pb_mirrors
+xztc vdd 0 trim0 trim1 trim2 trim3 pg itc en enb vref pb_ztc
+xwake vdd 0 pd alive itim vref pdi pdib en enb rdy pb_wake
 Cr_pg_vdd pg vdd 10f $ route estimates as in pb_top
 Cr_pg_vss pg 0 2f
 Cr_icopy icopy 0 5f
 Cr_ithr ithr 0 3f
+Cr_pdi pdi 0 10f
+Cr_pdib pdib 0 10f
+Cr_en en 0 10f
+Cr_enb enb 0 10f
+Cr_alive alive 0 3f
+Cr_itim itim 0 3f
+Cr_vref vref 0 3f
 .probe i(xguard,5)
 Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
+Vcpd cpd 0 0
 .control
 set num_threads=1
 tran 10n 61u 0 100n

@@ -1,7 +1,7 @@
 psrr_code: current rejection of the supply at trim code {trim_code}
 .include $ROOT/spice/pb_top.spice
 .include $ROOT/benches/fixture.spice
-xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
+xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top
 .param b0={trim_code-2*floor(trim_code/2)} b1={floor(trim_code/2)-2*floor(trim_code/4)}
 .param b2={floor(trim_code/4)-2*floor(trim_code/8)} b3={floor(trim_code/8)}
 Vsup vsup 0 dc {vdd} ac 1
@@ -9,8 +9,12 @@ Vc0 c0 0 {b0}
 Vc1 c1 0 {b1}
 Vc2 c2 0 {b2}
 Vc3 c3 0 {b3}
+Vcpd cpd 0 0
 .control
 set num_threads=1
+* where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
+* timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
+optran 1 1 1 100n 40u 0
 
 * dc output currents
 op

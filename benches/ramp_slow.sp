@@ -1,15 +1,19 @@
 ramp_slow: power-up from a 1 ms supply ramp, trim code 8
 .include $ROOT/spice/pb_top.spice
 .include $ROOT/benches/fixture.spice
-xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
+xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top
 Vsup vsup 0 dc {vdd}
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
+Vcpd cpd 0 0
 .control
 set num_threads=1
-save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) v(xdut.pg)
+* where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
+* timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
+optran 1 1 1 100n 40u 0
+save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) v(xdut.pg) i(vl_itc) v(rdy) v(xdut.en) v(xdut.alive) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 let x = -i(vl_isnk0)
 set r0v = "$&x"
@@ -19,18 +23,26 @@ let x = i(vl_isrc0)
 set r2v = "$&x"
 let x = i(vl_isrc1)
 set r3v = "$&x"
+let x = -i(vl_itc)
+set r4v = "$&x"
 echo "operating point: pg at $&v(xdut.pg) V"
 * the ramp is set only after the operating point: a failed op falls back to a transient op, which
 * would solve the circuit at the ramp's t = 0 value, a 0 V supply
 let vddx = @vsup[dc]
 set vddv = "$&vddx"
+let vhx = vddx/2
+set vhv = "$&vhx"
+echo "operating point: en at $&v(xdut.en) V, rdy at $&v(rdy) V"
 alter @vsup[pwl] = [ 0 0 1e-3 $vddv ]
 tran 100n 1.1m 0 1u
 let rr0 = $r0v
 let rr1 = $r1v
 let rr2 = $r2v
 let rr3 = $r3v
+let rr4 = $r4v
+let vh = $vhv
 let tev = 1m
 .include $ROOT/benches/settle.ctl
+.include $ROOT/benches/ready.ctl
 .endc
 .end

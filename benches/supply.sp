@@ -1,12 +1,13 @@
 supply: idle supply current less the sourced outputs, trim code 8
 .include $ROOT/spice/pb_top.spice
 .include $ROOT/benches/fixture.spice
-xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top
+xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top
 Vsup vsup 0 dc {vdd} pwl(0 0 1u {vdd})
 Vc0 c0 0 0
 Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
+Vcpd cpd 0 0
 .control
 set num_threads=1
 save i(vsup) i(vl_isrc0) i(vl_isrc1) v(xdut.pg)

@@ -1,5 +1,5 @@
 thr_ithr: pb_thr alone into the guard's ithr diode
-xdut vdd 0 ithr pb_thr
+xdut vdd 0 ithr 0 pb_thr
 
 * ithr diode: the four pfet_01v8_lvt units of pb_guard
 Xpd1 dio dio vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,4 @@
-.subckt pb_casbias vdd vss pg vcn vcp
+.subckt pb_casbias vdd vss pg vcn vcp pdi pdib
 
 * vcn branch: two strings of two pg units, half the core current
 XPAa1 xa1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -21,7 +21,13 @@ XP2 vcp vcp xb vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=
 XP1 xb vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * start-up: pulls vcp down while vcn is low; off (Vsg < 0) in operation
-XPST vss vcn vcp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPST st vcn vcp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* its drain opened in power-down, where it has the whole supply across it
+XNST st pdib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* power-down: vcn to vss, vcp to vdd
+XNPD vcn pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPD vcp pdib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * route to pb_mirrors
 CWN vcn vss 5f

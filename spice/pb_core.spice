@@ -1,4 +1,4 @@
-.subckt pb_core vdd vss trim0 trim1 trim2 trim3 pg icopy
+.subckt pb_core vdd vss trim0 trim1 trim2 trim3 pg icopy pdi pdib
 
 * pmos mirror, the pg unit: w=7.5 l=4 lvt, two a side, strong inversion for matching
 XMp1a xa pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -112,5 +112,10 @@ XS0 n4 trim0 vss vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=20 ad=116 as=116 pd
 
 * icopy: a quarter of M1
 XMcp icopy ng vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* power-down: pg to vdd, ng to vss
+* standard vt, l=1: a few pA off into pg at ff_hot, pg at vdd within 0.2 us on
+XMpdp pg pdib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpdn ng pdi vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends pb_core

@@ -1,4 +1,4 @@
-.subckt pb_mirrors vdd vss pg vcn vcp isnk0 isnk1 isrc0 isrc1
+.subckt pb_mirrors vdd vss pg vcn vcp isnk0 isnk1 isrc0 isrc1 en enb
 
 * source isrc0: 8 strings of 2 pg units (480 um2), twice a core branch
 XPS00t m00 pg vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -18,7 +18,7 @@ XPS06b ns0  pg m06 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 p
 XPS07t m07 pg vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPS07b ns0  pg m07 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * cascode W/L 20, l=1.5: no wider, its drain junction to the n-well sits on the pin
-XPC0 isrc0 vcp ns0 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XPC0 ds0 vcp ns0 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * source isrc1
 XPS10t m10 pg vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -37,7 +37,7 @@ XPS16t m16 pg vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 p
 XPS16b ns1  pg m16 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPS17t m17 pg vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPS17b ns1  pg m17 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPC1 isrc1 vcp ns1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XPC1 ds1 vcp ns1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * sink reference: 4 strings of 2 pg units, half a source main
 XPR0t mr0 pg vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -59,12 +59,12 @@ XNR yr ng vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 ps
 XNS0a y0 ng vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XNS0b y0 ng vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * cascode W/L 20, lvt as its replica in pb_casbias
-XNC0 isnk0 vcn y0 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNC0 dk0 vcn y0 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * sink isnk1
 XNS1a y1 ng vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XNS1b y1 ng vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-XNC1 isnk1 vcn y1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNC1 dk1 vcn y1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * pg to vdd: eight of 400 um2 lvt, inverted at the least Vsg (ff_hot); sized for 1 MHz
 XCPG0 vdd pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=5 nf=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -83,6 +83,24 @@ XCNG3 vss ng vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 nf=2 ad=11.6 as=11.6 p
 * cascode gates: vcp to vdd (doubled for 10 MHz), vcn to vss
 XCVCP vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCVCN vss vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* steering at the cascodes' drains: to the pin while en is high, to the dump while en is low
+* sources: lvt pair, 10 to 30 mV at 10 uA with the pin at 0.9 V; the nmos small, its gate follows vdd
+* each pmos in its own n-well on its pin-side or dump-side node, never vdd: a well at vdd couples the supply into the pin
+XTS0n ds0 en isrc0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTS0p ds0 enb isrc0 isrc0 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTS1n ds1 en isrc1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTS1p ds1 enb isrc1 isrc1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sinks: lvt nmos carries; standard pmos, since an lvt one dumped at vdd leaks 0.3 uA at ff_hot
+XTK0n dk0 en isnk0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTK0p dk0 enb isnk0 dk0 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTK1n dk1 en isnk1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTK1p dk1 enb isnk1 dk1 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dumps: sources to vss, sinks to vdd
+XDS0 ds0 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDS1 ds1 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDK0 dk0 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDK1 dk1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * route estimates on the output ports
 CW0 isnk0 vss 5f

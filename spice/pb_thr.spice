@@ -1,6 +1,9 @@
-.subckt pb_thr vdd vss ithr
+.subckt pb_thr vdd vss ithr pdi
+* power-down cut at the resistor's top: about 2 kohm on, under 0.1% of Rx
+XMpd rt pdi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * threshold resistor, one array
-XR1 vdd r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2 $ narrowest width; l centres ithr in its band
+XR1 rt r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2 $ narrowest width; l centres ithr in its band
 XR2 r1 r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2
 XR3 r2 r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2
 XR4 r3 r4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=56.2

@@ -1,0 +1,71 @@
+wake: wake-up from a settled power-down, pd falling with a 1 ns edge at 5 us, trim code 8
+.include $ROOT/spice/pb_top.spice
+.include $ROOT/benches/fixture.spice
+xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top
+Vsup vsup 0 dc {vdd}
+Vc0 c0 0 0
+Vc1 c1 0 0
+Vc2 c2 0 0
+Vc3 c3 0 1
+Vcpd cpd 0 0
+.control
+set num_threads=1
+* where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
+* timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
+optran 1 1 1 100n 40u 0
+save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) i(vl_itc) v(xdut.pg) v(rdy) v(xdut.en) v(xdut.alive) v(xdut.xwake.ok) v(xdut.itim) v(xdut.vref) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id]
+
+* references: the operating point with pd low
+op
+let x = -i(vl_isnk0)
+set r0v = "$&x"
+let x = -i(vl_isnk1)
+set r1v = "$&x"
+let x = i(vl_isrc0)
+set r2v = "$&x"
+let x = i(vl_isrc1)
+set r3v = "$&x"
+let x = -i(vl_itc)
+set r4v = "$&x"
+let vhx = @vsup[dc]/2
+set vhv = "$&vhx"
+echo "operating point, pd low: pg at $&v(xdut.pg) V, en at $&v(xdut.en) V, rdy at $&v(rdy) V"
+
+* pd is set high only after the operating point, so the run starts from the power-down state
+alter @vcpd[dc] = 1
+alter @vcpd[pwl] = [ 0 1 5e-6 1 5.001e-6 0 ]
+tran 10n 40u 0 20n
+meas tran pg_pd find v(xdut.pg) at=4.9u
+meas tran rdy_pd find v(rdy) at=4.9u
+echo "in power-down: pg at $&pg_pd V, rdy at $&rdy_pd V"
+let rr0 = $r0v
+let rr1 = $r1v
+let rr2 = $r2v
+let rr3 = $r3v
+let rr4 = $r4v
+let vh = $vhv
+let tev = 5.001u
+.include $ROOT/benches/settle.ctl
+.include $ROOT/benches/ready.ctl
+
+* rdy's rise and the outputs then
+meas tran t_rdy when v(rdy)=$&vh rise=LAST
+let rdy_us = (t_rdy - tev)*1e6
+print rdy_us
+meas tran e0r find e0 at=$&t_rdy
+meas tran e1r find e1 at=$&t_rdy
+meas tran e2r find e2 at=$&t_rdy
+meas tran e3r find e3 at=$&t_rdy
+meas tran e4r find e4 at=$&t_rdy
+let er = vector(5)
+let er[0] = e0r
+let er[1] = e1r
+let er[2] = e2r
+let er[3] = e3r
+let er[4] = e4r
+let early_pct = 100*vecmax(er)
+print early_pct
+let en_to_rdy_ns = (t_rdy - t_en)*1e9
+print en_to_rdy_ns
+.endc
+.end

@@ -1,0 +1,107 @@
+.subckt pb_wake vdd vss pd alive itim vref pdi pdib en enb rdy
+
+* power-down levels
+* l=0.5 on every logic device: a few pA off each at tt, speed is not needed
+XPb1 pdib pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNb1 pdib pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPb2 pdi pdib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNb2 pdi pdib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* supply detector: divider of vdd against vref
+* divider and bias cut in power-down
+XPdv dt pdi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* units of 143 kohm, 13 above the tap and 8.04 below: falling trip 0.6 V * 21.04/8.04 = 1.57 V
+XRa1 dt da1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa2 da1 da2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa3 da2 da3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa4 da3 da4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa5 da4 da5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa6 da5 da6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa7 da6 da7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa8 da7 da8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa9 da8 da9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa10 da9 da10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa11 da10 da11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa12 da11 da12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRa13 da12 tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRb1 tap db1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRb2 db1 db2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRb3 db2 db3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRb4 db3 db4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRb5 db4 db5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRb6 db5 db6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRb7 db6 db7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+XRb8 db7 dh vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
+* hysteresis: 0.36 unit shorted below the trip, rising trip 0.6 V * 20.68/7.68 = 1.615 V
+XRh dh vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=9
+XNh dh nok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* comparator: lvt pmos pair, its source about 1.1 V, room at a 1.2 V brown-out
+* tail in triode from vdd, gate on pdi: about 0.3 uA, off in power-down
+XPt cs pdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPia cd tap cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPib co vref cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNla cd cd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNlb co cd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* co high (tap above vref) swings only to cs: a second stage gives rail levels
+XNs nok co vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPs nok pdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* power-down: co to vss and nok to vdd, so no gate floats
+XNco co pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPnk nok pdib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPok ok nok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNok ok nok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* timer reset: rst = nand of alive, ok and pdib; go its inverse
+XPr1 rst alive vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPr2 rst ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPr3 rst pdib vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNr1 rst alive r1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XNr2 r1 ok r2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XNr3 r2 pdib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.5 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XPg go rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNg go rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* timer: itim (ithr/4 from the guard) charges a pmos capacitor to vdd on node itim
+* about 1.9 pF, trip about vdd/2: 10.6 us at ss_cold, 7.9 us at ff_hot
+XCt vdd itim vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* reset: empties 1 pF within 20 ns, so a 100 ns pd pulse restarts the timer
+XNrs itim rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tie to vdd once en is high and go holds: tb = nand(en, go)
+XPtie itim tb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPtb1 tb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPtb2 tb go vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNtb1 tb en t1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNtb2 t1 go vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* timer's end: long-l inverter near vdd/2, then en and enb
+XPx itb itim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNx itb itim vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* en drives the output gates of pb_mirrors and pb_ztc, some 100 fF
+* its high level comes from vddf, vdd through about 1 Mohm into 0.84 pF (pole near 150 kHz), so the nmos
+* gates of the output paths do not carry supply ripple into the pins (about 2%/V at 1 MHz from vdd itself)
+* the 1 Mohm is a long pmos in triode: a res_xhigh_po there gave a false operating point of -460 V
+XPf vddf vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCf vss vddf vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPe en itb vddf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNe en itb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPeb enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNeb enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* rdy: en delayed by about 100 ns on its rise only, gated by go
+* 200 kohm into 0.8 pF; pmos capacitor, inverted over the whole rise to the gate's trip
+* a copy of en from vdd feeds the delay, so it draws nothing from vddf
+XPe2 en2 itb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNe2 en2 itb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRd en2 ed vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
+XCd vdd ed vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* fast fall: ed emptied while en is low
+XNdf ed enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPy1 rdyb ed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPy2 rdyb go vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNy1 rdyb ed y1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNy2 y1 go vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* drives 100 fF in about 5 ns
+XPo rdy rdyb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNo rdy rdyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends pb_wake

@@ -1,0 +1,3 @@
+## pb_ztc
+
+First cut on the schematic; the design, its hand budget and its figures follow.

@@ -52,6 +52,10 @@ foreach code 0 8 15
   set i1v = "$&i1"
   set i2v = "$&i2"
   set i3v = "$&i3"
+  let it = -i(vl_itc)
+  set itv = "$&it"
+  let itu = it*1e6
+  set itv$code = "$&itu"
 
   * 1 V on the supply; points 1 Hz (0), 1 MHz (6), 10 MHz (7)
   ac dec 1 1 10meg
@@ -67,6 +71,11 @@ foreach code 0 8 15
     let w[3] = r3[$k]
     let wm = vecmin(w)
     set rej{$code}_$k = "$&wm"
+  end
+  let rt = 20*log10((1/$vdcv)/(mag(i(vl_itc))/$itv))
+  foreach k 0 6 7
+    let wt = rt[$k]
+    set rejt{$code}_$k = "$&wt"
   end
   let w[0] = r0[0]
   let w[1] = r1[0]
@@ -94,5 +103,12 @@ print idc_min_ua idc_max_ua idc_c0_min_ua idc_c15_min_ua idc_c15_max_ua
 print rej_dc_db rej_1mhz_db rej_10mhz_db
 print rej_dc_c15_db rej_1mhz_c15_db rej_10mhz_c15_db
 print rej_dc_c0_db rej_1mhz_c0_db rej_10mhz_c0_db
+
+* itc apart from the four outputs, code 8
+let itc_dc_ua = $itv8
+let rej_itc_dc_db = $rejt8_0
+let rej_itc_1mhz_db = $rejt8_6
+let rej_itc_10mhz_db = $rejt8_7
+print itc_dc_ua rej_itc_dc_db rej_itc_1mhz_db rej_itc_10mhz_db
 .endc
 .end

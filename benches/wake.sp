@@ -67,5 +67,11 @@ let early_pct = 100*vecmax(er)
 print early_pct
 let en_to_rdy_ns = (t_rdy - t_en)*1e9
 print en_to_rdy_ns
+
+* state that the figures rest on: the detector's output and vref during the wake-up
+meas tran vref_max max v(xdut.vref) from=$&tev to=40u
+meas tran vref_end find v(xdut.vref) at=40u
+meas tran ok_min min v(xdut.xwake.ok) from=$&tev to=40u
+echo "after pd falls: vref peaks at $&vref_max V and ends at $&vref_end V, ok at least $&ok_min V"
 .endc
 .end

@@ -88,13 +88,14 @@ XNe en itb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 XPeb enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNeb enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* rdy: en delayed by about 100 ns on its rise only, gated by go
-* 200 kohm into 0.8 pF; pmos capacitor, inverted over the whole rise to the gate's trip
+* rdy: en delayed by about 0.5 us on its rise only, gated by go; the pins recover from the hand-over
+* within some 200 ns, so 50 ns would let rdy see them off
+* 400 kohm into 1.9 pF; pmos capacitor, inverted over the whole rise to the gate's trip
 * a copy of en from vdd feeds the delay, so it draws nothing from vddf
 XPe2 en2 itb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNe2 en2 itb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRd en2 ed vss sky130_fd_pr__res_xhigh_po w=0.35 l=35
-XCd vdd ed vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRd en2 ed vss sky130_fd_pr__res_xhigh_po w=0.35 l=70
+XCd vdd ed vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * fast fall: ed emptied while en is low
 XNdf ed enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPy1 rdyb ed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26

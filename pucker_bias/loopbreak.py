@@ -80,13 +80,15 @@ class Sweep:
 
 @dataclass(frozen=True)
 class Crossing:
-    v: float            # V, where I(V) changes sign
-    slope: float        # A/V, dI/dV there
+    v: float            # V, where I(V) changes sign, or the resting pg in an undecided span
+    slope: float        # A/V, dI/dV there; nan in an undecided span
     iout: float         # A, isrc0 output current there
+    span: tuple = None  # V, ends of the undecided span that holds the resting pg
 
     @property
     def stable(self):
-        return self.slope > 0
+        # the start-up transient rests in the span, so the transient itself shows it stable
+        return self.span is not None or self.slope > 0
 
 
 # --- the measurement (pure functions) ---------------------------------------------------------------
@@ -122,23 +124,37 @@ def check_sweep(sw, vdd, step, rising, name):
     if np.any(i == 0.0):
         k = int(np.argmax(i == 0.0))
         raise LoopBreakError(f"{name} sweep: current exactly zero at {v[k]:.4f} V has no sign")
-    low = np.abs(i) < FLOOR
-    span = low[:-1] & low[1:]
-    if np.any(span):
-        k = int(np.argmax(span))
-        end = k
-        while end + 1 < len(low) and low[end + 1]:
-            end += 1
-        raise LoopBreakError(f"{name} sweep: |I| below the {FLOOR * 1e12:.0f} pA floor from "
-                             f"{v[k]:.4f} V to {v[end]:.4f} V, so the crossing count is undecided")
     return Sweep(v, i, iout)
 
 
-def place_crossings(sw):
-    """Each sign change of I on an ascending, checked sweep, placed by linear interpolation."""
+def undecided_spans(sw):
+    """Index pairs (first, last) of each run of two or more points with |I| below the floor, on an
+    ascending, checked sweep. A lone point below the floor is a sign change, not a span."""
+    low = np.abs(np.asarray(sw.i)) < FLOOR
+    out, k = [], 0
+    while k < len(low) - 1:
+        if low[k] and low[k + 1]:
+            end = k + 1
+            while end + 1 < len(low) and low[end + 1]:
+                end += 1
+            out.append((k, end))
+            k = end + 1
+        else:
+            k += 1
+    return out
+
+
+def place_crossings(sw, spans=()):
+    """Each sign change of I on an ascending, checked sweep, placed by linear interpolation. Sign
+    changes that touch an undecided span belong to the span and are left out."""
     v, i, iout = sw.v, sw.i, sw.iout
+    inside = np.zeros(len(v), bool)
+    for a, b in spans:
+        inside[a:b + 1] = True
     out = []
     for k in np.nonzero(np.sign(i[:-1]) != np.sign(i[1:]))[0]:
+        if inside[k] or inside[k + 1]:
+            continue
         frac = i[k] / (i[k] - i[k + 1])
         out.append(Crossing(v=float(v[k] + frac * (v[k + 1] - v[k])),
                             slope=float((i[k + 1] - i[k]) / (v[k + 1] - v[k])),
@@ -149,10 +165,12 @@ def place_crossings(sw):
 def find_crossings(up, down, vdd, step, pg_start):
     """Crossings of the up sweep, checked against the down sweep and the start-up pg (volts).
 
-    up, down: Sweep as swept (0 to vdd, vdd to 0). Raises LoopBreakError on any check.
+    up, down: Sweep as swept (0 to vdd, vdd to 0). An undecided span that holds pg_start is one
+    stable crossing, placed at pg_start. Raises LoopBreakError on any check.
     """
-    xu = place_crossings(check_sweep(up, vdd, step, True, "up"))
-    xd = place_crossings(check_sweep(down, vdd, step, False, "down"))
+    su, sd = check_sweep(up, vdd, step, True, "up"), check_sweep(down, vdd, step, False, "down")
+    spu, spd = undecided_spans(su), undecided_spans(sd)
+    xu, xd = place_crossings(su, spu), place_crossings(sd, spd)
     if len(xu) != len(xd):
         raise LoopBreakError(f"up sweep finds {len(xu)} crossings, down sweep {len(xd)}")
     for k, (a, b) in enumerate(zip(xu, xd), 1):
@@ -161,8 +179,29 @@ def find_crossings(up, down, vdd, step, pg_start):
                                  f"{b.v:.4f} V (more than {AGREE_STEPS} steps apart)")
         if a.stable != b.stable:
             raise LoopBreakError(f"crossing {k} at {a.v:.4f} V: up and down sweeps differ in slope sign")
+    ends = lambda sw, sp: [(float(sw.v[a]), float(sw.v[b])) for a, b in sp]
+    eu, ed = ends(su, spu), ends(sd, spd)
+    if len(eu) != len(ed):
+        raise LoopBreakError(f"up sweep finds {len(eu)} undecided spans, down sweep {len(ed)}")
+    for (a, b), (c, d) in zip(eu, ed):
+        if a > d + AGREE_STEPS * step or c > b + AGREE_STEPS * step:
+            raise LoopBreakError(f"undecided span from {a:.4f} V to {b:.4f} V on the up sweep meets none "
+                                 f"on the down sweep (from {c:.4f} V to {d:.4f} V)")
     if not math.isfinite(pg_start):
         raise LoopBreakError("start-up pg is not finite")
+
+    held = [n for n, ((a, b), (c, d)) in enumerate(zip(eu, ed))
+            if min(a, c) - START_TOL <= pg_start <= max(b, d) + START_TOL]
+    for n, (a, b) in enumerate(eu):
+        if n not in held:
+            raise LoopBreakError(f"up sweep: |I| below the {FLOOR * 1e12:.0f} pA floor from {a:.4f} V to "
+                                 f"{b:.4f} V, which holds no resting point, so the crossing count is undecided")
+    if held:
+        (a, b), (c, d) = eu[held[0]], ed[held[0]]
+        rest = Crossing(v=float(pg_start), slope=math.nan, iout=float(np.interp(pg_start, su.v, su.iout)),
+                        span=(min(a, c), max(b, d)))
+        return sorted(xu + [rest], key=lambda x: x.v)
+
     if not xu:
         raise LoopBreakError(f"start-up pg rests at {pg_start:.4f} V but the sweep finds no crossing")
     k = min(range(len(xu)), key=lambda n: abs(xu[n].v - pg_start))
@@ -306,12 +345,17 @@ def run_code(folder, header, leaves, top, code, vdd, step, timeout):
 
 def margin(sw):
     """(|I|, V) of the closest approach of I to zero that is not a crossing: a sweep end or a dip of
-    |I| with one sign on both sides. It shows how far a dead state near vdd is from the floor."""
+    |I| with one sign on both sides, outside any undecided span. It shows how far a dead state near
+    vdd is from the floor."""
     i = np.asarray(sw.i)
     a, sgn = np.abs(i), np.sign(i)
+    decided = np.ones(len(i), bool)
+    for lo, hi in undecided_spans(sw):
+        decided[lo:hi + 1] = False
     cand = [k for k in range(1, len(i) - 1)
             if a[k] <= a[k - 1] and a[k] <= a[k + 1] and sgn[k - 1] == sgn[k] == sgn[k + 1]]
     cand += [k for k, n in ((0, 1), (len(i) - 1, len(i) - 2)) if sgn[k] == sgn[n]]
+    cand = [k for k in cand if decided[k]]
     if not cand:
         return math.nan, math.nan
     k = min(cand, key=lambda n: (a[n], n))
@@ -395,8 +439,13 @@ def main(argv=None):
         say(f"code {code}: start-up pg rests at {pg:.4f} V; closest approach of I to zero away from "
             f"crossings {i_min * 1e12:.1f} pA at {v_min:.4f} V (floor {FLOOR * 1e12:.0f} pA)")
         for k, x in enumerate(xs, 1):
-            say(f"code {code}: crossing {k} at {x.v:.4f} V, dI/dV {x.slope * 1e6:.3f} uA/V, "
-                f"{'stable' if x.stable else 'unstable'}")
+            if x.span:
+                say(f"code {code}: crossing {k} at {x.v:.4f} V, the resting pg inside an undecided span "
+                    f"from {x.span[0]:.4f} V to {x.span[1]:.4f} V (|I| below the floor), stable by the "
+                    f"start-up transient; the slope convention is not checked at this code")
+            else:
+                say(f"code {code}: crossing {k} at {x.v:.4f} V, dI/dV {x.slope * 1e6:.3f} uA/V, "
+                    f"{'stable' if x.stable else 'unstable'}")
         print(f"crossings = {len(xs)}")
         print(f"stable = {sum(x.stable for x in xs)}")
         for k, x in enumerate(xs, 1):

@@ -1,6 +1,3 @@
-"""Tests of the loop-break driver: curves with known crossings, each failure of design review R3, and
-an end-to-end run of ngspice on a toy top cell (tests/cases/loopbreak/)."""
-
 import os
 import re
 import shutil
@@ -174,6 +171,66 @@ def test_undecided_span_below_floor_fails():
         lb.find_crossings(up, down, VDD, STEP, 0.86)
 
 
+def dead_core():
+    """sweep_dead.dat: a core without its guard, 2 mV steps at 1.8 V. I(V) = 10 uA/V2 * (V - 0.8604)
+    * (1.4504 - V) below 1.6 V (A stable at 0.8604 V, B unstable at 1.4504 V), then a dead state from
+    1.600 V to vdd where 3 pA flips sign from point to point; isrc0 gives 12.5 uA/V2 * (1.8 - V)^2."""
+    x, sw = lb.read_sweep(CASES / "sweep_dead.dat", VDD, lb.T_PRE)
+    return lb.split_sweep(x, sw, lb.T_PRE + lb.sweep_time(VDD, 2e-3), lb.T_PER_STEP)
+
+
+def test_undecided_span_holding_the_rest_is_a_stable_crossing():
+    up, down = dead_core()
+    xs = lb.find_crossings(up, down, VDD, 2e-3, pg_start=1.7972)
+    assert [x.v for x in xs] == pytest.approx([0.8604, 1.4504, 1.7972], abs=20e-6)
+    assert [x.stable for x in xs] == [True, False, True]
+    assert xs[0].span is None and xs[1].span is None
+    assert xs[2].span == pytest.approx((1.600, 1.800)) and np.isnan(xs[2].slope)
+    assert xs[2].iout == pytest.approx(0.110e-9, rel=1e-3)                 # interpolated on the 2 mV grid
+    assert xs[0].iout * 1e6 == pytest.approx(11.04, abs=0.01)
+    # the sign flips inside the span are not crossings; the span's edges hold the rest within 10 mV
+    assert len(lb.find_crossings(up, down, VDD, 2e-3, pg_start=1.5905)) == 3
+    assert len(lb.find_crossings(up, down, VDD, 2e-3, pg_start=1.8)) == 3
+
+
+def test_undecided_span_without_the_rest_fails():
+    up, down = dead_core()
+    for rest in (0.8604, 1.585):
+        with pytest.raises(LoopBreakError, match="floor from 1.6000 V to 1.8000 V, which holds no resting point"):
+            lb.find_crossings(up, down, VDD, 2e-3, pg_start=rest)
+
+
+def test_two_undecided_spans_fail_whichever_holds_the_rest():
+    # a second span at 0.300 to 0.310 V: only one of the two can hold the start-up's rest
+    f = lambda v: np.where(np.abs(v - 0.305) < 0.0055, 2e-12, 10e-6 * (v - 0.8604))
+    f2 = lambda v: np.where(v > 1.5995, 2e-12, f(v))
+    up, down = sweeps(f2)
+    with pytest.raises(LoopBreakError, match="from 0.3000 V to 0.3100 V, which holds no resting point"):
+        lb.find_crossings(up, down, VDD, STEP, pg_start=1.79)
+    with pytest.raises(LoopBreakError, match="from 1.6000 V to 1.8000 V, which holds no resting point"):
+        lb.find_crossings(up, down, VDD, STEP, pg_start=0.305)
+
+
+def test_undecided_span_on_one_sweep_only_fails():
+    up, _ = dead_core()
+    _, down = sweeps(lambda v: 10e-6 * (v - 0.8604) * (1.4504 - v), step=2e-3)
+    with pytest.raises(LoopBreakError, match="up sweep finds 1 undecided spans, down sweep 0"):
+        lb.find_crossings(up, down, VDD, 2e-3, pg_start=1.7972)
+    with pytest.raises(LoopBreakError, match="up sweep finds 0 undecided spans, down sweep 1"):
+        lb.find_crossings(down_as_up(down), dead_core()[1], VDD, 2e-3, pg_start=1.7972)
+
+
+def down_as_up(down):
+    return Sweep(down.v[::-1], down.i[::-1], down.iout[::-1])
+
+
+def test_undecided_spans_far_apart_on_the_two_sweeps_fail():
+    up, _ = sweeps(lambda v: np.where(v > 1.5995, 2e-12, 10e-6 * (v - 0.8604)))
+    _, down = sweeps(lambda v: np.where(np.abs(v - 0.305) < 0.0055, 2e-12, 10e-6 * (v - 0.8604)))
+    with pytest.raises(LoopBreakError, match="from 1.6000 V to 1.8000 V on the up sweep meets none"):
+        lb.find_crossings(up, down, VDD, STEP, pg_start=1.79)
+
+
 def test_startup_matching_no_crossing_fails():
     up, down = good()
     with pytest.raises(LoopBreakError, match="rests at 0.8750 V and matches no crossing .nearest 0.8604 V"):
@@ -207,6 +264,8 @@ def test_margin_is_the_closest_approach_to_zero_that_is_not_a_crossing():
     assert lb.margin(up) == pytest.approx((15e-12, 1.6))
     up, _ = sweeps(lambda v: np.where(np.abs(v - 1.4) < 0.5e-3, 20e-12, 10e-6 * (v - 0.8604)))
     assert lb.margin(up) == pytest.approx((20e-12, 1.4))                # a dip that does not cross
+    up, _ = dead_core()
+    assert lb.margin(up) == pytest.approx((12.479e-6, 0.0), rel=1e-3)   # the undecided span is no margin
 
 
 # --- start-up transient -----------------------------------------------------------------------------
@@ -383,6 +442,19 @@ def test_end_to_end_dead_state_at_one_code_prints_no_figure(tmp_path):
     assert re.search(r"FAIL code 15: up sweep: \|I\| below the 10 pA floor from 1\.50[12]0 V to 1\.8000 V",
                      r.stdout)
     assert r.stdout.count("loopbreak FAIL code") == 1
+
+
+def test_end_to_end_start_up_resting_in_the_dead_state_is_counted(tmp_path):
+    r = run_driver(tmp_path, "--vdd", "1.8", leaves="toy_leaves_rest_dead.spice")
+    assert r.returncode == 0, r.stdout + r.stderr
+    got = dict(figures(r.stdout)[-6:])
+    assert [float(x) for n, x in figures(r.stdout) if n == "crossings"] == [1, 1, 2]
+    assert [float(x) for n, x in figures(r.stdout) if n == "stable"] == [1, 1, 2]
+    assert float(got["code15_x1_v"]) == pytest.approx(1.0, abs=0.1e-3)
+    # the supply ramp lifts pg through 100 pF past 1.5005 V, and code 15's 1 pA load leaves it there
+    assert 1.51 < float(got["code15_x2_v"]) < 1.8
+    assert re.search(r"code 15: crossing 2 at 1\.\d{4} V, the resting pg inside an undecided span from "
+                     r"1\.50[12]0 V to 1\.8000 V", r.stdout)
 
 
 def test_end_to_end_gmin_stepping_in_the_log_prints_no_figure(tmp_path):

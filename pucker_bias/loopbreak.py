@@ -1,37 +1,3 @@
-"""Loop-break driver: counts the operating points of the pucker-bias core loop.
-
-The core loop is broken at pg, the PMOS gate line of pb_top (node xdut.pg in the deck). A voltage
-source Vbrk holds pg and is swept from 0 to vdd and back. I(V) is the current that Vbrk delivers INTO
-the node (I = -i(Vbrk), since ngspice gives the current into the source's positive terminal). With the
-source removed the node obeys C dV/dt = -I(V), so each sign change of I(V) is an operating point:
-
-    dI/dV > 0   stable     (a small rise of pg draws current out and pulls it back)
-    dI/dV < 0   unstable
-
-("Multiple operating points in a square-root domain first-order filter", Section 3.1: g_o = dI_T/dV_c > 0
-is stable.) The convention is checked against a transient start-up at the same corner and code: pg
-at rest must sit on a crossing that the slope sign calls stable.
-
-The sweep is a quasi-static transient, not a .dc sweep: under the sign-off command's HSPICE
-compatibility mode (ngbehavior=hsa) ngspice solves every .dc point as a fresh operating point (gmin
-stepping included), so a .dc sweep would neither follow one branch nor pass the log check, while a
-transient continues each point from the last. Both runs, the sweep and the start-up, start from rest
-(uic: no operating point, nodes that no source holds at 0 V). The sweep ramps the supply up over T_PRE/2 with pg held at 0 V, then
-moves pg by one step every T_PER_STEP (0.1 s) up to vdd and back down; `linearize` reads it back on
-the step grid. The displacement current of pg's capacitance, C*dV/dt, is about 0.15 pA for 15 pF,
-far below the 10 pA floor. Each run stops after POINTS_FACTOR times its least number of timepoints,
-so a circuit that oscillates ends the run by count.
-
-Usage (from the project's root, as the sign-off command runs it):
-
-    python3 -m pucker_bias.loopbreak --vdd "$SIGNOFF_VDD"                # leaves from $SIGNOFF_NETLIST
-    python3 -m pucker_bias.loopbreak --vdd "$SIGNOFF_VDD" --schematic    # leaves from spice/*.spice
-
-$SIGNOFF_HEADER (models, .temp, .param vdd) is always included. It prints, per trim code,
-`crossings = N`, `stable = N` and each crossing's voltage and isrc0 output current, or nothing of
-that form and exit status 1 when any check fails for any code.
-"""
-
 import argparse
 import math
 import os
@@ -57,12 +23,13 @@ T_RAMP = 1e-6               # s, supply ramp 0 to vdd
 T_FIRST = 1e-9              # s, latest first point of the start-up: a run from rest keeps no t = 0 point
 T_WINDOW = 10e-6            # s, pg is averaged over the last 10 us
 T_MAX_STEP = 50e-9          # s, at least 200 points in the averaging window
-T_PER_STEP = 0.1            # s of simulated time per sweep step: quasi-static (see the docstring)
+T_PER_STEP = 0.1            # s of simulated time per sweep step: quasi-static (doc/loopbreak.md)
 T_PRE = 1.0                 # s, supply ramp (first half) and rest with pg at 0 V before the sweep
 POINTS_FACTOR = 5           # a run may take at most this many times its least number of timepoints:
                             # an oscillating circuit is stopped by count (`stop after`), not by seconds
 LEAVES = ("pb_core", "pb_thr", "pb_guard", "pb_casbias", "pb_mirrors")
 OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
+LINES = (*OUTPUTS, "itc")                   # pins held at 0.9 V through a line
 
 SWEEP_COLUMNS = ("time", "v(xdut.pg)", "i(vbrk)", "i(vhold_isrc0)", "v(vsup)")
 START_COLUMNS = ("time", "v(xdut.pg)", "v(vsup)")
@@ -91,7 +58,7 @@ class Crossing:
         return self.span is not None or self.slope > 0
 
 
-# --- the measurement (pure functions) ---------------------------------------------------------------
+# the measurement (pure functions)
 
 def check_sweep(sw, vdd, step, rising, name):
     """Check one sweep; return it in ascending V. Raises LoopBreakError."""
@@ -263,7 +230,7 @@ def split_sweep(x, sw, top, dx):
     return part(up), part(down)
 
 
-# --- decks and runs ---------------------------------------------------------------------------------
+# decks and runs
 
 def sweep_step(vdd, step_max=STEP_DEFAULT):
     """The largest step not above step_max that divides 0..vdd into whole steps."""
@@ -271,16 +238,19 @@ def sweep_step(vdd, step_max=STEP_DEFAULT):
 
 
 def _common(header, leaves, top, code, supply):
-    # a trim pin set high follows the supply, as the register's output does
-    trims = [f"Vtrim{b} trim{b} 0 {supply if code >> b & 1 else 'dc 0'}" for b in range(4)]
     lines = [f".include {header}"]
     lines += [f".include {f}" for f in leaves]
     lines += [f".include {top}", "",
-              f"Vsup vsup 0 {supply}", "Rsup vsup vdd 1", *trims,
-              "xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top",
+              f"Vsup vsup 0 {supply}", "Rsup vsup vdd 1",
+              "xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top",
+              "* trim pins and pd from vdd-referred levels through 1k; pd low"]
+    for b in range(4):
+        lines += [f"Bt{b} t{b}d 0 V=v(vdd)*v(c{b})", f"Rt{b} t{b}d trim{b} 1k", f"Vc{b} c{b} 0 dc {code >> b & 1}"]
+    lines += ["Bpd pdd 0 V=v(vdd)*v(cpd)", "Rpd pdd pd 1k", "Vcpd cpd 0 dc 0",
               "* each output held at 0.9 V through its line"]
-    for p in OUTPUTS:
+    for p in LINES:
         lines += [f"Rline_{p} {p} hold_{p} 1k", f"Cline_{p} {p} 0 2p", f"Vhold_{p} hold_{p} 0 dc 0.9"]
+    lines += ["Cl_rdy rdy 0 100f"]
     # gmin and abstol set the 10 pA floor. Neither deck solves an operating point (uic): at t = 0 the
     # supply is at 0 V, and that point can need gmin stepping at cold corners, which the log check refuses.
     lines += [".options gmin=1e-15 abstol=1e-15", ""]
@@ -368,7 +338,9 @@ def say(line, stream=sys.stdout):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m pucker_bias.loopbreak", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="python3 -m pucker_bias.loopbreak",
+                                 description="Count the core loop's operating points by a loop-break "
+                                             "sweep at pg (doc/loopbreak.md).")
     ap.add_argument("--vdd", type=float, required=True, help="the corner's supply in volts (no default)")
     ap.add_argument("--schematic", action="store_true",
                     help="leaves from ROOT/spice/*.spice, not from $SIGNOFF_NETLIST")

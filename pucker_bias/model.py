@@ -1,54 +1,3 @@
-"""Fits model/pb_model.va to the transistors at one corner, then holds it to points that the fit did not use.
-
-Transistor runs ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, spice/pb_top.spice, benches/fixture.spice):
-
-  main      one transient at the corner's temperature and supply, from rest: windows of WINDOW at
-            trim codes 0 to 15, then code 8 at each of SUPPLIES, then code 8 with isnk0's pin and
-            isrc0's headroom stepped down through KNEE_LEVELS (compliance)
-  temp_N    one transient at each of TEMPS: code 8, code 0, code 15, then code 8 at 1.7 and 1.95 V
-  ac        the operating point at code 8 and 1 V of ac on the supply (the .op may need gmin stepping,
-            source stepping or a transient op here: the run is kept only if its four outputs equal
-            the main run's settled code-8 window within OP_MATCH)
-
-Each window's currents are averaged over its last AVG; a window whose two halves differ by more than
-SETTLED is not settled and stops the bench. The fit, in the order of the model's equations:
-
-  I_out = g_out * I_core * (1 + s (V_dd - vnom) + g_r (V_dd - V_lp)) * knee(V_pin) / knee(0.9 V)
-  I_core = inom * (T/Tnom) * (1 + kt1 dT + kt2 dT^2) / ((1 + tcr1 dT + tcr2 dT^2) * rho(code)^pexp)
-  V_lp = V_dd / (1 + j w tp),  knee(v) = (1 + go (v - 0.9)) * tanh(x^n)^(1/n), x = v / vk
-  (a source's knee runs on its headroom V_dd - V_pin)
-
-  knee: vk, n, go of each output family from the compliance windows (ratios to the 0.9 V window)
-  s:    each family's static supply slope from the ac run's lowest frequency
-  kt:   kt1, kt2 from code 8 at FIT_TEMPS
-  pexp: from codes FIT_CODES at the corner's temperature (rho is the ladder's designed ratio)
-  g:    inom and each output's ratio, over every fit window
-  held out: codes other than FIT_CODES, every supply window, and each temperature's codes 0 and 15
-  and supplies 1.7 and 1.95 V, with code 8 at the temperatures that are not in FIT_TEMPS
-  g_r, tp: the first-order ripple that gives |dI/dV| of the ac run at 1 MHz and 10 MHz
-  iq:   supply current less the sourced outputs, code 8, 0.9 V pins
-
-The fitted model (pb_model.osdi) then runs the same transients, the .ac, 100 us of a digital aggressor
-on the supply (AGGRESSOR_*) and a fine temperature sweep. Printed figures:
-
-  agree_pct             worst |I_model - I_transistors| / I_transistors over the held-out windows
-                        (codes, supplies and temperatures that the fit did not use), any output
-  fit_pct               the same over the fit windows
-  drift_ppm_per_c       code 8, corner supply: (max - min) / I(27 C) / 165 C over -40..125 C in 1 C
-                        steps, worst output (the model's)
-  aggressor_ripple_pct  peak |I - I_before| / I_before at the loads over the aggressor, worst output
-                        (the model's)
-  rej_dc_db, rej_1mhz_db, rej_10mhz_db   the model's supply rejection, worst output
-  compliance_snk_v, compliance_src_v     the model's lowest sink pin voltage and least source
-                        headroom at which the output stays within 1% of its value at 0.9 V
-
-Usage (from the project's root, as the sign-off command runs it):
-
-    python3 -m pucker_bias.model --vdd "$SIGNOFF_VDD" --temp "$SIGNOFF_TEMP"
-
-Any failed run, unsettled window, missing or garbled data file prints no figure and exits 1.
-"""
-
 import argparse
 import json
 import math
@@ -153,7 +102,7 @@ FITTED = ("inom", "kt1", "kt2", "pexp", "gsnk0", "gsnk1", "gsrc0", "gsrc1", "ssn
           "tpsnk", "grsrc", "tpsrc", "vksnk", "nksnk", "gosnk", "vksrc", "nksrc", "gosrc", "iq")
 
 
-# --- the model's equations (the .va's, for the fit)
+# the model's equations (the .va's, for the fit)
 
 def ladder(code):
     """Ladder resistance in units of one body: the segments of the bits that are 0 stay in."""
@@ -210,7 +159,7 @@ def ripple_mag(s, gr, tp, f):
     return np.abs(s + gr * x / (1 + x))
 
 
-# --- stimulus
+# stimulus
 
 def main_plan(vdd):
     """Windows of the main run at the corner's supply."""
@@ -281,7 +230,7 @@ def aggressor_pwl(vdd):
     return pts
 
 
-# --- decks
+# decks
 
 def _control_head(columns):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(columns)]
@@ -297,13 +246,14 @@ def _tran(plan, temp, out):
 
 def _sources():
     # dc values: code 8 at the corner's supply, for the .op and .ac; transients load PWLs by alter
-    return ["Vsup vsup 0 dc {vdd} ac 1", "Vc0 c0 0 dc 0", "Vc1 c1 0 dc 0", "Vc2 c2 0 dc 0", "Vc3 c3 0 dc 1"]
+    return ["Vsup vsup 0 dc {vdd} ac 1", "Vc0 c0 0 dc 0", "Vc1 c1 0 dc 0", "Vc2 c2 0 dc 0", "Vc3 c3 0 dc 1",
+            "Vcpd cpd 0 dc 0"]
 
 
 def transistor_deck(folder, includes, vdd, temp):
     """The transients of the fit and held-out windows."""
     lines = ["* pucker-bias model fit: transistor transients", *[f".include {f}" for f in includes],
-             "xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top", *_sources(),
+             "xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top", *_sources(),
              *_control_head(COLUMNS[1:])]
     lines += _tran(main_plan(vdd), temp, "main.dat")
     for k, t in enumerate(TEMPS):
@@ -332,7 +282,7 @@ def _ac_control(prefix):
 def ac_deck(folder, includes):
     lines = ["* pucker-bias model fit: transistor operating point and supply ac",
              *[f".include {f}" for f in includes],
-             "xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top", *_sources(),
+             "xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top", *_sources(),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              *_ac_control("tr"), ".endc", ".end"]
     deck = Path(folder) / "model_ac.sp"
@@ -377,7 +327,7 @@ def aggressor_deck(folder, osdi, fixture, p, vdd, temp):
              "Nmod vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pbm", model_line(p),
              "Vsup vsup 0 pwl("]
     lines += ["+ " + " ".join(pts[k:k + 8]) for k in range(0, len(pts), 8)]
-    lines += ["+ )", "Vc0 c0 0 0", "Vc1 c1 0 0", "Vc2 c2 0 0", "Vc3 c3 0 1",
+    lines += ["+ )", "Vc0 c0 0 0", "Vc1 c1 0 0", "Vc2 c2 0 0", "Vc3 c3 0 1", "Vcpd cpd 0 0",
               ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(CURRENTS),
               f"stop after {POINTS_FACTOR * round(stop / AGGRESSOR_STEP)}",
@@ -388,7 +338,7 @@ def aggressor_deck(folder, osdi, fixture, p, vdd, temp):
     return deck
 
 
-# --- reading
+# reading
 
 @dataclass
 class Windows:
@@ -472,7 +422,7 @@ def check_aided_log(text, name):
     check_log("\n".join(kept), name)
 
 
-# --- the fit
+# the fit
 
 @dataclass
 class Data:
@@ -691,7 +641,7 @@ def rejection_db(vdd, idc, f, h, at):
     return out
 
 
-# --- the bench
+# the bench
 
 def read_runs(folder, vdd, prefix=""):
     d = read_table(Path(folder) / f"{prefix}main.dat", COLUMNS)
@@ -760,7 +710,9 @@ def record(path, vdd, temp, rows, p, tr, mod, ac, mac, dr):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m pucker_bias.model", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="python3 -m pucker_bias.model",
+                                 description="Fit the Verilog-A model to the transistors at one corner "
+                                             "and hold it to points that the fit did not use (doc/model.md).")
     ap.add_argument("--vdd", type=float, required=True, help="the corner's supply in volts (no default)")
     ap.add_argument("--temp", type=float, required=True, help="the corner's temperature in C (no default)")
     ap.add_argument("--root", default=".", help="the project's root (default: the working directory)")

@@ -61,7 +61,7 @@ def write_deck(folder, header, leaves, top, fixture):
     lines = ["* pucker-bias trim search: codes 0 to 15 in one transient", f".include {header}"]
     lines += [f".include {f}" for f in leaves]
     lines += [f".include {top}", f".include {fixture}",
-              "xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top",
+              "xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top", "Vcpd cpd 0 dc 0",
               f"Vsup vsup 0 dc {{vdd}} pwl(0 0 {T_RAMP:g} {{vdd}})",
               # Newton's iterations for the operating point at t = 0, so that it converges without the
               # gmin stepping that the log check refuses

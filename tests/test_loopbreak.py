@@ -28,7 +28,7 @@ def cubic(v):
     return 10e-6 * (v - 0.3004) * (v - 0.9004) * (v - 1.5004)
 
 
-# --- curves with known answers ----------------------------------------------------------------------
+# curves with known answers
 
 def test_one_stable_crossing_position_and_output():
     # exponential I(V), crossing at 0.8613 V between the 2 mV samples; isrc0 output 10 uA * (V/0.8)^2
@@ -78,7 +78,7 @@ def test_single_sample_below_floor_is_a_crossing():
     assert len(lb.find_crossings(up, down, VDD, STEP, pg_start=0.86)) == 1
 
 
-# --- each failure of design review R3 ---------------------------------------------------------------
+# each failure of design review R3
 
 def good():
     return sweeps(lambda v: 10e-6 * (v - 0.8604))
@@ -268,7 +268,7 @@ def test_margin_is_the_closest_approach_to_zero_that_is_not_a_crossing():
     assert lb.margin(up) == pytest.approx((12.479e-6, 0.0), rel=1e-3)   # the undecided span is no margin
 
 
-# --- start-up transient -----------------------------------------------------------------------------
+# start-up transient
 
 def test_resting_pg_is_the_mean_of_the_last_10_us():
     t = np.linspace(0.0, 200e-6, 2001)                        # 0.1 us grid
@@ -300,7 +300,7 @@ def test_startup_truncated_or_wrong_supply_fails():
         lb.resting_pg(t, v, VDD, np.full_like(t, VDD))
 
 
-# --- ngspice logs -----------------------------------------------------------------------------------
+# ngspice logs
 
 def test_clean_log_passes():
     lb.check_log((CASES / "log_clean.txt").read_text())
@@ -319,7 +319,7 @@ def test_log_with_convergence_aid_or_failure_fails(name, what):
         lb.check_log((CASES / name).read_text())
 
 
-# --- data files -------------------------------------------------------------------------------------
+# data files
 
 def test_read_sweep_turns_the_source_current_into_the_current_delivered():
     x, sw = lb.read_sweep(CASES / "sweep_good.dat", VDD)
@@ -364,7 +364,7 @@ def test_split_sweep_halves_share_the_top_and_a_short_sweep_fails():
         lb.check_sweep(down, 0.9, 0.3, False, "down")
 
 
-# --- deck writer ------------------------------------------------------------------------------------
+# deck writer
 
 def test_sweep_step_divides_the_range():
     assert lb.sweep_step(1.95) == pytest.approx(1e-3)
@@ -377,8 +377,9 @@ def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
     sweep, start = lb.write_decks(tmp_path, "/h.spice", ["/leaf.spice"], "/top.spice", 5, 1.95, 1e-3)
     s, t = sweep.read_text(), start.read_text()
     for b, high in enumerate([True, False, True, False]):      # 5 = 0101: trim0 and trim2 high
-        assert f"Vtrim{b} trim{b} 0 {'pwl(0 0 0.5 {vdd})' if high else 'dc 0'}\n" in s
-        assert f"Vtrim{b} trim{b} 0 {'pwl(0 0 1e-06 {vdd})' if high else 'dc 0'}\n" in t
+        for d in (s, t):
+            assert f"Vc{b} c{b} 0 dc {int(high)}\n" in d
+            assert f"Bt{b} t{b}d 0 V=v(vdd)*v(c{b})\nRt{b} t{b}d trim{b} 1k\n" in d
     assert s.index("/h.spice") < s.index("/leaf.spice") < s.index("/top.spice")
     assert "Vbrk xdut.pg 0 pwl(0 0 1 0 196 1.95 391 0)\n" in s and "Vbrk" not in t
     assert "tran 0.1 391 0 0.1 uic\n" in s and "linearize v(xdut.pg) i(vbrk)" in s
@@ -390,12 +391,16 @@ def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
     for d in (s, t):
         assert "Rsup vsup vdd 1\n" in d and ".options gmin=1e-15 abstol=1e-15" in d
         assert "set num_threads=1" in d
-        for p in lb.OUTPUTS:
+        assert "xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top\n" in d
+        for p in ("isnk0", "isnk1", "isrc0", "isrc1", "itc"):
             assert f"Rline_{p} {p} hold_{p} 1k\n" in d and f"Cline_{p} {p} 0 2p\n" in d
             assert f"Vhold_{p} hold_{p} 0 dc 0.9\n" in d
+        # pd held low through 1k for the whole run; rdy loaded as a CMOS pin
+        assert "Bpd pdd 0 V=v(vdd)*v(cpd)\nRpd pdd pd 1k\nVcpd cpd 0 dc 0\n" in d
+        assert "Cl_rdy rdy 0 100f\n" in d
 
 
-# --- the command, end to end on a toy top cell ------------------------------------------------------
+# the command, end to end on a toy top cell
 
 def figures(text):
     return re.findall(r"^(\w+) = (\S+)$", text, re.M)

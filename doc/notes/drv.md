@@ -87,9 +87,26 @@ the extracted ones do not (and the reverse at ff_hot); the extracted guard diffe
 orientation (source and drain swapped on most PMOS copies) and its dummy devices, so the margin of
 either homotopy is small everywhere.
 
-Not mended: no circuit change was made or tried in the time, so the three attempts that would close
-the row are not recorded. benches/op.sp (new pins, pd low and high) and its rows op_converges_pd_low
-and op_converges_pd_high are in signoff/pucker_bias.toml; the bench has not run on the macro, since
-pb_top has the old pins here. Run on the old pins it prints op_pd_low = 1 at tt and ff_hot and no
-figure at ss_cold (extracted), and op_pd_low = 1 at all three corners on the schematic. ramp_fast,
-psrr and loopbreak_schematic were not rerun, since the circuit did not change.
+With the same nodeset on the bench deck of the table above (old pins), the `.op` converges without the
+transient op at every locked corner:
+
+| corner | extracted blocks 1 to 3 | schematic |
+|---|---|---|
+| tt | source stepping, pg 1.08879 V | true gmin, pg 1.08883 V |
+| ss_cold | source stepping, pg 0.85271 V | dynamic gmin, pg 0.85277 V |
+| ff_hot | dynamic gmin, pg 1.38738 V | true gmin, pg 1.38739 V |
+
+Attempt 1, the corrective's length (scratch netlists only, nothing committed): a weaker corrective
+lowers the gain of the guard's loop at the hand-over. XMk at l=16 (about half of the 18 uA on-current at
+ss_cold) gave a point at all six cases of the table (tt extracted only by source stepping, true gmin
+now failing there); l=12 failed at ss_cold extracted again while tt extracted converged by dynamic gmin,
+which l=8 and l=16 do not; l=4 failed at ss_cold. An outcome that is not monotonic in the size is the
+solver's margin, not a cure, so the length stays at 8.
+
+Not mended: V1 stays open. The node and loops that stop the homotopies are found (above); no circuit
+cure was found in the time, and attempts 2 and 3 were not made. benches/op.sp (new pins, pd low and
+high) and its rows op_converges_pd_low and op_converges_pd_high are in signoff/pucker_bias.toml; the
+bench has not run on the macro, since pb_top has the old pins here. Run on the old pins (the scratch
+copy build/v1/op_old.sp, the same control section) it prints op_pd_low = 1 at tt and ff_hot and no
+figure at ss_cold (extracted), and op_pd_low = 1 at all three corners on the schematic. ramp_fast, psrr
+and loopbreak_schematic were not rerun, since the circuit did not change.

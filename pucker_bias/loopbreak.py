@@ -27,7 +27,7 @@ T_PER_STEP = 0.1            # s of simulated time per sweep step: quasi-static (
 T_PRE = 1.0                 # s, supply ramp (first half) and rest with pg at 0 V before the sweep
 POINTS_FACTOR = 5           # a run may take at most this many times its least number of timepoints:
                             # an oscillating circuit is stopped by count (`stop after`), not by seconds
-LEAVES = ("pb_core", "pb_thr", "pb_guard", "pb_casbias", "pb_mirrors")
+LEAVES = ("pb_core", "pb_thr", "pb_guard", "pb_casbias", "pb_mirrors", "pb_ztc", "pb_wake")
 OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
 LINES = (*OUTPUTS, "itc")                   # pins held at 0.9 V through a line
 

@@ -412,7 +412,7 @@ def run_driver(tmp_path, *args, leaves="toy_leaves.spice", header="toy_header.sp
     shutil.copy(CASES / "toy_top.spice", root / "spice" / "pb_top.spice")
     if schematic:
         shutil.copy(CASES / leaves, root / "spice" / "pb_core.spice")
-        for c in ("pb_thr", "pb_guard", "pb_casbias", "pb_mirrors"):
+        for c in lb.LEAVES[1:]:
             (root / "spice" / f"{c}.spice").write_text(f"* {c}: no part in the toy\n")
     netlist = CASES / ("absent.spice" if schematic else leaves)   # --schematic must not read it
     env = dict(os.environ, SIGNOFF_HEADER=str(CASES / header), SIGNOFF_NETLIST=str(netlist),

@@ -110,3 +110,22 @@ bench has not run on the macro, since pb_top has the old pins here. Run on the o
 copy build/v1/op_old.sp, the same control section) it prints op_pd_low = 1 at tt and ff_hot and no
 figure at ss_cold (extracted), and op_pd_low = 1 at all three corners on the schematic. ramp_fast, psrr
 and loopbreak_schematic were not rerun, since the circuit did not change.
+
+### First runs on the new pins
+
+On a scratch copy of the modes branch's first cut (pb_top with pd, itc and rdy, blocks 6 and 7,
+fixture on the new pins) with this branch's pucker_bias/ and benches/op.sp, schematic:
+
+| run | corner | result |
+|---|---|---|
+| `signoff sim signoff/pucker_bias.toml op --corner tt,ss_cold,ff_hot --schematic -j 2` | tt | op_pd_low 1 (pg 1.0888 V, isnk0 9.974 uA, isrc0 9.972 uA, itc 9.969 uA, rdy 1.800 V); op_pd_high 1 (pg 1.800 V, rdy 0 V, isrc0 -3.28 uA) |
+| the same run | ss_cold | no figure: the `.op` fails without the transient op, at pd low |
+| the same run | ff_hot | op_pd_low 1 (pg 1.3874 V, isrc0 14.426 uA, itc 11.441 uA); op_pd_high 1 (pg 1.950 V, isnk0 11.2 uA, isrc0 -298.7 uA, itc 30.2 uA) |
+| `signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner tt,ss_cold -j 2` | ss_cold | crossings 1 / 1 / 1, stable 1 / 1 / 1, pg 0.8707 / 0.8528 / 0.8321 V |
+| the same run | tt | no figure: code 8's sweep stops at 238 s (timestep too small at xdut.pdi); code 15's up sweep crosses at 1.0601 V and its down sweep at 0.7704 V |
+
+The `.op` currents in power-down at ff_hot (isrc0 -299 uA into the pin) and tt (-3.3 uA) are not
+those of a power-down; whether they are a false point of the `.op` or the circuit's is not known. At tt,
+code 15, I(V) on the way down is 17.3 uA at 1.06 V against -2 nA on the way up, equal again from 1.5 V:
+the macro with its modes has a memory that the quasi-static sweep crosses when pg passes the dead
+state, and pdi moves during a sweep with pd held low.

@@ -128,4 +128,8 @@ The `.op` currents in power-down at ff_hot (isrc0 -299 uA into the pin) and tt (
 those of a power-down; whether they are a false point of the `.op` or the circuit's is not known. At tt,
 code 15, I(V) on the way down is 17.3 uA at 1.06 V against -2 nA on the way up, equal again from 1.5 V:
 the macro with its modes has a memory that the quasi-static sweep crosses when pg passes the dead
-state, and pdi moves during a sweep with pd held low.
+state. The code 15 sweep rerun with the modes' nets saved shows it: pdi stays at 0 V, alive falls to
+0 V as pg passes about 1.25 V on the way up and stays low all the way down to 0 V, so the guard keeps
+seeing the core dead and its corrective keeps pulling on pg while the core carries current again; en
+follows alive. The guard's decision, as buffered into alive, does not return when the core does. The
+loop-break row cannot pass at tt until it does.

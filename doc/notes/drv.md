@@ -129,7 +129,6 @@ those of a power-down; whether they are a false point of the `.op` or the circui
 code 15, I(V) on the way down is 17.3 uA at 1.06 V against -2 nA on the way up, equal again from 1.5 V:
 the macro with its modes has a memory that the quasi-static sweep crosses when pg passes the dead
 state. The code 15 sweep rerun with the modes' nets saved shows it: pdi stays at 0 V, alive falls to
-0 V as pg passes about 1.25 V on the way up and stays low all the way down to 0 V, so the guard keeps
-seeing the core dead and its corrective keeps pulling on pg while the core carries current again; en
-follows alive. The guard's decision, as buffered into alive, does not return when the core does. The
+0 V as pg passes about 1.25 V on the way up and stays low all the way down to 0 V, and pg sinks 16.8 uA more at 0.9 V on the way down (10.1 uA against -6.7 uA), the order of the
+corrective's on-current (cg was not saved); en follows alive. The guard's decision, as buffered into alive, does not return when the core does. The
 loop-break row cannot pass at tt until it does.

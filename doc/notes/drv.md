@@ -11,7 +11,7 @@ as information; a span that holds no resting point is still refused, and so is a
 crossing (doc/loopbreak.md). Cases: tests/cases/loopbreak/sweep_dead.dat (a guard-less core curve),
 toy_leaves_rest_dead.spice (end to end).
 
-Runs after the fix, on scratch copies of commit 08458cb (old pins), code 0 / 8 / 15:
+Runs after the fix, on scratch copies of the circuit of commit 08458cb (old pins), code 0 / 8 / 15:
 
 | circuit | command | corner | crossings | stable | crossing 1 (V) | crossing 2 (V) |
 |---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ code 8, 14.0 pA at 1.800 V, 14.6 pA at 1.797 V, 27 pA at 1.760 V (extracted); wi
 start-up, which has not left the top rail, "rests" at 1.797 V (kick on icopy) and 1.797 V (no
 corrective) on no crossing. The start-up's pg does fall there, by 0.41 mV from 50 to 200 us with the
 kick on icopy, about 2.7 V/s, which with the 14.6 pA of the sweep puts about 5.4 pF on pg: the core leaks
-out of its dead state in a time of the order of 0.1 to 1 s. The rest check (10 mV over 10 us) cannot see
+out of its dead state in an estimated 0.1 to 1 s. The rest check (10 mV over 10 us) cannot see
 so slow a drift, and the start-up check, unchanged, refuses a rest that matches no crossing. No figure
 is printed at tt for either circuit. The driver was not changed further: a floor or rest tolerance
 moved to make the fault print 2 at tt would call a leaking core dead. The fault stays caught at ss_cold

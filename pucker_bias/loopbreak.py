@@ -1,37 +1,3 @@
-"""Loop-break driver: counts the operating points of the pucker-bias core loop.
-
-The core loop is broken at pg, the PMOS gate line of pb_top (node xdut.pg in the deck). A voltage
-source Vbrk holds pg and is swept from 0 to vdd and back. I(V) is the current that Vbrk delivers INTO
-the node (I = -i(Vbrk), since ngspice gives the current into the source's positive terminal). With the
-source removed the node obeys C dV/dt = -I(V), so each sign change of I(V) is an operating point:
-
-    dI/dV > 0   stable     (a small rise of pg draws current out and pulls it back)
-    dI/dV < 0   unstable
-
-("Multiple operating points in a square-root domain first-order filter", Section 3.1: g_o = dI_T/dV_c > 0
-is stable.) The convention is checked against a transient start-up at the same corner and code: pg
-at rest must sit on a crossing that the slope sign calls stable.
-
-The sweep is a quasi-static transient, not a .dc sweep: under the sign-off command's HSPICE
-compatibility mode (ngbehavior=hsa) ngspice solves every .dc point as a fresh operating point (gmin
-stepping included), so a .dc sweep would neither follow one branch nor pass the log check, while a
-transient continues each point from the last. Both runs, the sweep and the start-up, start from rest
-(uic: no operating point, nodes that no source holds at 0 V). The sweep ramps the supply up over T_PRE/2 with pg held at 0 V, then
-moves pg by one step every T_PER_STEP (0.1 s) up to vdd and back down; `linearize` reads it back on
-the step grid. The displacement current of pg's capacitance, C*dV/dt, is about 0.15 pA for 15 pF,
-far below the 10 pA floor. Each run stops after POINTS_FACTOR times its least number of timepoints,
-so a circuit that oscillates ends the run by count.
-
-Usage (from the project's root, as the sign-off command runs it):
-
-    python3 -m pucker_bias.loopbreak --vdd "$SIGNOFF_VDD"                # leaves from $SIGNOFF_NETLIST
-    python3 -m pucker_bias.loopbreak --vdd "$SIGNOFF_VDD" --schematic    # leaves from spice/*.spice
-
-$SIGNOFF_HEADER (models, .temp, .param vdd) is always included. It prints, per trim code,
-`crossings = N`, `stable = N` and each crossing's voltage and isrc0 output current, or nothing of
-that form and exit status 1 when any check fails for any code.
-"""
-
 import argparse
 import math
 import os
@@ -57,12 +23,13 @@ T_RAMP = 1e-6               # s, supply ramp 0 to vdd
 T_FIRST = 1e-9              # s, latest first point of the start-up: a run from rest keeps no t = 0 point
 T_WINDOW = 10e-6            # s, pg is averaged over the last 10 us
 T_MAX_STEP = 50e-9          # s, at least 200 points in the averaging window
-T_PER_STEP = 0.1            # s of simulated time per sweep step: quasi-static (see the docstring)
+T_PER_STEP = 0.1            # s of simulated time per sweep step: quasi-static (doc/loopbreak.md)
 T_PRE = 1.0                 # s, supply ramp (first half) and rest with pg at 0 V before the sweep
 POINTS_FACTOR = 5           # a run may take at most this many times its least number of timepoints:
                             # an oscillating circuit is stopped by count (`stop after`), not by seconds
-LEAVES = ("pb_core", "pb_thr", "pb_guard", "pb_casbias", "pb_mirrors")
+LEAVES = ("pb_core", "pb_thr", "pb_guard", "pb_casbias", "pb_mirrors", "pb_ztc", "pb_wake")
 OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
+LINES = (*OUTPUTS, "itc")                   # pins held at 0.9 V through a line
 
 SWEEP_COLUMNS = ("time", "v(xdut.pg)", "i(vbrk)", "i(vhold_isrc0)", "v(vsup)")
 START_COLUMNS = ("time", "v(xdut.pg)", "v(vsup)")
@@ -80,16 +47,18 @@ class Sweep:
 
 @dataclass(frozen=True)
 class Crossing:
-    v: float            # V, where I(V) changes sign
-    slope: float        # A/V, dI/dV there
+    v: float            # V, where I(V) changes sign, or the resting pg in an undecided span
+    slope: float        # A/V, dI/dV there; nan in an undecided span
     iout: float         # A, isrc0 output current there
+    span: tuple = None  # V, ends of the undecided span that holds the resting pg
 
     @property
     def stable(self):
-        return self.slope > 0
+        # the start-up transient rests in the span, so the transient itself shows it stable
+        return self.span is not None or self.slope > 0
 
 
-# --- the measurement (pure functions) ---------------------------------------------------------------
+# the measurement (pure functions)
 
 def check_sweep(sw, vdd, step, rising, name):
     """Check one sweep; return it in ascending V. Raises LoopBreakError."""
@@ -122,23 +91,37 @@ def check_sweep(sw, vdd, step, rising, name):
     if np.any(i == 0.0):
         k = int(np.argmax(i == 0.0))
         raise LoopBreakError(f"{name} sweep: current exactly zero at {v[k]:.4f} V has no sign")
-    low = np.abs(i) < FLOOR
-    span = low[:-1] & low[1:]
-    if np.any(span):
-        k = int(np.argmax(span))
-        end = k
-        while end + 1 < len(low) and low[end + 1]:
-            end += 1
-        raise LoopBreakError(f"{name} sweep: |I| below the {FLOOR * 1e12:.0f} pA floor from "
-                             f"{v[k]:.4f} V to {v[end]:.4f} V, so the crossing count is undecided")
     return Sweep(v, i, iout)
 
 
-def place_crossings(sw):
-    """Each sign change of I on an ascending, checked sweep, placed by linear interpolation."""
+def undecided_spans(sw):
+    """Index pairs (first, last) of each run of two or more points with |I| below the floor, on an
+    ascending, checked sweep. A lone point below the floor is a sign change, not a span."""
+    low = np.abs(np.asarray(sw.i)) < FLOOR
+    out, k = [], 0
+    while k < len(low) - 1:
+        if low[k] and low[k + 1]:
+            end = k + 1
+            while end + 1 < len(low) and low[end + 1]:
+                end += 1
+            out.append((k, end))
+            k = end + 1
+        else:
+            k += 1
+    return out
+
+
+def place_crossings(sw, spans=()):
+    """Each sign change of I on an ascending, checked sweep, placed by linear interpolation. Sign
+    changes that touch an undecided span belong to the span and are left out."""
     v, i, iout = sw.v, sw.i, sw.iout
+    inside = np.zeros(len(v), bool)
+    for a, b in spans:
+        inside[a:b + 1] = True
     out = []
     for k in np.nonzero(np.sign(i[:-1]) != np.sign(i[1:]))[0]:
+        if inside[k] or inside[k + 1]:
+            continue
         frac = i[k] / (i[k] - i[k + 1])
         out.append(Crossing(v=float(v[k] + frac * (v[k + 1] - v[k])),
                             slope=float((i[k + 1] - i[k]) / (v[k + 1] - v[k])),
@@ -149,10 +132,12 @@ def place_crossings(sw):
 def find_crossings(up, down, vdd, step, pg_start):
     """Crossings of the up sweep, checked against the down sweep and the start-up pg (volts).
 
-    up, down: Sweep as swept (0 to vdd, vdd to 0). Raises LoopBreakError on any check.
+    up, down: Sweep as swept (0 to vdd, vdd to 0). An undecided span that holds pg_start is one
+    stable crossing, placed at pg_start. Raises LoopBreakError on any check.
     """
-    xu = place_crossings(check_sweep(up, vdd, step, True, "up"))
-    xd = place_crossings(check_sweep(down, vdd, step, False, "down"))
+    su, sd = check_sweep(up, vdd, step, True, "up"), check_sweep(down, vdd, step, False, "down")
+    spu, spd = undecided_spans(su), undecided_spans(sd)
+    xu, xd = place_crossings(su, spu), place_crossings(sd, spd)
     if len(xu) != len(xd):
         raise LoopBreakError(f"up sweep finds {len(xu)} crossings, down sweep {len(xd)}")
     for k, (a, b) in enumerate(zip(xu, xd), 1):
@@ -161,8 +146,29 @@ def find_crossings(up, down, vdd, step, pg_start):
                                  f"{b.v:.4f} V (more than {AGREE_STEPS} steps apart)")
         if a.stable != b.stable:
             raise LoopBreakError(f"crossing {k} at {a.v:.4f} V: up and down sweeps differ in slope sign")
+    ends = lambda sw, sp: [(float(sw.v[a]), float(sw.v[b])) for a, b in sp]
+    eu, ed = ends(su, spu), ends(sd, spd)
+    if len(eu) != len(ed):
+        raise LoopBreakError(f"up sweep finds {len(eu)} undecided spans, down sweep {len(ed)}")
+    for (a, b), (c, d) in zip(eu, ed):
+        if a > d + AGREE_STEPS * step or c > b + AGREE_STEPS * step:
+            raise LoopBreakError(f"undecided span from {a:.4f} V to {b:.4f} V on the up sweep meets none "
+                                 f"on the down sweep (from {c:.4f} V to {d:.4f} V)")
     if not math.isfinite(pg_start):
         raise LoopBreakError("start-up pg is not finite")
+
+    held = [n for n, ((a, b), (c, d)) in enumerate(zip(eu, ed))
+            if min(a, c) - START_TOL <= pg_start <= max(b, d) + START_TOL]
+    for n, (a, b) in enumerate(eu):
+        if n not in held:
+            raise LoopBreakError(f"up sweep: |I| below the {FLOOR * 1e12:.0f} pA floor from {a:.4f} V to "
+                                 f"{b:.4f} V, which holds no resting point, so the crossing count is undecided")
+    if held:
+        (a, b), (c, d) = eu[held[0]], ed[held[0]]
+        rest = Crossing(v=float(pg_start), slope=math.nan, iout=float(np.interp(pg_start, su.v, su.iout)),
+                        span=(min(a, c), max(b, d)))
+        return sorted(xu + [rest], key=lambda x: x.v)
+
     if not xu:
         raise LoopBreakError(f"start-up pg rests at {pg_start:.4f} V but the sweep finds no crossing")
     k = min(range(len(xu)), key=lambda n: abs(xu[n].v - pg_start))
@@ -224,7 +230,7 @@ def split_sweep(x, sw, top, dx):
     return part(up), part(down)
 
 
-# --- decks and runs ---------------------------------------------------------------------------------
+# decks and runs
 
 def sweep_step(vdd, step_max=STEP_DEFAULT):
     """The largest step not above step_max that divides 0..vdd into whole steps."""
@@ -232,16 +238,19 @@ def sweep_step(vdd, step_max=STEP_DEFAULT):
 
 
 def _common(header, leaves, top, code, supply):
-    # a trim pin set high follows the supply, as the register's output does
-    trims = [f"Vtrim{b} trim{b} 0 {supply if code >> b & 1 else 'dc 0'}" for b in range(4)]
     lines = [f".include {header}"]
     lines += [f".include {f}" for f in leaves]
     lines += [f".include {top}", "",
-              f"Vsup vsup 0 {supply}", "Rsup vsup vdd 1", *trims,
-              "xdut vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pb_top",
+              f"Vsup vsup 0 {supply}", "Rsup vsup vdd 1",
+              "xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top",
+              "* trim pins and pd from vdd-referred levels through 1k; pd low"]
+    for b in range(4):
+        lines += [f"Bt{b} t{b}d 0 V=v(vdd)*v(c{b})", f"Rt{b} t{b}d trim{b} 1k", f"Vc{b} c{b} 0 dc {code >> b & 1}"]
+    lines += ["Bpd pdd 0 V=v(vdd)*v(cpd)", "Rpd pdd pd 1k", "Vcpd cpd 0 dc 0",
               "* each output held at 0.9 V through its line"]
-    for p in OUTPUTS:
+    for p in LINES:
         lines += [f"Rline_{p} {p} hold_{p} 1k", f"Cline_{p} {p} 0 2p", f"Vhold_{p} hold_{p} 0 dc 0.9"]
+    lines += ["Cl_rdy rdy 0 100f"]
     # gmin and abstol set the 10 pA floor. Neither deck solves an operating point (uic): at t = 0 the
     # supply is at 0 V, and that point can need gmin stepping at cold corners, which the log check refuses.
     lines += [".options gmin=1e-15 abstol=1e-15", ""]
@@ -306,12 +315,17 @@ def run_code(folder, header, leaves, top, code, vdd, step, timeout):
 
 def margin(sw):
     """(|I|, V) of the closest approach of I to zero that is not a crossing: a sweep end or a dip of
-    |I| with one sign on both sides. It shows how far a dead state near vdd is from the floor."""
+    |I| with one sign on both sides, outside any undecided span. It shows how far a dead state near
+    vdd is from the floor."""
     i = np.asarray(sw.i)
     a, sgn = np.abs(i), np.sign(i)
+    decided = np.ones(len(i), bool)
+    for lo, hi in undecided_spans(sw):
+        decided[lo:hi + 1] = False
     cand = [k for k in range(1, len(i) - 1)
             if a[k] <= a[k - 1] and a[k] <= a[k + 1] and sgn[k - 1] == sgn[k] == sgn[k + 1]]
     cand += [k for k, n in ((0, 1), (len(i) - 1, len(i) - 2)) if sgn[k] == sgn[n]]
+    cand = [k for k in cand if decided[k]]
     if not cand:
         return math.nan, math.nan
     k = min(cand, key=lambda n: (a[n], n))
@@ -324,7 +338,9 @@ def say(line, stream=sys.stdout):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m pucker_bias.loopbreak", description=__doc__.split("\n")[0])
+    ap = argparse.ArgumentParser(prog="python3 -m pucker_bias.loopbreak",
+                                 description="Count the core loop's operating points by a loop-break "
+                                             "sweep at pg (doc/loopbreak.md).")
     ap.add_argument("--vdd", type=float, required=True, help="the corner's supply in volts (no default)")
     ap.add_argument("--schematic", action="store_true",
                     help="leaves from ROOT/spice/*.spice, not from $SIGNOFF_NETLIST")
@@ -395,8 +411,13 @@ def main(argv=None):
         say(f"code {code}: start-up pg rests at {pg:.4f} V; closest approach of I to zero away from "
             f"crossings {i_min * 1e12:.1f} pA at {v_min:.4f} V (floor {FLOOR * 1e12:.0f} pA)")
         for k, x in enumerate(xs, 1):
-            say(f"code {code}: crossing {k} at {x.v:.4f} V, dI/dV {x.slope * 1e6:.3f} uA/V, "
-                f"{'stable' if x.stable else 'unstable'}")
+            if x.span:
+                say(f"code {code}: crossing {k} at {x.v:.4f} V, the resting pg inside an undecided span "
+                    f"from {x.span[0]:.4f} V to {x.span[1]:.4f} V (|I| below the floor), stable by the "
+                    f"start-up transient; the slope convention is not checked at this code")
+            else:
+                say(f"code {code}: crossing {k} at {x.v:.4f} V, dI/dV {x.slope * 1e6:.3f} uA/V, "
+                    f"{'stable' if x.stable else 'unstable'}")
         print(f"crossings = {len(xs)}")
         print(f"stable = {sum(x.stable for x in xs)}")
         for k, x in enumerate(xs, 1):

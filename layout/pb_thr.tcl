@@ -42,12 +42,22 @@ rotate 90
 place xr $ox $oy
 
 proc body_y {b} { return [expr {$::oy + 3.735 - 0.83 * $b}] }
+
+# power-down cut left of the array, level with body 1; (px, py) is its n-well's centre, which lies
+# 0.965 and 1.155 from the generator's origin
+set px [expr {$ox - $hl - 7.4}]
+set py [expr {[body_y 1] - 0.01}]
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__pfet_01v8 xp w 1 l 0.5 nf 1 guard 1 topc 1 botc 0
+place xp $px $py
+proc cut_x {x} { return [expr {$::px - 0.965 + $x}] }
+proc cut_y {y} { return [expr {$::py - 1.155 + $y}] }
 set xl1 [expr {$ox - $hl - 2.05}]
 set xl2 [expr {$ox - $hl + 0.055}]
 set xr1 [expr {$ox + $hl - 0.055}]
 set xr2 [expr {$ox + $hl + 2.05}]
 
-# series string: vdd at body 1 left, links alternate right and left, nd at body 8 left
+# series string: rt at body 1 left, links alternate right and left, nd at body 8 left
 foreach b {1 3 5 7} {
     rect metal1 $xr1 [expr {[body_y [expr {$b + 1}]] - 0.125}] $xr2 [expr {[body_y $b] + 0.125}]
 }
@@ -85,11 +95,17 @@ rect metal1 [expr {[strip_x 3] - 0.115}] [expr {$my - 3.1}] [expr {[strip_x 5] +
 
 # ports, in the order of the subcircuit
 set yvdd [body_y 1]
-rect metal1 [expr {$xnd - 1.0}] [expr {$yvdd - 0.125}] [expr {$xl1 + 0.5}] [expr {$yvdd + 0.125}]
-pin vdd 1 metal1 [expr {$xnd - 1.5}] [expr {$yvdd - 0.25}] [expr {$xnd - 1.0}] [expr {$yvdd + 0.25}]
+# rt: the cut's drain to the string's top
+rect metal1 [cut_x 1.245] [expr {$yvdd - 0.125}] [expr {$xl1 + 0.5}] [expr {$yvdd + 0.125}]
+# vdd: the cut's source and its n-well ring
+rect mcon [cut_x -0.085] [expr {$yvdd - 0.085}] [cut_x 0.085] [expr {$yvdd + 0.085}]
+rect metal1 [cut_x -0.145] [expr {$yvdd - 0.145}] [cut_x 0.685] [expr {$yvdd + 0.145}]
+pin vdd 1 metal1 [cut_x -0.645] [expr {$yvdd - 0.25}] [cut_x -0.145] [expr {$yvdd + 0.25}]
 rect mcon [expr {$mx + 16.0}] [expr {$my - 3.245}] [expr {$mx + 16.5}] [expr {$my - 3.015}]
 pin vss 2 metal1 [expr {$mx + 16.0}] [expr {$my - 3.9}] [expr {$mx + 16.5}] [expr {$my - 3.015}]
 pin ithr 3 metal1 [expr {$mx - 0.25}] [expr {$my - 3.9}] [expr {$mx + 0.25}] [expr {$my - 2.83}]
+rect metal1 [cut_x 0.735] [cut_y 1.68] [cut_x 1.195] [cut_y 2.9]
+pin pdi 4 metal1 [cut_x 0.735] [cut_y 2.5] [cut_x 1.195] [cut_y 2.9]
 
 # inner net named for the benches
 box values [expr {$xnd - 0.115}]um [expr {$my + 4.0}]um [expr {$xnd + 0.115}]um [expr {$my + 4.5}]um

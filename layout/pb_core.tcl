@@ -17,6 +17,7 @@ set wcl 1.0;  set lcl 1.0                 ;# Mcl
 set wf 4.0;   set lf 1.0                  ;# Mf, in its own p-well
 set wfs 1.0;  set lfs 8.0                 ;# Mfs
 set wcp 5.0;  set lcp 2.0                 ;# Mcp
+set wpw 1.0;  set lpw 1.0                 ;# Mpdp, Mpdn (power-down)
 set wsw 20.0; set nfsw 20                 ;# S0..S3, l=0.15
 set wsb 10.0; set nfsb 2                  ;# SB0..SB3, l=0.15
 set wr 1.41;  set lr 3.1                  ;# R ladder unit
@@ -300,7 +301,8 @@ box values [expr {round(200 * $dnx1)}]i [expr {round(200 * $dny1)}]i [expr {roun
 sky130::deep_nwell_draw
 set xr [row $yb0 [expr {$dnx2 + 0.4 + 0.6}] 1 [list \
     [list xfs nfet_01v8 $wfs $lfs 1] \
-    [list xcp nfet_01v8 $wcp $lcp 1]]]
+    [list xcp nfet_01v8 $wcp $lcp 1] \
+    [list xpdn nfet_01v8 $wpw $lpw 1]]]
 
 # M row to cascode row rings, in li
 foreach x [list [g xnc1 cx] [g xnc2 cx]] { vw locali $x [expr {$ym + $hn - 0.1}] [expr {$yb0 + 0.1}] 0.17 }
@@ -375,7 +377,8 @@ vw locali [expr {$xmc - 2.0}] [expr {$ymi + $wm + 1.505 - 0.1}] [expr {$ymi + $w
 hw locali [expr {$yp0 + 0.3}] [expr {$xp - 0.1}] [expr {$xp + $gap + 0.1}] 0.17
 set xp [row $yp0 [expr {$xmc + $hmx + $gap}] 1 [list \
     [list xpc1 pfet_01v8_lvt $wpc $lpc $nfpc] \
-    [list xpd pfet_01v8_lvt $wpd $lpd 1]]]
+    [list xpd pfet_01v8_lvt $wpd $lpd 1] \
+    [list xpdp pfet_01v8 $wpw $lpw 1]]]
 hw locali [expr {$yp0 + 0.3}] [expr {$xmc + $hmx - 0.1}] [expr {$xmc + $hmx + $gap + 0.1}] 0.17
 set yp [g xpc1 cy]
 set ytop [expr {[y2 xpc1] + $nwm}]
@@ -417,6 +420,11 @@ sdown xpd 1 [expr {$cy(ng) - 0.15}]
 v1 [kx xpd 1] $cy(ng)
 for {set k 1} {$k <= $nfpc} {incr k 2} { sdown xpc2 $k [expr {$cy(pg) - 0.15}]; v1 [kx xpc2 $k] $cy(pg) }
 for {set k 1} {$k <= $nfq2} {incr k 2} { sdown xq2 $k [expr {$cy(pcg) - 0.15}]; v1 [kx xq2 $k] $cy(pcg) }
+# power-down pull-up: drain to the pg track, source to its ring (vdd)
+sdown xpdp 0 [expr {$cy(pg) - 0.15}]
+v1 [kx xpdp 0] $cy(pg)
+sring xpdp 1
+gbar xpdp t
 # pcg: gate bars and a line over the row; Mrp2 a diode; rp from Mrp1 to Mrp2's sources
 set ypcg [expr {[y2 xpc1] + 0.6}]
 foreach d {xq2 xpc2 xpc1} {
@@ -446,7 +454,7 @@ tap3 $xmc [expr {[y2 xq1] - 0.085}]
 
 # channel: metal3 drops from the devices below to their tracks
 proc drop {net x y} { m3 $x $y $::cy($net); lappend ::creach($net) $x }
-foreach {net x} [list ng [kx xpd 1] ndg [kx xrq 2] pg [kx xpc2 1] pg [kx xpc2 $nfpc] pcg [kx xq2 1]] { lappend creach($net) $x }
+foreach {net x} [list ng [kx xpd 1] ndg [kx xrq 2] pg [kx xpc2 1] pg [kx xpc2 $nfpc] pg [kx xpdp 0] pcg [kx xq2 1]] { lappend creach($net) $x }
 drop ng [kx xnc1 1] [expr {$yc + 1.5}]
 gbar xcp t
 drop ng [g xcp cx] [g xcp pt]
@@ -461,6 +469,10 @@ drop pcg [g xf cx] [g xf pt]
 gbar xrs3 t
 drop ndg [g xrs3 cx] [g xrs3 pt]
 drop pcg [kx xrs3 0] [g xrs3 cy]
+# power-down pull-down: drain up to the ng track, source to its ring (vss)
+drop ng [kx xpdn 0] [g xpdn cy]
+sring xpdn 1
+gbar xpdn t
 
 # Mf: drain to vdd (the deep n-well's ring), source and p-well (pdg) to Mfs's drain and Mpd1's gate
 set yf [g xf cy]
@@ -494,7 +506,7 @@ foreach net $channel {
 
 # Rn2: four bodies in series in one array at the right side, both ends up (ndg, ncg) to the channel
 set hrn [expr {$lrn / 2 + 2.73}]
-set xrn [expr {max([x2 xcp], $xvr + 0.17) + 0.5 + $nrn * ($wrb + 0.48) / 2 + 0.41}]
+set xrn [expr {max([x2 xpdn], $xvr + 0.17) + 0.5 + $nrn * ($wrb + 0.48) / 2 + 0.41}]
 set yrn [expr {$ynw - 0.6 - $hrn}]
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrn w $wrb l $lrn nx $nrn guard 1
@@ -543,6 +555,8 @@ foreach k {0 1 2 3} {
 }
 pin pg 7 metal2 [expr {[kx xpc2 1] + 0.3}] [expr {$cy(pg) - 0.19}] [expr {[kx xpc2 1] + 1.3}] [expr {$cy(pg) + 0.19}]
 pin icopy 8 metal1 [expr {[kx xcp 1] - 0.115}] [expr {[g xcp cy] - 0.5}] [expr {[kx xcp 1] + 0.115}] [expr {[g xcp cy] + 0.5}]
+pin pdi 9 metal1 [expr {[g xpdn cx] - 0.2}] [expr {[g xpdn pt] - 0.115}] [expr {[g xpdn cx] + 0.2}] [expr {[g xpdn pt] + 0.115}]
+pin pdib 10 metal1 [expr {[g xpdp cx] - 0.2}] [expr {[g xpdp pt] - 0.115}] [expr {[g xpdp cx] + 0.2}] [expr {[g xpdp pt] + 0.115}]
 
 # inner nets named for the benches
 foreach n {ng ncg pcg ndg} { tag $n metal2 [expr {[lindex [lsort -real $creach($n)] 0] + 0.3}] $cy($n) }

@@ -140,13 +140,14 @@ proc pin {name layer x y {n 0}} {
 
 # PMOS copy rows: units pfet_01v8_lvt w=2 l=4, a dummy at each end. Row A (icopy) has its gate bar
 # on top, row B (ithr) at the bottom; both drain into one channel between them, where each unit's
-# letter picks its track: c sgc, s sgt, r vb, h h; d and t are the diodes, dum the dummies.
+# letter picks its track: c sgc, s sgt, r vb, h h; d and t are the diodes, dum the dummies; m is the
+# timer's unit (itim), next to the dummy at the right end.
 
 # coordinates in um, x = 0 on the axis of the follower pair and the MIM pair
 set pitch 5.4
 set row_a {dum d c c d d c c d dum}
-set row_b {dum t s r t s h t r s t dum}
-set edge 33.2
+set row_b {dum t s r t s h t r s t m dum}
+set edge 40.0
 
 set y_a 0.0
 set y_t1 [expr {$y_a + 2.2}]
@@ -156,6 +157,7 @@ set y_t2 [expr {$y_a - 3.3}]
 set y_vb [expr {$y_a - 4.1}]
 set y_h [expr {$y_a - 4.9}]
 set y_b [expr {$y_a - 6.6}]
+set y_itm [expr {$y_a - 5.5}]
 set y_t3 [expr {$y_b - 2.2}]
 array set track [list c $y_sgc s $y_sgt r $y_vb h $y_h]
 array set track_net {c sgc s sgt r vb h h}
@@ -196,6 +198,7 @@ proc prow {name units y side} {
         switch $u {
             dum { diode $inst $side; vdd_drop $inst d }
             d - t { diode $inst $side; lappend gates $x }
+            m { drop $inst d $::y_itm; set ::x_itm [tx $inst d]; lappend gates $x }
             default { drop $inst d $track($u); lappend reach($track_net($u)) [tx $inst d]; lappend gates $x }
         }
         incr i
@@ -210,7 +213,6 @@ set pin_ithr [prow xpb $row_b $y_b bot]
 # inverter PMOS at the end of row A, in the same n-well
 set x_ip [expr {5.5 * $pitch}]
 mos xip sky130_fd_pr__pfet_01v8 $x_ip $y_a 0 w 1 l 1 nf 1 guard 0 topc 1 botc 0
-vdd_drop xip s
 drop xip d $y_sgc
 hwire metal2 [tx xip d] [expr {[tx xip d] - 0.8}] $y_sgc
 via 2 [expr {[tx xip d] - 0.8}] $y_sgc
@@ -218,6 +220,34 @@ hwire metal3 [expr {[tx xip d] - 0.8}] $x_cg $y_sgc
 via 1 $x_ip [gy xip top]
 vwire metal2 $x_ip [gy xip top] $y_h
 lappend reach(h) $x_ip
+
+# power-down PMOS beside it: Mips (the inverter's pull-up cut, ip), then the alive nor's series pair
+# (Map1 gated by cg, Map2 by pdi, an between them); trunks for pdi, cg and alive down the right side
+set x_ips [expr {$x_ip + 2.05}]
+set x_ap1 [expr {$x_ip + 4.6}]
+set x_ap2 [expr {$x_ip + 6.5}]
+set x_alive 37.2
+set x_pdi 37.9
+set x_cg2 38.6
+mos xips sky130_fd_pr__pfet_01v8 $x_ips $y_a 0 w 2 l 0.5 nf 1 guard 0 topc 1 botc 0
+mos xap1 sky130_fd_pr__pfet_01v8 $x_ap1 $y_a 1 w 0.84 l 0.5 nf 1 guard 0 topc 1 botc 0
+mos xap2 sky130_fd_pr__pfet_01v8 $x_ap2 $y_a 1 w 0.84 l 0.5 nf 1 guard 0 topc 1 botc 0
+hwire metal1 [tx xip s] [tx xips d] $y_a 0.23
+hwire metal1 [tx xap1 d] [tx xap2 s] $y_a 0.23
+vdd_drop xips s
+vdd_drop xap1 s
+via 1 $x_ips [gy xips top]
+via 1 $x_ap2 [gy xap2 top]
+hwire metal2 $x_ips $x_pdi [gy xips top]
+vwire metal2 $x_ap2 [gy xap2 top] [gy xips top]
+via 2 $x_pdi [gy xips top]
+via 1 $x_ap1 [gy xap1 top]
+vwire metal2 $x_ap1 [gy xap1 top] -0.6
+hwire metal2 $x_ap1 $x_cg2 -0.6
+via 2 $x_cg2 -0.6
+via 1 [tx xap2 d] $y_a
+hwire metal2 [tx xap2 d] $x_alive $y_a
+via 2 $x_alive $y_a
 
 # channel tracks and their trunks' top ends
 foreach n {sgc sgt vb h} y [list $y_sgc $y_sgt $y_vb $y_h] x [list $x_sgc $x_sgt $x_vb $x_h] {
@@ -286,7 +316,8 @@ foreach {inst dev x w l nf} {
     mos $inst $dev $x [expr {$y_g2 - 0.275 - $w / 2.0}] 0 w $w l $l nf $nf guard 0 topc 1 botc 0
 }
 set y_nc [expr {$y_g2 - 4.975}]
-set y_p3 [expr {$y_nc - 0.9}]
+set y_nc2 [expr {$y_nc - 0.8}]
+set y_p3 [expr {$y_nc - 1.7}]
 
 # MOS decoupling of vb: two fingers, drains at both ends, shared source
 set e [expr {$dev_l(xcvb) + 0.29}]
@@ -332,6 +363,29 @@ hwire metal2 $x_cg 11.0 $y_nb3
 via 2 $x_cg $y_nb3
 stub xmk s $y_p3
 
+# power-down NMOS right of the corrective: Mhl (h) and Mcl (cg) to vss, the alive nor's pull-downs
+foreach {inst x flip l} {xmhl 22.0 0 1 xmcl 24.5 0 1 xan1 27.0 0 0.5 xan2 29.0 1 0.5} {
+    mos $inst sky130_fd_pr__nfet_01v8 $x [expr {$y_g2 - 0.275 - 0.21}] $flip w 0.42 l $l nf 1 guard 0 topc 1 botc 0
+    stub $inst s $y_p3
+}
+foreach {inst y} [list xmhl $y_nb1 xmcl $y_nb1 xan2 $y_nb1 xan1 $y_nb3] {
+    gstub $inst top $dev_x($inst) $y
+    via 1 $dev_x($inst) $y
+}
+foreach {inst y} [list xmhl $y_nc2 xmcl $y_nc xan1 $y_nc xan2 $y_nc] {
+    stub $inst d $y
+    via 1 [tx $inst d] $y
+}
+hwire metal2 $x_h [tx xmhl d] $y_nc2
+via 2 $x_h $y_nc2
+hwire metal2 $x_cg [tx xmcl d] $y_nc
+hwire metal2 11.0 $x_cg2 $y_nb3
+via 2 $x_cg2 $y_nb3
+hwire metal2 $dev_x(xmhl) $x_pdi $y_nb1
+via 2 $x_pdi $y_nb1
+hwire metal2 [tx xan1 d] $x_alive $y_nc
+via 2 $x_alive $y_nc
+
 # substrate tap ring of the NMOS group
 foreach y [list $y_p1 $y_p3] { tap p x [expr {-$edge - 0.205}] [expr {$edge + 0.205}] $y }
 foreach x [list -$edge $edge] { tap p y [expr {$y_p3 - 0.205}] [expr {$y_p1 + 0.205}] $x }
@@ -357,7 +411,10 @@ foreach x [list $x_sgc $x_sgt] {
 vwire metal3 $x_sgc $y_sgc $y_v3
 vwire metal3 $x_sgt $y_sgt $y_v3
 vwire metal3 $x_vb $y_vb $y_nb1
-vwire metal3 $x_h $y_h $y_nc
+vwire metal3 $x_h $y_h $y_nc2
+vwire metal3 $x_alive $y_a $y_nc
+vwire metal3 $x_pdi [gy xips top] $y_nb1
+vwire metal3 $x_cg2 -0.6 $y_nb3
 vwire metal3 $x_cg $y_sgc $y_nc
 vwire metal3 $x_a $y_na2 [expr {$y_cap + 8.0}]
 
@@ -367,6 +424,9 @@ pin vss metal1 0.0 $y_p3 2
 pin icopy metal1 {*}$pin_icopy 3
 pin ithr metal1 {*}$pin_ithr 4
 pin kick metal1 [tx xmk d] [expr {$dev_y(xmk)}] 5
+pin pdi metal3 $x_pdi [expr {$y_b - 1.0}] 6
+pin alive metal3 $x_alive [expr {$y_b - 1.0}] 7
+pin itim metal2 $x_itm $y_itm 8
 pin sgc metal2 [expr {$x_sgc - 2.0}] $y_sgc
 pin sgt metal2 [expr {$x_sgt + 2.0}] $y_sgt
 pin a metal2 [expr {$x_a + 1.5}] $y_na2

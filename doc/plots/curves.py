@@ -4,9 +4,12 @@ make plots RUN="..." runs it; RUN names the run in each plot's footer. Sources, 
   spec/model/CORNER/model.json           windows, ac and temperature sweeps of the model bench
   spec/ramp_fast/CORNER/ramp_fast.dat    start-up from a 1 us supply ramp
   spec/loopbreak/CORNER/lb_code08_sweep.dat   loop-break sweep at code 8
+  spec/wake/CORNER/wake.dat              wake-up after a settled power-down
+  spec/itc_temp/CORNER/run.log           itc over temperature at codes 0, 8 and 15 (its echo lines)
 """
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -165,6 +168,47 @@ def loop_break(spec, models, run):
            "loopbreak_iv.png", 6.5)
 
 
+def wakeup(spec, run):
+    cols = ("time", "v(pd)", "v(rdy)", "i(vl_isnk0)", "i(vl_isrc0)", "i(vl_itc)")
+    fig, (top, ax) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True, height_ratios=(1, 2.4))
+    for c, label, col in CORNERS:
+        d = read_table(spec / "wake" / c / "wake.dat", cols)
+        t = d["time"] * 1e6
+        top.plot(t, d["v(pd)"], ":", color=col, lw=1.0)
+        top.plot(t, d["v(rdy)"], "-", color=col, lw=1.2, label=label)
+        ax.plot(t, d["i(vl_isrc0)"] * 1e6, "-", color=col, lw=1.2, label=f"{label}, isrc0")
+        ax.plot(t, -d["i(vl_isnk0)"] * 1e6, "--", color=col, lw=1.0, label=f"{label}, isnk0")
+        ax.plot(t, -d["i(vl_itc)"] * 1e6, ":", color=col, lw=1.0, label=f"{label}, itc")
+    top.set(ylabel="pd (dotted), rdy (V)", title="Wake-up: pd falls at 5 us, code 8")
+    top.grid(alpha=0.3)
+    top.legend(fontsize=6.5, loc="center right")
+    ax.set(xlabel="time (us)", ylabel="output current (uA)", xlim=(0, 30), ylim=(-1, 17))
+    finish(fig, ax, run, "bench wake, pb_core, pb_thr, pb_guard extracted", "wakeup.png", 6)
+
+
+def itc_vs_temp(spec, run):
+    line = re.compile(r"^itc code (\d+) temp (-?\d+): ([-+0-9.e]+) uA$")
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    for c, label, col in CORNERS:
+        f = spec / "itc_temp" / c / "run.log"
+        if not f.is_file():
+            sys.exit(f"curves: missing {f}")
+        pts = {}
+        for m in filter(None, map(line.match, f.read_text().splitlines())):
+            pts.setdefault(int(m[1]), []).append((float(m[2]), float(m[3])))
+        if sorted(pts) != [0, 8, 15] or any(len(v) < 12 for v in pts.values()):
+            sys.exit(f"curves: {f} lacks itc at codes 0, 8 and 15 over the temperature sweep")
+        for code, mk in ((0, "v-"), (8, "o-"), (15, "^-")):
+            t, i = np.array(sorted(pts[code])).T
+            ax.plot(t, i, mk, color=col, ms=3.5, lw=1.0, mfc="none")
+        ax.plot([], [], "-", color=col, label=label)
+    for code, mk in ((0, "v"), (8, "o"), (15, "^")):
+        ax.plot([], [], "k" + mk, mfc="none", label=f"code {code}")
+    ax.set(xlabel="temperature (C)", ylabel="itc (uA)",
+           title="itc against temperature at codes 0, 8 and 15, pin at 0.9 V")
+    finish(fig, ax, run, "bench itc_temp, pb_core, pb_thr, pb_guard extracted", "itc_vs_temp.png", 6.5)
+
+
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: curves.py SPEC_FOLDER RUN_LABEL")
@@ -176,6 +220,8 @@ def main(argv):
     rejection(models, run)
     startup(spec, run)
     loop_break(spec, models, run)
+    wakeup(spec, run)
+    itc_vs_temp(spec, run)
 
 
 if __name__ == "__main__":

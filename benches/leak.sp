@@ -26,6 +26,10 @@ Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
 Vcpd cpd 0 0
+* a copy of pb_core's pg pull-up (Mpdp), off as in operation, its drain held at pg by the bench: its current
+* is the pull-up's leak into pg, read where a drawn pb_core would rename the device itself
+XMrep prep vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Erep prep 0 pg 0 1
 .control
 set num_threads=1
 tran 10n 61u 0 100n
@@ -38,5 +42,9 @@ meas tran pg_end find v(pg) at=61u
 echo "pg at the end: $&pg_end V; core branch current: $&ibranch_avg A; corrective current: $&ikick_avg A"
 let leak_pct = 100*ikick_avg/ibranch_avg
 print leak_pct
+meas tran ipull_avg avg i(erep) from=56u to=61u
+let pullup_pct = 100*abs(ipull_avg)/ibranch_avg
+let leak_total_pct = leak_pct + pullup_pct
+print pullup_pct leak_total_pct
 .endc
 .end

@@ -47,6 +47,8 @@ let rr2 = $r2v
 let rr3 = $r3v
 let rr4 = $r4v
 let vh = $vhv
+* rdy is judged once the ramp is under way: the transient starts from the operating point at full supply
+let trdy = 1u
 let tev = 1u
 .include $ROOT/benches/settle.ctl
 .include $ROOT/benches/ready.ctl

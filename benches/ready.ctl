@@ -1,4 +1,4 @@
-* after settle.ctl; the deck also sets vh (half the settled supply)
+* after settle.ctl; the deck also sets vh (half the settled supply) and trdy, where the rdy window opens
 * en, alive and rdy cross vh; the output paths are read at their cascodes, dumped or not
 let p0 = abs(@m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id])
 let p1 = abs(@m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id])
@@ -32,7 +32,7 @@ let w01 = (e0 gt e1)*e0 + (e0 le e1)*e1
 let w23 = (e2 gt e3)*e2 + (e2 le e3)*e3
 let w03 = (w01 gt w23)*w01 + (w01 le w23)*w23
 let eworst = (w03 gt e4)*w03 + (w03 le e4)*e4
-let rhi = v(rdy) gt vh
+let rhi = (v(rdy) gt vh) and (time gt trdy)
 if vecmax(rhi) > 0
   let rdy_err_pct = 100*vecmax(rhi*eworst)
   print rdy_err_pct

@@ -45,6 +45,7 @@ let rr3 = $r3v
 let rr4 = $r4v
 let vh = $vhv
 let tev = 5.001u
+let trdy = tev
 .include $ROOT/benches/settle.ctl
 .include $ROOT/benches/ready.ctl
 

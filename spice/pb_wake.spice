@@ -10,30 +10,31 @@ XNb2 pdi pdib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1
 * supply detector: divider of vdd against vref
 * divider and bias cut in power-down
 XPdv dt pdi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* units of 143 kohm, 13 above the tap and 8.04 below: falling trip 0.6 V * 21.04/8.04 = 1.57 V
-XRa1 dt da1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa2 da1 da2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa3 da2 da3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa4 da3 da4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa5 da4 da5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa6 da5 da6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa7 da6 da7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa8 da7 da8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa9 da8 da9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa10 da9 da10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa11 da10 da11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa12 da11 da12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRa13 da12 tap vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRb1 tap db1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRb2 db1 db2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRb3 db2 db3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRb4 db3 db4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRb5 db4 db5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRb6 db5 db6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRb7 db6 db7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-XRb8 db7 dh vss sky130_fd_pr__res_xhigh_po w=0.35 l=17
+* res_high_po units of 86 kohm, 13 above the tap and 8.04 below: falling trip 0.6 V * 21.04/8.04 = 1.57 V
+* res_xhigh_po here fell into a false solution (tap at -6e7 V) on a 1 ms ramp at ss_cold
+XRa1 dt da1 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa2 da1 da2 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa3 da2 da3 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa4 da3 da4 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa5 da4 da5 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa6 da5 da6 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa7 da6 da7 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa8 da7 da8 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa9 da8 da9 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa10 da9 da10 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa11 da10 da11 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa12 da11 da12 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRa13 da12 tap vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRb1 tap db1 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRb2 db1 db2 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRb3 db2 db3 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRb4 db3 db4 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRb5 db4 db5 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRb6 db5 db6 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRb7 db6 db7 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
+XRb8 db7 dh vss sky130_fd_pr__res_high_po w=0.35 l=63
 * hysteresis: 0.36 unit shorted below the trip, rising trip 0.6 V * 20.68/7.68 = 1.615 V
-XRh dh vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=9
+XRh dh vss vss sky130_fd_pr__res_high_po w=0.35 l=33.2
 XNh dh nok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator: lvt pmos pair, its source about 1.1 V, room at a 1.2 V brown-out
@@ -90,11 +91,11 @@ XNeb enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 
 * rdy: en delayed by about 0.5 us on its rise only, gated by go; the pins recover from the hand-over
 * within some 200 ns, so 50 ns would let rdy see them off
-* 400 kohm into 1.9 pF; pmos capacitor, inverted over the whole rise to the gate's trip
-* a copy of en from vdd feeds the delay, so it draws nothing from vddf
+* a long pmos in triode (no res_xhigh_po: false solutions) into 1.9 pF; pmos capacitor, inverted over
+* the whole rise to the gate's trip; a copy of en from vdd feeds it, so it draws nothing from vddf
 XPe2 en2 itb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNe2 en2 itb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRd en2 ed vss sky130_fd_pr__res_xhigh_po w=0.35 l=70
+XPd ed vss en2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCd vdd ed vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 * fast fall: ed emptied while en is low
 XNdf ed enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

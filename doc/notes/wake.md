@@ -45,28 +45,34 @@ shorted below the trip for hysteresis, about 1 uA, cut in power-down) against vr
 pair, then a second stage to rail levels. The timer is a 1.9 pF PMOS capacitor on itim, read by a
 long-L inverter near vdd/2.
 
+The timer was first sized at 1.9 pF (10.7 us at ss_cold with a steady vref); with pb_ztc's vref the
+detector restarts it (see Open), and release_low then took 20.5 us at ss_cold against 20. At 1.6 pF
+release_low takes 12.8 us there and the timer's margin over the outputs' own settling is 2.0 us at
+ff_hot.
+
 ### Figures
 
 Schematic, `signoff sim signoff/pucker_bias.toml BENCH --corner tt,ss_cold,ff_hot -j 2 --schematic`
-at commit cb830c8 (pb_ztc from its first cut, merged).
+with the timer capacitor at 1.6 pF (the commit that adds these notes; pb_ztc from its branch, merged).
+The rows below psrr come from commit cb830c8, whose only difference is the timer capacitor (1.9 pF).
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| wake.rdy_us | 14.0 | 16.8 | 11.3 | <= 20 |
-| wake.settle_us | 13.2 | 15.7 | 10.5 | <= 20 |
-| wake.overshoot_pct | 24.7 | 70.9 | 23.3 | <= 2, missed |
-| wake.early_pct | 0.34 | 0.46 | 0.25 | <= 2 |
-| wake.rdy_err_pct | 0.34 | 0.60 | 0.28 | <= 2 |
-| wake.core_en_err_pct | 0.12 | 0.55 | 0.15 | <= 2 |
-| wake.timer_us | 11.6 | 14.0 | 9.3 | <= 12, missed at ss_cold |
-| wake.settle_alive_us | 5.6 | 5.6 | 5.0 | |
-| wake.timer_margin_us | 5.0 | 7.5 | 3.2 | >= 0 |
-| ramp_fast.settle_us | 12.8 | 15.7 | 10.8 | <= 20 |
-| ramp_fast.overshoot_pct | 13.7 | 128 | 10.5 | <= 2, missed |
+| wake.rdy_us | 12.6 | 15.2 | 10.1 | <= 20 |
+| wake.settle_us | 11.9 | 14.2 | 9.3 | <= 20 |
+| wake.overshoot_pct | 87.8 | 22.6 | 26.3 | <= 2, missed |
+| wake.early_pct | 0.66 | 0.39 | 0.34 | <= 2 |
+| wake.rdy_err_pct | 0.67 | 0.39 | 0.37 | <= 2 |
+| wake.core_en_err_pct | 0.15 | 0.19 | 0.29 | <= 2 |
+| wake.timer_us | 10.2 | 12.4 | 8.05 | <= 12, missed at ss_cold |
+| wake.settle_alive_us | 5.6 | 5.3 | 5.0 | |
+| wake.timer_margin_us | 3.6 | 6.2 | 2.0 | >= 0 |
+| ramp_fast.settle_us | 11.4 | 18.4 | 9.6 | <= 20 |
+| ramp_fast.overshoot_pct | 14.1 | 30.8 | 10.5 | <= 2, missed |
 | ramp_slow.settle_us | 0 | 0 | 0 | <= 20 |
-| ramp_slow.overshoot_pct | 0.005 | 0.53 | 0.004 | <= 2 |
-| release_high.settle_us | 13.6 | 15.0 | 10.3 | <= 20 |
-| release_low.settle_us | 12.2 | 14.4 | 11.0 | <= 20 (before the res_high_po divider) |
+| ramp_slow.overshoot_pct | 0.02 | 0.05 | 0.004 | <= 2 |
+| release_high.settle_us | 11.1 | 13.5 | 9.1 | <= 20 |
+| release_low.settle_us | 11.8 | 12.8 | 9.9 | <= 20 |
 | pd_idle.idd_pd_na | 0.53 | 0.14 | 175 | 100, 100, 2000 |
 | pd_idle.iout_pd_na | 0.006 | 0.005 | 0.30 | <= 10 |
 | leak.leak_pct (corrective) | 2.3e-5 | 2.3e-5 | 2.8e-4 | <= 1 |
@@ -132,7 +138,7 @@ Attempts: standard pass gates w=2 (tt 7.1%, with a stand-in for pb_ztc; the gate
 rows); lvt gates with en from vddf (24.7, 70.9, 23.3%); sinks without their pass PMOS (19.9, 99.7,
 21.6%). Next: slow, make-before-break edges on en and enb (about 0.5 us each), with rdy after them.
 
-**Timer at ss_cold, 14.0 us from alive** (wake_timer): vref peaks at 1.52 V (ss_cold) and 1.80 V
+**Timer at ss_cold, 12.4 us from alive** (wake_timer): vref peaks at 1.52 V (ss_cold) and 1.80 V
 (ff_hot) while the core's current overshoots after the rescue, the detector reads the supply as low and
 resets the timer, which then restarts about 2.5 us after alive. Without pb_ztc's vref (a stand-in
 that holds 0.6 V) the same timer gave 10.7 us at ss_cold. Not attempted in pb_wake yet: a vref that

@@ -141,7 +141,7 @@ rows); lvt gates with en from vddf (24.7, 70.9, 23.3%); sinks without their pass
 **Timer at ss_cold, 12.4 us from alive** (wake_timer): vref peaks at 1.52 V (ss_cold) and 1.80 V
 (ff_hot) while the core's current overshoots after the rescue, the detector reads the supply as low and
 resets the timer, which then restarts about 2.5 us after alive. Without pb_ztc's vref (a stand-in
-that holds 0.6 V) the same timer gave 10.7 us at ss_cold. Not attempted in pb_wake yet: a vref that
+that holds 0.6 V) the timer at 1.9 pF gave 10.7 us at ss_cold. Not attempted in pb_wake yet: a vref that
 stays within its band while the core is alive (pb_ztc), or a detector that ignores a reference above
 its band.
 

@@ -1,3 +1,145 @@
 ## pb_ztc
 
-First cut on the schematic; the design, its hand budget and its figures follow.
+### Design
+
+itc is the sum of a PTAT copy of the core current and a CTAT current, each sunk through the block's
+own NMOS mirror. The block has no loop that can rest at zero current on its own: every current in it is
+a copy of pg, or is set by a cell biased from a copy of pg.
+
+| part | made by | at tt, 27 C |
+|---|---|---|
+| PTAT | pg strings of 2, 3 and 9 units in series, cascoded on vcp, into the summing diode sn | 2.41 uA |
+| Vgs cell | Mx (nfet_01v8 W/L 20, weak inversion) biased by a string of two pg units; the lvt follower Mf holds the resistor rc at Vgs(Mx) | a = 0.495 V, 1.33 uA in rc |
+| CTAT | Mf's current into the diode y (a string of two pg-sized units), copied twice into sn | 2.65 uA |
+| itc | sn (one pb_mirrors sink unit, cascoded on vcn) mirrored 1:2, cascode on vcn, steered | 9.97 uA |
+| vref | a string of five pg units and a string of three y units into rr | 0.595 V |
+
+rc and rr repeat the core ladder's pattern (8 fixed units, four in parallel, then the binary segments
+with their switches on trim0 to trim3) in long units, w=0.35 l=36.5 for rc (373 kohm at code 8) and
+w=0.35 l=43 for rr (438 kohm). The heads are 1.9% and 1.6% of a unit. Because the core's code trims rc
+and rr by the same ratio as the core's own ladder, one code trims itc and vref, and vref is a resistor
+ratio times the core's PTAT voltage and Vgs(Mx).
+
+Weights. The slopes cancel at 42.5 C where the CTAT share of itc is 0.51 (PTAT +0.24%/K, CTAT
+-0.23%/K at tt). vref carries a smaller PTAT share (0.37 of its current) since rr's own tc1 adds to the
+PTAT term's slope. Mx is in weak inversion so that its Vgs falls 0.83 mV/K on its PTAT bias; at W/L 2.5
+it fell only 0.39 mV/K (first note below).
+
+Ports: the architecture's `vdd vss trim0 trim1 trim2 trim3 pg itc en enb vref` with vcn and vcp added
+before vref, since every copy in the block is cascoded from the macro's own cascode lines:
+`vdd vss trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref`.
+
+Steering: XTN and XTP pass od (the output cascode's drain) to itc while en is high; XDP (l=1) ties od to
+vdd while en is low, so the mains and the cascode keep their operating point through a release.
+
+Power-down and the dead core. With pg at vdd the copies stop; the bleed XMbl (an lvt NMOS with its gate
+at vss) holds d low against the off-current of the Vgs cell's bias copy, so Mf stays off and a and vref
+fall to leakage levels. What remains (pb_ztc alone, pg and vcp at vdd, vcn and en at vss, design-time
+operating points, schematic):
+
+| corner | block supply current | vref | itc pin current |
+|---|---|---|---|
+| tt | 0.06 nA | 7 uV | below 1 pA |
+| ss_cold | 0.01 nA | 2 uV | below 1 pA |
+| ff_hot | 39 nA | 6.9 mV | 4.5 pA |
+
+At ff_hot the bias copy's off-current still lifts d to 0.42 V, enough for Mf to pass about 15 nA, which
+the CTAT copies then carry; that is the 39 nA.
+
+The Vgs cell is a two-pole loop (d, high impedance; a, low impedance). XCd (about 0.9 pF) on d makes d
+dominant. A 20 nA step into a (2 us, 1 ns edges, harness of the macro) rises 0.4 to 0.5 mV, undershoots
+10 uV at tt and 40 uV at ff_hot, and settles with no ringing.
+
+pg's load. Every copy of pg is cascoded, so each main's drain is a node held by its cascode to vcp,
+which follows vdd; the gate capacitance of the 26 pg units (2.7 pF) goes to nodes that follow vdd.
+Measured as the current into pg at 1 MHz with pg, vdd, vcp, en and the high trim pin moving together
+and vss, vcn and the low trim pins still (pb_ztc alone, .ac): 1.46 fF at tt, 0.12 fF at ss_cold, 0.09 fF
+at ff_hot, within pg's 5 fF budget. The four outputs' 1 MHz rejection rose 0.6 dB with the block hung on
+pg (31.0 to 31.6 dB at tt, 28.3 to 29.0 dB at ss_cold).
+
+### Hand budget of the residue (W5)
+
+From the kit's res_high_po model (libs.ref's sky130_fd_pr__res_high_po.model.spice): body tc1 0.514e-3/K,
+tc2 1.22e-6/K2; heads tc1 -0.43e-3/K, tc2 12e-6/K2, tnom 30 C. The simulator's models (libs.tech's
+combined models, which every bench uses) give the body the same coefficients and the heads none. The
+budget takes the PTAT term as T/R(T) of the core's ladder and the CTAT term as a linear Vgs (-0.83 mV/K
+at 0.48 V) over R(T) of rc, with the slopes cancelled at 42.5 C; the active devices' own curvature is
+left out.
+
+| PTAT resistor | CTAT resistor | heads | box, kit's heads | box, heads without tc |
+|---|---|---|---|---|
+| ladder unit w=1.41 l=3.1 | the same | 22% / 22% | 148 ppm/C | 40 ppm/C |
+| ladder unit w=1.41 l=3.1 (the core's, as built) | long body w=0.35 l=36.5 | 22% / 1.9% | 97 ppm/C | 41 ppm/C |
+| long body | long body | 1.9% / 1.9% | 60 ppm/C | 50 ppm/C |
+
+The residue is a parabola, low at both ends. With the kit's head coefficients the core ladder's heads
+(tc2 12e-6/K2 on 22% of each unit) set it: itc ends 1.4% low at -40 C and 1.6% low at 125 C, 97 ppm/C,
+at the 100 ppm/C limit. The simulator cannot show this term, since its head model carries no
+temperature coefficient; the silicon will. The CTAT resistor is therefore of long bodies, which is all
+this block can do: the PTAT term's resistor is the core's.
+
+### Failures and fixes
+
+**The CTAT term was too weak with Mx in moderate inversion.** With Mx at w=5 l=5 (W/L 1) on its 1.25 uA
+PTAT bias, Vgs fell only 0.39 mV/K (0.656 V at -40 C to 0.591 V at 125 C), so the CTAT current fell
+only 0.12%/K, and itc drifted 396 ppm/C at tt (harness: the macro's schematic with pb_ztc on pg,
+-40 to 125 C). Cause: the bias current rises with temperature and Mx sat near its zero-temperature-
+coefficient point. Fix: Mx at W/L 20 (w=40 l=2), weak inversion, 0.83 mV/K, and the CTAT weight raised
+by a smaller rc.
+
+**The Vgs cell stayed half on with pg at vdd at ff_hot.** The bias copy's off-current (1.8 nA at ff,
+125 C) beat the first bleed (nfet_01v8 w=2 l=0.15, 0.5 nA); d rose to 1.9 V and Mf passed 15 nA
+(pb_ztc alone in its power-down state, ff_hot). Fix: the bleed is an lvt NMOS w=4 l=0.15 (4.7 nA off,
+0.3% of the bias current at ff_hot in operation).
+
+**The pass gate and dump leaked into itc and followed the supply.** With w=4 l=0.15 pass devices the
+pin took 103 nA in power-down at ff_hot (budget 10 nA), and in operation the dump (w=2 l=0.15, off)
+leaked 75 nA through its drain-induced barrier lowering, which moved with the supply: itc's DC
+rejection was 33.8 dB at ff_hot (psrr, harness). Fix: pass devices at l=0.5 and the dump at w=1 l=1;
+4.5 pA into the pin in power-down and 61.4 dB at ff_hot.
+
+**A narrow pass gate let od follow the supply.** With w=2 l=0.5 the pass gate dropped 155 mV at
+ss_cold, its resistance set by en (at vdd), so od moved 0.8 V per volt of supply and the output main's
+drain 6.7 mV/V behind the cascode: DC 41.2 dB and 1 MHz 22.6 dB at ss_cold (psrr, harness). Fix: w=10
+l=0.5 for both devices.
+
+**A wide NMOS pass device coupled en into the pin.** At w=40 l=0.5 the 1 MHz rejection of itc fell to
+17.0 dB at tt and 24.1 dB at ss_cold: en follows vdd, and the gate's capacitance injects into the pin.
+With en held still in a scratch run the same circuit gave 29.5 dB at ss_cold. lvt pass devices (w=4 and
+w=10, l=0.5) gave 32.7 dB at ss_cold but leaked 376 nA into the pin in power-down at ff_hot. Kept: both
+standard devices at w=10 l=0.5.
+
+### Figures
+
+Trimmed codes (bench trim, `signoff sim signoff/pucker_bias.toml trim --corner ss_cold,ff_hot`, drawn
+blocks extracted, 27 C at the corner's process, supply and resistors): code 13 at ss_cold, code 2 at
+ff_hot; code 8 at tt.
+
+Harness runs: the macro's present blocks on their schematics with pb_ztc on pg, vcn and vcp, en tied
+high, and the committed decks run through build/ with the new pins (not `signoff sim`, since pb_top
+does not yet hold the block). Schematic throughout.
+
+| figure | tt | ss_cold | ff_hot | limit | bench |
+|---|---|---|---|---|---|
+| itc at 27 C, code 8 (uA) | 9.970 | 9.000 | 11.407 | | itc_temp |
+| itc at 27 C, trimmed code (uA) | 9.970 (8) | 10.411 (13) | 9.772 (2) | 9.5 to 10.5 | itc_temp at that code |
+| itc, box method, code 8 (ppm/C) | 30.9 | 74.8 | 42.3 | 100 / 200 / 200 | itc_temp |
+| itc, box method, trimmed code (ppm/C) | 30.9 | 52.3 | 16.3 | | itc_temp at that code |
+| vref at 27 C, code 8 (V) | 0.5948 | 0.5967 | 0.5953 | | itc_temp |
+| vref over -40 to 125 C, code 8 (V) | 0.5928 to 0.6017 | 0.5907 to 0.6058 | 0.5953 to 0.5997 | 0.576 to 0.624 | itc_temp |
+| itc rejection at DC (dB) | 52.7 | 41.5 | 61.4 | >= 40 | psrr |
+| itc rejection at 1 MHz (dB) | 38.0 | 26.7 | 32.2 | >= 26 | psrr |
+| itc rejection at 10 MHz (dB, printed) | 8.5 | 13.2 | 7.2 | | psrr |
+| itc at 0.45 V against 0.9 V (%) | -0.06 | -0.04 | -0.54 | within 1 | compliance run |
+| itc at vdd against 0.9 V (%) | +0.06 | +0.07 | +0.05 | within 1 | compliance run |
+| macro supply less sourced outputs, .op (uA) | 36.6 | 28.2 | 50.4 | | compliance run |
+
+The block draws 8.8 uA from vdd at tt besides itc (the macro's 27.7 uA before it). vref holds within
+0.1% from 1.7 V down to 1.3 V at tt and ff_hot; at ss_cold the core itself stops below about 1.55 V in
+these operating points, and vref holds to 1.6 V (0.6057 against 0.6058 V).
+
+Shape of itc against temperature (code 8, against 27 C): at tt a parabola, -0.12% at -40 C and
+-0.51% at 125 C, its peak near 35 C; the second-order term sets the corners. At the process corners a
+first-order tilt takes over, since the weights fit tt's slopes: at ss_cold itc falls 1.1% from -40 to
+125 C (Vgs(Mx) larger, so the CTAT share is larger), at ff_hot it rises 0.7% (the converse). The
+trimmed code moves the PTAT and CTAT currents together and does not undo the tilt.

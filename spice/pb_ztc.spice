@@ -15,40 +15,42 @@ XMf y d a a sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * dominant pole of the cell's loop
 XCd vss d vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* ctat resistor rc: the core ladder's pattern in long units w=0.35 l=36.5 (heads 1.9%)
-XRCf1 a cf1 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCf2 cf1 cf2 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCf3 cf2 cf3 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCf4 cf3 cf4 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCf5 cf4 cf5 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCf6 cf5 cf6 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCf7 cf6 cf7 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCf8 cf7 cf8 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCq1 cf8 cn1 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCq2 cf8 cn1 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCq3 cf8 cn1 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRCq4 cf8 cn1 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRC3a cn1 cn3m vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRC3b cn3m cn2 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRC2 cn2 cn3 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRC1a cn3 cn4 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRC1b cn3 cn4 vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRC0a cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRC0b cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRC0c cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.5
-XRC0d cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.5
+* ctat resistor rc: the core ladder's pattern in long units w=0.35 l=36.9 (heads 1.9%)
+XRCf1 a cf1 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCf2 cf1 cf2 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCf3 cf2 cf3 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCf4 cf3 cf4 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCf5 cf4 cf5 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCf6 cf5 cf6 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCf7 cf6 cf7 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCf8 cf7 cf8 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCq1 cf8 cn1 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCq2 cf8 cn1 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCq3 cf8 cn1 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRCq4 cf8 cn1 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRC3a cn1 cn3m vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRC3b cn3m cn2 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRC2 cn2 cn3 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRC1a cn3 cn4 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRC1b cn3 cn4 vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRC0a cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRC0b cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRC0c cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.9
+XRC0d cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.9
 * rc switches on the core's bits: Ron about 1% of a bit-0 segment
 XSC3 cn1 trim3 cn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSC2 cn2 trim2 cn3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSC1 cn3 trim1 cn4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSC0 cn4 trim0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ctat diode y: a string of two pg-sized units, cascoded like its copies
-XPY1 my1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPY2 ny y my1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPYC y vcp ny vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+* ctat diode y: two strings of two pg-sized units, half the pg family's density at ss_cold
+XPYa1 pya1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPYa2 ny y pya1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPYb1 pyb1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPYb2 ny y pyb1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPYC y vcp ny vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
-* summing node: ptat from pg strings of 2, 3 and 9 units, 0.944 of two strings of 2
+* summing node: ptat from pg strings of 2, 3 and 10 units, 0.933 of two strings of 2
 XPSa1 psa1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPSa2 ns pg psa1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPSb1 psb1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -62,14 +64,19 @@ XPSc5 psc5 pg psc4 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 p
 XPSc6 psc6 pg psc5 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPSc7 psc7 pg psc6 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPSc8 psc8 pg psc7 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPSc9 ns pg psc8 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPSc9 psc9 pg psc8 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPSc10 ns pg psc9 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPSC sn vcp ns vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* summing node: ctat from two y strings
-XPT1t mt1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPT1b nt y mt1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPT2t mt2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPT2b nt y mt2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPTC sn vcp nt vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* summing node: ctat from four y strings, twice the diode
+XPTa1 pta1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPTa2 nt y pta1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPTb1 ptb1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPTb2 nt y ptb1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPTc1 ptc1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPTc2 nt y ptc1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPTd1 ptd1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPTd2 nt y ptd1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPTC sn vcp nt vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
 * summing diode: one pb_mirrors sink unit, cascoded by vcn like the output
 XNSC sn vcn ys vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -80,7 +87,7 @@ XNOa yo sn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 p
 XNOb yo sn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XNOC od vcn yo vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * steering: pass gate to the pin while en is high, dump to vdd while en is low
-XTN od en itc vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XTN od en itc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP od enb itc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDP od en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -91,34 +98,37 @@ XPR3 pr3 pg pr2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=1
 XPR4 pr4 pg pr3 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPR5 nr pg pr4 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPRC vref vcp nr vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
-* vref numerator: ctat from a string of three y units
-XPU1 pu1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPU2 pu2 y pu1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPU3 nu y pu2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPUC vref vcp nu vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
+* vref numerator: ctat from two y strings of three units
+XPUa1 pua1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPUa2 pua2 y pua1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPUa3 nu y pua2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPUb1 pub1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPUb2 pub2 y pub1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPUb3 nu y pub2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPUC vref vcp nu vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * vref resistor rr: rc's pattern and units, so vref is a resistor ratio times the cell's voltages
-XRRf1 vref rf1 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRf5 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRf6 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRf7 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRf8 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRq1 rf8 rn1 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRq2 rf8 rn1 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRq3 rf8 rn1 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRRq4 rf8 rn1 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRR3a rn1 rn3m vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRR3b rn3m rn2 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRR2 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRR1a rn3 rn4 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRR1b rn3 rn4 vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRR0a rn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRR0b rn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRR0c rn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
-XRR0d rn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+XRRf1 vref rf1 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRf4 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRf5 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRf6 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRf7 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRf8 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRq1 rf8 rn1 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRq2 rf8 rn1 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRq3 rf8 rn1 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRRq4 rf8 rn1 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRR3a rn1 rn3m vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRR3b rn3m rn2 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRR2 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRR1a rn3 rn4 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRR1b rn3 rn4 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRR0a rn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRR0b rn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRR0c rn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43.6
+XRR0d rn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43.6
 XSR3 rn1 trim3 rn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSR2 rn2 trim2 rn3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSR1 rn3 trim1 rn4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

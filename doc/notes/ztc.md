@@ -8,15 +8,15 @@ a copy of pg, or is set by a cell biased from a copy of pg.
 
 | part | made by | at tt, 27 C |
 |---|---|---|
-| PTAT | pg strings of 2, 3 and 9 units in series, cascoded on vcp, into the summing diode sn | 2.41 uA |
-| Vgs cell | Mx (nfet_01v8 W/L 20, weak inversion) biased by a string of two pg units; the lvt follower Mf holds the resistor rc at Vgs(Mx) | a = 0.495 V, 1.33 uA in rc |
-| CTAT | Mf's current into the diode y (a string of two pg-sized units), copied twice into sn | 2.65 uA |
-| itc | sn (one pb_mirrors sink unit, cascoded on vcn) mirrored 1:2, cascode on vcn, steered | 9.97 uA |
-| vref | a string of five pg units and a string of three y units into rr | 0.595 V |
+| PTAT | pg strings of 2, 3 and 10 units in series, cascoded on vcp, into the summing diode sn | 2.38 uA |
+| Vgs cell | Mx (nfet_01v8 W/L 20, weak inversion) biased by a string of two pg units; the lvt follower Mf holds the resistor rc at Vgs(Mx) | a = 0.495 V, 1.32 uA in rc |
+| CTAT | Mf's current into the diode y (two strings of two pg-sized units), copied twice into sn | 2.55 uA |
+| itc | sn (one pb_mirrors sink unit, cascoded on vcn) mirrored 1:2, cascode on vcn, steered | 9.87 uA |
+| vref | a string of five pg units and two strings of three y units into rr | 0.599 V |
 
 rc and rr repeat the core ladder's pattern (8 fixed units, four in parallel, then the binary segments
-with their switches on trim0 to trim3) in long units, w=0.35 l=36.5 for rc (373 kohm at code 8) and
-w=0.35 l=43 for rr (438 kohm). The heads are 1.9% and 1.6% of a unit. Because the core's code trims rc
+with their switches on trim0 to trim3) in long units, w=0.35 l=36.9 for rc (377 kohm at code 8) and
+w=0.35 l=43.6 for rr (444 kohm). The heads are 1.9% and 1.6% of a unit. Because the core's code trims rc
 and rr by the same ratio as the core's own ladder, one code trims itc and vref, and vref is a resistor
 ratio times the core's PTAT voltage and Vgs(Mx).
 
@@ -29,7 +29,7 @@ Ports: the architecture's `vdd vss trim0 trim1 trim2 trim3 pg itc en enb vref` w
 before vref, since every copy in the block is cascoded from the macro's own cascode lines:
 `vdd vss trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref`.
 
-Steering: XTN and XTP pass od (the output cascode's drain) to itc while en is high; XDP (l=1) ties od to
+Steering: XTN (nfet_01v8_lvt w=4 l=1) and XTP (pfet_01v8 w=10 l=0.5) pass od (the output cascode's drain) to itc while en is high; XDP (l=1) ties od to
 vdd while en is low, so the mains and the cascode keep their operating point through a release.
 
 Power-down and the dead core. With pg at vdd the copies stop; the bleed XMbl (an lvt NMOS with its gate
@@ -41,19 +41,19 @@ operating points, schematic):
 |---|---|---|---|
 | tt | 0.06 nA | 7 uV | below 1 pA |
 | ss_cold | 0.01 nA | 2 uV | below 1 pA |
-| ff_hot | 39 nA | 6.9 mV | 4.5 pA |
+| ff_hot | 50 nA | 9.3 mV | 33 pA |
 
 At ff_hot the bias copy's off-current still lifts d to 0.42 V, enough for Mf to pass about 15 nA, which
-the CTAT copies then carry; that is the 39 nA.
+the CTAT copies then carry; that is most of the 50 nA.
 
 The Vgs cell is a two-pole loop (d, high impedance; a, low impedance). XCd (about 0.9 pF) on d makes d
 dominant. A 20 nA step into a (2 us, 1 ns edges, harness of the macro) rises 0.4 to 0.5 mV, undershoots
 10 uV at tt and 40 uV at ff_hot, and settles with no ringing.
 
 pg's load. Every copy of pg is cascoded, so each main's drain is a node held by its cascode to vcp,
-which follows vdd; the gate capacitance of the 26 pg units (2.7 pF) goes to nodes that follow vdd.
+which follows vdd; the gate capacitance of the 27 pg units (2.7 pF) goes to nodes that follow vdd.
 Measured as the current into pg at 1 MHz with pg, vdd, vcp, en and the high trim pin moving together
-and vss, vcn and the low trim pins still (pb_ztc alone, .ac): 1.46 fF at tt, 0.12 fF at ss_cold, 0.09 fF
+and vss, vcn and the low trim pins still (pb_ztc alone, .ac): 1.45 fF at tt, 0.12 fF at ss_cold, 0.09 fF
 at ff_hot, within pg's 5 fF budget. The four outputs' 1 MHz rejection rose 0.6 dB with the block hung on
 pg (31.0 to 31.6 dB at tt, 28.3 to 29.0 dB at ss_cold).
 
@@ -106,8 +106,19 @@ l=0.5 for both devices.
 **A wide NMOS pass device coupled en into the pin.** At w=40 l=0.5 the 1 MHz rejection of itc fell to
 17.0 dB at tt and 24.1 dB at ss_cold: en follows vdd, and the gate's capacitance injects into the pin.
 With en held still in a scratch run the same circuit gave 29.5 dB at ss_cold. lvt pass devices (w=4 and
-w=10, l=0.5) gave 32.7 dB at ss_cold but leaked 376 nA into the pin in power-down at ff_hot. Kept: both
-standard devices at w=10 l=0.5.
+w=10, l=0.5) gave 32.7 dB at ss_cold but leaked 376 nA into the pin in power-down at ff_hot. The last note's lvt pass device closed this.
+
+**The CTAT copies sat in the knee at ss_cold.** The diode y was one string of two units: at -40 C the
+CTAT current is at its highest and the PTAT copies at their lowest, so y's string ran 1.5 times the pg
+family's density, and vcp (set for that family) left its copies 20 mV above their Vdsat. They moved
+0.61%/V against the diode's 0.06%/V, and itc's DC rejection was 41.5 dB at ss_cold (psrr, harness).
+Fix: the y family at half the density (the diode two strings in parallel, each copy doubled); 49.2 dB.
+
+**A standard NMOS pass device is nearly off at mid-rail at ss_cold.** With the pin at 0.9 V and 1.7 V on
+its gate it has 0.8 V of Vgs against a threshold near 0.75 V, so the gate's resistance, set by en, moved
+od with the supply and its capacitance carried the swing to the pin: 1 MHz rejection 26.7 dB at
+ss_cold with both pass devices w=10 l=0.5; narrower NMOS (w=4, PMOS w=20) 24.3 dB. Fix: an lvt NMOS w=4
+l=1 (33 pA into the pin in power-down at ff_hot, against 376 nA for lvt devices at l=0.5); 35.0 dB.
 
 ### Figures
 
@@ -121,25 +132,26 @@ does not yet hold the block). Schematic throughout.
 
 | figure | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
-| itc at 27 C, code 8 (uA) | 9.970 | 9.000 | 11.407 | | itc_temp |
-| itc at 27 C, trimmed code (uA) | 9.970 (8) | 10.411 (13) | 9.772 (2) | 9.5 to 10.5 | itc_temp at that code |
-| itc, box method, code 8 (ppm/C) | 30.9 | 74.8 | 42.3 | 100 / 200 / 200 | itc_temp |
-| itc, box method, trimmed code (ppm/C) | 30.9 | 52.3 | 16.3 | | itc_temp at that code |
-| vref at 27 C, code 8 (V) | 0.5948 | 0.5967 | 0.5953 | | itc_temp |
-| vref over -40 to 125 C, code 8 (V) | 0.5928 to 0.6017 | 0.5907 to 0.6058 | 0.5953 to 0.5997 | 0.576 to 0.624 | itc_temp |
-| itc rejection at DC (dB) | 52.7 | 41.5 | 61.4 | >= 40 | psrr |
-| itc rejection at 1 MHz (dB) | 38.0 | 26.7 | 32.2 | >= 26 | psrr |
-| itc rejection at 10 MHz (dB, printed) | 8.5 | 13.2 | 7.2 | | psrr |
-| itc at 0.45 V against 0.9 V (%) | -0.06 | -0.04 | -0.54 | within 1 | compliance run |
+| itc at 27 C, code 8 (uA) | 9.868 | 8.912 | 11.287 | | itc_temp |
+| itc at 27 C, trimmed code (uA) | 9.868 (8) | 10.307 (13) | 9.671 (2) | 9.5 to 10.5 | itc_temp at that code |
+| itc, box method, code 8 (ppm/C) | 41.0 | 98.3 | 39.4 | 100 / 200 / 200 | itc_temp |
+| itc, box method, trimmed code (ppm/C) | 41.0 | 69.8 | 9.2 | | itc_temp at that code |
+| vref at 27 C, code 8 (V) | 0.5991 | 0.6010 | 0.5995 | | itc_temp |
+| vref over -40 to 125 C, code 8 (V) | 0.5985 to 0.6021 | 0.5969 to 0.6061 | 0.5992 to 0.6057 | 0.576 to 0.624 | itc_temp |
+| itc rejection at DC (dB) | 56.4 | 49.2 | 61.9 | >= 40 | psrr |
+| itc rejection at 1 MHz (dB) | 56.2 | 35.0 | 40.8 | >= 26 | psrr |
+| itc rejection at 10 MHz (dB, printed) | 11.4 | 13.1 | 10.7 | | psrr |
+| itc at 0.45 V against 0.9 V (%) | -0.07 | -0.05 | -0.65 | within 1 | compliance run |
 | itc at vdd against 0.9 V (%) | +0.06 | +0.07 | +0.05 | within 1 | compliance run |
-| macro supply less sourced outputs, .op (uA) | 36.6 | 28.2 | 50.4 | | compliance run |
+| macro supply less sourced outputs, .op (uA) | 36.5 | 28.1 | 50.3 | | compliance run |
 
 The block draws 8.8 uA from vdd at tt besides itc (the macro's 27.7 uA before it). vref holds within
 0.1% from 1.7 V down to 1.3 V at tt and ff_hot; at ss_cold the core itself stops below about 1.55 V in
 these operating points, and vref holds to 1.6 V (0.6057 against 0.6058 V).
 
-Shape of itc against temperature (code 8, against 27 C): at tt a parabola, -0.12% at -40 C and
--0.51% at 125 C, its peak near 35 C; the second-order term sets the corners. At the process corners a
-first-order tilt takes over, since the weights fit tt's slopes: at ss_cold itc falls 1.1% from -40 to
-125 C (Vgs(Mx) larger, so the CTAT share is larger), at ff_hot it rises 0.7% (the converse). The
-trimmed code moves the PTAT and CTAT currents together and does not undo the tilt.
+Shape of itc against temperature (code 8, against 27 C): at tt +0.17% at -40 C and -0.51% at 125 C, a
+slight fall with the parabola's bow on top; at ss_cold +0.41% and -1.21% (Vgs(Mx) is larger there, so
+the CTAT share is larger); at ff_hot -0.28% and +0.38% (the converse). The first-order term, the
+process's shift of the CTAT share, limits the corners; at tt the second-order term and a small tilt
+share the residue. The trimmed code moves the PTAT and CTAT currents together and does not undo the
+tilt.

@@ -147,7 +147,7 @@ does not yet hold the block). Schematic throughout.
 
 The block draws 8.8 uA from vdd at tt besides itc (the macro's 27.7 uA before it). vref holds within
 0.1% from 1.7 V down to 1.3 V at tt and ff_hot; at ss_cold the core itself stops below about 1.55 V in
-these operating points, and vref holds to 1.6 V (0.6057 against 0.6058 V).
+these operating points, and at 1.6 V vref is 0.45% above its value at 1.7 V (0.6088 against 0.6061 V).
 
 Shape of itc against temperature (code 8, against 27 C): at tt +0.17% at -40 C and -0.51% at 125 C, a
 slight fall with the parabola's bow on top; at ss_cold +0.41% and -1.21% (Vgs(Mx) is larger there, so

@@ -126,24 +126,32 @@ Trimmed codes (bench trim, `signoff sim signoff/pucker_bias.toml trim --corner s
 blocks extracted, 27 C at the corner's process, supply and resistors): code 13 at ss_cold, code 2 at
 ff_hot; code 8 at tt.
 
-Harness runs: the macro's present blocks on their schematics with pb_ztc on pg, vcn and vcp, en tied
-high, and the committed decks run through build/ with the new pins (not `signoff sim`, since pb_top
-does not yet hold the block). Schematic throughout.
+Figures on the macro as it now stands (pb_top with pb_wake and pb_ztc, every block on its schematic):
+`signoff sim signoff/pucker_bias.toml itc_temp --corner tt,ss_cold,ff_hot --schematic` and the same for
+psrr and supply; the trimmed codes' runs are the itc_temp deck with the code changed, run in ngspice on
+the same netlists and models under build/. The compliance and low-supply rows are from the scratch
+harness under build/ (the earlier pb_top with pb_ztc on pg and en tied high), schematic.
 
-| figure | tt | ss_cold | ff_hot | limit | bench |
+| figure | tt | ss_cold | ff_hot | limit | run |
 |---|---|---|---|---|---|
-| itc at 27 C, code 8 (uA) | 9.868 | 8.912 | 11.287 | | itc_temp |
+| itc at 27 C, code 8 (uA) | 9.868 | 8.911 | 11.287 | | itc_temp |
 | itc at 27 C, trimmed code (uA) | 9.868 (8) | 10.307 (13) | 9.671 (2) | 9.5 to 10.5 | itc_temp at that code |
-| itc, box method, code 8 (ppm/C) | 41.0 | 98.3 | 39.4 | 100 / 200 / 200 | itc_temp |
-| itc, box method, trimmed code (ppm/C) | 41.0 | 69.8 | 9.2 | | itc_temp at that code |
+| itc, box method, code 8 (ppm/C) | 36.3 | 98.6 | 39.4 | 100 / 200 / 200 | itc_temp |
+| itc, box method, trimmed code (ppm/C) | 36.3 | 69.9 | 9.2 | | itc_temp at that code |
 | vref at 27 C, code 8 (V) | 0.5991 | 0.6010 | 0.5995 | | itc_temp |
-| vref over -40 to 125 C, code 8 (V) | 0.5985 to 0.6021 | 0.5969 to 0.6061 | 0.5992 to 0.6057 | 0.576 to 0.624 | itc_temp |
+| vref over -40 to 125 C, code 8 (V) | 0.5985 to 0.6022 | 0.5969 to 0.6061 | 0.5992 to 0.6057 | 0.576 to 0.624 | itc_temp |
+| state relied on: vdd - pg, least (V); en/vdd, least | 0.606; 1.000 | 0.659; 1.000 | 0.563; 1.000 | | itc_temp |
 | itc rejection at DC (dB) | 56.4 | 49.2 | 61.9 | >= 40 | psrr |
-| itc rejection at 1 MHz (dB) | 56.2 | 35.0 | 40.8 | >= 26 | psrr |
-| itc rejection at 10 MHz (dB, printed) | 11.4 | 13.1 | 10.7 | | psrr |
-| itc at 0.45 V against 0.9 V (%) | -0.07 | -0.05 | -0.65 | within 1 | compliance run |
-| itc at vdd against 0.9 V (%) | +0.06 | +0.07 | +0.05 | within 1 | compliance run |
-| macro supply less sourced outputs, .op (uA) | 36.5 | 28.1 | 50.3 | | compliance run |
+| itc rejection at 1 MHz (dB) | 31.9 | 29.3 | 34.3 | >= 26 | psrr |
+| itc rejection at 10 MHz (dB, printed) | 16.0 | 13.8 | 18.3 | | psrr |
+| macro supply less sourced outputs (uA) | 38.0 | 29.2 | 52.5 | 60 at tt | supply |
+| itc at 0.45 V against 0.9 V (%) | -0.07 | -0.05 | -0.65 | within 1 | harness |
+| itc at vdd against 0.9 V (%) | +0.06 | +0.07 | +0.05 | within 1 | harness |
+
+The four outputs' rejection in the same psrr runs stays where it was (DC 56.3, 50.0, 60.9 dB; 1 MHz
+31.9, 29.3, 34.6 dB). At ss_cold the macro's operating point is reached only by the transient fallback at
+-40 C and -25 C (design review V1); itc_temp runs that fallback for 80 us so that the wake-up timer has
+released itc, and prints en's state. At 40 us the -25 C point sat 0.2% low.
 
 The block draws 8.8 uA from vdd at tt besides itc (the macro's 27.7 uA before it). vref holds within
 0.1% from 1.7 V down to 1.3 V at tt and ff_hot; at ss_cold the core itself stops below about 1.55 V in

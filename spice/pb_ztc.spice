@@ -37,7 +37,7 @@ XRC0a cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.9
 XRC0b cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.9
 XRC0c cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.9
 XRC0d cn4 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.9
-* rc switches on the core's bits: Ron about 1% of a bit-0 segment
+* rc switches on the core's bits: Ron under 0.1% of rc
 XSC3 cn1 trim3 cn2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSC2 cn2 trim2 cn3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSC1 cn3 trim1 cn4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -87,6 +87,7 @@ XNOa yo sn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 p
 XNOb yo sn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XNOC od vcn yo vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * steering: pass gate to the pin while en is high, dump to vdd while en is low
+* lvt nmos, on at mid-rail at ss_cold; l=1 keeps its off-current from the pin in power-down
 XTN od en itc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP od enb itc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDP od en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -107,7 +108,7 @@ XPUb2 pub2 y pub1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd
 XPUb3 nu y pub2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPUC vref vcp nu vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
-* vref resistor rr: rc's pattern and units, so vref is a resistor ratio times the cell's voltages
+* vref resistor rr: rc's pattern in l=43.6 units, so vref is a resistor ratio times the cell's voltages
 XRRf1 vref rf1 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
 XRRf2 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=43.6
 XRRf3 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=43.6

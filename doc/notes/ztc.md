@@ -8,9 +8,9 @@ a copy of pg, or is set by a cell biased from a copy of pg.
 
 | part | made by | at tt, 27 C |
 |---|---|---|
-| PTAT | pg strings of 2, 3 and 10 units in series, cascoded on vcp, into the summing diode sn | 2.38 uA |
-| Vgs cell | Mx (nfet_01v8 W/L 20, weak inversion) biased by a string of two pg units; the lvt follower Mf holds the resistor rc at Vgs(Mx) | a = 0.495 V, 1.32 uA in rc |
-| CTAT | Mf's current into the diode y (two strings of two pg-sized units), copied twice into sn | 2.55 uA |
+| PTAT | pg strings of 2, 3 and 10 units in series, cascoded on vcp, into the summing diode sn | about 2.33 uA |
+| Vgs cell | Mx (nfet_01v8 W/L 20, weak inversion) biased by a string of two pg units; the lvt follower Mf holds the resistor rc at Vgs(Mx) | a = 0.495 V, about 1.31 uA in rc |
+| CTAT | Mf's current into the diode y (two strings of two pg-sized units), copied twice into sn | about 2.60 uA |
 | itc | sn (one pb_mirrors sink unit, cascoded on vcn) mirrored 1:2, cascode on vcn, steered | 9.87 uA |
 | vref | a string of five pg units and two strings of three y units into rr | 0.599 V |
 
@@ -22,15 +22,15 @@ ratio times the core's PTAT voltage and Vgs(Mx).
 
 Weights. The slopes cancel at 42.5 C where the CTAT share of itc is 0.51 (PTAT +0.24%/K, CTAT
 -0.23%/K at tt). vref carries a smaller PTAT share (0.37 of its current) since rr's own tc1 adds to the
-PTAT term's slope. Mx is in weak inversion so that its Vgs falls 0.83 mV/K on its PTAT bias; at W/L 2.5
+PTAT term's slope. Mx is in weak inversion so that its Vgs falls 0.83 mV/K on its PTAT bias; at W/L 1
 it fell only 0.39 mV/K (first note below).
 
 Ports: the architecture's `vdd vss trim0 trim1 trim2 trim3 pg itc en enb vref` with vcn and vcp added
 before vref, since every copy in the block is cascoded from the macro's own cascode lines:
 `vdd vss trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref`.
 
-Steering: XTN (nfet_01v8_lvt w=4 l=1) and XTP (pfet_01v8 w=10 l=0.5) pass od (the output cascode's drain) to itc while en is high; XDP (l=1) ties od to
-vdd while en is low, so the mains and the cascode keep their operating point through a release.
+Steering: XTN (nfet_01v8_lvt w=4 l=1) and XTP (pfet_01v8 w=10 l=0.5) pass od, the output cascode's
+drain, to itc while en is high; XDP (l=1) ties od to vdd while en is low, so the mains and the cascode keep their operating point through a release.
 
 Power-down and the dead core. With pg at vdd the copies stop; the bleed XMbl (an lvt NMOS with its gate
 at vss) holds d low against the off-current of the Vgs cell's bias copy, so Mf stays off and a and vref
@@ -54,10 +54,13 @@ pg's load. Every copy of pg is cascoded, so each main's drain is a node held by 
 which follows vdd; the gate capacitance of the 27 pg units (2.7 pF) goes to nodes that follow vdd.
 Measured as the current into pg at 1 MHz with pg, vdd, vcp, en and the high trim pin moving together
 and vss, vcn and the low trim pins still (pb_ztc alone, .ac): 1.45 fF at tt, 0.12 fF at ss_cold, 0.09 fF
-at ff_hot, within pg's 5 fF budget. The four outputs' 1 MHz rejection rose 0.6 dB with the block hung on
-pg (31.0 to 31.6 dB at tt, 28.3 to 29.0 dB at ss_cold).
+at ff_hot, within pg's 5 fF budget. The four outputs' 1 MHz rejection rose with the block hung on pg (psrr, 31.0
+to 31.9 dB at tt, 28.3 to 29.3 dB at ss_cold, on the macro with pb_wake).
 
 ### Hand budget of the residue (W5)
+
+Written after the first cut was sized and simulated, not before; it confirmed the long bodies.
+
 
 From the kit's res_high_po model (libs.ref's sky130_fd_pr__res_high_po.model.spice): body tc1 0.514e-3/K,
 tc2 1.22e-6/K2; heads tc1 -0.43e-3/K, tc2 12e-6/K2, tnom 30 C. The simulator's models (libs.tech's

@@ -13,7 +13,7 @@ set num_threads=1
 * where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
 * timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
 optran 1 1 1 100n 40u 0
-save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) v(xdut.pg) v(xdut.itim) v(xdut.xwake.ok) v(xdut.vref) i(vl_itc) v(rdy) v(xdut.en) v(xdut.alive) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) v(vdd) v(xdut.pg) v(xdut.itim) v(xdut.xwake.ok) v(xdut.vref) i(vl_itc) v(rdy) v(xdut.en) v(xdut.alive) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 let x = -i(vl_isnk0)
 set r0v = "$&x"
@@ -51,5 +51,9 @@ meas tran vref_end find v(xdut.vref) at=1.1m
 echo "at the end: detector ok $&ok_end V, timer node $&itim_end V, en $&en_end V, vref $&vref_end V"
 .include $ROOT/benches/settle.ctl
 .include $ROOT/benches/ready.ctl
+
+* the supply at the pin when rdy first rises on the ramp
+meas tran t_rdy_up when v(rdy)=$&vh rise=1 from=0.5m
+meas tran rdy_vdd_v find v(vdd) at=t_rdy_up
 .endc
 .end

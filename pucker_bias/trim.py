@@ -12,8 +12,9 @@ Usage (from the project's root, as the sign-off command runs it, at 27 C):
 
     python3 -m pucker_bias.trim --vdd "$SIGNOFF_VDD"
 
-It prints `trimmed_min_ua` and `trimmed_max_ua` (the smallest and largest output at the best code)
-and `untrimmed_ua` (the mean output at code 8), or nothing of that form and exit status 1.
+It prints `trimmed_min_ua` and `trimmed_max_ua` (the smallest and largest output at the best code),
+`untrimmed_ua` (the mean output at code 8) and `itc_trimmed_ua` (itc at the best code, which the four
+outputs choose), or nothing of that form and exit status 1.
 """
 
 import argparse
@@ -38,6 +39,8 @@ EDGE = 1e-9             # s, trim edges
 OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
 COLUMNS = ("time", "i(vl_isnk0)", "i(vl_isnk1)", "i(vl_isrc0)", "i(vl_isrc1)")
 SIGNS = (-1.0, -1.0, 1.0, 1.0)      # sinks draw from their 0.9 V source, sources push into it
+ITC_COLUMN = "i(vl_itc)"            # itc sinks as isnk does; the same code trims it
+ITC_SIGN = -1.0
 
 
 def window_end(code):
@@ -69,36 +72,38 @@ def write_deck(folder, header, leaves, top, fixture):
     lines += [f"Vc{b} c{b} 0 {bit_pwl(b)}" for b in range(4)]
     stop = window_end(CODES[-1])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(COLUMNS[1:]),
+              "save " + " ".join(COLUMNS[1:] + (ITC_COLUMN,)),
               f"tran 10n {stop:.9g} 0 100n",
-              "wrdata trim.dat " + " ".join(COLUMNS[1:]), ".endc", ".end"]
+              "wrdata trim.dat " + " ".join(COLUMNS[1:] + (ITC_COLUMN,)), ".endc", ".end"]
     deck = Path(folder) / "trim.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
-def code_currents(t, currents):
+def code_currents(t, currents, signs=SIGNS, names=OUTPUTS):
     """Mean output currents (A, positive) of each code's window: array [code, output].
 
-    `currents` holds the four columns as ngspice wrote them (source currents). Fails when time does
-    not reach the last window, or a window is not settled."""
+    `currents` holds the columns as ngspice wrote them (source currents), with their signs and names.
+    Fails when time does not reach the last window, or a window is not settled."""
     t = np.asarray(t, dtype=float)
     if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
         raise SimError("trim: time is not finite and increasing")
     if t[-1] < window_end(CODES[-1]) * (1 - 1e-9):
         raise SimError(f"trim: the run stops at {t[-1] * 1e6:.2f} us, before the last window ends "
                        f"at {window_end(CODES[-1]) * 1e6:.2f} us")
-    out = np.zeros((len(CODES), len(OUTPUTS)))
-    for k, (col, sign) in enumerate(zip(currents, SIGNS)):
+    if not len(currents) == len(signs) == len(names):
+        raise SimError(f"trim: {len(currents)} current columns for {len(names)} outputs")
+    out = np.zeros((len(CODES), len(currents)))
+    for k, (col, sign) in enumerate(zip(currents, signs)):
         i = sign * np.asarray(col, dtype=float)
         if not np.all(np.isfinite(i)):
-            raise SimError(f"trim: {OUTPUTS[k]} is not finite")
+            raise SimError(f"trim: {names[k]} is not finite")
         for code in CODES:
             end = window_end(code)
             first = _mean(t, i, end - AVG, end - AVG / 2)
             second = _mean(t, i, end - AVG / 2, end)
             if abs(second - first) > SETTLED * abs(second):
-                raise SimError(f"trim: {OUTPUTS[k]} at code {code} is not settled "
+                raise SimError(f"trim: {names[k]} at code {code} is not settled "
                                f"({first * 1e6:.4f} then {second * 1e6:.4f} uA)")
             out[code, k] = second
     return out
@@ -122,12 +127,17 @@ def best_code(table, target=TARGET):
     return code, float(err[code])
 
 
-def figures(table):
-    """The bench's figures (uA) from the code table: trimmed_min_ua, trimmed_max_ua, untrimmed_ua."""
+def figures(table, itc):
+    """The bench's figures (uA) from the code table and itc by code: trimmed_min_ua, trimmed_max_ua,
+    untrimmed_ua, itc_trimmed_ua (itc at the code that the four outputs pick)."""
+    itc = np.asarray(itc, dtype=float)
+    if itc.shape != (len(CODES),):
+        raise SimError(f"trim: expected itc at {len(CODES)} codes, got {itc.shape}")
     code, _ = best_code(table)
     return {"trimmed_min_ua": table[code].min() * 1e6,
             "trimmed_max_ua": table[code].max() * 1e6,
-            "untrimmed_ua": table[UNTRIMMED].mean() * 1e6}
+            "untrimmed_ua": table[UNTRIMMED].mean() * 1e6,
+            "itc_trimmed_ua": itc[code] * 1e6}
 
 
 def say(line, stream=None):
@@ -158,15 +168,16 @@ def main(argv=None):
         with run_folder(a.dir, "trim_") as folder:
             (folder / "trim.dat").unlink(missing_ok=True)
             run_ngspice(write_deck(folder, header, [netlist], top, fixture), a.timeout)
-            d = read_table(folder / "trim.dat", COLUMNS)
+            d = read_table(folder / "trim.dat", COLUMNS + (ITC_COLUMN,))
         table = code_currents(d["time"], [d[c] for c in COLUMNS[1:]])
+        itc = code_currents(d["time"], [d[ITC_COLUMN]], (ITC_SIGN,), ("itc",))[:, 0]
         code, err = best_code(table)
-        figs = figures(table)
+        figs = figures(table, itc)
     except SimError as exc:
         return refuse("trim", exc, "the trim result")
-    say(f"trim search at vdd {a.vdd:.4f} V; outputs isnk0 isnk1 isrc0 isrc1 (uA) by code:")
+    say(f"trim search at vdd {a.vdd:.4f} V; outputs isnk0 isnk1 isrc0 isrc1, then itc (uA) by code:")
     for c in CODES:
-        say(f"  code {c:2d}: " + " ".join(f"{x * 1e6:8.4f}" for x in table[c]))
+        say(f"  code {c:2d}: " + " ".join(f"{x * 1e6:8.4f}" for x in (*table[c], itc[c])))
     say(f"best code {code}: worst output {err * 100:.2f}% from 10 uA")
     for name, value in figs.items():
         print(f"{name} = {value:.4f}")

@@ -81,10 +81,28 @@ def test_best_code_above_and_below_target_in_both_orders():
 def test_figures_take_min_max_at_best_code_and_mean_at_code_8():
     tab = table_with(5)
     tab[8] = [11.0, 11.2, 11.4, 11.6]
-    f = trim.figures(tab * 1e-6)
+    f = trim.figures(tab * 1e-6, np.full(16, 10e-6))
     assert f["trimmed_min_ua"] == pytest.approx(9.9)
     assert f["trimmed_max_ua"] == pytest.approx(10.2)
     assert f["untrimmed_ua"] == pytest.approx(11.3)
+
+
+@pytest.mark.parametrize("best", [3, 12])
+def test_itc_is_read_at_the_code_the_outputs_pick(best):
+    itc = np.array([9.0 + 0.125 * c for c in range(16)]) * 1e-6     # itc nearest 10 uA at code 8
+    f = trim.figures(table_with(best) * 1e-6, itc)
+    assert f["itc_trimmed_ua"] == pytest.approx(9.0 + 0.125 * best)
+
+
+def test_itc_column_with_its_sink_sign_reads_positive():
+    t, cols = synthetic_run(np.full((16, 4), 10.0))
+    got = trim.code_currents(t, [cols[0]], (trim.ITC_SIGN,), ("itc",))[:, 0] * 1e6
+    assert np.allclose(got, 10.0)
+
+
+def test_itc_at_fewer_codes_fails():
+    with pytest.raises(SimError):
+        trim.figures(table_with(5) * 1e-6, np.full(15, 10e-6))
 
 
 def test_unsettled_window_fails():

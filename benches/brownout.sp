@@ -41,6 +41,7 @@ let rr3 = $r3v
 let rr4 = $r4v
 let vh = $vhv
 let tev = 62u
+let trdy = 0
 .include $ROOT/benches/settle.ctl
 .include $ROOT/benches/ready.ctl
 

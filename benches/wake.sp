@@ -48,6 +48,7 @@ let tev = 5.001u
 let trdy = tev
 .include $ROOT/benches/settle.ctl
 .include $ROOT/benches/ready.ctl
+.include $ROOT/benches/timer.ctl
 
 * rdy's rise and the outputs then
 meas tran t_rdy when v(rdy)=$&vh rise=LAST

@@ -94,7 +94,8 @@ device was drawn for it. Not kept: pb_guard unchanged.
 
 Also tried in scratch, none a cure: an ideal 1, 10 or 100 nA sink on pg (ss_cold fails); an ideal 1 uA
 sink on vcp (ss_cold converges by true gmin, E and S; not a current a design would spend); the start-up
-device XPST at w=4 (fails).
+device XPST at w=4 (fails); pb_thr's res_xhigh_po string replaced by an ideal 3.9 Mohm (ss_cold fails on
+both, and tt and ff_hot extracted fail too).
 
 ### State
 

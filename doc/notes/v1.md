@@ -54,7 +54,10 @@ replaced by held levels (pdi 0, pdib and en at vdd); the detector's hysteresis d
 timer's tie XPtie removed. So the failure lies in blocks 1 to 5 with their power-down devices, the two
 self-biased loops (core with guard, pb_casbias) taking part. Source stepping stands for a supply ramp
 from 0 V: a DC sweep of vsup with the fallback off stops at 0.375 V (schematic) and 0.540 V (extracted),
-every device in weak inversion and the guard not yet deciding.
+every device in weak inversion and the guard not yet deciding. At the schematic's last point the
+core's nodes move fastest and faster each step (ng 5.5 mV for 5 mV of supply), so the stop is the core's
+own loop taking off at 0.38 V: a turn that source stepping cannot follow while the dead state stands at
+that supply and the guard does not yet act there.
 
 **The fallback's point at ss_cold is not the macro's DC point.** With ngspice's transient op the pd-low
 point at ss_cold has itim at 0.24 V and en at 0 V (extracted and schematic): the pseudo-transient ends

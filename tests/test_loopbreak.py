@@ -388,6 +388,8 @@ def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
     assert "stop after 19550\n" in s and "stop after 20000\n" in t
     assert "Vsup vsup 0 pwl(0 0 0.5 {vdd})\n" in s and "Vsup vsup 0 pwl(0 0 1e-06 {vdd})\n" in t
     assert "tran 10n 0.0002 0 5e-08 uic\n" in t
+    # the quasi-static sweep integrates by gear; the start-up keeps the trapezoidal rule
+    assert ".options method=gear\n" in s and "method" not in t
     for d in (s, t):
         assert "Rsup vsup vdd 1\n" in d and ".options gmin=1e-15 abstol=1e-15" in d
         assert "set num_threads=1" in d

@@ -2,11 +2,13 @@
 `include "disciplines.vams"
 
 // defaults: the fit at tt (blocks 1 to 3 extracted); pucker_bias/model.py fits them at each corner
-module pb_model(vdd, vss, trim0, trim1, trim2, trim3, isnk0, isnk1, isrc0, isrc1);
-    inout vdd, vss, trim0, trim1, trim2, trim3, isnk0, isnk1, isrc0, isrc1;
-    electrical vdd, vss, trim0, trim1, trim2, trim3, isnk0, isnk1, isrc0, isrc1;
+module pb_model(vdd, vss, trim0, trim1, trim2, trim3, pd, isnk0, isnk1, isrc0, isrc1, itc, rdy);
+    inout vdd, vss, trim0, trim1, trim2, trim3, pd, isnk0, isnk1, isrc0, isrc1, itc, rdy;
+    electrical vdd, vss, trim0, trim1, trim2, trim3, pd, isnk0, isnk1, isrc0, isrc1, itc, rdy;
     // the supply as each output family sees it
     electrical lsnk, lsrc;
+    // wake state: 0 in power-down, 1 once awake
+    electrical ws;
 
     // core, at code 8, tnom, vnom and 0.9 V on the pins
     parameter real inom = 9.983e-06 from (0:inf);
@@ -40,8 +42,18 @@ module pb_model(vdd, vss, trim0, trim1, trim2, trim3, isnk0, isnk1, isrc0, isrc1
     parameter real vksrc = 0.1413 from (0:inf);
     parameter real nksrc = 1 from [1:inf);
     parameter real gosrc = -0.001707;
+    // itc at code 8, tnom, vnom, 0.9 V: its own temperature law and code exponent, static supply slope
+    parameter real itnom = 1e-05 from (0:inf);
+    parameter real kc1 = 0;
+    parameter real kc2 = 0;
+    parameter real pitc = 1 from (0:inf);
+    parameter real sitc = 0;
     // supply current besides the outputs
     parameter real iq = 2.769e-05 from [0:inf);
+    // wake-up: state time constant, the state's levels at which the outputs and rdy are released
+    parameter real tw = 1e-05 from (0:inf);
+    parameter real sen = 0.5 from (0:1);
+    parameter real srdy = 0.55 from (0:1);
     // trim inputs: logic threshold at half the supply, this wide (V)
     parameter real vtw = 0.02 from (0:inf);
 
@@ -55,6 +67,11 @@ module pb_model(vdd, vss, trim0, trim1, trim2, trim3, isnk0, isnk1, isrc0, isrc1
     localparam real hsrc0 = 0.9;
     // internal nodes' conductance
     localparam real gl = 1e-3;
+    // the state empties this many times faster in power-down than it fills after
+    localparam real kreset = 100;
+    // width of the release in the state's units; rdy's drive (10 kohm)
+    localparam real sw = 0.01;
+    localparam real grdy = 1e-4;
 
     // the triode line x bending into saturation 1, with an exponential tail
     analog function real knee;
@@ -72,7 +89,7 @@ module pb_model(vdd, vss, trim0, trim1, trim2, trim3, isnk0, isnk1, isrc0, isrc1
         bit = 0.5 * (1 + tanh((v - 0.5 * vs) / w));
     endfunction
 
-    real tk, tn, dt, vs, ladder, rho, rt, kt, icore, isnk, isrc, vo, h;
+    real tk, tn, dt, vs, ladder, rho, rt, kt, icore, isnk, isrc, vo, h, off, x, on, up, iitc;
 
     analog begin
         tk = $temperature;
@@ -92,11 +109,19 @@ module pb_model(vdd, vss, trim0, trim1, trim2, trim3, isnk0, isnk1, isrc0, isrc1
         kt = 1 + kt1 * dt + kt2 * dt * dt;
         icore = inom * (tk / tn) * kt / (rt * pow(rho, pexp));
 
+        // wake state: tw dx/dt = (1 - pd) - x, emptied kreset times faster in power-down
+        off = bit(V(pd, vss), vs, vtw);
+        x = V(ws, vss);
+        I(ws, vss) <+ gl * (x - (1 - off)) * (1 + kreset * off) + gl * tw * ddt(x);
+        on = 0.5 * (1 + tanh((x - sen) / sw));
+        up = 0.5 * (1 + tanh((x - srdy) / sw));
+        I(rdy, vss) <+ grdy * (V(rdy, vss) - vs * up);
+
         // supply: static slope, plus the ripple above tp, vs - lsnk = vs * s tp / (1 + s tp)
         I(lsnk, vss) <+ gl * (V(lsnk, vss) - vs) + gl * tpsnk * ddt(V(lsnk, vss));
         I(lsrc, vss) <+ gl * (V(lsrc, vss) - vs) + gl * tpsrc * ddt(V(lsrc, vss));
-        isnk = icore * (1 + ssnk * (vs - vnom) + grsnk * (vs - V(lsnk, vss)));
-        isrc = icore * (1 + ssrc * (vs - vnom) + grsrc * (vs - V(lsrc, vss)));
+        isnk = on * icore * (1 + ssnk * (vs - vnom) + grsnk * (vs - V(lsnk, vss)));
+        isrc = on * icore * (1 + ssrc * (vs - vnom) + grsrc * (vs - V(lsrc, vss)));
 
         // sinks: pin to vss
         vo = V(isnk0, vss);
@@ -110,6 +135,12 @@ module pb_model(vdd, vss, trim0, trim1, trim2, trim3, isnk0, isnk1, isrc0, isrc1
         h = V(vdd, isrc1);
         I(vdd, isrc1) <+ gsrc1 * isrc * (1 + gosrc * (h - hsrc0)) * knee(h / vksrc, nksrc) / knee(hsrc0 / vksrc, nksrc);
 
-        I(vdd, vss) <+ iq;
+        // itc: its own law, the sinks' knee and ripple
+        iitc = on * itnom * (1 + kc1 * dt + kc2 * dt * dt) / pow(rho, pitc)
+               * (1 + sitc * (vs - vnom) + grsnk * (vs - V(lsnk, vss)));
+        vo = V(itc, vss);
+        I(itc, vss) <+ iitc * (1 + gosnk * (vo - vout0)) * knee(vo / vksnk, nksnk) / knee(vout0 / vksnk, nksnk);
+
+        I(vdd, vss) <+ iq * (1 - off);
     end
 endmodule

@@ -10,11 +10,13 @@ import numpy as np
 
 from .spice import SimError, check_log, read_table, refuse, run_folder, run_ngspice
 
-OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
-SINKS, SOURCES = (0, 1), (2, 3)
-CURRENTS = ("i(vl_isnk0)", "i(vl_isnk1)", "i(vl_isrc0)", "i(vl_isrc1)")
-SIGNS = np.array([-1.0, -1.0, 1.0, 1.0])    # sinks draw from their 0.9 V line, sources push into it
-PINS = ("v(isnk0)", "v(isnk1)", "v(isrc0)", "v(isrc1)")
+OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1", "itc")
+SINKS, SOURCES, ITC = (0, 1), (2, 3), 4
+MAINS = (0, 1, 2, 3)
+CURRENTS = ("i(vl_isnk0)", "i(vl_isnk1)", "i(vl_isrc0)", "i(vl_isrc1)", "i(vl_itc)")
+SIGNS = np.array([-1.0, -1.0, 1.0, 1.0, -1.0])  # sinks draw from their 0.9 V line, sources push into it
+PINS = ("v(isnk0)", "v(isnk1)", "v(isrc0)", "v(isrc1)", "v(itc)")
+NOUT = len(OUTPUTS)
 COLUMNS = ("time", *CURRENTS, "i(vsup)", "v(vdd)", *PINS)
 
 CODES = tuple(range(16))
@@ -48,6 +50,10 @@ AGGRESSOR_SEED = 0x5A       # PRBS7 start state (x^7 + x^6 + 1)
 DRIFT_TEMPS = (-40, 125, 1)
 DRIFT_CODES = (8, 0, 15)      # code 8 gives the drift; 0 and 15 are drawn in the datasheet
 COMPLIANCE = 0.01             # relative drop that bounds the output's range
+T_PD = 30e-6                  # s, pd falls after a settled power-down (pd high from the supply ramp)
+T_WAKE = 40e-6                # s, run after pd falls: rdy is due within 20 us
+WAKE_COLUMNS = ("time", "v(rdy)", "i(vl_isrc0)", "v(vdd)")
+WAKE_TAIL = 2e-6              # s, isrc0's final value: its mean over the run's last 2 us
 
 # trim ladder in units of one body: the fixed part, then the segments of bits 0 to 3 (pb_core.spice)
 LADDER_FIXED = 8.25
@@ -92,6 +98,14 @@ class Params:
     nksrc: float = 1
     gosrc: float = -0.001707
     iq: float = 2.769e-05
+    itnom: float = 1e-05
+    kc1: float = 0.0
+    kc2: float = 0.0
+    pitc: float = 1.0
+    sitc: float = 0.0
+    tw: float = 1e-05
+    sen: float = 0.5
+    srdy: float = 0.55
 
     def gains(self):
         return np.array([self.gsnk0, self.gsnk1, self.gsrc0, self.gsrc1])
@@ -99,7 +113,8 @@ class Params:
 
 # fitted at each corner; the rest keep the .va's values
 FITTED = ("inom", "kt1", "kt2", "pexp", "gsnk0", "gsnk1", "gsrc0", "gsrc1", "ssnk", "ssrc", "grsnk",
-          "tpsnk", "grsrc", "tpsrc", "vksnk", "nksnk", "gosnk", "vksrc", "nksrc", "gosrc", "iq")
+          "tpsnk", "grsrc", "tpsrc", "vksnk", "nksnk", "gosnk", "vksrc", "nksrc", "gosrc", "iq",
+          "itnom", "kc1", "kc2", "pitc", "sitc", "tw", "sen", "srdy")
 
 
 # the model's equations (the .va's, for the fit)
@@ -137,8 +152,14 @@ def core(p, code, temp_c):
     return p.inom * (tk / tn) * kt / (rt * rho(code) ** p.pexp)
 
 
+def itc_core(p, code, temp_c):
+    """itc (A) at a trim code and temperature (C), before supply and knee: its own law."""
+    dt = np.asarray(temp_c, dtype=float) - p.tnom
+    return p.itnom * (1 + p.kc1 * dt + p.kc2 * dt ** 2) / rho(code) ** p.pitc
+
+
 def outputs(p, code, temp_c, vdd, vpin):
-    """The four output currents (A, positive), shape (n, 4), at DC: V_lp = V_dd."""
+    """The five output currents (A, positive), shape (n, 5), at DC and awake: V_lp = V_dd."""
     vdd = np.asarray(vdd, dtype=float)
     vpin = np.atleast_2d(np.asarray(vpin, dtype=float))
     ic = core(p, code, temp_c)
@@ -150,6 +171,8 @@ def outputs(p, code, temp_c, vdd, vpin):
         h = vdd - vpin[:, k]
         out[:, k] = g[k] * ic * (1 + p.ssrc * (vdd - p.vnom)) * knee(h, p.vksrc, p.nksrc, p.gosrc,
                                                                      p.vnom - p.vout0)
+    out[:, ITC] = itc_core(p, code, temp_c) * (1 + p.sitc * (vdd - p.vnom)) * knee(
+        vpin[:, ITC], p.vksnk, p.nksnk, p.gosnk, p.vout0)
     return out
 
 
@@ -244,6 +267,18 @@ def _tran(plan, temp, out):
             f"wrdata {out} " + " ".join(COLUMNS[1:])]
 
 
+def wake_tran(out, vdd):
+    """pd high from rest through the supply ramp, falling at T_PD; code 8; pd back low afterwards."""
+    stop = T_PD + T_WAKE
+    return [f"alter @vsup[pwl] = [ 0 0 {T_RAMP:g} {vdd:.9g} ]",
+            *[f"alter @vc{b}[pwl] = [ 0 {8 >> b & 1} ]" for b in range(4)],
+            f"alter @vcpd[pwl] = [ 0 1 {T_PD:.9g} 1 {T_PD + EDGE_CODE:.9g} 0 ]", "delete all",
+            f"stop after {POINTS_FACTOR * round(stop / T_MAX_STEP)}",
+            f"tran 10n {stop:.9g} 0 {T_MAX_STEP:g} uic",
+            f"wrdata {out} " + " ".join(WAKE_COLUMNS[1:]),
+            "alter @vcpd[pwl] = [ 0 0 ]"]
+
+
 def _sources():
     # dc values: code 8 at the corner's supply, for the .op and .ac; transients load PWLs by alter
     return ["Vsup vsup 0 dc {vdd} ac 1", "Vc0 c0 0 dc 0", "Vc1 c1 0 dc 0", "Vc2 c2 0 dc 0", "Vc3 c3 0 dc 1",
@@ -258,22 +293,23 @@ def transistor_deck(folder, includes, vdd, temp):
     lines += _tran(main_plan(vdd), temp, "main.dat")
     for k, t in enumerate(TEMPS):
         lines += _tran(temp_plan(vdd), t, f"temp_{k}.dat")
+    lines += [f"option temp={temp:g}", "save " + " ".join(WAKE_COLUMNS[1:]), *wake_tran("wake.dat", vdd)]
     lines += [".endc", ".end"]
     deck = Path(folder) / "model_tr.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
-AC_COLUMNS = ("frequency", "re0", "im0", "re1", "im1", "re2", "im2", "re3", "im3")
-OP_COLUMNS = ("vddop", "i0", "i1", "i2", "i3")
+AC_COLUMNS = ("frequency", "re0", "im0", "re1", "im1", "re2", "im2", "re3", "im3", "re4", "im4")
+OP_COLUMNS = ("vddop", "i0", "i1", "i2", "i3", "i4")
 
 
 def _ac_control(prefix):
     lines = ["op",
-             "let vddop = v(vdd)", *[f"let i{k} = {CURRENTS[k]}" for k in range(4)],
-             f"wrdata {prefix}_op.dat vddop i0 i1 i2 i3",
+             "let vddop = v(vdd)", *[f"let i{k} = {CURRENTS[k]}" for k in range(NOUT)],
+             f"wrdata {prefix}_op.dat " + " ".join(OP_COLUMNS),
              f"ac {AC_POINTS}"]
-    for k in range(4):
+    for k in range(NOUT):
         lines += [f"let re{k} = real({CURRENTS[k]})", f"let im{k} = imag({CURRENTS[k]})"]
     lines.append(f"wrdata {prefix}_ac.dat " + " ".join(AC_COLUMNS[1:]))
     return lines
@@ -299,14 +335,15 @@ def model_deck(folder, osdi, fixture, p, vdd, temp):
     """The fitted model: the same transients, the .ac, the fine temperature sweep, the aggressor."""
     lines = ["* pucker-bias model: pb_model.va with the fitted parameters",
              f".param vdd={vdd:.9g}", f".temp {temp:g}", f".include {fixture}",
-             "Nmod vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pbm", model_line(p),
+             "Nmod vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pbm", model_line(p),
              *_sources(),
              ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(COLUMNS[1:])]
     lines += _tran(main_plan(vdd), temp, "mod_main.dat")
     for k, t in enumerate(TEMPS):
         lines += _tran(temp_plan(vdd), t, f"mod_temp_{k}.dat")
-    lines += [f"option temp={temp:g}", "delete all", *_ac_control("mod")]
+    lines += [f"option temp={temp:g}", "save " + " ".join(WAKE_COLUMNS[1:]), *wake_tran("mod_wake.dat", vdd)]
+    lines += ["save " + " ".join(COLUMNS[1:]), "delete all", *_ac_control("mod")]
     for code in DRIFT_CODES:
         lines += [f"alter @vc{b}[dc] = {code >> b & 1}" for b in range(4)]
         lines += [f"dc temp {DRIFT_TEMPS[0]} {DRIFT_TEMPS[1]} {DRIFT_TEMPS[2]}",
@@ -324,7 +361,7 @@ def aggressor_deck(folder, osdi, fixture, p, vdd, temp):
     pts = [f"{t:.9g} {v:.9g}" for t, v in agg]
     lines = ["* pucker-bias model: the digital aggressor on the supply",
              f".param vdd={vdd:.9g}", f".temp {temp:g}", f".include {fixture}",
-             "Nmod vdd 0 trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1 pbm", model_line(p),
+             "Nmod vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pbm", model_line(p),
              "Vsup vsup 0 pwl("]
     lines += ["+ " + " ".join(pts[k:k + 8]) for k in range(0, len(pts), 8)]
     lines += ["+ )", "Vc0 c0 0 0", "Vc1 c1 0 0", "Vc2 c2 0 0", "Vc3 c3 0 1", "Vcpd cpd 0 0",
@@ -342,7 +379,7 @@ def aggressor_deck(folder, osdi, fixture, p, vdd, temp):
 
 @dataclass
 class Windows:
-    """Window means of one run: currents (n, 4) positive, supply current, v(vdd), pins (n, 4)."""
+    """Window means of one run: currents (n, 5) positive, supply current, v(vdd), pins (n, 5)."""
     cur: np.ndarray
     isup: np.ndarray
     vdd: np.ndarray
@@ -368,7 +405,7 @@ def windows(data, n, name):
     for c in COLUMNS[1:]:
         if not np.all(np.isfinite(data[c])):
             raise SimError(f"{name}: {c} is not finite")
-    cur, isup, vdd, pin = np.zeros((n, 4)), np.zeros(n), np.zeros(n), np.zeros((n, 4))
+    cur, isup, vdd, pin = np.zeros((n, NOUT)), np.zeros(n), np.zeros(n), np.zeros((n, NOUT))
     for w, end in enumerate(ends):
         for k, c in enumerate(CURRENTS):
             y = SIGNS[k] * np.asarray(data[c])
@@ -398,12 +435,58 @@ def _read_op(path):
     return {c: np.array([v]) for c, v in zip(OP_COLUMNS, row)}
 
 
+def _first_rise(t, y, level, after):
+    """First time after `after` that y rises through level (linear interpolation), or None."""
+    k = np.nonzero((t[1:] > after) & (y[:-1] < level) & (y[1:] >= level))[0]
+    if not len(k):
+        return None
+    j = int(k[0])
+    return float(t[j] + (level - y[j]) / (y[j + 1] - y[j]) * (t[j + 1] - t[j]))
+
+
+def wake_times(t, rdy, isrc, vdd, t_pd=T_PD):
+    """(t_en, t_rdy) in s after pd falls at t_pd: isrc0 through half its final value (its mean over
+    the last WAKE_TAIL), rdy through half the supply. Fails unless both are low when pd falls, rise
+    once after it, and end high."""
+    t, rdy, isrc, vdd = (np.asarray(a, dtype=float) for a in (t, rdy, isrc, vdd))
+    if not (len(t) == len(rdy) == len(isrc) == len(vdd)) or len(t) < 10:
+        raise SimError("wake: columns of unequal length or too few points")
+    if not all(np.all(np.isfinite(a)) for a in (t, rdy, isrc, vdd)) or np.any(np.diff(t) <= 0):
+        raise SimError("wake: data not finite or time not increasing")
+    if not t[0] < t_pd < t[-1] - WAKE_TAIL:
+        raise SimError(f"wake: the run does not span pd falling at {t_pd * 1e6:g} us and its tail")
+    final = _mean(t, isrc, t[-1] - WAKE_TAIL, t[-1])
+    half = vdd[-1] / 2
+    at_pd = lambda y: float(np.interp(t_pd, t, y))
+    if final <= 0 or at_pd(isrc) > 0.5 * final or at_pd(rdy) > half or rdy[-1] < half:
+        raise SimError("wake: isrc0 and rdy are not low when pd falls and high at the end")
+    t_en, t_rdy = _first_rise(t, isrc, 0.5 * final, t_pd), _first_rise(t, rdy, half, t_pd)
+    if t_en is None or t_rdy is None:
+        raise SimError("wake: isrc0 or rdy never rises after pd falls")
+    return t_en - t_pd, t_rdy - t_pd
+
+
+def fit_wake(t_en, t_rdy, srdy=0.5):
+    """(tw, sen, srdy) of the model's wake state x = 1 - exp(-t/tw): rdy at x = srdy, the outputs at
+    x = sen."""
+    if not (0 < t_en < t_rdy and math.isfinite(t_rdy)):
+        raise SimError(f"wake fit: the outputs at {t_en * 1e6:.3f} us and rdy at {t_rdy * 1e6:.3f} us "
+                       "are not in that order after pd falls")
+    tw = -t_rdy / math.log(1 - srdy)
+    return tw, 1 - math.exp(-t_en / tw), srdy
+
+
+def read_wake(path):
+    d = read_table(path, WAKE_COLUMNS)
+    return wake_times(d["time"], d["v(rdy)"], SIGNS[2] * d["i(vl_isrc0)"], d["v(vdd)"])
+
+
 def read_ac(prefix, folder):
-    """(vdd, dc currents (4,), frequencies, complex dI/dV (n, 4)) of an op + ac run."""
+    """(vdd, dc currents (5,), frequencies, complex dI/dV (n, 5)) of an op + ac run."""
     op = _read_op(Path(folder) / f"{prefix}_op.dat")
     ac = read_table(Path(folder) / f"{prefix}_ac.dat", AC_COLUMNS)
-    idc = np.array([SIGNS[k] * op[f"i{k}"][0] for k in range(4)])
-    h = np.stack([SIGNS[k] * (ac[f"re{k}"] + 1j * ac[f"im{k}"]) for k in range(4)], axis=1)
+    idc = np.array([SIGNS[k] * op[f"i{k}"][0] for k in range(NOUT)])
+    h = np.stack([SIGNS[k] * (ac[f"re{k}"] + 1j * ac[f"im{k}"]) for k in range(NOUT)], axis=1)
     f = ac["frequency"]
     if np.any(idc <= 0) or not np.all(np.isfinite(h)) or np.any(np.diff(f) <= 0):
         raise SimError(f"{prefix} ac: outputs not positive or the data not finite")
@@ -528,10 +611,11 @@ def fit(data, ac, vdd, temp):
     # knee adds through the pin (a source's headroom moves with the supply)
     _, idc, f, hh = ac
     s_ac = np.real(hh[0]) / idc
-    p.ssnk = p.ssrc = 0.0
+    p.ssnk = p.ssrc = p.sitc = 0.0
     s_knee = dc_slope(p, temp, m.vdd[i_ref], m.pin[i_ref])
     p.ssnk = float(np.mean((s_ac - s_knee)[list(SINKS)]))
     p.ssrc = float(np.mean((s_ac - s_knee)[list(SOURCES)]))
+    p.sitc = float((s_ac - s_knee)[ITC])
 
     # temperature: code 8 at the fit temperatures, the PTAT, resistor, supply and knee factors divided out
     p.kt1 = p.kt2 = 0.0
@@ -560,9 +644,22 @@ def fit(data, ac, vdd, temp):
     rows = [r for r in points(data, vdd, temp) if r[5]]
     unit = replace(p, inom=1.0, gsnk0=1.0, gsnk1=1.0, gsrc0=1.0, gsrc1=1.0)
     ratio = np.array([r[4] / outputs(unit, r[0], r[1], r[2], r[3])[0] for r in rows])
-    g = np.mean(ratio, axis=0)
+    g = np.mean(ratio[:, list(MAINS)], axis=0)
     p.inom = float(np.mean(g))
     p.gsnk0, p.gsnk1, p.gsrc0, p.gsrc1 = (float(x) for x in g / p.inom)
+
+    # itc by its own law: temperature from code 8 at the fit temperatures, then its code exponent,
+    # then its scale over every fit window
+    p.kc1 = p.kc2 = 0.0
+    p.pitc = p.itnom = 1.0
+    y = np.array([w.cur[0, ITC] / outputs(p, 8, t, w.vdd[0], w.pin[0])[0, ITC] for t, w in zip(ts, ws)])
+    a2, a1, a0 = np.polyfit(np.array(ts, dtype=float) - p.tnom, y, 2)
+    p.kc1, p.kc2 = float(a1 / a0), float(a2 / a0)
+    lr = [math.log(float(rho(c))) for c in FIT_CODES if c != 8]
+    li = [-math.log(m.cur[c, ITC] / m.cur[8, ITC]) for c in FIT_CODES if c != 8]
+    p.pitc = float(np.dot(lr, li) / np.dot(lr, lr))
+    p.itnom = 1.0
+    p.itnom = float(np.mean([r[4][ITC] / outputs(p, r[0], r[1], r[2], r[3])[0, ITC] for r in rows]))
 
     # ripple of each family at the two frequencies, on top of the whole dc slope
     rel = np.abs(hh) / idc[None, :]
@@ -595,7 +692,7 @@ def compliance(p, drop=COMPLIANCE):
 def agreement(tr_cur, mod_cur, held):
     """(agree_pct, index of the worst window, index of its output) over the held-out windows."""
     tr_cur, mod_cur, held = np.asarray(tr_cur, float), np.asarray(mod_cur, float), np.asarray(held, bool)
-    if tr_cur.shape != mod_cur.shape or tr_cur.ndim != 2 or tr_cur.shape[1] != 4 or len(held) != len(tr_cur):
+    if tr_cur.shape != mod_cur.shape or tr_cur.ndim != 2 or tr_cur.shape[1] != NOUT or len(held) != len(tr_cur):
         raise SimError("agreement: transistor and model tables differ in shape")
     if not held.any():
         raise SimError("agreement: no held-out window")
@@ -636,7 +733,7 @@ def rejection_db(vdd, idc, f, h, at):
     rel = np.abs(h) / idc[None, :]
     out = []
     for fr in at:
-        worst = max(np.interp(math.log(fr), np.log(f), rel[:, k]) for k in range(4))
+        worst = max(np.interp(math.log(fr), np.log(f), rel[:, k]) for k in MAINS)
         out.append(20 * math.log10(1 / vdd / worst))
     return out
 
@@ -678,13 +775,16 @@ def run(folder, root, header, netlist, osdi, vdd, temp, timeout):
                        + " ".join(f"{x * 1e6:.4f}" for x in ac[1]) + " uA against "
                        + " ".join(f"{x * 1e6:.4f}" for x in i8) + " uA")
     p = fit(tr, ac, vdd, temp)
+    wake_tr = read_wake(folder / "wake.dat")
+    p.tw, p.sen, p.srdy = fit_wake(*wake_tr)
     run_ngspice(model_deck(folder, osdi, fixture, p, vdd, temp), timeout)
     run_ngspice(aggressor_deck(folder, osdi, fixture, p, vdd, temp), timeout)
     mod = read_runs(folder, vdd, "mod_")
     mac = read_ac("mod", folder)
     dr = {c: read_table(folder / f"mod_drift_c{c}.dat", ("temp-sweep", *CURRENTS)) for c in DRIFT_CODES}
     ag = read_table(folder / "mod_aggressor.dat", ("time", *CURRENTS))
-    return tr, ac, p, mod, mac, dr, ag
+    wake_mod = read_wake(folder / "mod_wake.dat")
+    return tr, ac, p, mod, mac, dr, ag, (wake_tr, wake_mod)
 
 
 def stack(data):
@@ -728,7 +828,7 @@ def main(argv=None):
         if not header or not netlist:
             raise SimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         with run_folder(a.dir, "model_") as folder:
-            tr, ac, p, mod, mac, dr, ag = run(folder, root, Path(header).resolve(), Path(netlist).resolve(),
+            tr, ac, p, mod, mac, dr, ag, wake = run(folder, root, Path(header).resolve(), Path(netlist).resolve(),
                                               (root / a.osdi).resolve(), a.vdd, a.temp, a.timeout)
             rows = points(tr, a.vdd, a.temp)
             record(folder / "model.json", a.vdd, a.temp, rows, p, tr, mod, ac, mac, dr)
@@ -743,7 +843,7 @@ def main(argv=None):
         agree, w, k = agreement(tr_cur, mod_cur, held)
         fit_pct, wf, kf = agreement(tr_cur, mod_cur, fit_mask)
         d8 = dr[8]
-        drift = drift_ppm(d8["temp-sweep"], np.stack([SIGNS[j] * d8[c] for j, c in enumerate(CURRENTS)], 1))
+        drift = drift_ppm(d8["temp-sweep"], np.stack([SIGNS[j] * d8[CURRENTS[j]] for j in MAINS], 1))
         comp_snk, comp_src = compliance(p)
         agg = ripple_pct(ag["time"], np.stack([SIGNS[j] * ag[c] for j, c in enumerate(CURRENTS)], 1),
                          AGGRESSOR_START)
@@ -754,10 +854,15 @@ def main(argv=None):
     say(f"model at vdd {a.vdd:.4f} V, {a.temp:g} C; fitted parameters:")
     for name in FITTED:
         say(f"  {name} {getattr(p, name):.6g}")
-    say(f"{int(held.sum())} held-out and {int(fit_mask.sum())} fit windows, four outputs each")
+    say(f"{int(held.sum())} held-out and {int(fit_mask.sum())} fit windows, five outputs each")
     say(f"worst held-out: {rows[w][7]}, {OUTPUTS[k]}: model {mod_cur[w, k] * 1e6:.4f} uA, "
         f"transistors {tr_cur[w, k] * 1e6:.4f} uA")
     say(f"worst fit: {rows[wf][7]}, {OUTPUTS[kf]}")
+    err_itc = np.abs(mod_cur[held, ITC] / tr_cur[held, ITC] - 1) * 100
+    say(f"itc, worst held-out: {err_itc.max():.4f}% (within agree_pct)")
+    (en_tr, rdy_tr), (en_mod, rdy_mod) = wake
+    say(f"wake-up after pd falls: outputs released at {en_tr * 1e6:.3f} us (transistors), "
+        f"{en_mod * 1e6:.3f} us (model); the model's wake state is fitted to the transistors' two times")
     say("rejection at DC, 1 MHz, 10 MHz (dB, worst output): transistors "
         + " ".join(f"{x:.1f}" for x in rej_tr) + ", model " + " ".join(f"{x:.1f}" for x in rej_mod))
     print(f"agree_pct = {agree:.4f}")
@@ -768,6 +873,8 @@ def main(argv=None):
         print(f"{name} = {x:.2f}")
     print(f"compliance_snk_v = {comp_snk:.4f}")
     print(f"compliance_src_v = {comp_src:.4f}")
+    print(f"rdy_us = {rdy_mod * 1e6:.4f}")
+    print(f"rdy_tr_us = {rdy_tr * 1e6:.4f}")
     return 0
 
 

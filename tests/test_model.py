@@ -14,25 +14,26 @@ CASES = Path(__file__).parent / "cases" / "model"
 VDD, TEMP = 1.8, 27.0
 TRUE = m.Params(inom=9.7e-6, kt1=-4e-4, kt2=2e-6, pexp=1.15, gsnk0=1.002, gsnk1=0.999, gsrc0=1.001,
                 gsrc1=0.998, ssnk=7e-4, ssrc=-2e-3, grsnk=0.012, tpsnk=3e-7, grsrc=0.15, tpsrc=2e-8,
-                vksnk=0.14, nksnk=1.3, gosnk=1e-3, vksrc=0.16, nksrc=1.15, gosrc=3e-3, iq=28e-6)
+                vksnk=0.14, nksnk=1.3, gosnk=1e-3, vksrc=0.16, nksrc=1.15, gosrc=3e-3, iq=28e-6,
+                itnom=10.2e-6, kc1=3e-5, kc2=-1.5e-6, pitc=0.95, sitc=1.5e-3)
 
 
 def synthetic(p, vdd=VDD, temp=TEMP):
     """Windows and an ac run that the model p gives exactly: pins at the plan's lines."""
     def run(plan, t):
-        pin = np.array([[st.vsnk, m.LINE, st.vsrc, m.LINE] for st in plan])
+        pin = np.array([[st.vsnk, m.LINE, st.vsrc, m.LINE, m.LINE] for st in plan])
         vd = np.array([st.vsup for st in plan])
         cur = np.concatenate([m.outputs(p, st.code, t, st.vsup, pin[k]) for k, st in enumerate(plan)])
         isup = p.iq + cur[:, 2] + cur[:, 3]
         return m.Windows(cur, isup, vd, pin)
     data = m.Data(run(m.main_plan(vdd), temp), [run(m.temp_plan(vdd), t) for t in m.TEMPS])
     f = np.geomspace(1, 1e8, 81)
-    pin = np.array([m.LINE] * 4)
+    pin = np.array([m.LINE] * 5)
     idc = m.outputs(p, 8, temp, vdd, pin)[0]
     s_all = m.dc_slope(p, temp, vdd, pin)
     x = 2j * np.pi * f[:, None]
-    gr = np.array([p.grsnk, p.grsnk, p.grsrc, p.grsrc])
-    tp = np.array([p.tpsnk, p.tpsnk, p.tpsrc, p.tpsrc])
+    gr = np.array([p.grsnk, p.grsnk, p.grsrc, p.grsrc, p.grsnk])
+    tp = np.array([p.tpsnk, p.tpsnk, p.tpsrc, p.tpsrc, p.tpsnk])
     h = idc * (s_all + gr * x * tp / (1 + x * tp))
     return data, (vdd, idc, f, h)
 
@@ -43,10 +44,22 @@ def test_fit_recovers_known_parameters():
     for name, rel in (("inom", 1e-6), ("pexp", 1e-6), ("gsnk0", 1e-6), ("gsrc1", 1e-6), ("iq", 1e-9),
                       ("ssnk", 1e-3), ("ssrc", 1e-3), ("grsnk", 1e-3), ("grsrc", 1e-3), ("tpsnk", 1e-3),
                       ("tpsrc", 1e-3), ("gosnk", 1e-2), ("gosrc", 1e-2), ("vksnk", 0.02), ("vksrc", 0.02),
-                      ("nksnk", 0.05), ("nksrc", 0.05)):
+                      ("nksnk", 0.05), ("nksrc", 0.05), ("itnom", 1e-6), ("pitc", 1e-6), ("sitc", 1e-3)):
         assert getattr(got, name) == pytest.approx(getattr(TRUE, name), rel=rel), name
     assert got.kt1 == pytest.approx(TRUE.kt1, abs=1e-7)
     assert got.kt2 == pytest.approx(TRUE.kt2, abs=1e-9)
+    assert got.kc1 == pytest.approx(TRUE.kc1, abs=1e-7)
+    assert got.kc2 == pytest.approx(TRUE.kc2, abs=1e-9)
+
+
+def test_fit_keeps_itc_apart_from_the_core():
+    # itc doubled and its temperature slope reversed: the core's parameters do not move
+    data, ac = synthetic(replace(TRUE, itnom=2 * TRUE.itnom, kc1=-TRUE.kc1))
+    got = m.fit(data, ac, VDD, TEMP)
+    assert got.itnom == pytest.approx(2 * TRUE.itnom, rel=1e-6)
+    assert got.kc1 == pytest.approx(-TRUE.kc1, abs=1e-7)
+    assert got.inom == pytest.approx(TRUE.inom, rel=1e-6)
+    assert got.kt1 == pytest.approx(TRUE.kt1, abs=1e-7)
 
 
 def test_fit_reads_a_doubled_current_and_a_swapped_ripple():
@@ -89,7 +102,7 @@ def test_knee_fit_known_answer():
 
 
 def held_case():
-    tr = np.full((6, 4), 10e-6)
+    tr = np.full((6, 5), 10e-6)
     held = np.array([False, True, True, False, True, True])
     return tr, held
 
@@ -118,7 +131,7 @@ def test_agreement_ignores_fit_points():
 def test_agreement_refuses_bad_tables():
     tr, held = held_case()
     with pytest.raises(SimError):
-        m.agreement(tr, tr[:, :3], held)
+        m.agreement(tr, tr[:, :4], held)
     with pytest.raises(SimError):
         m.agreement(tr, tr, np.zeros(6, bool))
     bad = tr.copy()
@@ -185,14 +198,14 @@ def window_file(path, plan, cur_fn, settle=True):
     for tt in t:
         w = min(int(np.searchsorted(ends, tt)), len(plan) - 1)
         cur = cur_fn(w) * (1 + (0.0 if settle else 0.01 * (tt - ends[w] + m.AVG) / m.AVG))
-        rows.append([tt, *(m.SIGNS * cur), -40e-6, 1.8, 0.89, 0.89, 0.91, 0.91])
+        rows.append([tt, *(m.SIGNS * cur), -40e-6, 1.8, 0.89, 0.89, 0.91, 0.91, 0.9])
     lines = ["  ".join(m.COLUMNS)] + [" ".join(f"{x:.9e}" for x in r) for r in rows]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def test_windows_recover_each_window_and_sign(tmp_path):
     plan = m.temp_plan(1.8)
-    vals = [np.array([9.0, 9.1, 9.2, 9.3]) * 1e-6 * (1 + 0.01 * w) for w in range(len(plan))]
+    vals = [np.array([9.0, 9.1, 9.2, 9.3, 9.4]) * 1e-6 * (1 + 0.01 * w) for w in range(len(plan))]
     window_file(tmp_path / "t.dat", plan, lambda w: vals[w])
     d = m.read_table(tmp_path / "t.dat", m.COLUMNS)
     got = m.windows(d, len(plan), "t")
@@ -202,7 +215,7 @@ def test_windows_recover_each_window_and_sign(tmp_path):
 
 def test_unsettled_window_fails(tmp_path):
     plan = m.temp_plan(1.8)
-    window_file(tmp_path / "t.dat", plan, lambda w: np.full(4, 10e-6), settle=False)
+    window_file(tmp_path / "t.dat", plan, lambda w: np.full(5, 10e-6), settle=False)
     d = m.read_table(tmp_path / "t.dat", m.COLUMNS)
     with pytest.raises(SimError, match="not settled"):
         m.windows(d, len(plan), "t")
@@ -214,7 +227,7 @@ def test_missing_and_garbled_runs_fail(tmp_path):
     (tmp_path / "main.dat").write_text((CASES / "main_garbled.dat").read_text())
     with pytest.raises(SimError, match="garbled"):
         m.read_runs(tmp_path, 1.8)
-    (tmp_path / "tr_op.dat").write_text("vsup vddop i0 i1 i2 i3\n1.8 1.8 -1e-5 -1e-5 x 1e-5\n")
+    (tmp_path / "tr_op.dat").write_text("vsup vddop i0 i1 i2 i3 i4\n1.8 1.8 -1e-5 -1e-5 x 1e-5 -1e-5\n")
     with pytest.raises(SimError):
         m.read_ac("tr", tmp_path)
 
@@ -235,3 +248,58 @@ def test_main_without_the_sign_off_environment_prints_no_figure(monkeypatch, cap
     assert m.main(["--vdd", "1.8", "--temp", "27"]) == 1
     out = capsys.readouterr().out
     assert " = " not in out and "FAIL" in out
+
+
+@pytest.mark.parametrize("itc_err", [0.03, -0.03])
+def test_agreement_sees_itc(itc_err):
+    tr, held = held_case()
+    mod = tr.copy()
+    mod[2, m.ITC] *= 1 + itc_err
+    pct, w, k = m.agreement(tr, mod, held)
+    assert pct == pytest.approx(3.0, rel=1e-9) and (w, k) == (2, m.ITC)
+
+
+def wake_case(t_en, t_rdy, vdd=1.8, final=10e-6):
+    """A wake run: isrc0 steps to its final value t_en after pd falls, rdy to vdd t_rdy after, 5 ns edges."""
+    t = np.linspace(0, m.T_PD + m.T_WAKE, 70001)
+    step = lambda t0: np.clip((t - m.T_PD - t0) / 5e-9, 0, 1)
+    return t, vdd * step(t_rdy), final * step(t_en), np.full(len(t), vdd)
+
+
+def test_wake_times_known_answer_and_swapped_edges():
+    got = m.wake_times(*wake_case(8e-6, 8.5e-6))
+    assert got == pytest.approx((8e-6 + 2.5e-9, 8.5e-6 + 2.5e-9), abs=2e-9)
+    got = m.wake_times(*wake_case(8.5e-6, 4e-6))      # order kept as given, each edge its own
+    assert got == pytest.approx((8.5e-6 + 2.5e-9, 4e-6 + 2.5e-9), abs=2e-9)
+    with pytest.raises(SimError):
+        m.fit_wake(*got)                               # rdy before the outputs: no wake state fits
+
+
+def test_wake_fit_known_answer():
+    tw, sen, srdy = m.fit_wake(6e-6, 9e-6)
+    assert tw == pytest.approx(9e-6 / math.log(2), rel=1e-12) and srdy == 0.5
+    assert 1 - math.exp(-6e-6 / tw) == pytest.approx(sen, rel=1e-12)
+    # the state released at those levels gives back both times
+    assert -tw * math.log(1 - sen) == pytest.approx(6e-6, rel=1e-12)
+
+
+def test_wake_refuses_a_run_that_never_wakes_or_starts_awake():
+    t, rdy, isrc, vdd = wake_case(8e-6, 8.5e-6)
+    with pytest.raises(SimError):
+        m.wake_times(t, np.zeros(len(t)), isrc, vdd)   # rdy never rises
+    with pytest.raises(SimError):
+        m.wake_times(t, np.full(len(t), 1.8), isrc, vdd)   # rdy high in power-down
+    with pytest.raises(SimError):
+        m.wake_times(t[:5], rdy[:5], isrc[:5], vdd[:5])
+    bad = isrc.copy()
+    bad[100] = np.nan
+    with pytest.raises(SimError):
+        m.wake_times(t, rdy, bad, vdd)
+
+
+def test_wake_file_missing_and_garbled(tmp_path):
+    with pytest.raises(SimError):
+        m.read_wake(tmp_path / "wake.dat")
+    (tmp_path / "wake.dat").write_text("time v(rdy) i(vl_isrc0) v(vdd)\n0 0 0 1.8\n1e-6 0 zz 1.8\n")
+    with pytest.raises(SimError, match="garbled"):
+        m.read_wake(tmp_path / "wake.dat")

@@ -28,7 +28,9 @@ Each trim code gets two ngspice runs. Both start from rest (`uic`), because the 
 The sweep is a quasi-static transient, not a `.dc` sweep. Under the sign-off command's settings
 (ngbehavior=hsa) ngspice solves each `.dc` point as a fresh operating point, so a `.dc` sweep would
 neither follow one branch nor pass the log check. The displacement current of pg's capacitance
-(about 0.15 pA for 15 pF) lies far below the current floor. Each run stops after five times its least
+(about 0.15 pA for 15 pF) lies far below the current floor. The sweep integrates by gear: at 0.1 s steps the trapezoidal
+rule keeps the capacitor currents of a logic edge (the guard letting go, pb_wake's gates) alternating
+from step to step, undamped, and i(vbrk) carries them. The start-up keeps the trapezoidal rule. Each run stops after five times its least
 number of timepoints, so an oscillating circuit ends by count.
 
 | setting | value |

@@ -1,0 +1,44 @@
+## Loop-break and the model on the macro with its modes
+
+### Timestep too small in the loop-break sweep at tt
+
+**The sweep stopped at codes 0 and 15 and printed no figure.** `signoff sim signoff/pucker_bias.toml
+loopbreak_schematic --corner tt` (schematic, pb_wake and pb_ztc of the modes' first cut): code 0 stopped at
+177.26 s (pg 1.763 V on the way up, "trouble with node xdut.vref"), code 15 at 270.57 s (pg 0.904 V on
+the way down, "trouble with node xdut.pdi"). Code 8 ran. The nodes named are not the cause: with every
+node saved (scratch copies of the sweep decks), the divider of pb_wake's supply detector left the
+supply first, at 123.6 s (pg 1.226 V) at code 0 and 184.9 s (pg 1.761 V) at code 15, and reached 1e11
+to 6e12 V on db1 to db7 and tap, while dt fell to -384 V. Cause: the divider's res_xhigh_po bodies took
+a false solution of the kit's model, as the tools notes warn; the run then lost its step where the
+false solution moved. Fix: the divider and the rdy delay resistor on res_high_po and a long PMOS, made
+in pb_wake (branch wt-wake, commit cb830c8, for a false solution seen on a 1 ms ramp at ss_cold). No
+other node of pb_wake or pb_ztc floated or latched in these runs.
+
+### Ringing on the down sweep at ss_cold
+
+**The down sweep found 55 crossings at code 0, ss_cold, against one on the way up.** Scratch run of the
+driver on blocks 1 to 5 with pb_wake and pb_ztc of wt-wake and wt-ztc (schematic): below pg 0.85 V on
+the way down, I(V) alternated from step to step by about 5.5 uA (-1.1 / +4.3 uA at 0.814 V), and en,
+rst, ok, alive, cg and itim alternated with it by millivolts, while their means and I's mean equalled
+the up sweep's. Cause: the trapezoidal rule. As the guard lets go near 0.85 V, the logic edges in
+pb_guard and pb_wake put capacitor currents into the step; at 0.1 s steps trapezoidal integration
+keeps a stiff node's capacitor current alternating, undamped, and i(vbrk) carries it. It is the deck's
+fault, not the circuit's: the means agree. Fix: the sweep deck integrates by gear (`.options
+method=gear`); the start-up deck keeps the trapezoidal rule. The same sweep then gives one crossing at
+0.8707 V on both sweeps, and up and down differ by at most 0.56 nA anywhere. No check of the driver
+changed.
+
+Where the earlier state of these circuits showed alive falling near pg 1.25 V at tt, code 15, and not
+returning on the way down, the present one returns: alive is high again below pg 1.205 V on the way
+down (scratch run with the modes' nets saved, before the gear change).
+
+### Loop-break figures
+
+One stable crossing at every code and corner; crossing voltage at pg (V) and isrc0 there (uA),
+codes 0 / 8 / 15.
+
+| run | leaves | corner | crossings | pg (V) | isrc0 (uA) |
+|---|---|---|---|---|---|
+| scratch driver run, pb_wake of wt-wake cb830c8, pb_ztc of wt-ztc, trapezoidal | schematic | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0601 | 8.158 / 9.972 / 12.368 |
+| the same | schematic | ff_hot | 1 / 1 / 1 | 1.4226 / 1.3874 / 1.3465 | 11.774 / 14.426 / 17.944 |
+| the same, gear | schematic | ss_cold | 1 / 1 / 1 | 0.8707 / 0.8528 / 0.8321 | 5.945 / 7.269 / 9.012 |

@@ -29,7 +29,8 @@ LINE = 0.9                  # V, the fixture's output lines
 
 T_RAMP = 1e-6               # s, supply ramp from rest
 T_FIRST = 30e-6             # s, power-up and the first window
-WINDOW = 15e-6              # s, every later window
+WINDOW = 30e-6              # s, every later window: a code or supply step can drop the outputs for a
+                            # full wake-up (about 9 us at tt, 11 us at ss 125 C) before they settle
 AVG = 4e-6                  # s, averaged at each window's end
 SETTLED = 1e-3              # relative, the two halves of AVG
 EDGE_CODE = 1e-9            # s, trim edges

@@ -193,7 +193,7 @@ def test_compliance_of_a_known_knee():
 def window_file(path, plan, cur_fn, settle=True):
     """A wrdata table of the plan's windows, sinks negative as ngspice writes them."""
     ends = m.window_ends(len(plan))
-    t = np.union1d(np.linspace(0, ends[-1], 20001), ends)
+    t = np.unique(np.round(np.union1d(np.linspace(0, ends[-1], 20001), ends), 15))
     rows = []
     for tt in t:
         w = min(int(np.searchsorted(ends, tt)), len(plan) - 1)

@@ -52,7 +52,8 @@ with pd held low.
 
 Every run reads itc (its line at 0.9 V) beside the four outputs.
 
-The first window lasts 30 us, every later one 15 us; each window's currents are averaged over its last
+Every window lasts 30 us, since a step of the code or the supply can restart the wake-up timer (the
+outputs are dumped for about 9 us at tt and 11 us at ss and 125 C); each window's currents are averaged over its last
 4 us, and a window whose two halves differ by more than 0.1% stops the bench. The ac run's operating
 point may need gmin stepping, source stepping or a transient op, so that run is kept only if its four
 outputs equal the main run's settled code-8 window within 0.1%.

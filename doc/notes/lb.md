@@ -42,3 +42,37 @@ codes 0 / 8 / 15.
 | scratch driver run, pb_wake of wt-wake cb830c8, pb_ztc of wt-ztc, trapezoidal | schematic | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0601 | 8.158 / 9.972 / 12.368 |
 | the same | schematic | ff_hot | 1 / 1 / 1 | 1.4226 / 1.3874 / 1.3465 | 11.774 / 14.426 / 17.944 |
 | the same, gear | schematic | ss_cold | 1 / 1 / 1 | 0.8707 / 0.8528 / 0.8321 | 5.945 / 7.269 / 9.012 |
+
+### The fitted model's decks on the new pins
+
+**The model bench printed no figure at tt.** `signoff sim signoff/pucker_bias.toml model --corner tt`
+(schematic of pb_casbias, pb_mirrors, pb_ztc, pb_wake; blocks 1 to 3 extracted): the transistor runs
+passed, the fitted model's deck stopped on "singular matrix: check node rdy". Cause: pb_model.va had
+the old pins, so in the fixture rdy hung on Cl_rdy alone and nothing drove pd's load or itc. Fix: the
+model takes pb_top's pins (pd, itc, rdy); rdy is driven through 10 kohm, itc follows its own law (below).
+
+**itc was not settled in a temperature run at ss_cold.** Scratch run of the bench (schematic leaves,
+ss process, 1.7 V, 125 C run): "itc in window 1 is not settled (7.1878 then 7.1951 uA)". Cause: the step
+from code 8 to code 0 restarts the wake-up timer, so every output is dumped from 30.1 to 38.6 us and
+comes back with 4 us left in a 15 us window. The same happens at tt (dumped 8 to 9 us after the steps
+to code 0 and to 1.70 V), inside the window there. Fix: every window lasts 30 us. Not mended and
+not judged: whether a trim step should drop rdy for a full timer; the trip is probably the
+supply detector seeing vref move with the code before the core follows (not traced).
+
+### The model with modes
+
+pb_model.va gains pd, itc and rdy (doc/model.md). itc: itnom (1 + kc1 dT + kc2 dT^2) / rho^pitc with
+its own supply slope, the sinks' knee and ripple, fitted from the transistors as the core's law is;
+model_agreement's held-out windows now include itc. pd and rdy: one state x through ddt, tw dx/dt =
+(1 - pd) - x, emptied 100 times faster in power-down; the outputs are released at x = sen and rdy at
+x = srdy = 0.5. tw and sen come from a transistor wake run (pd falling at 30 us after a power-down held
+from the supply ramp), so the model's rdy_us equals the transistors' rdy_tr_us by construction.
+
+| run | leaves | corner | agree_pct | itc worst held-out (%) | fit_pct | rdy_us model / transistors | drift_ppm_per_c |
+|---|---|---|---|---|---|---|---|
+| scratch bench run (15 us windows), leaves of wt-wake and wt-ztc | schematic | tt | 0.5104 (itc) | 0.5104 | 0.2379 | 12.7777 / 12.7775 | 2402.19 |
+| the same | schematic | ff_hot | 0.7641 (itc) | 0.7641 | 0.2270 | 10.2925 / 10.2919 | 2396.49 |
+| the same | schematic | ss_cold | no figure (itc unsettled, above) | | | | |
+
+Fitted at tt: itnom 9.869 uA, kc1 -2.75e-5/K, kc2 -2.42e-7/K2, pitc 1.096, sitc 8.4e-4/V, tw 18.43 us,
+sen 0.4716.

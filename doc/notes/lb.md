@@ -42,6 +42,15 @@ codes 0 / 8 / 15.
 | scratch driver run, pb_wake of wt-wake cb830c8, pb_ztc of wt-ztc, trapezoidal | schematic | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0601 | 8.158 / 9.972 / 12.368 |
 | the same | schematic | ff_hot | 1 / 1 / 1 | 1.4226 / 1.3874 / 1.3465 | 11.774 / 14.426 / 17.944 |
 | the same, gear | schematic | ss_cold | 1 / 1 / 1 | 0.8707 / 0.8528 / 0.8321 | 5.945 / 7.269 / 9.012 |
+| `signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner tt,ss_cold,ff_hot -j 2`, merged leaves, gear | schematic | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0601 | 8.158 / 9.972 / 12.368 |
+| the same | schematic | ss_cold | 1 / 1 / 1 | 0.87074 / 0.85276 / 0.83212 | 5.945 / 7.269 / 9.012 |
+| the same | schematic | ff_hot | 1 / 1 / 1 | 1.4226 / 1.3874 / 1.3465 | 11.774 / 14.426 / 17.944 |
+| `signoff sim signoff/pucker_bias.toml loopbreak --corner tt,ss_cold,ff_hot -j 2` | blocks 1 to 3 extracted | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0600 | 8.160 / 9.975 / 12.373 |
+| the same | blocks 1 to 3 extracted | ss_cold | 1 / 1 / 1 | 0.87069 / 0.85270 / 0.83205 | 5.949 / 7.273 / 9.018 |
+| the same | blocks 1 to 3 extracted | ff_hot | 1 / 1 / 1 | 1.4226 / 1.3874 / 1.3465 | 11.774 / 14.426 / 17.945 |
+
+Rows one_crossing and crossing_stable (and their _schematic rows) met at the three corners; the
+extracted run is "met on the schematic", pb_casbias, pb_mirrors, pb_ztc and pb_wake being schematic.
 
 ### The fitted model's decks on the new pins
 

@@ -40,6 +40,9 @@ POINTS_FACTOR = 20          # a transient may take this many times T/T_MAX_STEP 
 OP_MATCH = 1e-3             # relative, the ac run's operating point against the main run
 F_RIPPLE = (1e6, 10e6)      # Hz, the ripple fit's frequencies
 AC_POINTS = "dec 10 1 100meg"
+# ngspice's transient op runs 10 us by default, shorter than the wake-up timer at ss_cold: it then
+# ends with the outputs still dumped. At 50 us they are still 0.27% low there; 200 us settles them.
+OPTRAN = "optran 1 1 1 100n 200u 0"
 
 AGGRESSOR_BIT = 20e-9       # s, one bit of the aggressor: a 50 Mb/s digital line
 AGGRESSOR_EDGE = 1e-9       # s
@@ -320,7 +323,7 @@ def ac_deck(folder, includes):
     lines = ["* pucker-bias model fit: transistor operating point and supply ac",
              *[f".include {f}" for f in includes],
              "xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top", *_sources(),
-             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", OPTRAN,
              *_ac_control("tr"), ".endc", ".end"]
     deck = Path(folder) / "model_ac.sp"
     deck.write_text("\n".join(lines) + "\n")

@@ -55,8 +55,9 @@ Every run reads itc (its line at 0.9 V) beside the four outputs.
 Every window lasts 30 us, since a step of the code or the supply can restart the wake-up timer (the
 outputs are dumped for about 9 us at tt and 11 us at ss and 125 C); each window's currents are averaged over its last
 4 us, and a window whose two halves differ by more than 0.1% stops the bench. The ac run's operating
-point may need gmin stepping, source stepping or a transient op, so that run is kept only if its four
-outputs equal the main run's settled code-8 window within 0.1%.
+point may need gmin stepping, source stepping or a transient op, so that run is kept only if its five
+outputs equal the main run's settled code-8 window within 0.1%. Its transient op runs 200 us
+(`optran 1 1 1 100n 200u 0`): ngspice's 10 us would end inside the wake-up, the outputs still dumped.
 
 ## Fit
 

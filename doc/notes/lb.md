@@ -68,6 +68,17 @@ to code 0 and to 1.70 V), inside the window there. Fix: every window lasts 30 us
 not judged: whether a trim step should drop rdy for a full timer; the trip is probably the
 supply detector seeing vref move with the code before the core follows (not traced).
 
+**The ac run's operating point had every output off at ss_cold.** `signoff sim
+signoff/pucker_bias.toml model --corner tt,ss_cold,ff_hot -j 2` (blocks 1 to 3 extracted): at ss_cold
+"tr ac: outputs not positive"; the .op fell through gmin and source stepping to the transient op and
+returned the outputs at 0.76 nA. Cause: ngspice's transient op runs 10 us by default, and the wake-up
+takes longer at ss_cold, so the op ends with en low and the outputs in their dumps (before the modes
+the op ended at the core's point). It is the operating point of design review V1, now also reached
+only by the fallback. Fix: the ac deck sets `optran 1 1 1 100n 200u 0`, a transient op long enough
+for a whole wake-up and the settling after it; its outputs are still held to the main run's settled
+code-8 window within 0.1%. A first try at 50 us failed that hold at ss_cold (7.2560 against 7.2755 uA,
+0.27% low, the start-up not settled); the same deck at 200 us gave 7.27548 uA (scratch rerun).
+
 ### The model with modes
 
 pb_model.va gains pd, itc and rdy (doc/model.md). itc: itnom (1 + kc1 dT + kc2 dT^2) / rho^pitc with

@@ -18,13 +18,15 @@ TEV = 1e-6
 
 
 def run(tmp_path, waves, tstop=40e-6):
-    """waves: four ngspice expressions of time (A) for isnk0 isnk1 isrc0 isrc1; returns the output."""
+    """waves: ngspice expressions of time (A) for isnk0 isnk1 isrc0 isrc1 and optionally itc, which
+    otherwise holds its reference. Returns the output."""
     lines = ["* settle.ctl test"]
-    for k, (name, sign) in enumerate((("isnk0", 1), ("isnk1", 1), ("isrc0", -1), ("isrc1", -1))):
+    waves = [*waves, f"{REF:g}"] if len(waves) == 4 else list(waves)
+    for k, (name, sign) in enumerate((("isnk0", 1), ("isnk1", 1), ("isrc0", -1), ("isrc1", -1), ("itc", 1))):
         # a sink draws its current out of the line source's node, a source pushes it in
         lines += [f"Vl_{name} l{k} 0 0", f"B{k} l{k} 0 I={sign}*({waves[k]})"]
     lines += [".control", "set num_threads=1", f"tran 10n {tstop:g} 0 10n"]
-    lines += [f"let rr{k} = {REF:g}" for k in range(4)] + [f"let tev = {TEV:g}", SETTLE, ".endc", ".end"]
+    lines += [f"let rr{k} = {REF:g}" for k in range(5)] + [f"let tev = {TEV:g}", SETTLE, ".endc", ".end"]
     deck = tmp_path / "t.sp"
     deck.write_text("\n".join(lines) + "\n")
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
@@ -84,3 +86,11 @@ def test_end_currents_min_and_max(tmp_path):
     out = run(tmp_path, ["9.0e-6", "10.5e-6", "11.0e-6", "8.5e-6"])
     assert figure(out, "iout_min_ua") == pytest.approx(8.5, rel=1e-6)
     assert figure(out, "iout_max_ua") == pytest.approx(11.0, rel=1e-6)
+
+
+def test_itc_counts_in_the_settle_time_but_not_in_the_end_currents(tmp_path):
+    out = run(tmp_path, [expo(1e-6)] * 4 + [expo(4e-6)])
+    assert figure(out, "settle_us") == pytest.approx(4 * SETTLE_FACTOR, rel=0.01)
+    out = run(tmp_path, ["9.0e-6", "10.5e-6", "11.0e-6", "8.5e-6", "20e-6"])
+    assert figure(out, "iout_max_ua") == pytest.approx(11.0, rel=1e-6)
+    assert figure(out, "settle_us") is None                 # itc ends far from its reference

@@ -88,11 +88,20 @@ model_agreement's held-out windows now include itc. pd and rdy: one state x thro
 x = srdy = 0.5. tw and sen come from a transistor wake run (pd falling at 30 us after a power-down held
 from the supply ramp), so the model's rdy_us equals the transistors' rdy_tr_us by construction.
 
-| run | leaves | corner | agree_pct | itc worst held-out (%) | fit_pct | rdy_us model / transistors | drift_ppm_per_c |
+| run | leaves | corner | agree_pct (worst window) | itc worst held-out (%) | fit_pct | rdy_us / rdy_tr_us | drift_ppm_per_c |
 |---|---|---|---|---|---|---|---|
-| scratch bench run (15 us windows), leaves of wt-wake and wt-ztc | schematic | tt | 0.5104 (itc) | 0.5104 | 0.2379 | 12.7777 / 12.7775 | 2402.19 |
-| the same | schematic | ff_hot | 0.7641 (itc) | 0.7641 | 0.2270 | 10.2925 / 10.2919 | 2396.49 |
-| the same | schematic | ss_cold | no figure (itc unsettled, above) | | | | |
+| `signoff sim signoff/pucker_bias.toml model --corner ss_cold,tt -j 2` | blocks 1 to 3 extracted | tt | 0.5149 (itc, 125 C, code 15) | 0.5149 | 0.2408 | 12.876 / 12.876 | 2401.9 |
+| the same | blocks 1 to 3 extracted | ss_cold | 0.7073 (itc, 125 C, code 15) | 0.7073 | 0.2947 | 15.699 / 15.699 | 2408.7 |
+| `signoff sim signoff/pucker_bias.toml model --corner ff_hot` | blocks 1 to 3 extracted | ff_hot | 0.7659 (itc, -40 C, code 0) | 0.7659 | 0.2261 | 10.542 / 10.542 | 2396.4 |
+| earlier scratch runs (15 us windows, schematic leaves): tt 0.5104, ff_hot 0.7641, ss_cold no figure (itc unsettled, above) | | | | | | | |
 
-Fitted at tt: itnom 9.869 uA, kc1 -2.75e-5/K, kc2 -2.42e-7/K2, pitc 1.096, sitc 8.4e-4/V, tw 18.43 us,
-sen 0.4716.
+model_agreement is met at the three corners; the worst held-out window is itc's each time (at 125 C and code 15 at
+tt and ss_cold, at -40 C and code 0 at ff_hot); the four main outputs agree better. Fitted at tt: itnom 9.870 uA, kc1 -2.72e-5/K, kc2
+-2.42e-7/K2, pitc 1.0965, sitc 8.4e-4/V, tw 18.58 us, sen 0.4710; at ss_cold: itnom 8.917 uA, kc1
+-8.44e-5/K, kc2 -3.92e-7/K2, pitc 1.0766, tw 22.65 us, sen 0.4709. Outputs released after pd falls:
+11.830 us at tt, 14.419 us at ss_cold (transistors; the model within 1 ns).
+
+The planted fault trim_bit1_wrong_tap, applied by hand to a scratch copy of the tree (`make layout
+model`, then `signoff sim signoff/pucker_bias.toml model --corner tt`, before the 200 us transient op):
+agree_pct 12.042, so model_agreement still sees it. The fault check itself (`signoff run`) was not run.
+

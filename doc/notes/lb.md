@@ -99,7 +99,9 @@ model_agreement is met at the three corners; the worst held-out window is itc's 
 tt and ss_cold, at -40 C and code 0 at ff_hot); the four main outputs agree better. Fitted at tt: itnom 9.870 uA, kc1 -2.72e-5/K, kc2
 -2.42e-7/K2, pitc 1.0965, sitc 8.4e-4/V, tw 18.58 us, sen 0.4710; at ss_cold: itnom 8.917 uA, kc1
 -8.44e-5/K, kc2 -3.92e-7/K2, pitc 1.0766, tw 22.65 us, sen 0.4709. Outputs released after pd falls:
-11.830 us at tt, 14.419 us at ss_cold (transistors; the model within 1 ns).
+11.830 us at tt, 14.419 us at ss_cold (transistors; the model within 1 ns). The wake bench's own figure,
+`signoff sim signoff/pucker_bias.toml wake --corner tt` (blocks 1 to 3 extracted), is rdy_us 12.917
+against the model bench's 12.876 (its transistor wake run) and the model's 12.876.
 
 The planted fault trim_bit1_wrong_tap, applied by hand to a scratch copy of the tree (`make layout
 model`, then `signoff sim signoff/pucker_bias.toml model --corner tt`, before the 200 us transient op):

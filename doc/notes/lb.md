@@ -11,13 +11,13 @@ supply first, at 123.6 s (pg 1.226 V) at code 0 and 184.9 s (pg 1.761 V) at code
 to 6e12 V on db1 to db7 and tap, while dt fell to -384 V. Cause: the divider's res_xhigh_po bodies took
 a false solution of the kit's model, as the tools notes warn; the run then lost its step where the
 false solution moved. Fix: the divider and the rdy delay resistor on res_high_po and a long PMOS, made
-in pb_wake (branch wt-wake, commit cb830c8, for a false solution seen on a 1 ms ramp at ss_cold). No
+in pb_wake for a false solution first seen there on a 1 ms ramp at ss_cold (its own notes). No
 other node of pb_wake or pb_ztc floated or latched in these runs.
 
 ### Ringing on the down sweep at ss_cold
 
 **The down sweep found 55 crossings at code 0, ss_cold, against one on the way up.** Scratch run of the
-driver on blocks 1 to 5 with pb_wake and pb_ztc of wt-wake and wt-ztc (schematic): below pg 0.85 V on
+driver on the present schematic leaves, pb_wake with the res_high_po divider: below pg 0.85 V on
 the way down, I(V) alternated from step to step by about 5.5 uA (-1.1 / +4.3 uA at 0.814 V), and en,
 rst, ok, alive, cg and itim alternated with it by millivolts, while their means and I's mean equalled
 the up sweep's. Cause: the trapezoidal rule. As the guard lets go near 0.85 V, the logic edges in
@@ -28,9 +28,10 @@ method=gear`); the start-up deck keeps the trapezoidal rule. The same sweep then
 0.8707 V on both sweeps, and up and down differ by at most 0.56 nA anywhere. No check of the driver
 changed.
 
-Where the earlier state of these circuits showed alive falling near pg 1.25 V at tt, code 15, and not
-returning on the way down, the present one returns: alive is high again below pg 1.205 V on the way
-down (scratch run with the modes' nets saved, before the gear change).
+An earlier state of these circuits showed alive falling near pg 1.25 V at tt, code 15, and not
+returning on the way down. In the code 15 run of the first paragraph (modes' nets saved) it returns:
+alive falls at pg 1.23 to 1.30 V on the way up and is high again below 1.205 V on the way down, and
+the later runs agree up and down; no hysteresis of the guard was found.
 
 ### Loop-break figures
 
@@ -39,7 +40,7 @@ codes 0 / 8 / 15.
 
 | run | leaves | corner | crossings | pg (V) | isrc0 (uA) |
 |---|---|---|---|---|---|
-| scratch driver run, pb_wake of wt-wake cb830c8, pb_ztc of wt-ztc, trapezoidal | schematic | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0601 | 8.158 / 9.972 / 12.368 |
+| scratch driver run, the present leaves, trapezoidal | schematic | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0601 | 8.158 / 9.972 / 12.368 |
 | the same | schematic | ff_hot | 1 / 1 / 1 | 1.4226 / 1.3874 / 1.3465 | 11.774 / 14.426 / 17.944 |
 | the same, gear | schematic | ss_cold | 1 / 1 / 1 | 0.8707 / 0.8528 / 0.8321 | 5.945 / 7.269 / 9.012 |
 | `signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner tt,ss_cold,ff_hot -j 2`, merged leaves, gear | schematic | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0601 | 8.158 / 9.972 / 12.368 |

@@ -5,11 +5,9 @@ make plots RUN="..." runs it; RUN names the run in each plot's footer. Sources, 
   spec/ramp_fast/CORNER/ramp_fast.dat    start-up from a 1 us supply ramp
   spec/loopbreak/CORNER/lb_code08_sweep.dat   loop-break sweep at code 8
   spec/wake/CORNER/wake.dat              wake-up after a settled power-down
-  spec/itc_temp/CORNER/run.log           itc over temperature at codes 0, 8 and 15 (its echo lines)
 """
 
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -186,27 +184,27 @@ def wakeup(spec, run):
     finish(fig, ax, run, "bench wake, pb_core, pb_thr, pb_guard extracted", "wakeup.png", 6)
 
 
-def itc_vs_temp(spec, run):
-    line = re.compile(r"^itc code (\d+) temp (-?\d+): ([-+0-9.e]+) uA$")
-    fig, ax = plt.subplots(figsize=(6.4, 4.0))
-    for c, label, col in CORNERS:
-        f = spec / "itc_temp" / c / "run.log"
-        if not f.is_file():
-            sys.exit(f"curves: missing {f}")
-        pts = {}
-        for m in filter(None, map(line.match, f.read_text().splitlines())):
-            pts.setdefault(int(m[1]), []).append((float(m[2]), float(m[3])))
-        if sorted(pts) != [0, 8, 15] or any(len(v) < 12 for v in pts.values()):
-            sys.exit(f"curves: {f} lacks itc at codes 0, 8 and 15 over the temperature sweep")
-        for code, mk in ((0, "v-"), (8, "o-"), (15, "^-")):
-            t, i = np.array(sorted(pts[code])).T
-            ax.plot(t, i, mk, color=col, ms=3.5, lw=1.0, mfc="none")
-        ax.plot([], [], "-", color=col, label=label)
-    for code, mk in ((0, "v"), (8, "o"), (15, "^")):
-        ax.plot([], [], "k" + mk, mfc="none", label=f"code {code}")
-    ax.set(xlabel="temperature (C)", ylabel="itc (uA)",
-           title="itc against temperature at codes 0, 8 and 15, pin at 0.9 V")
-    finish(fig, ax, run, "bench itc_temp, pb_core, pb_thr, pb_guard extracted", "itc_vs_temp.png", 6.5)
+def itc_vs_temp(models, run):
+    fig, axs = plt.subplots(1, 3, figsize=(9.0, 3.4), sharey=True)
+    for ax, (c, label, _) in zip(axs, CORNERS):
+        m = models[c]
+        for code, col in ((0, "tab:purple"), (8, "tab:blue"), (15, "tab:orange")):
+            ws = [w for w in windows(m, "temp", code) if abs(w["supply"] - m["vdd"]) < 0.02]
+            if any(len(w["tr"]) < 5 for w in ws):
+                sys.exit("curves: a model.json without itc in its temperature windows")
+            ax.plot([w["temp"] for w in ws], [w["tr"][4] * 1e6 for w in ws], "o", color=col, mfc="none", ms=4)
+            d = m["drift"][str(code)]
+            ax.plot(d["temp"], np.array(d["model"][4]) * 1e6, "-", color=col, lw=1, label=f"code {code}")
+        ax.set(title=label, xlabel="temperature (C)")
+        ax.grid(alpha=0.3)
+    axs[0].set_ylabel("itc (uA)")
+    axs[0].legend(fontsize=7)
+    fig.suptitle("itc against temperature (codes 0, 8, 15): circles transistors, lines model", fontsize=9)
+    fig.subplots_adjust(bottom=0.24, top=0.85, wspace=0.08)
+    footer(fig, run, "bench model; model lines are its 1 C sweep")
+    fig.savefig(OUT / "itc_vs_temp.png", dpi=100)
+    plt.close(fig)
+    print("wrote doc/plots/itc_vs_temp.png")
 
 
 def main(argv):
@@ -221,7 +219,7 @@ def main(argv):
     startup(spec, run)
     loop_break(spec, models, run)
     wakeup(spec, run)
-    itc_vs_temp(spec, run)
+    itc_vs_temp(models, run)
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ set num_threads=1
 * timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
 optran 1 1 1 100n 40u 0
 save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) i(vl_itc) v(xdut.pg) v(rdy) v(xdut.en) v(xdut.alive) v(xdut.xwake.ok) v(xdut.itim) v(xdut.vref) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xwake.xpb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpdv.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xps1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpnk.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpok.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpg.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptie.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpx.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpe2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpeb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpy1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpy2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpo.msky130_fd_pr__pfet_01v8[id]
 
 * references: the operating point with pd low
 op
@@ -74,5 +75,32 @@ meas tran vref_max max v(xdut.vref) from=$&tev to=40u
 meas tran vref_end find v(xdut.vref) at=40u
 meas tran ok_min min v(xdut.xwake.ok) from=$&tev to=40u
 echo "after pd falls: vref peaks at $&vref_max V and ends at $&vref_end V, ok at least $&ok_min V"
+
+* pb_wake's running current: every pmos that it draws from vdd, averaged over the last 5 us
+let iw = 0*time
+let iw = iw + abs(@m.xdut.xwake.xpb1.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpb2.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpdv.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpt1.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xps1.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpnk.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpok.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpr1.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpr2.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpr3.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpg.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xptie.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xptb1.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xptb2.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpx.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpf.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpe2.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpeb.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpy1.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpy2.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpo.msky130_fd_pr__pfet_01v8[id])
+meas tran iwake avg iw from=35u to=40u
+let wake_run_ua = iwake*1e6
+print wake_run_ua
 .endc
 .end

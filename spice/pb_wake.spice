@@ -10,43 +10,45 @@ XNb2 pdi pdib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1
 * supply detector: divider of vdd against vref
 * divider and bias cut in power-down
 XPdv dt pdi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* res_high_po units of 86 kohm, 13 above the tap and 8.04 below: falling trip 0.6 V * 21.04/8.04 = 1.57 V
+* res_high_po units of 172 kohm, 13 above the tap and 8.04 below: falling trip 0.6 V * 21.04/8.04 = 1.57 V
 * res_xhigh_po here fell into a false solution (tap at -6e7 V) on a 1 ms ramp at ss_cold
-XRa1 dt da1 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa2 da1 da2 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa3 da2 da3 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa4 da3 da4 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa5 da4 da5 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa6 da5 da6 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa7 da6 da7 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa8 da7 da8 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa9 da8 da9 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa10 da9 da10 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa11 da10 da11 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa12 da11 da12 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRa13 da12 tap vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRb1 tap db1 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRb2 db1 db2 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRb3 db2 db3 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRb4 db3 db4 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRb5 db4 db5 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRb6 db5 db6 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRb7 db6 db7 vss sky130_fd_pr__res_high_po w=0.35 l=92.6
-XRb8 db7 dh vss sky130_fd_pr__res_high_po w=0.35 l=63
+XRa1 dt da1 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa2 da1 da2 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa3 da2 da3 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa4 da3 da4 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa5 da4 da5 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa6 da5 da6 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa7 da6 da7 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa8 da7 da8 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa9 da8 da9 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa10 da9 da10 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa11 da10 da11 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa12 da11 da12 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRa13 da12 tap vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRb1 tap db1 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRb2 db1 db2 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRb3 db2 db3 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRb4 db3 db4 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRb5 db4 db5 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRb6 db5 db6 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRb7 db6 db7 vss sky130_fd_pr__res_high_po w=0.35 l=185.2
+XRb8 db7 dh vss sky130_fd_pr__res_high_po w=0.35 l=126
 * hysteresis: 0.36 unit shorted below the trip, rising trip 0.6 V * 20.68/7.68 = 1.615 V
-XRh dh vss vss sky130_fd_pr__res_high_po w=0.35 l=33.2
+XRh dh vss vss sky130_fd_pr__res_high_po w=0.35 l=66.4
 XNh dh nok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * comparator: lvt pmos pair, its source about 1.1 V, room at a 1.2 V brown-out
-* tail in triode from vdd, gate on pdi: about 0.3 uA, off in power-down
-XPt cs pdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* tail in triode from vdd, gate on pdi: about 0.2 uA, off in power-down
+XPt1 ct pdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPt2 cs pdi ct vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPia cd tap cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPib co vref cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNla cd cd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNlb co cd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * co high (tap above vref) swings only to cs: a second stage gives rail levels
 XNs nok co vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPs nok pdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPs1 nt pdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPs2 nok pdi nt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * power-down: co to vss and nok to vdd, so no gate floats
 XNco co pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPnk nok pdib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -34,7 +34,7 @@ let vhx = vddx/2
 set vhv = "$&vhx"
 echo "operating point: en at $&v(xdut.en) V, rdy at $&v(rdy) V"
 alter @vsup[pwl] = [ 0 0 1e-6 $vddv ]
-tran 10n 101u 0 100n
+tran 10n 101u 0 20n
 * waveforms for the datasheet's start-up plot (make plots)
 set wr_singlescale
 set wr_vecnames

@@ -66,8 +66,8 @@ XPg go rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 
 XNg go rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * timer: itim (ithr/4 from the guard) charges a pmos capacitor to vdd on node itim
-* about 1.6 pF, trip about vdd/2: 9.1 us at ss_cold, 6.9 us at ff_hot with vref steady
-XCt vdd itim vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=13.6 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* about 1.45 pF, trip about vdd/2: alive to en 7.8 us at ff_hot, 11.5 us at ss_cold (bench wake)
+XCt vdd itim vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=13.6 ad=3.654 as=3.654 pd=25.78 ps=25.78
 * reset: empties 1 pF within 20 ns, so a 100 ns pd pulse restarts the timer
 XNrs itim rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * tie to vdd once the timer has ended and go holds: tb = nand(en2, go); en itself falls late, and

@@ -615,6 +615,502 @@ cascode's leave no room within 0.8 V; code 15 is never the trimmed code at a low
 trim bench picks codes below 8 there), so the row is not bound (design review, U3). The 10 MHz stretch row is 11.9 dB
 at code 0, ss_cold (12.1 dB at code 8).
 
+## pb_ztc
+
+### Design
+
+itc is the sum of a PTAT copy of the core current and a CTAT current, each sunk through the block's
+own NMOS mirror. The block has no loop that can rest at zero current on its own: every current in it is
+a copy of pg, or is set by a cell biased from a copy of pg.
+
+| part | made by | at tt, 27 C |
+|---|---|---|
+| PTAT | pg strings of 2, 3 and 10 units in series, cascoded on vcp, into the summing diode sn | about 2.33 uA |
+| Vgs cell | Mx (nfet_01v8 W/L 20, weak inversion) biased by a string of two pg units; the lvt follower Mf holds the resistor rc at Vgs(Mx) | a = 0.495 V, about 1.31 uA in rc |
+| CTAT | Mf's current into the diode y (two strings of two pg-sized units), copied twice into sn | about 2.60 uA |
+| itc | sn (one pb_mirrors sink unit, cascoded on vcn) mirrored 1:2, cascode on vcn, steered | 9.87 uA |
+| vref | a string of five pg units and two strings of three y units into rr | 0.599 V |
+
+rc and rr repeat the core ladder's pattern (8 fixed units, four in parallel, then the binary segments
+with their switches on trim0 to trim3) in long units, w=0.35 l=36.9 for rc (377 kohm at code 8) and
+w=0.35 l=43.6 for rr (444 kohm). The heads are 1.9% and 1.6% of a unit. Because the core's code trims rc
+and rr by the same ratio as the core's own ladder, one code trims itc and vref, and vref is a resistor
+ratio times the core's PTAT voltage and Vgs(Mx).
+
+Weights. The slopes cancel at 42.5 C where the CTAT share of itc is 0.51 (PTAT +0.24%/K, CTAT
+-0.23%/K at tt). vref carries a smaller PTAT share (0.37 of its current) since rr's own tc1 adds to the
+PTAT term's slope. Mx is in weak inversion so that its Vgs falls 0.83 mV/K on its PTAT bias; at W/L 1
+it fell only 0.39 mV/K (first note below).
+
+Ports: the architecture's `vdd vss trim0 trim1 trim2 trim3 pg itc en enb vref` with vcn and vcp added
+before vref, since every copy in the block is cascoded from the macro's own cascode lines:
+`vdd vss trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref`.
+
+Steering: XTN (nfet_01v8_lvt w=4 l=1) and XTP (pfet_01v8 w=10 l=0.5) pass od, the output cascode's
+drain, to itc while en is high; XDP (l=1) ties od to vdd while en is low, so the mains and the cascode keep their operating point through a release.
+
+Power-down and the dead core. With pg at vdd the copies stop; the bleed XMbl (an lvt NMOS with its gate
+at vss) holds d low against the off-current of the Vgs cell's bias copy, so Mf stays off and a and vref
+fall to leakage levels. What remains (pb_ztc alone, pg and vcp at vdd, vcn and en at vss, design-time
+operating points, schematic):
+
+| corner | block supply current | vref | itc pin current |
+|---|---|---|---|
+| tt | 0.06 nA | 7 uV | below 1 pA |
+| ss_cold | 0.01 nA | 2 uV | below 1 pA |
+| ff_hot | 50 nA | 9.3 mV | 33 pA |
+
+At ff_hot the bias copy's off-current still lifts d to 0.42 V, enough for Mf to pass about 15 nA, which
+the CTAT copies then carry; that is most of the 50 nA.
+
+The Vgs cell is a two-pole loop (d, high impedance; a, low impedance). XCd (about 0.9 pF) on d makes d
+dominant. A 20 nA step into a (2 us, 1 ns edges, harness of the macro) rises 0.4 to 0.5 mV, undershoots
+10 uV at tt and 40 uV at ff_hot, and settles with no ringing.
+
+pg's load. Every copy of pg is cascoded, so each main's drain is a node held by its cascode to vcp,
+which follows vdd; the gate capacitance of the 27 pg units (2.7 pF) goes to nodes that follow vdd.
+Measured as the current into pg at 1 MHz with pg, vdd, vcp, en and the high trim pin moving together
+and vss, vcn and the low trim pins still (pb_ztc alone, .ac): 1.45 fF at tt, 0.12 fF at ss_cold, 0.09 fF
+at ff_hot, within pg's 5 fF budget. The four outputs' 1 MHz rejection rose with the block hung on pg (psrr, 31.0
+to 31.9 dB at tt, 28.3 to 29.3 dB at ss_cold, on the macro with pb_wake).
+
+### Hand budget of the residue (W5)
+
+Written after the first cut was sized and simulated, not before; it confirmed the long bodies.
+
+
+From the kit's res_high_po model (libs.ref's sky130_fd_pr__res_high_po.model.spice): body tc1 0.514e-3/K,
+tc2 1.22e-6/K2; heads tc1 -0.43e-3/K, tc2 12e-6/K2, tnom 30 C. The simulator's models (libs.tech's
+combined models, which every bench uses) give the body the same coefficients and the heads none. The
+budget takes the PTAT term as T/R(T) of the core's ladder and the CTAT term as a linear Vgs (-0.83 mV/K
+at 0.48 V) over R(T) of rc, with the slopes cancelled at 42.5 C; the active devices' own curvature is
+left out.
+
+| PTAT resistor | CTAT resistor | heads | box, kit's heads | box, heads without tc |
+|---|---|---|---|---|
+| ladder unit w=1.41 l=3.1 | the same | 22% / 22% | 148 ppm/C | 40 ppm/C |
+| ladder unit w=1.41 l=3.1 (the core's, as built) | long body w=0.35 l=36.5 | 22% / 1.9% | 97 ppm/C | 41 ppm/C |
+| long body | long body | 1.9% / 1.9% | 60 ppm/C | 50 ppm/C |
+
+The residue is a parabola, low at both ends. With the kit's head coefficients the core ladder's heads
+(tc2 12e-6/K2 on 22% of each unit) set it: itc ends 1.4% low at -40 C and 1.6% low at 125 C, 97 ppm/C,
+at the 100 ppm/C limit. The simulator cannot show this term, since its head model carries no
+temperature coefficient; the silicon will. The CTAT resistor is therefore of long bodies, which is all
+this block can do: the PTAT term's resistor is the core's.
+
+### Failures and fixes
+
+**The CTAT term was too weak with Mx in moderate inversion.** With Mx at w=5 l=5 (W/L 1) on its 1.25 uA
+PTAT bias, Vgs fell only 0.39 mV/K (0.656 V at -40 C to 0.591 V at 125 C), so the CTAT current fell
+only 0.12%/K, and itc drifted 396 ppm/C at tt (harness: the macro's schematic with pb_ztc on pg,
+-40 to 125 C). Cause: the bias current rises with temperature and Mx sat near its zero-temperature-
+coefficient point. Fix: Mx at W/L 20 (w=40 l=2), weak inversion, 0.83 mV/K, and the CTAT weight raised
+by a smaller rc.
+
+**The Vgs cell stayed half on with pg at vdd at ff_hot.** The bias copy's off-current (1.8 nA at ff,
+125 C) beat the first bleed (nfet_01v8 w=2 l=0.15, 0.5 nA); d rose to 1.9 V and Mf passed 15 nA
+(pb_ztc alone in its power-down state, ff_hot). Fix: the bleed is an lvt NMOS w=4 l=0.15 (4.7 nA off,
+0.3% of the bias current at ff_hot in operation).
+
+**The pass gate and dump leaked into itc and followed the supply.** With w=4 l=0.15 pass devices the
+pin took 103 nA in power-down at ff_hot (budget 10 nA), and in operation the dump (w=2 l=0.15, off)
+leaked 75 nA through its drain-induced barrier lowering, which moved with the supply: itc's DC
+rejection was 33.8 dB at ff_hot (psrr, harness). Fix: pass devices at l=0.5 and the dump at w=1 l=1;
+4.5 pA into the pin in power-down and 61.4 dB at ff_hot.
+
+**A narrow pass gate let od follow the supply.** With w=2 l=0.5 the pass gate dropped 155 mV at
+ss_cold, its resistance set by en (at vdd), so od moved 0.8 V per volt of supply and the output main's
+drain 6.7 mV/V behind the cascode: DC 41.2 dB and 1 MHz 22.6 dB at ss_cold (psrr, harness). Fix: w=10
+l=0.5 for both devices.
+
+**A wide NMOS pass device coupled en into the pin.** At w=40 l=0.5 the 1 MHz rejection of itc fell to
+17.0 dB at tt and 24.1 dB at ss_cold: en follows vdd, and the gate's capacitance injects into the pin.
+With en held still in a scratch run the same circuit gave 29.5 dB at ss_cold. lvt pass devices (w=4 and
+w=10, l=0.5) gave 32.7 dB at ss_cold but leaked 376 nA into the pin in power-down at ff_hot. The last note's lvt pass device closed this.
+
+**The CTAT copies sat in the knee at ss_cold.** The diode y was one string of two units: at -40 C the
+CTAT current is at its highest and the PTAT copies at their lowest, so y's string ran 1.5 times the pg
+family's density, and vcp (set for that family) left its copies 20 mV above their Vdsat. They moved
+0.61%/V against the diode's 0.06%/V, and itc's DC rejection was 41.5 dB at ss_cold (psrr, harness).
+Fix: the y family at half the density (the diode two strings in parallel, each copy doubled); 49.2 dB.
+
+**A standard NMOS pass device is nearly off at mid-rail at ss_cold.** With the pin at 0.9 V and 1.7 V on
+its gate it has 0.8 V of Vgs against a threshold near 0.75 V, so the gate's resistance, set by en, moved
+od with the supply and its capacitance carried the swing to the pin: 1 MHz rejection 26.7 dB at
+ss_cold with both pass devices w=10 l=0.5; narrower NMOS (w=4, PMOS w=20) 24.3 dB. Fix: an lvt NMOS w=4
+l=1 (33 pA into the pin in power-down at ff_hot, against 376 nA for lvt devices at l=0.5); 35.0 dB.
+
+### Figures
+
+Trimmed codes (bench trim, `signoff sim signoff/pucker_bias.toml trim --corner ss_cold,ff_hot`, drawn
+blocks extracted, 27 C at the corner's process, supply and resistors): code 13 at ss_cold, code 2 at
+ff_hot; code 8 at tt.
+
+Figures on the macro as it now stands (pb_top with pb_wake and pb_ztc, every block on its schematic):
+`signoff sim signoff/pucker_bias.toml itc_temp --corner tt,ss_cold,ff_hot --schematic` and the same for
+psrr and supply; the trimmed codes' runs are the itc_temp deck with the code changed, run in ngspice on
+the same netlists and models under build/. The compliance and low-supply rows are from the scratch
+harness under build/ (the earlier pb_top with pb_ztc on pg and en tied high), schematic.
+
+| figure | tt | ss_cold | ff_hot | limit | run |
+|---|---|---|---|---|---|
+| itc at 27 C, code 8 (uA) | 9.868 | 8.911 | 11.287 | | itc_temp |
+| itc at 27 C, trimmed code (uA) | 9.868 (8) | 10.307 (13) | 9.671 (2) | 9.5 to 10.5 | itc_temp at that code |
+| itc, box method, code 8 (ppm/C) | 36.3 | 98.6 | 39.4 | 100 / 200 / 200 | itc_temp |
+| itc, box method, trimmed code (ppm/C) | 36.3 | 69.9 | 9.2 | | itc_temp at that code |
+| vref at 27 C, code 8 (V) | 0.5991 | 0.6010 | 0.5995 | | itc_temp |
+| vref over -40 to 125 C, code 8 (V) | 0.5985 to 0.6022 | 0.5969 to 0.6061 | 0.5992 to 0.6057 | 0.576 to 0.624 | itc_temp |
+| state relied on: vdd - pg, least (V); en/vdd, least | 0.606; 1.000 | 0.659; 1.000 | 0.563; 1.000 | | itc_temp |
+| itc rejection at DC (dB) | 56.4 | 49.2 | 61.9 | >= 40 | psrr |
+| itc rejection at 1 MHz (dB) | 31.9 | 29.3 | 34.3 | >= 26 | psrr |
+| itc rejection at 10 MHz (dB, printed) | 16.0 | 13.8 | 18.3 | | psrr |
+| macro supply less sourced outputs (uA) | 38.0 | 29.2 | 52.5 | 60 at tt | supply |
+| itc at 0.45 V against 0.9 V (%) | -0.07 | -0.05 | -0.65 | within 1 | harness |
+| itc at vdd against 0.9 V (%) | +0.06 | +0.07 | +0.05 | within 1 | harness |
+
+The four outputs' rejection in the same psrr runs stays where it was (DC 56.3, 50.0, 60.9 dB; 1 MHz
+31.9, 29.3, 34.6 dB). At ss_cold the macro's operating point is reached only by the transient fallback at
+-40 C and -25 C (design review V1); itc_temp runs that fallback for 80 us so that the wake-up timer has
+released itc, and prints en's state. At 40 us the -25 C point sat 0.2% low.
+
+The block draws 8.8 uA from vdd at tt besides itc (the macro's 27.7 uA before it). vref holds within
+0.1% from 1.7 V down to 1.3 V at tt and ff_hot; at ss_cold the core itself stops below about 1.55 V in
+these operating points, and at 1.6 V vref is 0.45% above its value at 1.7 V (0.6088 against 0.6061 V).
+
+Shape of itc against temperature (code 8, against 27 C): at tt +0.17% at -40 C and -0.51% at 125 C, a
+slight fall with the parabola's bow on top; at ss_cold +0.41% and -1.21% (Vgs(Mx) is larger there, so
+the CTAT share is larger); at ff_hot -0.28% and +0.38% (the converse). The first-order term, the
+process's shift of the CTAT share, limits the corners; at tt the second-order term and a small tilt
+share the residue. The trimmed code moves the PTAT and CTAT currents together and does not undo the
+tilt.
+
+## Power-down and wake-up
+
+### Design
+
+pd enters pb_wake (block 7), which makes pdi and pdib for blocks 1 to 4 and en and enb for blocks 5
+and 6. In power-down the core is held in its dead state with the guard disabled, so every wake-up is a
+rescue by the guard. The guard's decision, buffered as alive, starts a timer charged by itim (one more
+PMOS unit on the guard's ithr diode, ithr/4); its end raises en, which steers the output paths from
+their dumps to the pins, and rdy follows about 0.4 us later. The timer is held in reset while pdi is
+high, alive is low, or the supply detector reads vdd below its trip.
+
+| pin | dir | what |
+|---|---|---|
+| pd | in | power-down, CMOS level, any level at power-up |
+| alive | in | guard's decision, high while icopy beats ithr, low in power-down (pb_guard) |
+| itim | in | timer node: ithr/4 from pb_guard charges it; tied to vdd once en is high |
+| vref | in | detector reference from pb_ztc, 0.60 V nominal |
+| pdi, pdib | out | power-down levels for blocks 1 to 4 |
+| en, enb | out | output release for blocks 5 and 6; en's high level comes from vddf, a filtered vdd |
+| rdy | out | wake-up done, drives 100 fF |
+
+Inner nets that benches reach: xdut.alive, xdut.en, xdut.itim (timer node), xdut.pdi,
+xdut.xwake.ok (detector output, high above the trip), xdut.xwake.rst, xdut.xwake.tap.
+
+Devices added to the drawn blocks (their layouts are redrawn later):
+
+| block | device | size | job |
+|---|---|---|---|
+| pb_core | Mpdp | pfet_01v8 w=1 l=1, gate pdib | pg to vdd in power-down |
+| pb_core | Mpdn | nfet_01v8 w=1 l=1, gate pdi | ng to vss in power-down |
+| pb_thr | Mpd | pfet_01v8 w=1 l=0.5, gate pdi | cuts the res_xhigh_po branch at its top |
+| pb_guard | Ptm | pfet_01v8_lvt w=2 l=4, gate ithr | itim, one more ithr unit |
+| pb_guard | Mhl, Mcl | nfet_01v8 w=0.42 l=1, gate pdi | h and the corrective gate cg to vss |
+| pb_guard | Ips | pfet_01v8 w=2 l=0.5, gate pdi | cuts the cg inverter's pull-up |
+| pb_guard | Ap1, Ap2, An1, An2 | pfet w=0.84 l=0.5, nfet w=0.42 l=0.5 | alive = nor(cg, pdi) |
+
+pb_casbias gains NST (nfet w=1 l=0.5, gate pdib) in the start-up device's drain, NPD (vcn to vss)
+and PPD (vcp to vdd). pb_mirrors steers at each output cascode's drain: sources pass through an lvt
+pair (nfet w=2, pfet w=8, l=0.5) and dump to vss; sinks pass through an lvt nfet w=4 and a standard
+pfet w=4 (l=0.5) and dump to vdd. Each pass PMOS sits in its own n-well on its pin-side or dump-side
+node.
+
+The supply detector compares a res_high_po divider (13 units above the tap, 8.04 below, 0.36 unit
+shorted below the trip for hysteresis, about 1 uA, cut in power-down) against vref with an lvt PMOS
+pair, then a second stage to rail levels. The timer is a 1.9 pF PMOS capacitor on itim, read by a
+long-L inverter near vdd/2.
+
+The timer was first sized at 1.9 pF (10.7 us at ss_cold with a steady vref); with pb_ztc's vref the
+detector restarts it (see Open), and release_low then took 20.5 us at ss_cold against 20. At 1.6 pF
+release_low takes 12.8 us there and the timer's margin over the outputs' own settling is 2.0 us at
+ff_hot.
+
+### Figures
+
+Schematic, `signoff sim signoff/pucker_bias.toml BENCH --corner tt,ss_cold,ff_hot -j 2 --schematic`
+with the timer capacitor at 1.6 pF (the commit that adds these notes; pb_ztc from its branch, merged).
+The rows below psrr come from commit cb830c8, whose only difference is the timer capacitor (1.9 pF).
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| wake.rdy_us | 12.6 | 15.2 | 10.1 | <= 20 |
+| wake.settle_us | 11.9 | 14.2 | 9.3 | <= 20 |
+| wake.overshoot_pct | 87.8 | 22.6 | 26.3 | <= 2, missed |
+| wake.early_pct | 0.66 | 0.39 | 0.34 | <= 2 |
+| wake.rdy_err_pct | 0.67 | 0.39 | 0.37 | <= 2 |
+| wake.core_en_err_pct | 0.15 | 0.19 | 0.29 | <= 2 |
+| wake.timer_us | 10.2 | 12.4 | 8.05 | <= 12, missed at ss_cold |
+| wake.settle_alive_us | 5.6 | 5.3 | 5.0 | |
+| wake.timer_margin_us | 3.6 | 6.2 | 2.0 | >= 0 |
+| ramp_fast.settle_us | 11.4 | 18.4 | 9.6 | <= 20 |
+| ramp_fast.overshoot_pct | 14.1 | 30.8 | 10.5 | <= 2, missed |
+| ramp_slow.settle_us | 0 | 0 | 0 | <= 20 |
+| ramp_slow.overshoot_pct | 0.02 | 0.05 | 0.004 | <= 2 |
+| release_high.settle_us | 11.1 | 13.5 | 9.1 | <= 20 |
+| release_low.settle_us | 11.8 | 12.8 | 9.9 | <= 20 |
+| pd_idle.idd_pd_na | 0.53 | 0.14 | 175 | 100, 100, 2000 |
+| pd_idle.iout_pd_na | 0.006 | 0.005 | 0.30 | <= 10 |
+| leak.leak_pct (corrective) | 2.3e-5 | 2.3e-5 | 2.8e-4 | <= 1 |
+| leak.pullup_pct (pg pull-up) | 1.4e-5 | 2.3e-5 | 1.7e-4 | with the corrective <= 0.1 |
+| psrr.rej_dc_db, codes 8, 0, 15 | 56.3, 55.3, 54.8 | 50.0, 48.6, 49.7 | 60.9, 58.4, 57.6 | >= 40 |
+| psrr.rej_1mhz_db, codes 8, 0, 15 | 31.9, 30.9, 33.9 | 29.2, 27.5, 30.4 | 34.5, 34.1, 36.8 | >= 26 |
+| supply.iq_ua | 38.5 | 29.7 | 53.0 | <= 100 at tt |
+| pb_wake running (scratch deck, port current) | 1.94 | 1.50 | 2.59 | 2 |
+
+Before the modes (commit 50d1bf6, same command) the rejection at 1 MHz was 31.0, 31.4, 34.3 dB (tt,
+codes 8, 0, 15) and 28.3, 27.8, 30.7 dB at ss_cold; DC at ss_cold 50.7, 49.1, 50.5 dB. The steering
+costs 0.3 dB at 1 MHz at ss_cold code 0 and 0.5 to 0.9 dB at DC at ss_cold; it gains 0.9 dB at 1 MHz
+at code 8.
+
+The detector's trips, from a supply ramped up to 1.95 V in 1 ms and down to 1.3 V in 1 ms (scratch
+deck): rising 1.607, 1.638, 1.616 V and falling 1.565, 1.594, 1.575 V at tt, ss_cold and ff_hot,
+hysteresis 41 to 44 mV.
+
+### Failures and fixes
+
+**14.8 uA in power-down** (pd_idle, tt): the comparator's output was pulled to vdd in power-down
+and drove current backwards through the input pair into the load diode. Fix: the output pulled to vss
+and the second stage's output to vdd; 0.53 nA.
+
+**alive high for 2 us at every wake-up** (wake, tt): h was pulled to vdd in power-down, which reads
+as alive, and only the restarting ithr could pull it down. Fix: h and cg held at vss and the cg
+inverter's pull-up cut in power-down, so the guard rescues at once.
+
+**Timer 4.9 us at tt against a 6.4 us floor** (wake, tt): the reading inverter tripped at 0.69 V.
+Fix: its nfet at l=4 and the capacitor from 1.0 to 1.9 pF.
+
+**Standard-threshold pass gates dropped 0.32 V at 10 uA** (psrr, tt: DC rejection 33.8 dB): at a
+0.9 V pin neither device is on at 1.8 V. Fix: lvt pass devices; 12 to 31 mV (single-gate deck).
+
+**An lvt pass PMOS dumped at vdd leaks 0.35 uA at ff_hot** (single-gate deck): the sinks' pass PMOS
+is standard (26 pA).
+
+**Pass PMOS wells at vdd cost 2.4 dB at 1 MHz** (psrr, ss_cold code 0: 25.4 dB): the well couples
+the supply into the pin. Fix: each pass PMOS in a well on its pin-side (sources) or dump-side (sinks)
+node.
+
+**en's gate charge carried the supply into the pins** (psrr, ss_cold code 0: 25.4 dB at 1 MHz): the
+pass nfets' gates sit at vdd. Fix: en's driver from vddf, vdd through a long pmos in triode (about
+1 Mohm) into 0.84 pF; 27.5 dB.
+
+**res_xhigh_po fell into false solutions** (ramp_fast and ramp_slow, ss_cold): a filter node at
+-460 V, and on a 1 ms ramp the detector's tap at -6e7 V, so the detector never released. Fix: no
+res_xhigh_po in pb_wake (the filter and the rdy delay are long pmos devices in triode, the divider is
+res_high_po).
+
+**The operating point at ss_cold ends with en low** (psrr, ss_cold: no figure): gmin and source
+stepping fail there (design review V1) and ngspice's transient fallback runs 10 us, less than the
+timer. The decks that take an operating point now set `optran 1 1 1 100n 40u 0`. The decks written
+by pucker_bias/*.py need the same while V1 stands.
+
+### Open at the first cut (both closed below)
+
+**Overshoot at the release** (wake_overshoot, ramp_fast_overshoot). Each pin is held through 1 kohm
+and 2 pF, so 0.4 fC moved onto it at the hand-over reads as 2% of 10 uA. The cascodes' drains swing
+from the dump rail to the pin and the pass gates' channel charge lands on the pins within a few
+nanoseconds (tt, 1 ns steps: isnk0 dips to 0.3 uA, then reaches 16 uA at 3.5 ns, within 10% by 8 ns).
+Attempts: standard pass gates w=2 (tt 7.1%, with a stand-in for pb_ztc; the gates cost the rejection
+rows); lvt gates with en from vddf (24.7, 70.9, 23.3%); sinks without their pass PMOS (19.9, 99.7,
+21.6%). Next: slow, make-before-break edges on en and enb (about 0.5 us each), with rdy after them.
+
+**Timer at ss_cold, 12.4 us from alive** (wake_timer): vref peaks at 1.52 V (ss_cold) and 1.80 V
+(ff_hot) while the core's current overshoots after the rescue, the detector reads the supply as low and
+resets the timer, which then restarts about 2.5 us after alive. Without pb_ztc's vref (a stand-in
+that holds 0.6 V) the timer at 1.9 pF gave 10.7 us at ss_cold. Not attempted in pb_wake yet: a vref that
+stays within its band while the core is alive (pb_ztc), or a detector that ignores a reference above
+its band.
+
+pd_idle's 175 nA at ff_hot is inside its 2 uA row. pb_wake draws 2.59 uA running at ff_hot (1.94 uA
+at tt), the divider about 1 uA of it.
+
+### Wake-up: the release, the timer and pb_wake's current
+
+#### The release from dump to pin
+
+Each output path is steered at its cascode's drain. A pass gate (an nmos on en, a pmos on enb) joins the
+drain to the pin, and a dump holds it while the outputs are not released. The release is now ordered
+make before break, and each dump holds its node near the pin's level rather than at a rail.
+
+| signal or device | block | what it does at the release |
+|---|---|---|
+| en | pb_wake | rises at once (or(en2, gd)), from vddf as before |
+| enb | pb_wake | falls some 0.2 us later (nand(en2, gd)) and slowly, about 0.3 to 0.5 us, through ten l=8 nfets in series and 0.3 pF; held hard low by XNk once rdy is high |
+| gd | pb_wake | en2 delayed on both edges by a long-l inverter into 0.3 pF |
+| sink dumps XDK0, XDK1; itc dump XDP | pb_mirrors, pb_ztc | lvt nmos followers from vdd on enb; the drain node sits about 1 V, above the pin, and follows enb down during its fall |
+| source dumps XDS0, XDS1 | pb_mirrors | lvt pmos to vss, their gate on ed; the drain node sits about a threshold up, below the pin |
+| ed | pb_mirrors | en through a long pmos into 0.14 pF, held empty while enb is high, so the source dumps let go only once enb is low |
+| rdy | pb_wake | its delay node is held empty while enb is high, so rdy follows the end of the hand-over |
+
+Which pass device carries the current decides the order. A sink's current reaches its cascode through the
+pass nmos (its source on the cascode's drain), so a sink dump may let go only once en is high. A source's
+current reaches the pin through the pass pmos only: the pass nmos then has its source on the pin and, with
+the body effect at ss_cold, passes almost nothing with 1.6 V on its gate. A source dump may therefore let
+go only once enb is low, which is why the source dumps hang on ed rather than on enb. On the way back enb
+rises first, which engages every dump at once (ed is emptied by enb), and en falls some 0.3 us later.
+
+While both are open the pin sees its dump for some 0.2 us: a dip of about 10 uA (sinks, itc) and 5 uA
+(sources) at tt, below the final value as intended. rdy rises 1.8 to 2.1 us after en.
+
+#### Figures
+
+Schematic, `signoff sim signoff/pucker_bias.toml BENCH --corner tt,ss_cold,ff_hot -j 2 --schematic` on
+the commit that adds the make-before-break release.
+
+| figure | tt | ss_cold | ff_hot | before (tt, ss_cold, ff_hot) | limit |
+|---|---|---|---|---|---|
+| wake.overshoot_pct | 0.31 | 0.38 | 0.54 | 82.8, 89.4, 25.9 | <= 2 |
+| wake.early_pct | 0.16 | 0.04 | 0.59 | 0.54, 0.35, 0.24 | <= 2 |
+| wake.rdy_err_pct | 0.28 | 0.05 | 1.05 | 0.54, 0.55, 0.33 | <= 2 |
+| wake.core_en_err_pct | 0.08 | 0.02 | 0.24 | 0.15, 0.54, 0.28 | <= 2 |
+| wake.rdy_us | 13.5 | 16.0 | 11.2 | 12.8, 15.4, 10.2 | <= 20 |
+| wake.settle_us | 12.7 | 14.9 | 10.6 | 11.9, 14.2, 9.4 | <= 20 |
+| wake.timer_us | 10.29 | 12.55 | 8.14 | 10.32, 12.67, 8.16 | <= 12, missed at ss_cold |
+| wake.timer_margin_us | 3.71 | 6.23 | 2.13 | 3.72, 6.11, 2.11 | >= 0 |
+| wake.wake_run_ua (pb_wake running) | 0.99 | 0.78 | 1.31 | 1.05, 0.79, 1.37 | <= 2 |
+| ramp_fast.overshoot_pct | 2.93 | 2.92 | 1.90 | 21.7, 214, 9.7 | <= 2, missed at tt and ss_cold |
+| ramp_fast.overshoot_pct, deck with a 20 ns step | 0.30 | 0.35 | | | |
+| ramp_fast.settle_us | 12.8 | 15.7 | 10.6 | 12.0, 14.2, 9.8 | <= 20 |
+| release_high.settle_us | 13.1 | 14.4 | 10.1 | 11.5, 14.9, 9.3 | <= 20 |
+| release_low.settle_us | 12.0 | 13.7 | 10.9 | 11.2, 14.2, 10.0 | <= 20 |
+| ramp_slow.overshoot_pct | 0.004 | 0.007 | 0.003 | 0.01, 0.36, 0.004 | <= 2 |
+| ramp_slow.rdy_err_pct | 0.35 | 210 | 0.83 | 1.77, 100.5, 1.02 | no row; see Open |
+| pd_cycle.rdy_pattern_us | 9.99 | 15.73 | 8.82 | 9.30, 14.86, 7.94 | |
+| pd_idle.idd_pd_na | 0.58 | 0.18 | 183 | 0.53, 0.14, 183 | 100, 100, 2000 |
+| pd_idle.iout_pd_na | 0.015 | 0.010 | 0.22 | 0.006, 0.006, 0.30 | <= 10 |
+| psrr.rej_dc_db, code 8 | 56.3 | 50.0 | 60.9 | ss_cold 49.99 | >= 40 |
+| psrr.rej_1mhz_db, code 8 | 32.0 | 29.37 | 34.6 | ss_cold 29.22 | >= 26 |
+| psrr, code 0: DC, 1 MHz | 55.3, 30.8 | 48.59, 27.41 | 58.4, 34.0 | ss_cold 48.59, 27.49 | >= 40, >= 26 |
+| psrr, code 15: DC, 1 MHz | 54.8, 33.8 | 49.86, 30.36 | 57.6, 36.7 | ss_cold 49.85, 30.42 | >= 40, >= 26 |
+| psrr.rej_itc_1mhz_db | | 29.14 | | ss_cold 29.24 | >= 26 |
+| psrr.rej_10mhz_db, code 8 (stretch) | 14.4 | 11.86 | 17.2 | ss_cold 12.03 | >= 12, printed |
+
+"Before" is the commit with pb_wake's current cure alone, same command (psrr at ss_cold only). The
+ramp_fast deck steps at most 100 ns, and through a hand-over that lasts a few hundred nanoseconds its
+figure moved between 1.2 and 2.9% for changes that do not touch the release; the same deck with a 20 ns
+step (the wake deck's, scratch copy) gives 0.30 and 0.35%. The 1 MHz figures at ss_cold move by -0.08 dB
+(code 0, set by the sources), +0.15 dB (code 8) and -0.06 dB (code 15); itc by -0.10 dB; the 10 MHz
+stretch figure at code 8 falls 0.17 dB, below 12 dB.
+
+Brown-out (benches/brownout.sp with `let trdy = 0` added beside `let tev = 62u`, scratch copy, since
+ready.ctl reads trdy and the deck does not set it): at tt rdy falls and the timer restarts in both dips,
+the outputs are back within 2% 8.9 and 8.1 us after the dips end, rdy follows at 9.8 and 9.0 us, and the
+overshoot is 1.42% (13.4% before); ff_hot alike (1.23%). At ss_cold the deck gives no figure, before and
+after: alive does not rise in the run, so its t_alive measure fails.
+
+The overshoot figures before this change moved by a factor of three between runs of nearly equal
+circuits (wake at ss_cold: 22.6% in the power-down notes, 89.4% here), since the spike lasted a few
+nanoseconds and the figure is read at the transient's own time points.
+
+#### pb_wake's running current
+
+The wake bench prints wake_run_ua, the sum of the drain currents of every pmos in pb_wake that draws from
+vdd, averaged over the last 5 us of the run (35 to 40 us, after rdy). At ff_hot the block drew 2.77 uA
+by this measure: the divider 1.06 uA, the comparator tail 0.73 uA, the second stage's pull-up 0.80 uA.
+The divider's units are now twice as long (w=0.35 l=185.2, about 172 kohm each, the hysteresis and the
+last unit scaled alike), and the tail and the pull-up are each two w=0.42 l=20 pmos in series.
+
+The detector's figures after the change (bench detector, schematic): trip 1.569, 1.588, 1.586 V; release
+1.618, 1.637, 1.635 V; hysteresis 48.7, 48.9, 48.9 mV at tt, ss_cold and ff_hot.
+
+#### Failures and fixes
+
+**Slow complementary edges alone left the sinks and itc spiking** (wake, tt, attempt 4: 14.3%; sources
+0.4%). en and enb were slowed to some 0.3 us each with long-l drivers, with the dumps still at the rails.
+The sink's dump pmos (gate en) fades once en passes about 0.5 V, while its pass nmos conducts only from
+about the pin's level plus a threshold, and the standard pass pmos has only 0.8 V of Vsg at the pin's
+level. The cascode drain sagged to 0.2 V and the pin refilled it. The bench's core_en_err_pct and
+timer_margin_us also broke (11% and -0.94 us), since the hand-over then began before en's mid-point.
+Fix: the ordered release above.
+
+**The kit's nfet at w=0.42 l=20 stopped the operating point at ss_cold** (wake, ss_cold: transient op
+failed, timestep too small). Fix: the slow stacks use l=8 nfets, ten in series for enb's fall.
+
+**A fast enb fall put a spike on every output at the break** (wake, tt: 22.9%, at the moment enb fell).
+The pass pmos and the follower dumps couple enb's edge into the pins. Fix: the slow stack and 0.3 pF on
+enb; 0.32% at tt.
+
+**The source paths spiked at ss_cold with their dumps on enb** (wake, ss_cold: 13.5%, sources only). A
+dump on enb lets go while enb is still well above the pass pmos's turn-on (about 0.4 V at ss_cold), and
+the pass nmos cannot source current into the pin; the cascode's drain rose to 1.65 V. Fix: the source dumps
+on ed; 0.37%.
+
+**A weakly held enb let the supply reach the pass gates** (psrr, ss_cold code 8: 25.98 dB at 1 MHz, limit
+26). With only the slow stack holding enb low, the supply coupled into it. Fix: the keeper XNk on rdy;
+29.4 dB.
+
+**A 100 ns pd pulse no longer restarted the timer** (pd_cycle, ss_cold: rdy 2.0 us after the pulse
+against 14.9 before). With en falling late, the timer's tie to vdd (nand of en and go) was still armed
+when go returned, and it refilled the timer. Fix: the tie on en2, the timer's own end; 15.7 us.
+
+**rdy rose while the sources were still 17% low at ff_hot** (wake, ff_hot: early_pct 27%). With ed on
+0.84 pF the source dumps let go over 1.5 us. Fix: ed on 0.14 pF.
+
+#### Open
+
+**Timer at ss_cold, 12.52 us against 12** (wake_timer). Traced on the wake bench at ss_cold (scratch
+copy writing its waveforms): vref reaches 1.6 V about 0.8 us after alive and then falls slowly, 0.76 V at
+1.5 us and 0.65 V at 2.5 us, following the core's own settling (pg still 40 mV below its final 0.853 V at
+2 us). vref's ptat share (0.37, a string of pg units) carries the core's excess current. At ss_cold the
+detector's release (1.637 V) leaves vref only 4% of room below the 1.7 V supply, and once the detector has
+tripped its tap sits at 0.630 V, so the timer is held in reset until vref is back within 5% of 0.60 V,
+3.7 us after alive. No cure was tried in this round. A pb_wake cure cannot tell a high vref from a low
+supply, since the detector sees only their ratio; a filter on its falling output keeps rdy high through
+the start of a brown-out. The cure belongs in pb_ztc: a vref whose ptat term does not follow the core's
+instantaneous current (for example a ratio of two devices' gate voltages at a fixed current ratio).
+
+**rdy high at 1.04 V on a 1 ms ramp at ss_cold** (ramp_slow, ss_cold: rdy_err_pct 210%; 100.5% with
+pb_wake as it was before this round, and 100.1% with pb_wake before its current cure, so the fault is
+older than both). Traced on a scratch copy of the deck that writes its waveforms: from about 0.95 V the
+guard reads the core as alive while pg sits at 0.11 to 0.26 V, pb_ztc's vref stays at 0 V, so the
+detector, which compares a fraction of vdd against vref, reads the supply as good; the timer runs and rdy
+rises at 0.61 ms, vdd about 1.04 V, with every output at zero. The detector needs to read an absent
+reference as a low supply. Not attempted in this round.
+
+### Mode benches and the supply detector's reference
+
+pd_cycle, brownout and detector share the fixture and settle.ctl with the ramp benches; window.ctl
+measures the settling and rdy after one event inside one run, between the event and the next, and
+gives no figure when an output is still outside 2% at the window's end. The timer figures (timer.ctl)
+are read by wake alone: in brownout the guard does not always see the core die (at ss_cold alive stays
+high through the 0.9 V dip), so alive's last rise is not the timer's start there.
+
+**rdy rose at 1.19 V on the 1 ms ramp at ss_cold** (ramp_slow, ss_cold: rdy_vdd_v 1.08 V, then
+rdy_err_pct 100%). Below about 1.5 V at ss_cold pb_casbias has not formed vcp, so every copy cascoded on
+vcp is off: the outputs, and the numerator of vref in pb_ztc (vref 2 mV). The guard already sees the
+core alive, ithr being small at that supply, and the detector, comparing the divider's tap against a
+vref of 0, read the supply as good. Cause: a comparator reads a missing reference as the lowest input.
+Fix: the detector's tail is a copy of vref's CTAT current, cascoded on vcp like vref's copies (port
+idet from pb_ztc), and vref itself gates the output stage's pull-down through an lvt NMOS, so a missing
+or partial vref reads as a low supply. rdy now rises at 1.634 to 1.655 V on the ramp; the trips are
+unchanged (1.574 to 1.593 V falling, 1.619 to 1.638 V rising). pb_wake no longer draws the 0.3 uA tail
+from vdd.
+
+**The operating-point bench lost its pd-high figure at ss_cold**: ngspice's error on the pd-low .op
+voids the whole run. The two levels are two benches now (op and op_pd, one control file, op.ctl).
+
+**The timer at ss_cold, 12.55 us from alive after the ordered release** (wake, ss_cold): the detector
+holds the timer in reset for about 3.7 us after alive while vref settles down from the core's rescue
+overshoot (its PTAT share follows pg). Fix: the timer capacitor 10% smaller (pfet w=12.6 l=13.6, about
+1.45 pF); wake gives 7.8 / 11.5 us at ff_hot / ss_cold with the margin over the outputs' own settling
+still 1.47 us at ff_hot. The cure in pb_ztc (a vref that does not follow the core's instantaneous
+current) was not attempted.
+
+**The timer does not fit the res_xhigh_po corners** (wake at ss_cold_rx and ff_hot_rx, crossings record):
+12.75 us at ss_cold_rx against 12, and 0.35 us of margin at ff_hot_rx. ithr follows res_xhigh_po's sheet
+resistance (2714 against 1360 ohm/sq, a 2:1 spread), and the timer charged by ithr spans 6.7 to
+12.7 us there, wider than the 6.3 to 12 us window. Listed in signoff/pending.
+
 ## Loop-break driver
 
 **Under the sign-off command's ngspice settings the .dc sweep did not follow one branch.** The command
@@ -634,6 +1130,360 @@ reports.
 while the supply still sat at 0 V. Fix: a trim pin set high follows the supply's own ramp in both
 decks, as the register's output does. The same run then gives one stable crossing at codes 0, 8 and 15.
 
+
+## Loop-break driver and operating point
+
+### Undecided span at the resting point (design review V2)
+
+**The driver printed no figure when the start-up rested in a dead state.** With the kick on icopy at
+ss_cold, |I| stays below the 10 pA floor from 1.427 V to vdd (1.700 V), the start-up rests at 1.698 V
+inside that span, and the driver refused the run, so the fault check saw no catch. Cause: every undecided span was
+refused, including one that holds the start-up's resting point, which the transient itself shows to be
+stable. Fix: such a span counts as one stable crossing, placed at the resting pg, with its ends printed
+as information; a span that holds no resting point is still refused, and so is a resting point on no
+crossing (doc/loopbreak.md). Cases: tests/cases/loopbreak/sweep_dead.dat (a guard-less core curve),
+toy_leaves_rest_dead.spice (end to end).
+
+Runs after the fix, on scratch copies of the circuit of commit 08458cb (old pins), code 0 / 8 / 15:
+
+| circuit | command | corner | crossings | stable | crossing 1 (V) | crossing 2 (V) |
+|---|---|---|---|---|---|---|
+| kick_on_icopy.patch applied | `signoff sim signoff/pucker_bias.toml loopbreak --corner tt,ss_cold -j 2` (blocks 1 to 3 extracted) | ss_cold | 2 / 2 / 2 | 2 / 2 / 2 | 0.8707 / 0.8527 / 0.8321 | 1.6980 / 1.6978 / 1.6978 |
+| kick_on_icopy.patch applied | the same run | tt | no figure | | | |
+| corrective XMk removed from pb_guard | `signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner tt,ss_cold -j 2` (schematic) | ss_cold | 2 / 2 / 2 | 2 / 2 / 2 | 0.8708 / 0.8528 / 0.8321 | 1.6985 / 1.6982 / 1.6982 |
+| corrective XMk removed from pb_guard | the same run | tt | no figure | | | |
+
+The second crossing is the undecided span from 1.427 V to 1.700 V on both circuits, at every code, and
+the outputs there are 0 uA: the dead state. The unstable point B lies inside the span. At ss_cold the
+fault row one_crossing now sees 2.
+
+**At tt neither circuit has a second operating point in DC, and the driver still refuses.** The sweep
+finds I above the floor and positive all the way from crossing A to vdd: with the kick on icopy,
+code 8, 14.0 pA at 1.800 V, 14.6 pA at 1.797 V, 27 pA at 1.760 V (extracted); without the corrective,
+14 pA at 1.800 V, 143 pA at 1.700 V (schematic). So the sweep shows one crossing, and the 200 us
+start-up, which has not left the top rail, "rests" at 1.797 V (kick on icopy) and 1.797 V (no
+corrective) on no crossing. The start-up's pg does fall there, by 0.41 mV from 50 to 200 us with the
+kick on icopy, about 2.7 V/s, which with the 14.6 pA of the sweep puts about 5.4 pF on pg: the core leaks
+out of its dead state in an estimated 0.1 to 1 s. The rest check (10 mV over 10 us) cannot see
+so slow a drift, and the start-up check, unchanged, refuses a rest that matches no crossing. No figure
+is printed at tt for either circuit. The driver was not changed further: a floor or rest tolerance
+moved to make the fault print 2 at tt would call a leaking core dead. The fault stays caught at ss_cold
+only if the fault check counts a missed row at one corner beside a run with no figure at another; that
+was not run.
+
+### Python decks on the new pins
+
+loopbreak.py, trim.py and model.py write `xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0
+isrc1 itc rdy pb_top` with pd held low (`Vcpd cpd 0 dc 0`). The loop-break decks hold the pins
+themselves as the fixture does: trim pins and pd from vdd-referred levels through 1 kohm, itc on its
+0.9 V line with 2 pF, rdy loaded by 100 fF. The trim and model decks take those from the fixture. The
+toy top cell in tests/cases/loopbreak/ has the new pins. pytest: 96 passed. None of these decks has run
+on the macro: pb_top still has the old pins on this branch. The model's own decks (the fitted
+pb_model.va) do not yet have pd, itc and rdy pins; with the new fixture, rdy would be a node with only
+a capacitor.
+
+### Operating point without the transient fallback (design review V1)
+
+Scratch decks in build/v1 (old pins, code 8, pd absent, outputs on the fixture's lines), `.op` with the
+transient op switched off (`optran 1 1 1 0 1u 0`: a zero step deselects it):
+
+| corner | blocks 1 to 3 | dynamic gmin | true gmin | source stepping | pg (V) | isrc0 (uA) |
+|---|---|---|---|---|---|---|
+| tt | extracted | fails | converges | | 1.08879 | 9.975 |
+| ss_cold | extracted | fails | fails | fails | no point | |
+| ff_hot | extracted | converges | | | 1.38738 | 14.427 |
+| tt | schematic | converges | | | 1.08883 | 9.972 |
+| ss_cold | schematic | converges | | | 0.85277 | 7.269 |
+| ff_hot | schematic | fails | converges | | 1.38739 | 14.426 |
+
+With the fallback on, ss_cold extracted reaches 0.85263 V and 7.279 uA through the transient op.
+
+What stops the homotopies, from scratch decks at ss_cold with blocks 1 to 3 extracted, one node held
+by a source at its value at the intended point:
+
+| held | dynamic gmin | true gmin | source stepping |
+|---|---|---|---|
+| nothing | fails | fails | fails |
+| guard cg, h, a, sgt, sgc or vb | fails | converges | |
+| icopy | fails | converges | |
+| ithr (the guard's threshold diode) | converges | | |
+| pb_thr's nd | fails | fails | fails |
+| pg | converges | | |
+| nothing, `.nodeset v(xdut.pg)={vdd-0.7}` | fails | fails | converges |
+
+The same nodeset gives source stepping at tt (1.08879 V, 9.975 uA) and at ss_cold (0.85271 V,
+7.273 uA). Two mechanisms stop the stepping: true gmin and source stepping lose the guard's decision
+loop (core, icopy, winner-take-all, rail-to-rail stage, corrective, pg), whose gain at the hand-over is
+that of a comparator; dynamic gmin loses the guard's threshold diode at ithr, which is fed 0.36 uA and
+gates ten PMOS units, while pb_thr's own node nd is not at fault. The schematic blocks converge where
+the extracted ones do not (and the reverse at ff_hot); the extracted guard differs in DC only in device
+orientation (source and drain swapped on most PMOS copies) and its dummy devices, so the margin of
+either homotopy is small everywhere.
+
+With the same nodeset on the bench deck of the table above (old pins), the `.op` converges without the
+transient op at every locked corner:
+
+| corner | extracted blocks 1 to 3 | schematic |
+|---|---|---|
+| tt | source stepping, pg 1.08879 V | true gmin, pg 1.08883 V |
+| ss_cold | source stepping, pg 0.85271 V | dynamic gmin, pg 0.85277 V |
+| ff_hot | dynamic gmin, pg 1.38738 V | true gmin, pg 1.38739 V |
+
+Attempt 1, the corrective's length (scratch netlists only, nothing committed): a weaker corrective
+lowers the gain of the guard's loop at the hand-over. XMk at l=16 (about half of the 18 uA on-current at
+ss_cold) gave a point at all six cases of the table (tt extracted only by source stepping, true gmin
+now failing there); l=12 failed at ss_cold extracted again while tt extracted converged by dynamic gmin,
+which l=8 and l=16 do not; l=4 failed at ss_cold. An outcome that is not monotonic in the size is the
+solver's margin, not a cure, so the length stays at 8.
+
+Not mended: V1 stays open. The node and loops that stop the homotopies are found (above); no circuit
+cure was found in the time, and attempts 2 and 3 were not made. benches/op.sp (new pins, pd low and
+high) and its rows op_converges_pd_low and op_converges_pd_high are in signoff/pucker_bias.toml; the
+bench has not run on the macro, since pb_top has the old pins here. Run on the old pins (the scratch
+copy build/v1/op_old.sp, the same control section) it prints op_pd_low = 1 at tt and ff_hot and no
+figure at ss_cold (extracted), and op_pd_low = 1 at all three corners on the schematic. ramp_fast, psrr
+and loopbreak_schematic were not rerun, since the circuit did not change.
+
+### First runs on the new pins
+
+On a scratch copy of the modes branch's first cut (pb_top with pd, itc and rdy, blocks 6 and 7,
+fixture on the new pins) with this branch's pucker_bias/ and benches/op.sp, schematic:
+
+| run | corner | result |
+|---|---|---|
+| `signoff sim signoff/pucker_bias.toml op --corner tt,ss_cold,ff_hot --schematic -j 2` | tt | op_pd_low 1 (pg 1.0888 V, isnk0 9.974 uA, isrc0 9.972 uA, itc 9.969 uA, rdy 1.800 V); op_pd_high 1 (pg 1.800 V, rdy 0 V, isrc0 -3.28 uA) |
+| the same run | ss_cold | no figure: the `.op` fails without the transient op, at pd low |
+| the same run | ff_hot | op_pd_low 1 (pg 1.3874 V, isrc0 14.426 uA, itc 11.441 uA); op_pd_high 1 (pg 1.950 V, isnk0 11.2 uA, isrc0 -298.7 uA, itc 30.2 uA) |
+| `signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner tt,ss_cold -j 2` | ss_cold | crossings 1 / 1 / 1, stable 1 / 1 / 1, pg 0.8707 / 0.8528 / 0.8321 V |
+| the same run | tt | no figure: code 8's sweep stops at 238 s (timestep too small at xdut.pdi); code 15's up sweep crosses at 1.0601 V and its down sweep at 0.7704 V |
+
+The `.op` currents in power-down at ff_hot (isrc0 -299 uA into the pin) and tt (-3.3 uA) are not
+those of a power-down; whether they are a false point of the `.op` or the circuit's is not known. At tt,
+code 15, I(V) on the way down is 17.3 uA at 1.06 V against -2 nA on the way up, equal again from 1.5 V:
+the macro with its modes has a memory that the quasi-static sweep crosses when pg passes the dead
+state. The code 15 sweep rerun with the modes' nets saved shows it: pdi stays at 0 V, alive falls to
+0 V as pg passes about 1.25 V on the way up and stays low all the way down to 0 V, and pg sinks 16.8 uA more at 0.9 V on the way down (10.1 uA against -6.7 uA), the order of the
+corrective's on-current (cg was not saved); en follows alive. The guard's decision, as buffered into alive, does not return when the core does. The
+loop-break row cannot pass at tt until it does.
+
+### Operating point on the macro with its modes: attempts 2 and 3
+
+#### Diagnosis on the macro with its modes
+
+Runs of benches/op.sp (code 8, `optran 1 1 1 0 1u 0`, pd low then pd high), the circuit of this branch
+unchanged:
+
+| run | corner | pd low | pd high |
+|---|---|---|---|
+| `signoff sim signoff/pucker_bias.toml op --corner tt,ss_cold,ff_hot -j 2` (blocks 1 to 3 extracted) | tt | 1, pg 1.0888 V, isrc0 9.975 uA, itc 9.869 uA | 1, pg 1.800 V |
+| the same run | ss_cold | no figure: no point | no figure (the pd-low failure voids the run) |
+| the same run | ff_hot | 1, pg 1.3874 V, isrc0 14.426 uA, itc 11.329 uA | 1, pg 1.950 V |
+| the same with `--schematic` | tt | 1, pg 1.0888 V, isrc0 9.972 uA | 1, pg 1.800 V |
+| the same with `--schematic` | ss_cold | no figure: no point | no figure |
+| the same with `--schematic` | ff_hot | 1, pg 1.3874 V, isrc0 14.426 uA | 1, pg 1.950 V |
+
+In power-down the outputs are -3.3 pA (tt) and -0.30 nA (ff_hot) at isrc0: the power-down point is a
+real one. At ss_cold the pd-high `.op` converges by dynamic gmin in the same run (its log), but ngspice's
+error on the pd-low `.op` voids the run, so op_converges_pd_high shows no value there either.
+
+Which homotopy converges, from a replay of the bench's deck in scratch (build/v1, the same cells and
+start-up file as signoff's; the figures equal those above):
+
+| blocks 1 to 3 | corner | pd low | pd high |
+|---|---|---|---|
+| extracted | tt | source stepping (dynamic and true gmin fail) | dynamic gmin |
+| extracted | ss_cold | none | dynamic gmin |
+| extracted | ff_hot | dynamic gmin | dynamic gmin |
+| schematic | tt | dynamic gmin | dynamic gmin |
+| schematic | ss_cold | none | dynamic gmin |
+| schematic | ff_hot | true gmin | dynamic gmin |
+
+Against the old pins, the schematic at ss_cold now fails too (dynamic gmin converged there before), and
+tt extracted converges only by source stepping.
+
+**The pg nodeset of attempt 1 no longer gives a point.** `.nodeset v(xdut.pg)={vdd-0.7}` fails at
+ss_cold, extracted and schematic. So do nodesets on pg, vcn and vcp; on pg, icopy and ithr; on those
+five; and on 16 nodes of blocks 1 to 7 at the values of the transient op (itim and en at vdd). A source
+holding one node at its value at the point still gives one, at ss_cold, pd low:
+
+| held | extracted | schematic |
+|---|---|---|
+| pg, icopy or ithr | dynamic gmin | dynamic gmin |
+| guard sgc | dynamic gmin | fails |
+| guard sgt | source stepping | fails |
+| guard a | fails | dynamic gmin |
+| core ng | fails | dynamic gmin |
+| vcn or vcp (pb_casbias) | true gmin | true gmin |
+| guard h, cg or vb; pb_thr nd; alive, itim | fails | fails |
+| en or vref | source stepping | fails |
+
+What does not stop it, each tried at ss_cold on both netlists and still failing: pb_ztc taken out; pb_wake
+replaced by held levels (pdi 0, pdib and en at vdd); the detector's hysteresis device XNh removed; the
+timer's tie XPtie removed. So the failure lies in blocks 1 to 5 with their power-down devices, the two
+self-biased loops (core with guard, pb_casbias) taking part. Source stepping stands for a supply ramp
+from 0 V: a DC sweep of vsup with the fallback off stops at 0.375 V (schematic) and 0.540 V (extracted),
+every device in weak inversion and the guard not yet deciding. At the schematic's last point the
+core's nodes move fastest and faster each step (ng 5.5 mV for 5 mV of supply), so the stop is the core's
+own loop taking off at 0.38 V: a turn that source stepping cannot follow while the dead state stands at
+that supply and the guard does not yet act there.
+
+**The fallback's point at ss_cold is not the macro's DC point.** With ngspice's transient op the pd-low
+point at ss_cold has itim at 0.24 V and en at 0 V (extracted and schematic): the pseudo-transient ends
+inside the wake-up timer, with the outputs steered to their dump. In DC itim is at vdd and en is high.
+At tt and ff_hot the same point has en high.
+
+#### Attempts at a circuit cure
+
+Attempt 1 (the corrective at l=16) is in the loop-break notes; on this macro it fails at ss_cold,
+extracted and schematic.
+
+**Attempt 2, a DC path on vcp (pb_casbias).** Holding vcp gives true gmin, and while the block's own
+loop is dead vcp is held at vdd only by the start-up device's decision. Scratch, pd low (pd high converges by
+dynamic or true gmin in every run of this table that has it):
+
+| vcp to vss | tt E / S | ss_cold E / S | ff_hot E / S |
+|---|---|---|---|
+| ideal 0.8 Mohm | true gmin / dynamic | true gmin / true gmin | dynamic / true gmin |
+| ideal 1.0 Mohm | source / dynamic | true gmin / true gmin | dynamic / true gmin |
+| ideal 1.2 Mohm | source / dynamic | true gmin / true gmin | dynamic / true gmin |
+| ideal 2.0 Mohm | true gmin / dynamic | fails / true gmin | dynamic / dynamic |
+| kit: 12 res_high_po w=0.35 l=92.6 (1.03 Mohm), NMOS w=1 l=0.5 on pdib to vss | source / dynamic | fails / true gmin | dynamic / dynamic |
+| the same at l=74.1 (-20%) | source / dynamic | fails / true gmin | dynamic / true gmin |
+| the same at l=111.1 (+20%) | source / dynamic | fails / true gmin | dynamic / dynamic |
+| kit, switch gate on vdd | | fails / true gmin | |
+| kit, 6 units (0.52 Mohm) | source / dynamic | fails / true gmin | dynamic / dynamic |
+
+E is blocks 1 to 3 extracted, S schematic. Cause: the ideal resistor's pass was the solver's margin; the
+kit resistor, at any length tried, leaves extracted ss_cold without a point. Not kept: pb_casbias
+unchanged. It would also have cost 0.65 to 1 uA of supply current and moved vcp.
+
+**Attempt 3, a bounded gain in the guard's loop (pb_guard).** XMk's source on a res_high_po w=0.35 l=50
+(about 47 kohm) to vss, so the corrective's transconductance is at most about 1/R: tt extracted true
+gmin, tt schematic dynamic gmin, ff_hot both converge; ss_cold fails, extracted and schematic. A floor
+of 20 nA on the guard's copy diode (an ideal sink on icopy, scratch only) fails at ss_cold too, so no
+device was drawn for it. Not kept: pb_guard unchanged.
+
+Also tried in scratch, none a cure: an ideal 1, 10 or 100 nA sink on pg (ss_cold fails); an ideal 1 uA
+sink on vcp (ss_cold converges by true gmin, E and S; not a current a design would spend); the start-up
+device XPST at w=4 (fails); pb_thr's res_xhigh_po string replaced by an ideal 3.9 Mohm (ss_cold fails on
+both, and tt and ff_hot extracted fail too).
+
+#### State
+
+V1 stays open. No cure holds at ss_cold; the circuit of blocks 1 to 7 is unchanged, so ramp_fast, psrr,
+leak, fvf_step, wake and loopbreak_schematic were not rerun. No nodeset tried gives the ss_cold point
+without the transient fallback; a source holding pg (or icopy, or ithr) at its value does, by dynamic
+gmin, at ss_cold on both netlists.
+
+## Loop-break and the model on the macro with its modes
+
+### Timestep too small in the loop-break sweep at tt
+
+**The sweep stopped at codes 0 and 15 and printed no figure.** `signoff sim signoff/pucker_bias.toml
+loopbreak_schematic --corner tt` (schematic, pb_wake and pb_ztc of the modes' first cut): code 0 stopped at
+177.26 s (pg 1.763 V on the way up, "trouble with node xdut.vref"), code 15 at 270.57 s (pg 0.904 V on
+the way down, "trouble with node xdut.pdi"). Code 8 ran. The nodes named are not the cause: with every
+node saved (scratch copies of the sweep decks), the divider of pb_wake's supply detector left the
+supply first, at 123.6 s (pg 1.226 V) at code 0 and 184.9 s (pg 1.761 V) at code 15, and reached 1e11
+to 6e12 V on db1 to db7 and tap, while dt fell to -384 V. Cause: the divider's res_xhigh_po bodies took
+a false solution of the kit's model, as the tools notes warn; the run then lost its step where the
+false solution moved. Fix: the divider and the rdy delay resistor on res_high_po and a long PMOS, made
+in pb_wake for a false solution first seen there on a 1 ms ramp at ss_cold (its own notes). No
+other node of pb_wake or pb_ztc floated or latched in these runs.
+
+### Ringing on the down sweep at ss_cold
+
+**The down sweep found 55 crossings at code 0, ss_cold, against one on the way up.** Scratch run of the
+driver on the present schematic leaves, pb_wake with the res_high_po divider: below pg 0.85 V on
+the way down, I(V) alternated from step to step by about 5.5 uA (-1.1 / +4.3 uA at 0.814 V), and en,
+rst, ok, alive, cg and itim alternated with it by millivolts, while their means and I's mean equalled
+the up sweep's. Cause: the trapezoidal rule. As the guard lets go near 0.85 V, the logic edges in
+pb_guard and pb_wake put capacitor currents into the step; at 0.1 s steps trapezoidal integration
+keeps a stiff node's capacitor current alternating, undamped, and i(vbrk) carries it. It is the deck's
+fault, not the circuit's: the means agree. Fix: the sweep deck integrates by gear (`.options
+method=gear`); the start-up deck keeps the trapezoidal rule. The same sweep then gives one crossing at
+0.8707 V on both sweeps, and up and down differ by at most 0.56 nA anywhere. No check of the driver
+changed.
+
+An earlier state of these circuits showed alive falling near pg 1.25 V at tt, code 15, and not
+returning on the way down. In the code 15 run of the first paragraph (modes' nets saved) it returns:
+alive falls at pg 1.23 to 1.30 V on the way up and is high again below 1.205 V on the way down, and
+the later runs agree up and down; no hysteresis of the guard was found.
+
+### Loop-break figures
+
+One stable crossing at every code and corner; crossing voltage at pg (V) and isrc0 there (uA),
+codes 0 / 8 / 15.
+
+| run | leaves | corner | crossings | pg (V) | isrc0 (uA) |
+|---|---|---|---|---|---|
+| scratch driver run, the present leaves, trapezoidal | schematic | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0601 | 8.158 / 9.972 / 12.368 |
+| the same | schematic | ff_hot | 1 / 1 / 1 | 1.4226 / 1.3874 / 1.3465 | 11.774 / 14.426 / 17.944 |
+| the same, gear | schematic | ss_cold | 1 / 1 / 1 | 0.8707 / 0.8528 / 0.8321 | 5.945 / 7.269 / 9.012 |
+| `signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner tt,ss_cold,ff_hot -j 2`, merged leaves, gear | schematic | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0601 | 8.158 / 9.972 / 12.368 |
+| the same | schematic | ss_cold | 1 / 1 / 1 | 0.87074 / 0.85276 / 0.83212 | 5.945 / 7.269 / 9.012 |
+| the same | schematic | ff_hot | 1 / 1 / 1 | 1.4226 / 1.3874 / 1.3465 | 11.774 / 14.426 / 17.944 |
+| `signoff sim signoff/pucker_bias.toml loopbreak --corner tt,ss_cold,ff_hot -j 2` | blocks 1 to 3 extracted | tt | 1 / 1 / 1 | 1.1137 / 1.0888 / 1.0600 | 8.160 / 9.975 / 12.373 |
+| the same | blocks 1 to 3 extracted | ss_cold | 1 / 1 / 1 | 0.87069 / 0.85270 / 0.83205 | 5.949 / 7.273 / 9.018 |
+| the same | blocks 1 to 3 extracted | ff_hot | 1 / 1 / 1 | 1.4226 / 1.3874 / 1.3465 | 11.774 / 14.426 / 17.945 |
+
+Rows one_crossing and crossing_stable (and their _schematic rows) met at the three corners; the
+extracted run is "met on the schematic", pb_casbias, pb_mirrors, pb_ztc and pb_wake being schematic.
+
+### The fitted model's decks on the new pins
+
+**The model bench printed no figure at tt.** `signoff sim signoff/pucker_bias.toml model --corner tt`
+(schematic of pb_casbias, pb_mirrors, pb_ztc, pb_wake; blocks 1 to 3 extracted): the transistor runs
+passed, the fitted model's deck stopped on "singular matrix: check node rdy". Cause: pb_model.va had
+the old pins, so in the fixture rdy hung on Cl_rdy alone and nothing drove pd's load or itc. Fix: the
+model takes pb_top's pins (pd, itc, rdy); rdy is driven through 10 kohm, itc follows its own law (below).
+
+**itc was not settled in a temperature run at ss_cold.** Scratch run of the bench (schematic leaves,
+ss process, 1.7 V, 125 C run): "itc in window 1 is not settled (7.1878 then 7.1951 uA)". Cause: the step
+from code 8 to code 0 restarts the wake-up timer, so every output is dumped from 30.1 to 38.6 us and
+comes back with 4 us left in a 15 us window. The same happens at tt (dumped 8 to 9 us after the steps
+to code 0 and to 1.70 V), inside the window there. Fix: every window lasts 30 us. Not mended and
+not judged: whether a trim step should drop rdy for a full timer; the trip is probably the
+supply detector seeing vref move with the code before the core follows (not traced).
+
+**The ac run's operating point had every output off at ss_cold.** `signoff sim
+signoff/pucker_bias.toml model --corner tt,ss_cold,ff_hot -j 2` (blocks 1 to 3 extracted): at ss_cold
+"tr ac: outputs not positive"; the .op fell through gmin and source stepping to the transient op and
+returned the outputs at 0.76 nA. Cause: ngspice's transient op runs 10 us by default, and the wake-up
+takes longer at ss_cold, so the op ends with en low and the outputs in their dumps (before the modes
+the op ended at the core's point). It is the operating point of design review V1, now also reached
+only by the fallback. Fix: the ac deck sets `optran 1 1 1 100n 200u 0`, a transient op long enough
+for a whole wake-up and the settling after it; its outputs are still held to the main run's settled
+code-8 window within 0.1%. A first try at 50 us failed that hold at ss_cold (7.2560 against 7.2755 uA,
+0.27% low, the start-up not settled); the same deck at 200 us gave 7.27548 uA (scratch rerun).
+
+### The model with modes
+
+pb_model.va gains pd, itc and rdy (doc/model.md). itc: itnom (1 + kc1 dT + kc2 dT^2) / rho^pitc with
+its own supply slope, the sinks' knee and ripple, fitted from the transistors as the core's law is;
+model_agreement's held-out windows now include itc. pd and rdy: one state x through ddt, tw dx/dt =
+(1 - pd) - x, emptied 100 times faster in power-down; the outputs are released at x = sen and rdy at
+x = srdy = 0.5. tw and sen come from a transistor wake run (pd falling at 30 us after a power-down held
+from the supply ramp), so the model's rdy_us equals the transistors' rdy_tr_us by construction.
+
+| run | leaves | corner | agree_pct (worst window) | itc worst held-out (%) | fit_pct | rdy_us / rdy_tr_us | drift_ppm_per_c |
+|---|---|---|---|---|---|---|---|
+| `signoff sim signoff/pucker_bias.toml model --corner ss_cold,tt -j 2` | blocks 1 to 3 extracted | tt | 0.5149 (itc, 125 C, code 15) | 0.5149 | 0.2408 | 12.876 / 12.876 | 2401.9 |
+| the same | blocks 1 to 3 extracted | ss_cold | 0.7073 (itc, 125 C, code 15) | 0.7073 | 0.2947 | 15.699 / 15.699 | 2408.7 |
+| `signoff sim signoff/pucker_bias.toml model --corner ff_hot` | blocks 1 to 3 extracted | ff_hot | 0.7659 (itc, -40 C, code 0) | 0.7659 | 0.2261 | 10.542 / 10.542 | 2396.4 |
+| earlier scratch runs (15 us windows, schematic leaves): tt 0.5104, ff_hot 0.7641, ss_cold no figure (itc unsettled, above) | | | | | | | |
+
+model_agreement is met at the three corners; the worst held-out window is itc's each time (at 125 C and code 15 at
+tt and ss_cold, at -40 C and code 0 at ff_hot); the four main outputs agree better. Fitted at tt: itnom 9.870 uA, kc1 -2.72e-5/K, kc2
+-2.42e-7/K2, pitc 1.0965, sitc 8.4e-4/V, tw 18.58 us, sen 0.4710; at ss_cold: itnom 8.917 uA, kc1
+-8.44e-5/K, kc2 -3.92e-7/K2, pitc 1.0766, tw 22.65 us, sen 0.4709. Outputs released after pd falls:
+11.830 us at tt, 14.419 us at ss_cold (transistors; the model within 1 ns). The wake bench's own figure,
+`signoff sim signoff/pucker_bias.toml wake --corner tt` (blocks 1 to 3 extracted), is rdy_us 12.917
+against the model bench's 12.876 (its transistor wake run) and the model's 12.876.
+
+The planted fault trim_bit1_wrong_tap, applied by hand to a scratch copy of the tree (`make layout
+model`, then `signoff sim signoff/pucker_bias.toml model --corner tt`, before the 200 us transient op):
+agree_pct 12.042, so model_agreement still sees it. The fault check itself (`signoff run`) was not run.
 
 ## Verilog-A model
 

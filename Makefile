@@ -3,7 +3,8 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := loopbreak loopbreak_schematic ramp_fast ramp_slow release_high release_low trim \
-           psrr leak fvf_step mismatch supply model
+           psrr leak fvf_step mismatch supply model itc_temp wake pd_idle pd_cycle brownout \
+           detector op op_pd
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))

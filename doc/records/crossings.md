@@ -150,3 +150,18 @@ ff_hot_lv_reslow and tt_reslow; code 15 at those four, printed.
 
 pb_core extracted: the second run simulates pb_core's schematic. The extracted core is judged at the
 locked corners in CI (signoff/pucker_bias.toml) and at the kept crossings (signoff/pucker_bias_crossings.toml).
+
+## Wake-up timer at the res_xhigh_po corners
+
+The wake-up timer is charged by a copy of ithr, which follows res_xhigh_po's sheet resistance. Bench
+wake at the two `_rx` corners, once: `signoff sim benches/crossings.toml wake --corner
+ss_cold_rx,ff_hot_rx -j 2` at commit 3ef81d3 (timer capacitor about 1.45 pF), blocks 1 to 3 extracted, the others
+schematic.
+
+| corner | timer, alive to en (us) | outputs' own settling after alive (us) | margin (us) | limit |
+|---|---|---|---|---|
+| ss_cold_rx | 12.75 | 5.21 | 6.53 | timer <= 12: missed |
+| ff_hot_rx | 6.67 | 5.33 | 0.35 | timer <= 12, margin >= 0: met |
+
+ithr spans about 2:1 between these corners, and the timer with it (6.7 to 12.7 us), against a window of
+6.3 to 12 us. The miss is listed in signoff/pending; the timer's reference is not mended in this version.

@@ -86,6 +86,7 @@ let iw = 0*time
 let iw = iw + abs(@m.xdut.xwake.xpb1.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpb2.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpdv.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpt1.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xps1.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpnk.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpok.msky130_fd_pr__pfet_01v8[id])

@@ -1,4 +1,4 @@
-.subckt pb_wake vdd vss pd alive itim vref idet pdi pdib en enb rdy
+.subckt pb_wake vdd vss pd alive itim vref pdi pdib en enb rdy
 
 * power-down levels
 * l=0.5 on every logic device: a few pA off each at tt, speed is not needed
@@ -37,16 +37,16 @@ XRb8 db7 dh vss sky130_fd_pr__res_high_po w=0.35 l=126
 XRh dh vss vss sky130_fd_pr__res_high_po w=0.35 l=66.4
 XNh dh nok vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* comparator: lvt pmos pair, its source about 1.1 V
-* tail from pb_ztc (idet, about 0.4 uA): none while vref is missing, so ok stays low
-XPia cd tap idet vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPib co vref idet vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* comparator: lvt pmos pair, its source about 1.1 V, room at a 1.2 V brown-out
+* tail in triode from vdd, gate on pdi: about 0.2 uA, off in power-down
+XPt1 ct pdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPt2 cs pdi ct vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPia cd tap cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPib co vref cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNla cd cd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNlb co cd vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* co high (tap above vref) swings only to the tail: a second stage gives rail levels
-XNs nok co nv vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vref itself enables the pull-down: a missing vref reads as a low supply
-XNv nv vref vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* co high (tap above vref) swings only to cs: a second stage gives rail levels
+XNs nok co vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPs1 nt pdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPs2 nok pdi nt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * power-down: co to vss and nok to vdd, so no gate floats

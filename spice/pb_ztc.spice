@@ -1,4 +1,4 @@
-.subckt pb_ztc vdd vss trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref idet
+.subckt pb_ztc vdd vss trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref
 
 * vgs cell bias: a string of two pg units, cascoded (pg sees no drain swing)
 XPB1 mb1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -107,14 +107,6 @@ XPUb1 pub1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=
 XPUb2 pub2 y pub1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPUb3 nu y pub2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPUC vref vcp nu vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
-
-* detector tail: one y string of three units, half the ctat part of vref's current
-* cascoded on vcp as vref's copies are, so it flows only when they can: without vref the detector
-* reads a low supply
-XPDa1 pda1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPDa2 pda2 y pda1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPDa3 nd3 y pda2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XPDC idet vcp nd3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * vref resistor rr: rc's pattern in l=43.6 units, so vref is a resistor ratio times the cell's voltages
 XRRf1 vref rf1 vss sky130_fd_pr__res_high_po w=0.35 l=43.6

@@ -1085,16 +1085,29 @@ gives no figure when an output is still outside 2% at the window's end. The time
 are read by wake alone: in brownout the guard does not always see the core die (at ss_cold alive stays
 high through the 0.9 V dip), so alive's last rise is not the timer's start there.
 
-**rdy rose at 1.19 V on the 1 ms ramp at ss_cold** (ramp_slow, ss_cold: rdy_vdd_v 1.08 V, then
+**rdy rises at about 1.1 V on the 1 ms ramp at ss_cold** (ramp_slow, ss_cold: rdy_vdd_v 1.08 V, then
 rdy_err_pct 100%). Below about 1.5 V at ss_cold pb_casbias has not formed vcp, so every copy cascoded on
 vcp is off: the outputs, and the numerator of vref in pb_ztc (vref 2 mV). The guard already sees the
 core alive, ithr being small at that supply, and the detector, comparing the divider's tap against a
-vref of 0, read the supply as good. Cause: a comparator reads a missing reference as the lowest input.
-Fix: the detector's tail is a copy of vref's CTAT current, cascoded on vcp like vref's copies (port
-idet from pb_ztc), and vref itself gates the output stage's pull-down through an lvt NMOS, so a missing
-or partial vref reads as a low supply. rdy now rises at 1.634 to 1.655 V on the ramp; the trips are
-unchanged (1.574 to 1.593 V falling, 1.619 to 1.638 V rising). pb_wake no longer draws the 0.3 uA tail
-from vdd.
+vref of 0, reads the supply as good. Cause: a comparator reads a missing reference as the lowest input.
+Attempt: the detector's tail taken from a copy of vref's CTAT current cascoded on vcp (a port idet from
+pb_ztc), and vref gating the output stage's pull-down through an lvt NMOS, so that a missing vref reads
+as a low supply. It worked on the ramp (rdy at 1.634 to 1.655 V, trips unchanged), but the loop-break
+sweep at ss_cold then refused every code on both netlists (up and down sweeps crossing at 0.871 and
+0.595 V at code 0, schematic; an undecided span from 1.426 to 1.655 V at codes 8 and 15, extracted),
+while the same tree without the attempt gives one stable crossing. The mechanism was not found in the
+time, so the attempt was taken out and the rows ramp_slow_rdy_error and ramp_slow_rdy_above_trip stay
+open at ss_cold (signoff/pending). The cure still to make is the same in kind: a detector whose output
+defaults to a low supply while its reference or the output cascodes' bias is missing.
+
+**The ordered release broke the loop-break sweep at ss_cold** (loopbreak_schematic, ss_cold, code 8:
+up sweep 1 crossing, down sweep 3). With the ordered release of the section above in place, the down
+sweep at ss_cold keeps the corrective on from pg 0.834 V down to 0.59 V (17 uA into pg), after the
+core is alive again: the guard does not release once the core recovers with pg held. The tree without
+the release gives one stable crossing at every code and corner (same command). The mechanism was not
+found in the time; the release was taken out (a revert of its commit), so the locked loop-break rows
+stay met and the rows wake_overshoot and ramp_fast_overshoot are open again, with five attempts recorded
+(the three of the first cut, the slow edges, and the ordered release).
 
 **The operating-point bench lost its pd-high figure at ss_cold**: ngspice's error on the pd-low .op
 voids the whole run. The two levels are two benches now (op and op_pd, one control file, op.ctl).

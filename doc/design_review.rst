@@ -2,7 +2,8 @@ Design review
 =============
 
 The findings of the reviews of the plan (R1 to R9, S1, S2, U1 to U5), of the review of the first cut
-of the whole circuit (T1 to T6), and the project's own (P1 on). Each row gives the failing case, its
+of the whole circuit (T1 to T6), of the drawn blocks and the model (V1 to V4), of the modes section (W1 to
+W6), and the project's own (P1 on). Each row gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and its status. "CI" is
 `signoff run` on the configurations in signoff/, as `.ci/run` makes it; "crossings" is `make
 crossings`, recorded in doc/records/crossings.md. A figure names its bench and says whether it comes
@@ -153,6 +154,66 @@ a later change would fail a row; low, the project's form.
      - the sheet-resistance corner parameter; a plain number does not override the kit's definition, which holds a random term, so the value is given in the kit's own form
      - ithr_band_tc at ss_cold_rx and ff_hot_rx on the extracted pb_thr (crossings)
      - Done: the kit's own form reaches the schematic and the extracted pb_thr (ithr 1/1.167 and 1/0.815 of the plain corner)
+   * - V1
+     - The macro's .op at ss_cold (code 8, pd low, blocks 1 to 3 extracted) failed dynamic gmin, true gmin and source stepping and converged only by ngspice's transient op; at tt dynamic gmin failed
+     - medium
+     - three attempts at a circuit cure, none kept (doc/design-notes.md, operating point): the corrective at l=16 (passes by the solver's luck), a 1.03 Mohm DC path on vcp, a 47 kohm resistor under the corrective; the fallback's point at ss_cold lies inside the wake-up timer, so the benches give ngspice's transient op 40 us
+     - bench op: .op with the transient fallback switched off at pd low and pd high, rows op_converges_pd_low and op_converges_pd_high (CI, every corner)
+     - Met in CI at every corner (pd low 1 / 1 / 1, pd high 1 / 1 / 1) on the circuit without the two cures that were taken out (doc/design-notes.md); no circuit cure was kept, so the margin is the solver's and the rows guard it
+   * - V2
+     - The loop-break driver printed no figure when the start-up rested in an undecided dead state, so kick_on_icopy was no catch and the guard-less core was refused instead of reported with two points
+     - medium
+     - an undecided span that holds the start-up's resting pg counts as one stable crossing, placed there; a span that holds no resting point is still refused (pucker_bias/loopbreak.py, doc/loopbreak.md)
+     - tests/test_loopbreak.py (a guard-less core curve, a toy that rests dead end to end); fault kick_on_icopy (CI)
+     - Done in the driver; the guard-less core and kick_on_icopy print two stable crossings at ss_cold; at tt that core is not dead in DC and the driver still refuses, so kick_on_icopy stays a listed miss (signoff/pending)
+   * - V3
+     - The start-up handed the loads 45 to 80 uA for 1 to 2 us after a 1 us ramp
+     - high
+     - outputs steered to a dump at each cascode's drain until the wake-up timer has run (pb_mirrors, pb_ztc, pb_wake)
+     - rows ramp_fast_overshoot, ramp_slow_overshoot, wake_overshoot (CI, every corner)
+     - Met in CI: overshoot 90.36% after a 1 us ramp, 0.02% after 1 ms, 100.86% after a wake-up (worst corner, extracted blocks 1 to 3)
+   * - V4
+     - The 1 MHz and 10 MHz rejection margins were under 1 dB at ss_cold, set by the undrawn pb_mirrors
+     - medium
+     - to be raised to 2 dB before pb_mirrors is drawn (the next step of the order of work); the steering devices must not take from these rows
+     - rows rejection_1mhz, rejection_1mhz_code0, rejection_1mhz_code15, rejection_10mhz (CI)
+     - Open for the drawing of pb_mirrors; now 26.4 dB at 1 MHz (code 0) and 12.2 dB at 10 MHz (code 8), ss_cold, with the steering in place
+   * - W1
+     - In power-down the casbias start-up PMOS sees the whole supply: 20 to 37 uA
+     - high
+     - a series NMOS gated by pdib in its drain (spice/pb_casbias.spice)
+     - rows pd_supply_current, pd_supply_current_hot (bench pd_idle, CI, every corner)
+     - Met in CI: 0.59 / 0.15 / 182 nA in power-down at tt / ss_cold / ff_hot
+   * - W2
+     - A timer charged by a copy of pg counts the start-up overshoot and loads pg with 23 to 52 fF
+     - high
+     - the timer is charged by itim, one more unit on the guard's ithr diode, on a MOS capacitor read near vdd/2, tied to vdd once en rises; nothing of the timer on pg
+     - rows wake_timer, wake_timer_margin, wake_core_error (CI); the wake bench at ss_cold_rx and ff_hot_rx (crossings record)
+     - Met at the locked corners: timer 7.8 to 11.7 us, margin 1.45 us or more; missed at ss_cold_rx (12.75 us, crossings record), listed in signoff/pending
+   * - W3
+     - A blocking output gate spikes the outputs at release and cannot meet both the rejection ledger and the leakage budget
+     - high
+     - steering at each output cascode's drain: a pass gate to the pin while en is high, a dump to vss (sources) or vdd (sinks, itc) while en is low; rdy follows en
+     - rows wake_overshoot, wake_early, ramp_fast_overshoot, pd_output_current, and the rejection rows at codes 0, 8, 15 and itc's (CI)
+     - Met in CI after an ordered release (en first, enb slow, the dumps held near the pin's level, rdy after enb): wake overshoot 100.86%, early 0.30%, output leakage in power-down 0.30 nA
+   * - W4
+     - rdy stayed high while the supply was too low for the outputs (ithr falls with the supply)
+     - high
+     - a supply detector in pb_wake (a switched res_high_po divider against pb_ztc's vref) holds the timer in reset below about 1.6 V
+     - bench detector (trip, release, hysteresis), bench brownout (dips to 0.9 and 1.2 V), row ramp_slow_rdy_above_trip (CI, every corner)
+     - Met in CI: trip 1.569 to 1.589 V, release 1.637 V or less, hysteresis 49 mV or more; rdy on the 1 ms ramp at 1.083 V or more, after the detector was made to read a missing vref as a low supply
+   * - W5
+     - itc's temperature and accuracy budgets failed with ladder units and a PMOS threshold
+     - high
+     - CTAT from an nfet_01v8 Vgs over long res_high_po bodies, slopes cancelled at 42.5 C, the CTAT resistor trimmed by the core's code; hand budget of the residue in doc/design-notes.md
+     - rows itc_tempco, itc_tempco_corners (bench itc_temp), itc_trimmed_low, itc_trimmed_high (bench trim) (CI)
+     - Met in CI: 35 ppm/C at tt, 98 at the process corners; itc at the trimmed code 9.67 to 10.31 uA; the hand budget gives 97 ppm/C at tt with the kit's head coefficients, which ngspice's models drop
+   * - W6
+     - Copies of pg outside the core load pg to vss
+     - medium
+     - pb_ztc's pg copies are cascoded
+     - pg's capacitance to vss measured at 1 MHz with pb_ztc alone (doc/design-notes.md, pb_ztc); rows rejection_1mhz* and rejection_itc_1mhz (CI)
+     - Met: 1.45 fF at tt, 0.12 fF at ss_cold, 0.09 fF at ff_hot (pb_ztc alone, schematic); itc rejection at 1 MHz 29.1 dB or more
    * - P1
      - Under the sign-off command's ngspice settings every .dc point is a fresh operating point
      - high

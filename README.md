@@ -2,25 +2,27 @@
 
 pucker-bias is a self-biased 10 uA current reference and bias-distribution macro for a SKY130 automotive
 sensor-interface chip: 1.7 to 1.95 V, -40 to 125 C, 1.8 V devices only, two 10 uA sinks and two 10 uA
-sources, a 4-bit trim. Its headline is one operating point at every corner. A beta-multiplier core
-normally needs a kick-start branch and keeps a second stable state at zero current; here an
-operating-point guard replaces the kick-start: two NMOS flipped voltage followers share one
-low-impedance node as a current winner-take-all between a copy of the core current and a threshold
-current drawn from the supply (alive when the core is dead), after the corrective circuit built on a
-winner-take-all cell in "Multiple operating points in a square-root domain first-order filter" (De La
-Cruz-Blas, Lopez-Martin, Carlosena, Sarmiento), Section 4.1. The winner drives one long-L NMOS corrective
-transistor on the core's PMOS gate line, off in normal operation. A loop-break driver
-(`pucker_bias/loopbreak.py`) breaks the core loop at that line, sweeps it rail to rail and back, and
-shows that one stable crossing remains.
+sources, a 4-bit trim, a temperature-compensated 10 uA sink, and a power-down with a timed wake-up and
+a ready output. Its headline is one operating point at every corner. A beta-multiplier core normally
+needs a kick-start branch and keeps a second stable state at zero current; here an operating-point guard
+replaces the kick-start: two NMOS flipped voltage followers share one low-impedance node as a current
+winner-take-all between a copy of the core current and a threshold current drawn from the supply (alive
+when the core is dead), after the corrective circuit built on a winner-take-all cell in "Multiple
+operating points in a square-root domain first-order filter" (De La Cruz-Blas, Lopez-Martin, Carlosena,
+Sarmiento), Section 4.1. The winner drives one long-L NMOS corrective transistor on the core's PMOS gate
+line, off in normal operation. A loop-break driver (`pucker_bias/loopbreak.py`, doc/loopbreak.md)
+breaks the core loop at that line, sweeps it rail to rail and back, and shows that one stable crossing
+remains.
 
-Status: the whole circuit in transistors (hand-written SPICE on the kit's devices); blocks 1 to 3
-(pb_core, pb_thr, pb_guard) drawn in Magic, DRC clean and LVS matched, and simulated from their
-extracted layouts in every row of `signoff/pucker_bias.toml`; pb_casbias and pb_mirrors stay on their
-schematics. A Verilog-A model (model/pb_model.va, compiled with OpenVAF) is fitted to the transistors
-at each corner by the command bench `model` and held to points that the fit did not use. Every locked
-row is met at the three locked corners. The crossings are run and recorded (doc/records/crossings.md);
-the cases that failed there once are rows of `signoff/pucker_bias_crossings.toml`. The datasheet is
-doc/datasheet.md. What is not met is listed, with its reason, in `signoff/pending`.
+Status: the whole circuit in transistors (hand-written SPICE on the kit's devices), the modes included:
+power-down with a timed wake-up and rdy (pb_wake), and the temperature-compensated output itc (pb_ztc).
+Blocks 1 to 3 (pb_core, pb_thr, pb_guard) are drawn in Magic with their power-down devices, DRC clean
+and LVS matched, and simulated from their extracted layouts in every row of
+`signoff/pucker_bias.toml`; pb_casbias, pb_mirrors, pb_ztc and pb_wake stay on their schematics. A
+Verilog-A model (model/pb_model.va, doc/model.md) is fitted to the transistors at each corner by the
+command bench `model`. The crossings are recorded in doc/records/crossings.md; the cases that failed
+there once are rows of `signoff/pucker_bias_crossings.toml`. The datasheet is doc/datasheet.md. What is
+not met is listed, with its reason and best figure, in `signoff/pending`.
 
 ## Block diagram
 
@@ -29,98 +31,124 @@ doc/datasheet.md. What is not met is listed, with its reason, in `signoff/pendin
              │                              │                   │              │
  trim[3:0]─►┌┴──────────────────┐   kick   ┌┴────────────────┐ ithr ┌─────────┴──────┐
             │ 1 pb_core         │◄─────────┤ 3 pb_guard      │◄─────┤ 2 pb_thr       │
-            │ beta multiplier,  │  (= pg)  │ PMOS copies ->  │      │ res_xhigh_po   │
-            │ M2 weak inversion,│  icopy   │ two NMOS FVFs,  │      │ into a diode   │
-            │ LV cascodes,      ├─────────►│ shared node A,  │      │ NMOS + mirror  │
-            │ res_high_po ladder│          │ rail-to-rail    │      └────────────────┘
-            └─────────┬─────────┘          │ stage, NMOS     │
-                    pg│ (loop-break node)  │ corrective      │
-            ┌─────────┴─────────┐ vcn,vcp  └─────────────────┘
-            │ 4 pb_casbias      ├────────►┌──────────────────────────────┐
-            │ wide-swing bias   │   pg ──►│ 5 pb_mirrors                 │──► isnk0, isnk1
-            └───────────────────┘         │ own strong-inversion NMOS    │──► isrc0, isrc1
-                                          │ diode; LV-cascoded outputs   │
+            │ beta multiplier,  │  (= pg)  │ two NMOS FVFs   │      │ threshold from │
+            │ trimmed ladder R  ├─────────►│ winner-take-all,│      │ res_xhigh_po   │
+            └─────────┬─────────┘  icopy   │ corrective NMOS │      └────────────────┘
+                    pg│                    └──────┬─────────┘
+            ┌─────────┴─────────┐ vcn,vcp ┌───────┴──────────────────────┐
+            │ 4 pb_casbias      ├────────►│ 5 pb_mirrors                 │──► isnk0, isnk1
+            └───────────────────┘   pg ──►│ cascoded sinks and sources   │──► isrc0, isrc1
                                           └──────────────────────────────┘
+            ┌───────────────────┐                       ┌───────────────────┐
+      pg ──►│ 6 pb_ztc          │──► itc   alive, itim ►│ 7 pb_wake         │──► rdy
+            │ PTAT copy + CTAT  │── vref, idet ────────►│ detector, timer   │◄── pd
+            └───────────────────┘                       └───────────────────┘
 ```
 
-Pins: `vdd vss trim0 trim1 trim2 trim3 isnk0 isnk1 isrc0 isrc1` (`spice/pb_top.spice`). Trim code 8
-(1000) is the untrimmed centre; code 0 raises the core resistor 20%, code 15 lowers it 17.5%.
+Pins: `vdd vss trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy` (`spice/pb_top.spice`). Trim
+code 8 (1000) is the untrimmed centre; code 0 raises the core resistor 20%, code 15 lowers it 17.5%.
+pd high is power-down; rdy rises once the supply is above the detector's trip (about 1.6 V), the guard
+sees the core alive and the wake-up timer has run.
 
 ## Blocks
 
 | # | cell | drawn | area (um2) | budget (um2) | row on the block alone (extracted, tt / ss_cold / ff_hot) |
 |---|---|---|---|---|---|
-| 1 | pb_core | layout/pb_core.tcl | 7,680 | 8,000 | core_branch 5.26 / 3.67 / 7.97 uA (3.5 to 8.5) |
-| 2 | pb_thr | layout/pb_thr.tcl | 1,099 | 4,000 | ithr_band 0.481 / 0.360 / 0.664 uA (0.35 to 0.68) |
-| 3 | pb_guard | layout/pb_guard.tcl | 2,997 | 5,000 | guard_decision 0.767 to 0.777 (0.5 to 1.0) |
+| 1 | pb_core | layout/pb_core.tcl | 7,981 | 8,000 | core_branch 5.26 / 3.67 / 7.97 uA (3.5 to 8.5) |
+| 2 | pb_thr | layout/pb_thr.tcl | 1,150 | 4,000 | ithr_band 0.480 / 0.359 / 0.662 uA (0.35 to 0.68) |
+| 3 | pb_guard | layout/pb_guard.tcl | 3,662 | 5,000 | guard_decision 0.767 to 0.777 (0.5 to 1.0) |
 | 4 | pb_casbias | schematic only | | | |
 | 5 | pb_mirrors | schematic only | | | |
+| 6 | pb_ztc | schematic only | | | |
+| 7 | pb_wake | schematic only | | | |
 
-Areas and block rows are from `signoff run signoff/CELL.toml` (SIGNOFF PASS for each of the three):
-pb_thr and pb_guard at commit 8bb1b0c, pb_core at commit 5768b3e, where its follower
-sink was lengthened to keep the block inside its 20 uA budget (19.7 uA at ff_hot, extracted). Pictures: doc/plots/pb_core_layout.png, pb_thr_layout.png, pb_guard_layout.png, drawn
+Areas and block rows are from `signoff run signoff/CELL.toml` (SIGNOFF PASS for each of the three) at
+commit 25b1327. Pictures: doc/plots/pb_core_layout.png, pb_thr_layout.png, pb_guard_layout.png, drawn
 from the built GDS by doc/plots/layout_png.py (`make plots`).
 
 ## Results
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.95 V, 125 C,
-res and cap low). Outputs held at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, code 8 unless
-stated. Simulated in ngspice 45 with the kit's models.
+res and cap low). Outputs held at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, pd low, code 8
+unless stated. Simulated in ngspice 45 with the kit's models. Every figure below is from `signoff run
+signoff/pucker_bias.toml` at commit 25b1327: pb_core, pb_thr and pb_guard extracted from their
+layouts (capacitance only), the other four blocks on their schematics, which the sign-off report labels
+"met on the schematic" since part of the netlist is schematic. Per-corner values are in that run's
+`build/signoff/pucker_bias/spec/values.csv`. The model rows are figures of the fitted Verilog-A model and
+its held-out comparison with the transistors.
 
-The "extracted" columns are from `signoff run signoff/pucker_bias.toml` at commit 5768b3e (run E of
-doc/datasheet.md): pb_core, pb_thr and pb_guard extracted from
-their layouts (capacitance only), pb_casbias and pb_mirrors on their schematics, which the sign-off
-report labels "met on the schematic" since part of the netlist is schematic. The "schematic" columns
-are `signoff sim signoff/pucker_bias.toml BENCH --corner tt,ss_cold,ff_hot --schematic` (every block
-on its schematic) on the same commit's tree. Per-corner values of the extracted run are in its
-`build/signoff/pucker_bias/spec/values.csv`. The model rows are figures of the fitted Verilog-A model
-and its held-out comparison with the extracted transistors. `.ci/run` on a clean clone of commit
-5768b3e beside a copy of shared/, with an empty HOME, exited 0 in 8.5 minutes (90 pytest cases passed;
-pb_core, pb_thr, pb_guard and pucker_bias_crossings SIGNOFF PASS; pucker_bias SIGNOFF OPEN with only
-the listed miss kick_on_icopy open) and printed the same extracted values to the last digit; so did
-the same run on commit c46e933 (7.6 minutes), which tidies the model bench's code.
+| row | limit | tt / ss_cold / ff_hot | bench |
+|---|---|---|---|
+| loop-break crossings, codes 0, 8, 15 (each) | 1 | 1 / 1 / 1 | loopbreak |
+| stable crossings, codes 0, 8, 15 (each) | 1 | 1 / 1 / 1 | loopbreak |
+| loop-break crossings on the schematic | 1 | 1 / 1 / 1 | loopbreak_schematic |
+| settle after a 1 us supply ramp (us) | <= 20 | 11.02 / 13.60 / 8.98 | ramp_fast |
+| settle after a 1 ms supply ramp (us) | <= 20 | 0.00 / 0.00 / 0.00 | ramp_slow |
+| settle after pg released from vdd (us) | <= 20 | 10.88 / 13.02 / 8.64 | release_high |
+| settle after pg released from vss (us) | <= 20 | 10.78 / 12.26 / 9.24 | release_low |
+| smallest output after power-up, untrimmed (uA) | >= 9.5 at tt; >= 5 | 9.975 / 7.273 / 14.426 | ramp_fast |
+| largest output after power-up, untrimmed (uA) | <= 10.5 at tt; <= 20 | 9.977 / 7.276 / 14.428 | ramp_fast |
+| outputs at the best trim code, 27 C, smallest (uA) | >= 9.5 | 9.97 / 10.14 / 10.04 | trim |
+| outputs at the best trim code, 27 C, largest (uA) | <= 10.5 | 9.98 / 10.14 / 10.05 | trim |
+| untrimmed mean output, 27 C (uA, reported) | - | 9.98 / 8.75 / 11.74 | trim |
+| supply rejection at DC (dB) | >= 40 | 56.3 / 50.0 / 60.9 | psrr |
+| supply rejection at 1 MHz (dB) | >= 26 | 31.9 / 29.2 / 34.6 | psrr |
+| supply rejection at 10 MHz (dB, stretch) | >= 12 | 14.8 / 12.2 / 17.6 | psrr |
+| rejection at DC, code 0 (project row, dB) | >= 40 | 55.3 / 48.6 / 58.4 | psrr |
+| rejection at 1 MHz, code 0 (project row, dB) | >= 26 | 29.9 / 26.4 / 33.0 | psrr |
+| rejection at DC, code 15 (project row, dB) | >= 40 | 54.8 / 49.9 / 57.5 | psrr |
+| rejection at 1 MHz, code 15 (project row, dB) | >= 26 | 32.8 / 29.4 / 35.7 | psrr |
+| corrective leakage / core current (%) | <= 1 | 0.00002 / 0.00002 / 0.00028 | leak |
+| guard follower overshoot, worst state (%) | <= 20 | 9.5 / 8.9 / 9.6 | fvf_step |
+| sink pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.63 (tt) | mismatch |
+| source pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.45 (tt) | mismatch |
+| supply current less sourced outputs (uA) | <= 100 | 37.5 (tt) | supply |
+| model agreement with transistors, held-out points (%) | <= 2 | 0.52 / 0.70 / 0.77 | model |
+| model: untrimmed drift, -40 to 125 C (ppm/C, stretch) | - | 2402 / 2409 / 2396 | model |
+| model: peak ripple under the digital aggressor (%, stretch) | - | 1.08 / 1.52 / 0.72 | model |
 
-| row | limit | schematic tt / ss_cold / ff_hot | extracted tt / ss_cold / ff_hot | bench |
-|---|---|---|---|---|
-| loop-break crossings, codes 0, 8, 15 (each) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | loopbreak (extracted), loopbreak_schematic |
-| stable crossings, codes 0, 8, 15 (each) | 1 | 1 / 1 / 1 | 1 / 1 / 1 | as above |
-| settle after a 1 us supply ramp (us) | <= 20 | 6.95 / 7.33 / 5.66 | 7.07 / 7.47 / 5.80 | ramp_fast |
-| settle after a 1 ms supply ramp (us) | <= 20 | 0 / 0 / 0 | 0 / 0 / 0 | ramp_slow |
-| settle after pg released from vdd (us) | <= 20 | 5.92 / 5.65 / 5.66 | 5.99 / 5.78 / 5.86 | release_high |
-| settle after pg released from vss (us) | <= 20 | 5.60 / 5.04 / 5.85 | 5.66 / 5.08 / 5.78 | release_low |
-| outputs after power-up, untrimmed (uA) | 9.5 to 10.5 at tt; 5 to 20 | 9.972 to 9.974 / 7.27 / 14.43 | 9.975 to 9.977 / 7.27 to 7.28 / 14.43 | ramp_fast |
-| outputs at the best trim code, 27 C (uA) | 9.5 to 10.5 | 9.97 / 10.13 / 10.04 | 9.98 / 10.14 / 10.04 | trim |
-| untrimmed mean output, 27 C (uA, reported) | - | 9.97 / 8.75 / 11.74 | 9.98 / 8.75 / 11.74 | trim |
-| supply rejection at DC (dB) | >= 40 | 56.7 / 50.7 / 61.5 | 56.7 / 50.8 / 61.5 | psrr |
-| supply rejection at 1 MHz (dB) | >= 26 | 31.0 / 28.3 / 33.6 | 31.1 / 28.3 / 33.8 | psrr |
-| supply rejection at 10 MHz (dB, stretch) | >= 12 | 14.7 / 12.1 / 17.5 | 14.8 / 12.2 / 17.6 | psrr |
-| rejection at DC, code 0 (project row, dB) | >= 40 | 55.6 / 49.1 / 58.7 | 55.6 / 49.1 / 58.7 | psrr |
-| rejection at 1 MHz, code 0 (project row, dB) | >= 26 | 31.4 / 27.8 / 34.7 | 30.3 / 26.6 / 33.6 | psrr |
-| rejection at DC, code 15 (project row, dB) | >= 40 | 55.3 / 50.5 / 58.3 | 55.3 / 50.6 / 58.3 | psrr |
-| rejection at 1 MHz, code 15 (project row, dB) | >= 26 | 34.3 / 30.7 / 37.4 | 33.3 / 29.6 / 36.3 | psrr |
-| corrective leakage / core current (%) | <= 1 | 0.00003 / 0.00003 / 0.00028 | 0.00002 / 0.00002 / 0.00028 | leak |
-| guard follower overshoot, worst state (%) | <= 20 | 6.3 / 5.9 / 6.3 | 9.5 / 8.9 / 9.6 | fvf_step |
-| sink pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.61 (tt) | 0.73 (tt) | mismatch |
-| source pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.42 (tt) | 0.59 (tt) | mismatch |
-| supply current less sourced outputs (uA) | <= 100 | 27.7 (tt) | 27.7 (tt) | supply |
-| model agreement with transistors, held-out points (%) | <= 2 | - | 0.43 / 0.51 / 0.46 | model |
-| model: untrimmed drift, -40 to 125 C (ppm/C, stretch) | - | - | 2402 / 2409 / 2396 | model |
-| model: peak ripple under the digital aggressor (%, stretch) | - | - | 1.02 / 1.44 / 0.67 | model |
+Project rows of the modes (signoff/pucker_bias.toml):
 
-At the crossings (doc/records/crossings.md, schematic core with pb_thr and pb_guard extracted) every
-bound row is met: DC rejection 49.9 dB or more and 1 MHz 27.8 dB or more at code 8 and at each corner's
-trimmed code, one stable crossing at codes 0, 8 and 15. One printed row misses there: code 15 at ss,
-res low, 125 C, 1.7 V gives 37.9 dB at DC, a code that the trim never picks at a low-resistor corner.
-The thin margins: 1 MHz rejection at code 0, ss_cold, extracted (26.6 dB against 26), and the 10 MHz
-stretch row at ss_cold (12.2 dB against 12). The source outputs' compliance is 0 to vdd - 0.69 V at
-1.7 V and 125 C (vdd - 0.48 V at tt), from the sized devices (doc/design-notes.md).
+| row | limit | tt / ss_cold / ff_hot | bench |
+|---|---|---|---|
+| wake-up, pd falling to rdy (us) | <= 20 | 12.2 / 14.6 / 9.9 | wake |
+| outputs within 2% after pd falls (us) | <= 20 | 11.2 / 13.4 / 9.1 | wake |
+| overshoot after pd falls (%) | <= 2 | 22.8 / 100.9 / 22.2 | wake |
+| output error when rdy rises (%) | <= 2 | 0.27 / 0.14 / 0.30 | wake |
+| output error while rdy is high (%) | <= 2 | 0.30 / 0.14 / 0.45 | wake |
+| the core's own error when en rises (%) | <= 2 | 0.18 / 0.19 / 0.41 | wake |
+| timer, alive to en (us) | <= 12 | 9.6 / 11.7 / 7.8 | wake |
+| timer less the outputs' settling after alive less 1 us (us) | >= 0 | 3.0 / 5.4 / 1.4 | wake |
+| overshoot after a 1 us ramp (%) | <= 2 | 23.1 / 90.4 / 22.3 | ramp_fast |
+| overshoot after a 1 ms ramp (%) | <= 2 | 0.02 / 0.02 / 0.00 | ramp_slow |
+| output error while rdy is high, 1 us ramp (%) | <= 2 | 0.31 / 0.19 / 0.40 | ramp_fast |
+| output error while rdy is high, 1 ms ramp (%) | <= 2 | 1.46 / 100.41 / 1.01 | ramp_slow |
+| supply when rdy rises on the 1 ms ramp (V) | >= 1.5 | 1.631 / 1.083 / 1.648 | ramp_slow |
+| supply current in power-down (nA) | <= 100, 100, 2000 | 0.59 / 0.15 / 182 | pd_idle |
+| worst output in power-down (nA) | <= 10 | 0.006 / 0.006 / 0.301 | pd_idle |
+| pd pattern: settle / rdy after the last fall (us) | <= 20 | 15.3 / 13.7 (worst) | pd_cycle |
+| pd high through a 1 us ramp: settle / rdy (us) | <= 20 | 13.6 / 14.8 (worst) | pd_cycle |
+| pd falling in the ramp: settle / rdy (us) | <= 20 | 15.7 / 15.2 (worst) | pd_cycle |
+| dip to 0.9 V: settle after its end (us) | <= 20 | 7.4 / 13.0 / 6.0 | brownout |
+| dip to 1.2 V: settle after its end (us) | <= 20 | 6.9 / 12.9 / 5.1 | brownout |
+| brown-out: output error while rdy is high (%) | <= 2 | 1.45 / 14.19 / 1.16 | brownout |
+| detector trip, falling supply (V) | 1.5 to 1.7 | 1.569 / 1.589 / 1.586 | detector |
+| detector release, rising supply (V) | < 1.7 | 1.618 / 1.637 / 1.635 | detector |
+| detector hysteresis (mV) | >= 30 | 49 / 49 / 49 | detector |
+| itc temperature coefficient, box, code 8 (ppm/C) | <= 100, 200, 200 | 35 / 98 / 39 | itc_temp |
+| itc at the trimmed code, 27 C (uA) | 9.5 to 10.5 | 9.87 / 10.31 / 9.67 | trim |
+| itc rejection at DC / 1 MHz (dB) | >= 40 / 26 | 49.2 / 29.1 (worst) | psrr |
+| vref over -40 to 125 C (V) | 0.576 to 0.624 | 0.5971 to 0.6062 (all corners) | itc_temp |
+| .op without the transient fallback, pd low / pd high | 1 | 1 / 1 / 1; 1 / 1 / 1 | op, op_pd |
+
+"n/a" is a row that gave no value at that corner; signoff/pending says why.
 
 ## Commands
 
 Tools on PATH: ngspice 45, Magic, OpenVAF and `signoff`; `make plots` also uses KLayout's Python module
-and matplotlib. The sign-off command `signoff` is a tool this project needs; it is installed on the project's machines
-(`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that all that failed stands in `signoff/pending`.
+and matplotlib. The sign-off command `signoff` is a tool this project needs; it is installed on the
+project's machines (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that all that failed stands in `signoff/pending`.
 
 - `make check`: the test command, as CI runs it: `pytest` (tests/), then `signoff run` on each
   configuration in `signoff/`.
@@ -139,9 +167,11 @@ that all that failed stands in `signoff/pending`.
 ## Files
 
 ```
-spice/       pb_core pb_thr pb_guard pb_casbias pb_mirrors (leaf blocks), pb_top (joins them, route estimates)
+spice/       pb_core pb_thr pb_guard pb_casbias pb_mirrors pb_ztc pb_wake (leaf blocks),
+             pb_top (joins them, route estimates)
 layout/      pb_core.tcl pb_thr.tcl pb_guard.tcl (Magic scripts; GDS is built, never committed)
-benches/     plain ngspice decks; fixture.spice (loads and drives), settle.ctl; crossings.toml (one-off corners)
+benches/     plain ngspice decks; fixture.spice (loads and drives); settle.ctl, ready.ctl, timer.ctl,
+             window.ctl, op.ctl (shared measurements); crossings.toml (one-off corners)
 model/       pb_model.va (Verilog-A model; the .osdi is built, never committed)
 pucker_bias/ loopbreak.py (loop-break driver), trim.py (trim search), model.py (model fit and its figures),
              spice.py (ngspice runs, log check)
@@ -149,5 +179,6 @@ signoff/     pucker_bias.limits.toml (locked copy), pucker_bias.toml, pucker_bia
              pb_core.toml pb_thr.toml pb_guard.toml (drawn blocks), pending
 tests/       pytest; tests/cases/ own inputs; tests/faults/*.patch planted bugs
 doc/         datasheet.md, design_review.rst (review table), design-notes.md (each failure: cause and
-             fix), records/crossings.md, plots/ (generated pictures and their generators)
+             fix), loopbreak.md and model.md (the measurements), records/crossings.md, plots/
+             (generated pictures and their generators)
 ```

@@ -2,7 +2,8 @@
 
 pucker-bias is a self-biased 10 uA current reference and bias-distribution macro for SKY130 (1.8 V
 devices only): two 10 uA sinks and two 10 uA sources from one beta-multiplier core with a 4-bit trim of
-its resistor. An operating-point guard replaces the usual kick-start branch: two NMOS flipped voltage
+its resistor, a temperature-compensated 10 uA sink, and a power-down with a timed wake-up and a ready
+output. An operating-point guard replaces the usual kick-start branch: two NMOS flipped voltage
 followers compare a copy of the core current with a threshold current drawn from the supply and, only
 while the core is dead, pull the PMOS gate line down ("Multiple operating points in a square-root domain
 first-order filter", De La Cruz-Blas, Lopez-Martin, Carlosena, Sarmiento, Section 4.1). The loop-break
@@ -18,20 +19,24 @@ sweep of every run finds one operating point, and it is stable.
             │ beta multiplier,  │  (= pg)  │ two NMOS FVFs   │      │ threshold from │
             │ trimmed ladder R  ├─────────►│ winner-take-all,│      │ res_xhigh_po   │
             └─────────┬─────────┘  icopy   │ corrective NMOS │      └────────────────┘
-                    pg│                    └─────────────────┘
-            ┌─────────┴─────────┐ vcn,vcp ┌──────────────────────────────┐
+                    pg│                    └──────┬─────────┘
+            ┌─────────┴─────────┐ vcn,vcp ┌───────┴──────────────────────┐
             │ 4 pb_casbias      ├────────►│ 5 pb_mirrors                 │──► isnk0, isnk1
             └───────────────────┘   pg ──►│ cascoded sinks and sources   │──► isrc0, isrc1
                                           └──────────────────────────────┘
+            ┌───────────────────┐                       ┌───────────────────┐
+      pg ──►│ 6 pb_ztc          │──► itc   alive, itim ►│ 7 pb_wake         │──► rdy
+            │ PTAT copy + CTAT  │── vref, idet ────────►│ detector, timer   │◄── pd
+            └───────────────────┘                       └───────────────────┘
 ```
 
-Blocks 1 to 3 are drawn (layout/*.tcl); 4 and 5 are schematics (spice/).
+Blocks 1 to 3 are drawn (layout/*.tcl); 4 to 7 are schematics (spice/).
 
 | block | area (um2) | picture |
 |---|---|---|
-| pb_core | 7,680 | [pb_core_layout.png](plots/pb_core_layout.png) |
-| pb_thr | 1,099 | [pb_thr_layout.png](plots/pb_thr_layout.png) |
-| pb_guard | 2,997 | [pb_guard_layout.png](plots/pb_guard_layout.png) |
+| pb_core | 7,981 | [pb_core_layout.png](plots/pb_core_layout.png) |
+| pb_thr | 1,150 | [pb_thr_layout.png](plots/pb_thr_layout.png) |
+| pb_guard | 3,662 | [pb_guard_layout.png](plots/pb_guard_layout.png) |
 
 ## Pins
 
@@ -40,8 +45,11 @@ Blocks 1 to 3 are drawn (layout/*.tcl); 4 and 5 are schematics (spice/).
 | vdd | supply | 1.7 to 1.95 V |
 | vss | ground | |
 | trim0..trim3 | digital input, vdd-referred | trim code, trim3 the MSB; 1000 (code 8) is the untrimmed centre; drive rail to rail |
+| pd | digital input, vdd-referred | power-down, active high; any level at power-up |
 | isnk0, isnk1 | analog output | 10 uA sinks: current flows into the pin |
 | isrc0, isrc1 | analog output | 10 uA sources: current flows out of the pin |
+| itc | analog output | 10 uA sink, temperature-compensated |
+| rdy | digital output | high once the supply is above the detector's trip, the guard sees the core alive and the wake-up timer has run; drives 100 fF |
 
 ## Operating conditions
 
@@ -49,52 +57,112 @@ Blocks 1 to 3 are drawn (layout/*.tcl); 4 and 5 are schematics (spice/).
 |---|---|---|---|---|
 | supply vdd | 1.7 | 1.8 | 1.95 | V |
 | temperature | -40 | 27 | 125 | C |
-| sink pin voltage, output within 1% of its 0.9 V value | 0.45 | | vdd | V |
+| sink pin voltage (isnk, itc), output within 1% of its 0.9 V value | 0.45 | | vdd | V |
 | source pin voltage, output within 1% of its 0.9 V value | 0 | | vdd - 0.5 | V |
-| trim input low | 0 | | 0 | V |
-| trim input high | vdd | | vdd | V |
+| trim and pd inputs, low | 0 | | 0 | V |
+| trim and pd inputs, high | vdd | | vdd | V |
 
-The pin ranges are the model's fit to the compliance windows of bench model in run E (below) at the
-three corners, ff_hot the worst (0.440 V and vdd - 0.490 V), rounded outwards; the sized devices give
-the same order (doc/design-notes.md, pb_mirrors).
+The sink and source ranges are the model's fit to the compliance windows of bench model at the three
+corners (commit 5768b3e, before the modes), rounded outwards; itc's range is from pb_ztc's own
+compliance runs (doc/design-notes.md, pb_ztc). The steering gates added since then sit at the cascodes'
+drains and were not refitted: that run is not repeated here.
 
 ## Electrical characteristics
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.95 V, 125 C,
-res and cap low). Outputs at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, code 8 unless stated.
-Min and max are over the three corners; typ is tt. Sources:
+res and cap low). Outputs at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, pd low, code 8 unless
+stated. Min and max are over the three corners; typ is tt. Sources:
 
-- **E**: `signoff run signoff/pucker_bias.toml` at commit 5768b3e, repeated to the last digit by
-  `.ci/run` on a clean clone of that commit: pb_core, pb_thr and pb_guard extracted from their layouts
-  with capacitance, pb_casbias and pb_mirrors on their schematics.
-- **S**: the same rows with every block on its schematic, `signoff sim signoff/pucker_bias.toml BENCH
-  --schematic` on the tree of commit 5768b3e (README.md).
+- **E**: `signoff run signoff/pucker_bias.toml` at commit 25b1327: pb_core, pb_thr and pb_guard
+  extracted from their layouts with capacitance, pb_casbias, pb_mirrors, pb_ztc and pb_wake on their
+  schematics.
 - **M**: the Verilog-A model, model/pb_model.va, fitted at each corner by bench model in run E.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| output current, trimmed | best code at 27 C, each process | 9.98 | 9.98 | 10.14 | uA | E, bench trim |
-| output current, untrimmed | code 8, each corner | 7.27 | 9.98 | 14.43 | uA | E, ramp_fast |
+| output current, trimmed | best code at 27 C, each process | 9.97 | 9.97 | 10.14 | uA | E, bench trim |
+| output current, untrimmed | code 8, each corner | 7.27 | 9.97 | 14.43 | uA | E, ramp_fast |
 | untrimmed mean at 27 C | code 8, each process | 8.75 | 9.98 | 11.74 | uA | E, trim |
-| trim range, low end | I(code 0) / I(code 8) | 0.816 | 0.818 | 0.818 | | E, model |
-| trim range, high end | I(code 15) / I(code 8) | 1.240 | 1.240 | 1.244 | | E, model |
-| trim step | between neighbouring codes | 2.3 | | 3.5 | % | E, model |
-| supply rejection, DC | worst output, codes 0, 8, 15 | 49.1 | 55.3 | 61.5 | dB | E, psrr |
-| supply rejection, 1 MHz | worst output, codes 0, 8, 15 | 26.6 | 30.3 | 36.3 | dB | E, psrr |
+| supply rejection, DC | worst output, code 8 | 50.0 | 56.3 | 60.9 | dB | E, psrr |
+| supply rejection, DC | worst output, codes 0 and 15 | 48.6, 49.9 | 55.3, 54.8 | | dB | E, psrr |
+| supply rejection, 1 MHz | worst output, code 8 | 29.2 | 31.9 | 34.6 | dB | E, psrr |
+| supply rejection, 1 MHz | worst output, codes 0 and 15 | 26.4, 29.4 | 29.9, 32.8 | | dB | E, psrr |
 | supply rejection, 10 MHz | worst output, code 8 | 12.2 | 14.8 | 17.6 | dB | E, psrr |
-| temperature drift, untrimmed | code 8, -40 to 125 C, box | 2396 | 2402 | 2409 | ppm/C | M |
-| ripple under a digital aggressor | 100 mV p-p PRBS7, 50 Mb/s, 1 ns edges, 100 us | 0.67 | 1.02 | 1.44 | % | M |
-| settling after a 1 us supply ramp | 2% band, all outputs | 5.80 | 7.07 | 7.47 | us | E, ramp_fast |
-| settling after a 1 ms supply ramp | 2% band | 0 | 0 | 0 | us | E, ramp_slow |
-| settling after pg released from a rail | 2% band | 5.08 | 5.99 | 5.99 | us | E, release_high, release_low |
-| operating points | loop-break sweep, codes 0, 8, 15 | 1 | 1 | 1 | stable crossing | E and S, loopbreak |
+| temperature drift, untrimmed | code 8, -40 to 125 C, box | 2,396 | 2,402 | 2,409 | ppm/C | M |
+| ripple under a digital aggressor | 100 mV p-p PRBS7, 50 Mb/s, 1 ns edges, 100 us | 0.72 | 1.08 | 1.52 | % | M |
+| settling after a 1 us supply ramp | 2% band, all outputs, the wake-up timer inside | 8.98 | 11.02 | 13.60 | us | E, ramp_fast |
+| settling after a 1 ms supply ramp | 2% band | 0.00 | 0.00 | 0.00 | us | E, ramp_slow |
+| settling after pg released from vdd | 2% band, the guard's rescue and the timer inside | 8.64 | 10.88 | 13.02 | us | E, release_high |
+| settling after pg released from vss | 2% band | 9.24 | 10.78 | 12.26 | us | E, release_low |
+| operating points | loop-break sweep, codes 0, 8, 15 | 1 | 1 | 1 | stable crossing | E, loopbreak |
 | corrective-transistor leakage | share of core current | | 0.00002 | 0.00028 | % | E, leak |
-| mismatch, sink pair and source pair | sigma, 30 fixed seeds, tt | | 0.73 / 0.59 (E); 0.61 / 0.42 (S) | | % | E and S, mismatch |
-| supply current less sourced outputs | code 8 | 20.1 | 27.7 | 40.3 | uA | E, supply (tt); M, iq (corners) |
-| model agreement | worst output, held-out points | 0.43 | 0.43 | 0.51 | % | E, model |
+| mismatch, sink pair and source pair | sigma, 30 fixed seeds, tt | | 0.63 / 0.45 | | % | E, mismatch |
+| supply current less sourced outputs | code 8, tt | | 37.5 | | uA | E, supply |
+| model agreement | worst output, held-out points | 0.52 | 0.52 | 0.77 | % | E, model |
 
-The typical column of the rejection rows is the worst code at tt. The untrimmed core is PTAT by design
-(n*UT*ln(K)/R); a temperature-compensated output is not part of this version.
+The untrimmed core is PTAT by design (n*UT*ln(K)/R); itc is the temperature-compensated output.
+
+## Power-down and wake-up
+
+pd high puts the macro into power-down: pb_wake holds the core in its dead state (pg at vdd, the core's
+NMOS line at vss), cuts the threshold resistor, the supply detector and the casbias start-up branch,
+holds the guard's corrective off, and steers every output into its dump. pd falling starts a wake-up,
+which is a rescue by the guard. Once the guard sees the core alive and the supply is above the detector's
+trip, a timer charged by a copy of the threshold current runs; its end raises en, which hands each
+output from its dump to its pin, and rdy follows. No load sees the core's start-up transient: until en
+rises the current goes to the dump, at each output cascode's drain, so the mains and cascodes are at
+their operating point when the pin takes over. rdy falls when pd rises, when the supply falls below the
+detector's trip, and when the guard sees the core dead; it does not watch the outputs' accuracy against
+a node forced from outside.
+
+| parameter | condition | tt | ss_cold | ff_hot | limit | unit | source |
+|---|---|---|---|---|---|---|---|
+| wake-up, pd falling to rdy | 1 ns edge, settled power-down, supply steady | 12.2 | 14.6 | 9.9 | <= 20 | us | E, wake |
+| outputs within 2% after pd falls | | 11.2 | 13.4 | 9.1 | <= 20 | us | E, wake |
+| timer, alive to en | | 9.6 | 11.7 | 7.8 | <= 12 | us | E, wake |
+| timer less the outputs' own settling less 1 us | | 3.0 | 5.4 | 1.4 | >= 0 | us | E, wake |
+| worst output error when rdy rises | | 0.27 | 0.14 | 0.30 | <= 2 | % | E, wake |
+| worst output error while rdy is high | | 0.30 | 0.14 | 0.45 | <= 2 | % | E, wake |
+| the core's own error when en rises | current into the dumps | 0.18 | 0.19 | 0.41 | <= 2 | % | E, wake |
+| overshoot above the final value | after pd falls | 22.8 | 100.9 | 22.2 | <= 2 | % | E, wake |
+| overshoot above the final value | after a 1 us supply ramp | 23.1 | 90.4 | 22.3 | <= 2 | % | E, ramp_fast |
+| overshoot above the final value | after a 1 ms supply ramp | 0.02 | 0.02 | 0.00 | <= 2 | % | E, ramp_slow |
+| supply current in power-down | settled transient | 0.59 | 0.15 | 182 | 100, 100, 2000 | nA | E, pd_idle |
+| worst output current in power-down | pins at 0.9 V | 0.006 | 0.006 | 0.301 | <= 10 | nA | E, pd_idle |
+| detector trip, falling supply | | 1.569 | 1.589 | 1.586 | 1.5 to 1.7 | V | E, detector |
+| detector release, rising supply | | 1.618 | 1.637 | 1.635 | < 1.7 | V | E, detector |
+| detector hysteresis | | 49 | 49 | 49 | >= 30 | mV | E, detector |
+| supply when rdy rises on a 1 ms ramp | | 1.631 | 1.083 | 1.648 | >= 1.5 | V | E, ramp_slow |
+| outputs within 2% after a dip to 0.9 V | 10 us dip, 1 us edges; rdy drops, the timer restarts | 7.4 | 13.0 | 6.0 | <= 20 | us | E, brownout |
+| outputs within 2% after a dip to 1.2 V | as above; the core lives, the detector trips | 6.9 | 12.9 | 5.1 | <= 20 | us | E, brownout |
+| rdy after the last fall of a pd pattern | pulses and gaps of 100 ns to 100 us | 8.5 | 13.7 | 7.3 | <= 20 | us | E, pd_cycle |
+| rdy after pd falls, pd high through a 1 us ramp | | 12.1 | 14.8 | 9.9 | <= 20 | us | E, pd_cycle |
+| rdy after pd falls halfway up a 1 us ramp | | 12.6 | 15.2 | 10.0 | <= 20 | us | E, pd_cycle |
+
+![wake-up](plots/wakeup.png)
+
+After a wake-up or a power-up the outputs stay at their dumps until en rises, so the start-up
+transient of the core, several times the final current for a microsecond or two, never reaches a load.
+The hand-over itself moves the charge of each cascode's drain onto the pin within a few nanoseconds;
+with the benches' 1 kohm and 2 pF line that reads as the overshoot above, before rdy rises.
+
+## Temperature-compensated output
+
+itc sinks 10 uA, the sum of a PTAT copy of the core current and a CTAT current, the gate-source voltage
+of an nfet_01v8 in weak inversion held across a resistor of long res_high_po bodies. The two are weighted
+so that their slopes cancel at 42.5 C, the middle of the range. The CTAT resistor repeats the core
+ladder's pattern and takes the core's trim code, so the code that trims the four outputs also trims itc.
+pb_ztc has no loop of its own that could rest at zero current: every current in it is a copy of pg, or
+is set by a cell biased from one. Its copies of pg are cascoded, so pg sees no drain swing through them.
+
+| parameter | condition | tt | ss_cold | ff_hot | limit | unit | source |
+|---|---|---|---|---|---|---|---|
+| itc, trimmed | best code of the four outputs, 27 C | 9.87 | 10.31 | 9.67 | 9.5 to 10.5 | uA | E, trim |
+| temperature coefficient | box method, -40 to 125 C in 15 C steps, code 8 | 35 | 98 | 39 | 100, 200, 200 | ppm/C | E, itc_temp |
+| supply rejection, DC | code 8 | 56.4 | 49.2 | 61.9 | >= 40 | dB | E, psrr |
+| supply rejection, 1 MHz | code 8 | 31.8 | 29.1 | 34.3 | >= 26 | dB | E, psrr |
+| detector reference vref, lowest | -40 to 125 C, code 8 | 0.5986 | 0.5971 | 0.5992 | >= 0.576 | V | E, itc_temp |
+| detector reference vref, highest | -40 to 125 C, code 8 | 0.6023 | 0.6062 | 0.6057 | <= 0.624 | V | E, itc_temp |
 
 ## Curves
 
@@ -109,6 +177,8 @@ in its footer. Circles are transistors (blocks 1 to 3 extracted), lines the fitt
 | supply rejection against frequency, worst output | ![](plots/rejection_vs_freq.png) |
 | start-up from a 1 us supply ramp | ![](plots/startup.png) |
 | loop-break curve I(V) at pg, three corners | ![](plots/loopbreak_iv.png) |
+| wake-up after a settled power-down | ![](plots/wakeup.png) |
+| itc against temperature, codes 0, 8, 15 | ![](plots/itc_vs_temp.png) |
 
 ## Model
 
@@ -127,23 +197,33 @@ and the supply current. It does not hold: start-up, the guard, mismatch, noise, 
 
 ## Integration notes
 
-**Load compliance.** Keep each sink pin at or above 0.45 V and each source pin at or below vdd - 0.5 V:
-there the output stays within 1% of its value at 0.9 V at every corner (at tt the bounds are 0.33 V and
-vdd - 0.37 V). Beyond them the output falls off as its cascode enters triode; run E's compliance
-windows are in build/signoff/pucker_bias/spec/model/CORNER/model.json.
+**Load compliance.** Keep each sink pin (isnk0, isnk1, itc) at or above 0.45 V and each source pin at or
+below vdd - 0.5 V: there the output stays within 1% of its value at 0.9 V at every corner. Beyond them
+the output falls off as its cascode enters triode. In power-down and until rdy, the pins carry no
+current; a pin's own line must hold its voltage.
 
 **Decoupling.** The macro decouples its own internal lines (pg and vcp to vdd, ng and vcn to vss)
 and brings none of them out; the benches load each output with 2 pF through 1 kohm and feed the
 supply through 1 ohm. Route the supply as a quiet analog supply: rejection is 26 dB or more at 1 MHz
-but falls to 12 dB at 10 MHz. Keep digital lines away from the core's pg route: every
-femtofarad from pg to vss costs about 0.04%/V of rejection at 1 MHz (the budget is 5 fF; the drawn
-blocks have 0.26 fF extracted, 2.26 fF with pb_top's route estimate).
+but falls to about 12 dB at 10 MHz. Keep digital lines away from the core's pg route: every
+femtofarad from pg to vss costs about 0.04%/V of rejection at 1 MHz (the budget is 5 fF).
 
-**Trim.** Code 8 is the centre; each code moves the current by 2.3 to 3.5% (higher codes give more
-current). Search the 16 codes at 27 C and keep the one whose worst output is nearest 10 uA, as bench trim
-does; drive the trim pins rail to rail from the vdd domain, since they are the gates of the ladder's
-switches. A trimmed part holds 10 uA within 1.5% at 27 C at every process corner (run E).
+**Trim.** Code 8 is the centre; higher codes give more current. Search the 16 codes at 27 C and keep
+the one whose worst output is nearest 10 uA, as bench trim does; the same code trims itc. Drive the
+trim pins rail to rail from the vdd domain, since they are the gates of the ladder's switches. A change
+of code while running moves vref with it, and the supply detector can read that step as a dip: rdy
+falls and the outputs go to their dumps for a full timer (about 9 us at tt). Set the code before pd
+falls, or wait for rdy after changing it.
 
-**Start-up.** The guard needs no enable or kick: from any supply ramp between 1 us and 1 ms the outputs
-settle within 7.5 us of the ramp's end. During the first microseconds the outputs overshoot to several
-times their final value (plots/startup.png); loads that cannot take this need their own settling time.
+**Power-down and start-up.** pd may be at any level while the supply comes up. The guard needs no
+enable or kick: from any supply ramp between 1 us and 1 ms, and after any pd pattern, the outputs reach
+their pins only when rdy is about to rise, and rdy rises within 20 us. Read the outputs after rdy;
+before it they are 0. rdy is a CMOS output for 100 fF; it falls when pd rises, when the supply dips
+below the detector's trip (about 1.6 V), and when the guard sees the core dead.
+
+**Operating point in a chip-level simulation.** The macro's .op converges by gmin or source stepping
+at the three corners in ngspice (bench op, pd low and high), but with a thin margin: at ss_cold (1.7 V,
+-40 C) earlier versions of the same circuit needed ngspice's transient op, whose point lies inside the
+wake-up timer (en low, outputs in their dumps). Start a chip-level simulation from a supply ramp, or
+let a transient op run 40 us or more (ngspice: `optran 1 1 1 100n 40u 0`), and read the outputs only
+after rdy.

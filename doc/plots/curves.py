@@ -82,26 +82,34 @@ def iout_vs_supply(models, run):
            "per corner", "iout_vs_supply.png")
 
 
-def iout_vs_temp(models, run):
+def against_temp(models, run, k, ylabel, title, name):
+    """Output k against temperature at codes 0, 8 and 15: transistor windows and the model's sweep."""
     fig, axs = plt.subplots(1, 3, figsize=(9.0, 3.4), sharey=True)
     for ax, (c, label, _) in zip(axs, CORNERS):
         m = models[c]
         for code, col in ((0, "tab:purple"), (8, "tab:blue"), (15, "tab:orange")):
             ws = [w for w in windows(m, "temp", code) if abs(w["supply"] - m["vdd"]) < 0.02]
-            ax.plot([w["temp"] for w in ws], [w["tr"][2] * 1e6 for w in ws], "o", color=col, mfc="none", ms=4)
+            if any(len(w["tr"]) <= k for w in ws):
+                sys.exit(f"curves: a model.json without output {k} in its temperature windows")
+            ax.plot([w["temp"] for w in ws], [w["tr"][k] * 1e6 for w in ws], "o", color=col, mfc="none", ms=4)
             d = m["drift"][str(code)]
-            ax.plot(d["temp"], np.array(d["model"][2]) * 1e6, "-", color=col, lw=1, label=f"code {code}")
+            ax.plot(d["temp"], np.array(d["model"][k]) * 1e6, "-", color=col, lw=1, label=f"code {code}")
         ax.set(title=label, xlabel="temperature (C)")
         ax.grid(alpha=0.3)
-    axs[0].set_ylabel("isrc0 (uA)")
+    axs[0].set_ylabel(ylabel)
     axs[0].legend(fontsize=7)
-    fig.suptitle("Output current against temperature (untrimmed codes): circles transistors, lines model",
-                 fontsize=9)
+    fig.suptitle(title, fontsize=9)
     fig.subplots_adjust(bottom=0.24, top=0.85, wspace=0.08)
     footer(fig, run, "bench model; model lines are its 1 C sweep")
-    fig.savefig(OUT / "iout_vs_temp.png", dpi=100)
+    fig.savefig(OUT / name, dpi=100)
     plt.close(fig)
-    print("wrote doc/plots/iout_vs_temp.png")
+    print(f"wrote doc/plots/{name}")
+
+
+def iout_vs_temp(models, run):
+    against_temp(models, run, 2, "isrc0 (uA)",
+                 "Output current against temperature (untrimmed codes): circles transistors, lines model",
+                 "iout_vs_temp.png")
 
 
 def iout_vs_code(models, run):
@@ -185,26 +193,8 @@ def wakeup(spec, run):
 
 
 def itc_vs_temp(models, run):
-    fig, axs = plt.subplots(1, 3, figsize=(9.0, 3.4), sharey=True)
-    for ax, (c, label, _) in zip(axs, CORNERS):
-        m = models[c]
-        for code, col in ((0, "tab:purple"), (8, "tab:blue"), (15, "tab:orange")):
-            ws = [w for w in windows(m, "temp", code) if abs(w["supply"] - m["vdd"]) < 0.02]
-            if any(len(w["tr"]) < 5 for w in ws):
-                sys.exit("curves: a model.json without itc in its temperature windows")
-            ax.plot([w["temp"] for w in ws], [w["tr"][4] * 1e6 for w in ws], "o", color=col, mfc="none", ms=4)
-            d = m["drift"][str(code)]
-            ax.plot(d["temp"], np.array(d["model"][4]) * 1e6, "-", color=col, lw=1, label=f"code {code}")
-        ax.set(title=label, xlabel="temperature (C)")
-        ax.grid(alpha=0.3)
-    axs[0].set_ylabel("itc (uA)")
-    axs[0].legend(fontsize=7)
-    fig.suptitle("itc against temperature (codes 0, 8, 15): circles transistors, lines model", fontsize=9)
-    fig.subplots_adjust(bottom=0.24, top=0.85, wspace=0.08)
-    footer(fig, run, "bench model; model lines are its 1 C sweep")
-    fig.savefig(OUT / "itc_vs_temp.png", dpi=100)
-    plt.close(fig)
-    print("wrote doc/plots/itc_vs_temp.png")
+    against_temp(models, run, 4, "itc (uA)",
+                 "itc against temperature (codes 0, 8, 15): circles transistors, lines model", "itc_vs_temp.png")
 
 
 def main(argv):

@@ -6,8 +6,8 @@ xthr vdd 0 ithr pdi pb_thr
 xguard vdd 0 icopy ithr pg pdi alive itim pb_guard
 xcasbias vdd 0 pg vcn vcp pdi pdib pb_casbias
 xmirrors vdd 0 pg vcn vcp isnk0 isnk1 isrc0 isrc1 en enb pb_mirrors
-xztc vdd 0 trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref pb_ztc
-xwake vdd 0 pd alive itim vref pdi pdib en enb rdy pb_wake
+xztc vdd 0 trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref idet pb_ztc
+xwake vdd 0 pd alive itim vref idet pdi pdib en enb rdy pb_wake
 Cr_pg_vdd pg vdd 10f $ route estimates as in pb_top
 Cr_pg_vss pg 0 2f
 Cr_icopy icopy 0 5f

@@ -14,7 +14,7 @@ set num_threads=1
 * timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
 optran 1 1 1 100n 40u 0
 save v(pd) i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) i(vl_itc) v(xdut.pg) v(rdy) v(xdut.en) v(xdut.alive) v(xdut.xwake.ok) v(xdut.itim) v(xdut.vref) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xwake.xpb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpdv.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpt1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xps1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpnk.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpok.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpg.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptie.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpx.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpe2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpeb.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpy1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpy2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpo.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xwake.xpb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpdv.msky130_fd_pr__pfet_01v8[id] @m.xdut.xztc.xpda1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xwake.xps1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpnk.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpok.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpg.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptie.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpx.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpe2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpgd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpgi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpq1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpa1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpa2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpy1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpy2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpo.msky130_fd_pr__pfet_01v8[id]
 
 * references: the operating point with pd low
 op
@@ -86,7 +86,7 @@ let iw = 0*time
 let iw = iw + abs(@m.xdut.xwake.xpb1.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpb2.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpdv.msky130_fd_pr__pfet_01v8[id])
-let iw = iw + abs(@m.xdut.xwake.xpt1.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xztc.xpda1.msky130_fd_pr__pfet_01v8_lvt[id])
 let iw = iw + abs(@m.xdut.xwake.xps1.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpnk.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpok.msky130_fd_pr__pfet_01v8[id])
@@ -100,7 +100,11 @@ let iw = iw + abs(@m.xdut.xwake.xptb2.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpx.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpf.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpe2.msky130_fd_pr__pfet_01v8[id])
-let iw = iw + abs(@m.xdut.xwake.xpeb.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpgd.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpgi.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpq1.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpa1.msky130_fd_pr__pfet_01v8[id])
+let iw = iw + abs(@m.xdut.xwake.xpa2.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpy1.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpy2.msky130_fd_pr__pfet_01v8[id])
 let iw = iw + abs(@m.xdut.xwake.xpo.msky130_fd_pr__pfet_01v8[id])

@@ -107,9 +107,17 @@ pin ithr 3 metal1 [expr {$mx - 0.25}] [expr {$my - 3.9}] [expr {$mx + 0.25}] [ex
 rect metal1 [cut_x 0.735] [cut_y 1.68] [cut_x 1.195] [cut_y 2.9]
 pin pdi 4 metal1 [cut_x 0.735] [cut_y 2.5] [cut_x 1.195] [cut_y 2.9]
 
-# inner net named for the benches
+# inner nets named for the benches: nd, and the string's nodes for the rails check
 box values [expr {$xnd - 0.115}]um [expr {$my + 4.0}]um [expr {$xnd + 0.115}]um [expr {$my + 4.5}]um
 label nd c metal1
+box values [expr {$xl1 - 0.5}]um [expr {$yvdd - 0.1}]um [expr {$xl1 - 0.3}]um [expr {$yvdd + 0.1}]um
+label rt c metal1
+foreach b {1 2 3 4 5 6 7} {
+    set xc [expr {$b % 2 ? ($xr1 + $xr2) / 2.0 : ($xl1 + $xl2) / 2.0}]
+    set yc [expr {([body_y $b] + [body_y [expr {$b + 1}]]) / 2.0}]
+    box values [expr {$xc - 0.1}]um [expr {$yc - 0.1}]um [expr {$xc + 0.1}]um [expr {$yc + 0.1}]um
+    label r$b c metal1
+}
 
 select top cell
 gds write build/layout/pb_thr.gds

@@ -4,8 +4,8 @@ xthr vdd vss ithr pdi pb_thr
 xguard vdd vss icopy ithr pg pdi alive itim pb_guard
 xcasbias vdd vss pg vcn vcp pdi pdib pb_casbias
 xmirrors vdd vss pg vcn vcp isnk0 isnk1 isrc0 isrc1 en enb pb_mirrors
-xztc vdd vss trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref pb_ztc
-xwake vdd vss pd alive itim vref pdi pdib en enb rdy pb_wake
+xztc vdd vss trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref idet pb_ztc
+xwake vdd vss pd alive itim vref idet pdi pdib en enb rdy pb_wake
 
 * route estimates between blocks
 * pg runs over n-well, so most of its route sees vdd

@@ -1,4 +1,4 @@
-.subckt pb_ztc vdd vss trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref
+.subckt pb_ztc vdd vss trim0 trim1 trim2 trim3 pg itc en enb vcn vcp vref idet
 
 * vgs cell bias: a string of two pg units, cascoded (pg sees no drain swing)
 XPB1 mb1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -86,11 +86,12 @@ XNS ys sn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 ps
 XNOa yo sn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XNOb yo sn vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=5 ad=1.015 as=1.015 pd=7.58 ps=7.58
 XNOC od vcn yo vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* steering: pass gate to the pin while en is high, dump to vdd while en is low
+* steering: pass gate to the pin while en is high, dump while enb is high
 * lvt nmos, on at mid-rail at ss_cold; l=1 keeps its off-current from the pin in power-down
 XTN od en itc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XTP od enb itc vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XDP od en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dump: lvt follower from vdd on enb, od about 1 V, above the pin
+XDP vdd enb od vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vref numerator: ptat from a string of five pg units
 XPR1 pr1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -107,6 +108,14 @@ XPUb1 pub1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=
 XPUb2 pub2 y pub1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPUb3 nu y pub2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XPUC vref vcp nu vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+
+* detector tail: one y string of three units, half the ctat part of vref's current
+* cascoded on vcp as vref's copies are, so it flows only when they can: without vref the detector
+* reads a low supply
+XPDa1 pda1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPDa2 pda2 y pda1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPDa3 nd3 y pda2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=4 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPDC idet vcp nd3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.75 l=1.5 ad=1.0875 as=1.0875 pd=8.08 ps=8.08
 
 * vref resistor rr: rc's pattern in l=43.6 units, so vref is a resistor ratio times the cell's voltages
 XRRf1 vref rf1 vss sky130_fd_pr__res_high_po w=0.35 l=43.6

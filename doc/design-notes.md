@@ -1109,6 +1109,21 @@ found in the time; the release was taken out (a revert of its commit), so the lo
 stay met and the rows wake_overshoot and ramp_fast_overshoot are open again, with five attempts recorded
 (the three of the first cut, the slow edges, and the ordered release).
 
+**Both refusals came from a false root of res_xhigh_po, not from the cures** (design review X1). With the
+ordered release restored, in the review's rerun with the nodes of pb_thr, pb_guard and pb_wake saved,
+the down sweep of loopbreak_schematic at ss_cold, code 8, switches pb_wake's
+logic within one 0.1 s step at 257.7 s (pg 0.833 V), and pb_thr's string lands on the kit model's
+non-physical root: r1 at 269 V, r4 at 4e10 V, rt at 3.04 V over a 1.70 V supply, nd at 2.25 V. ithr's
+diode then carries nothing, the guard's corrective is held on at 17 uA, and the sweep shows the extra
+crossings near 0.58 to 0.60 V that the two paragraphs above report. The body's resistance,
+r0*(1.1228 - 0.1228*sqrt(1 + (1.304*Efac*|V|)^2)), is zero near 550 V across a unit and negative beyond,
+so no silicon takes that point; ngspice reaches it when many nodes move within one step. The same run
+on the restored tree (`signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner ss_cold`, commit
+1b88aef, schematic leaves) refuses code 0 (the start-up rests at 0.8707 V on no crossing, nearest
+0.5970 V) and code 15 (up sweep 0.8321 V, down sweep 0.5779 V), the root's signature. Both cures are
+therefore back in, and the loop-break sweep is what was mended (below, "The loop-break sweep off the
+false root").
+
 **The operating-point bench lost its pd-high figure at ss_cold**: ngspice's error on the pd-low .op
 voids the whole run. The two levels are two benches now (op and op_pd, one control file, op.ctl).
 

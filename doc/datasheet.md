@@ -12,22 +12,29 @@ sweep of every run finds one operating point, and it is stable.
 ## Block diagram
 
 ```
-  vdd ───────┬──────────────────────────────┬───────────────────┬──────────────┐
-             │                              │                   │              │
- trim[3:0]─►┌┴──────────────────┐   kick   ┌┴────────────────┐ ithr ┌─────────┴──────┐
-            │ 1 pb_core         │◄─────────┤ 3 pb_guard      │◄─────┤ 2 pb_thr       │
-            │ beta multiplier,  │  (= pg)  │ two NMOS FVFs   │      │ threshold from │
-            │ trimmed ladder R  ├─────────►│ winner-take-all,│      │ res_xhigh_po   │
-            └─────────┬─────────┘  icopy   │ corrective NMOS │      └────────────────┘
-                    pg│                    └──────┬─────────┘
-            ┌─────────┴─────────┐ vcn,vcp ┌───────┴──────────────────────┐
-            │ 4 pb_casbias      ├────────►│ 5 pb_mirrors                 │──► isnk0, isnk1
-            └───────────────────┘   pg ──►│ cascoded sinks and sources   │──► isrc0, isrc1
-                                          └──────────────────────────────┘
-            ┌───────────────────┐                       ┌───────────────────┐
-      pg ──►│ 6 pb_ztc          │──► itc   alive, itim ►│ 7 pb_wake         │──► rdy
-            │ PTAT copy + CTAT  │── vref, idet ────────►│ detector, timer   │◄── pd
-            └───────────────────┘                       └───────────────────┘
+ trim[3:0] to 1 and 6; pd to 7; vdd and vss to every block
+
+ ┌─────────────────────┐ icopy ┌─────────────────────┐ ithr ┌───────────────────┐
+ │ 1 pb_core           ├──────►│ 3 pb_guard          │◄─────┤ 2 pb_thr          │
+ │ beta multiplier,    │ kick  │ two NMOS FVFs,      │      │ res_xhigh_po into │
+ │ trimmed ladder R    │◄──────┤ winner-take-all,    │      │ a diode NMOS      │
+ └──────────┬──────────┘ (=pg) │ corrective NMOS     │      └───────────────────┘
+            │ pg               └──────────┬──────────┘
+ ┌──────────┴──────────┐                  │ alive, itim
+ │ 4 pb_casbias        │                  ▼
+ │ wide-swing cascode  │       ┌─────────────────────┐
+ │ bias from pg        │       │ 7 pb_wake           ├──► rdy
+ └──────────┬──────────┘       │ pd levels, supply   ├──► pdi, pdib to 1 to 4
+            │ pg, vcn, vcp     │ detector, timer,    ├──► en, enb to 5 and 6
+            ├──────────────┐   │ ordered release     │
+            ▼              ▼   └──────────▲──────────┘
+ ┌─────────────────────┐ ┌────────────────┴────┐
+ │ 5 pb_mirrors        │ │ 6 pb_ztc            ├──► itc
+ │ cascoded sinks and  │ │ PTAT copy + CTAT;   │
+ │ sources, steered    │ │ vref, idet to 7     │
+ └───┬────────────┬────┘ └─────────────────────┘
+     ▼            ▼
+ isnk0, isnk1  isrc0, isrc1
 ```
 
 Blocks 1 to 3 are drawn (layout/*.tcl); 4 to 7 are schematics (spice/).

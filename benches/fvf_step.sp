@@ -36,6 +36,8 @@ Gt 0 xguard.sgt ustep 0 0
 .options reltol=1e-5 vntol=1e-9
 .control
 set num_threads=1
+set thr = xthr
+set ithrn = ithr
 * where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
 * timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
 optran 1 1 1 100n 40u 0
@@ -43,12 +45,16 @@ let worst = -1e9
 let valid = 0
 * normal operation, step into sgc
 op
+set band_at = ( 0 )
+.include $ROOT/benches/rails.ctl
 let ic = abs(i(xguard:icopy))
 let step = 0.05*ic
 set stepv = "$&step"
 echo "normal: icopy $&ic A, step $&step A"
 alter @gc[gain] = $stepv
 tran 1n 12u 0 2n
+set band_at = ( 12u )
+.include $ROOT/benches/rails.ctl
 meas tran vbefore find v(xguard.sgc) at=1.99u
 meas tran vafter avg v(xguard.sgc) from=11u to=12u
 meas tran vmax max v(xguard.sgc) from=2u to=12u
@@ -70,12 +76,16 @@ end
 alter @gc[gain] = 0
 alter @rhold[resistance] = 1
 op
+set band_at = ( 0 )
+.include $ROOT/benches/rails.ctl
 let it = abs(i(xguard:ithr))
 let step = 0.05*0.75*it
 set stepv = "$&step"
 echo "rescue: ithr $&it A, step $&step A"
 alter @gt[gain] = $stepv
 tran 1n 12u 0 2n
+set band_at = ( 12u )
+.include $ROOT/benches/rails.ctl
 meas tran vbefore find v(xguard.sgt) at=1.99u
 meas tran vafter avg v(xguard.sgt) from=11u to=12u
 meas tran vmax max v(xguard.sgt) from=2u to=12u

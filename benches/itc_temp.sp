@@ -10,6 +10,8 @@ Vc3 c3 0 1
 Vcpd cpd 0 0
 .control
 set num_threads=1
+set thr = xdut.xthr
+set ithrn = xdut.ithr
 * where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
 * timer (alive to en, up to 12 us) and itc's settling, or the op rests with en low and itc dumped; at
 * 40 us itc was still 0.2% short at ss_cold, -25 C
@@ -18,6 +20,8 @@ optran 1 1 1 100n 80u 0
 * 27 C first: the reference of the box
 option temp=27
 op
+set band_at = ( 0 )
+.include $ROOT/benches/rails.ctl
 let i27 = -i(vl_itc)*1e6
 let v27 = v(xdut.vref)
 set i27v = "$&i27"
@@ -35,6 +39,7 @@ set enmin = "$&e27"
 foreach t -40 -25 -10 5 20 35 50 65 80 95 110 125
   option temp=$t
   op
+.include $ROOT/benches/rails.ctl
   let it = -i(vl_itc)*1e6
   let vr = v(xdut.vref)
   let pm = v(vdd) - v(xdut.pg)

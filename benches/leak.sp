@@ -32,7 +32,11 @@ XMrep prep vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 Erep prep 0 pg 0 1
 .control
 set num_threads=1
+set thr = xthr
+set ithrn = ithr
 tran 10n 61u 0 100n
+set band_at = ( 61u )
+.include $ROOT/benches/rails.ctl
 let ikick = i(xguard:kick)
 * the core branch is read as half of isrc0, a copy of pg at twice a branch
 let ibranch = i(vl_isrc0)/2

@@ -10,10 +10,14 @@ Vc3 c3 0 1
 Vcpd cpd 0 0
 .control
 set num_threads=1
+set thr = xdut.xthr
+set ithrn = xdut.ithr
 * where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
 * timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
 optran 1 1 1 100n 40u 0
 op
+set band_at = ( 0 )
+.include $ROOT/benches/rails.ctl
 echo "pg at the operating point: $&v(xdut.pg) V"
 let s0 = -i(vl_isnk0)
 let s1 = -i(vl_isnk1)

@@ -10,9 +10,13 @@ Vc3 c3 0 1
 Vcpd cpd 0 1
 .control
 set num_threads=1
-save i(vsup) i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) i(vl_itc) v(xdut.pg) v(rdy) v(xdut.en)
+set thr = xdut.xthr
+set ithrn = xdut.ithr
+save v(vdd) v(xdut.ithr) v(xdut.xthr.rt) v(xdut.xthr.r1) v(xdut.xthr.r2) v(xdut.xthr.r3) v(xdut.xthr.r4) v(xdut.xthr.r5) v(xdut.xthr.r6) v(xdut.xthr.r7) v(xdut.xthr.nd) i(vsup) i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) i(vl_itc) v(xdut.pg) v(rdy) v(xdut.en)
 * supply ramped with pd high throughout; read over the last 20 us of 100 us
 tran 100n 100u 0 100n
+set band_at = ( -1 )
+.include $ROOT/benches/rails.ctl
 let w = time gt 80u
 meas tran idd avg i(vsup) from=80u to=100u
 let idd_pd_na = -idd*1e9

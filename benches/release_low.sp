@@ -15,8 +15,12 @@ Rfg fgd fg 100
 XMf xdut.pg fg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .control
 set num_threads=1
-save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) i(vl_itc) v(xdut.pg)
+set thr = xdut.xthr
+set ithrn = xdut.ithr
+save v(vdd) v(xdut.ithr) v(xdut.xthr.rt) v(xdut.xthr.r1) v(xdut.xthr.r2) v(xdut.xthr.r3) v(xdut.xthr.r4) v(xdut.xthr.r5) v(xdut.xthr.r6) v(xdut.xthr.r7) v(xdut.xthr.nd) i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) i(vl_itc) v(xdut.pg)
 tran 10n 155u 0 100n
+set band_at = ( 49u 155u )
+.include $ROOT/benches/rails.ctl
 meas tran x0 find i(vl_isnk0) at=49u
 meas tran x1 find i(vl_isnk1) at=49u
 meas tran x2 find i(vl_isrc0) at=49u

@@ -14,9 +14,13 @@ Rsup vsup vdd 1
 
 .control
 set num_threads=1
-save i(vm) i(vsup) v(ithr) v(xdut.nd)
+set thr = xdut
+set ithrn = ithr
+save i(vm) i(vsup) v(vdd) v(ithr) v(xdut.rt) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7) v(xdut.nd)
 * transient from rest: res_xhigh_po can give a false operating point
 tran 10n 20u 0 100n
+set band_at = ( 20u )
+.include $ROOT/benches/rails.ctl
 meas tran ithr_a avg i(vm) from=18u to=20u
 meas tran ithr_10u find i(vm) at=10u
 meas tran isup_a avg i(vsup) from=18u to=20u

@@ -8,13 +8,20 @@ Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
 Vcpd cpd 0 0
+* breakpoints over the hand-overs (handover.ctl)
+Vbp bp 0 pwl(0 0)
 .control
 set num_threads=1
 optran 1 1 1 100n 40u 0
+save v(vdd) v(xdut.ithr) v(xdut.xthr.rt) v(xdut.xthr.r1) v(xdut.xthr.r2) v(xdut.xthr.r3) v(xdut.xthr.r4) v(xdut.xthr.r5) v(xdut.xthr.r6) v(xdut.xthr.r7) v(xdut.xthr.nd)
+set thr = xdut.xthr
+set ithrn = xdut.ithr
 save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) i(vl_itc) v(rdy) v(xdut.en) v(xdut.alive) v(xdut.itim) v(xdut.pg) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * references: the operating point
 op
+set band_at = ( 0 )
+.include $ROOT/benches/rails.ctl
 let x = -i(vl_isnk0)
 set r0v = "$&x"
 let x = -i(vl_isnk1)
@@ -33,7 +40,15 @@ echo "operating point: pg at $&v(xdut.pg) V, en at $&v(xdut.en) V, rdy at $&v(rd
 
 * dips of 10 us with 1 us edges: to 0.9 V from 5 us (back at 17 us), to 1.2 V from 50 us (back at 62 us)
 alter @vsup[pwl] = [ 0 $vddv 5u $vddv 6u 0.9 16u 0.9 17u $vddv 50u $vddv 51u 1.2 61u 1.2 62u $vddv ]
+* a first run finds the hand-overs, a second takes them at 1 ns: every figure comes from the second
 tran 20n 100u 0 100n
+set band_at = ( 4.9u 49u 100u )
+.include $ROOT/benches/rails.ctl
+let vh = $vhv
+let tho = 0
+.include $ROOT/benches/handover.ctl
+tran 20n 100u 0 100n
+.include $ROOT/benches/rails.ctl
 let rr0 = $r0v
 let rr1 = $r1v
 let rr2 = $r2v

@@ -8,13 +8,20 @@ Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
 Vcpd cpd 0 0
+* breakpoints over the hand-overs (handover.ctl)
+Vbp bp 0 pwl(0 0)
 .control
 set num_threads=1
 * where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
 * timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
 optran 1 1 1 100n 40u 0
+save v(vdd) v(xdut.ithr) v(xdut.xthr.rt) v(xdut.xthr.r1) v(xdut.xthr.r2) v(xdut.xthr.r3) v(xdut.xthr.r4) v(xdut.xthr.r5) v(xdut.xthr.r6) v(xdut.xthr.r7) v(xdut.xthr.nd)
+set thr = xdut.xthr
+set ithrn = xdut.ithr
 save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) v(vdd) v(xdut.pg) v(xdut.itim) v(xdut.xwake.ok) v(xdut.vref) i(vl_itc) v(rdy) v(xdut.en) v(xdut.alive) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id]
 op
+set band_at = ( 0 )
+.include $ROOT/benches/rails.ctl
 let x = -i(vl_isnk0)
 set r0v = "$&x"
 let x = -i(vl_isnk1)
@@ -34,7 +41,15 @@ let vhx = vddx/2
 set vhv = "$&vhx"
 echo "operating point: en at $&v(xdut.en) V, rdy at $&v(rdy) V"
 alter @vsup[pwl] = [ 0 0 1e-3 $vddv ]
+* a first run finds the hand-overs, a second takes them at 1 ns: every figure comes from the second
 tran 100n 1.1m 0 1u
+set band_at = ( 1.1m )
+.include $ROOT/benches/rails.ctl
+let vh = $vhv
+let tho = 0.5m
+.include $ROOT/benches/handover.ctl
+tran 100n 1.1m 0 1u
+.include $ROOT/benches/rails.ctl
 let rr0 = $r0v
 let rr1 = $r1v
 let rr2 = $r2v

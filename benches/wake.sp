@@ -8,16 +8,23 @@ Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
 Vcpd cpd 0 0
+* breakpoints over the hand-overs (handover.ctl)
+Vbp bp 0 pwl(0 0)
 .control
 set num_threads=1
 * where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
 * timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
 optran 1 1 1 100n 40u 0
 save v(pd) i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) i(vl_itc) v(xdut.pg) v(rdy) v(xdut.en) v(xdut.alive) v(xdut.xwake.ok) v(xdut.itim) v(xdut.vref) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(xdut.ithr) v(xdut.xthr.rt) v(xdut.xthr.r1) v(xdut.xthr.r2) v(xdut.xthr.r3) v(xdut.xthr.r4) v(xdut.xthr.r5) v(xdut.xthr.r6) v(xdut.xthr.r7) v(xdut.xthr.nd)
+set thr = xdut.xthr
+set ithrn = xdut.ithr
 save @m.xdut.xwake.xpb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpdv.msky130_fd_pr__pfet_01v8[id] @m.xdut.xztc.xpda1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xwake.xps1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpnk.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpok.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpg.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptie.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpx.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpe2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpgd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpgi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpq1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpa1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpa2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpy1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpy2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpo.msky130_fd_pr__pfet_01v8[id]
 
 * references: the operating point with pd low
 op
+set band_at = ( 0 )
+.include $ROOT/benches/rails.ctl
 let x = -i(vl_isnk0)
 set r0v = "$&x"
 let x = -i(vl_isnk1)
@@ -35,7 +42,15 @@ echo "operating point, pd low: pg at $&v(xdut.pg) V, en at $&v(xdut.en) V, rdy a
 * pd is set high only after the operating point, so the run starts from the power-down state
 alter @vcpd[dc] = 1
 alter @vcpd[pwl] = [ 0 1 5e-6 1 5.001e-6 0 ]
+* a first run finds the hand-overs, a second takes them at 1 ns: every figure comes from the second
 tran 10n 40u 0 20n
+set band_at = ( 40u )
+.include $ROOT/benches/rails.ctl
+let vh = $vhv
+let tho = 5.001u
+.include $ROOT/benches/handover.ctl
+tran 10n 40u 0 20n
+.include $ROOT/benches/rails.ctl
 * waveforms for the datasheet's wake-up plot (make plots)
 set wr_singlescale
 set wr_vecnames

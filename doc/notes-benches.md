@@ -107,7 +107,7 @@ figure of these decks comes from the second run. Beside overshoot_pct it prints 
 pin above its reference inside the windows, the integral of max(i - iref, 0), in fC: q_isnk0_fc,
 q_isnk1_fc, q_isrc0_fc, q_isrc1_fc, q_itc_fc, and the worst, overshoot_fc. Breakpoints every 1 ns
 give steps of about 0.53 ns at the same number of points a breakpoint, so 1.5 ns costs a third less.
-A vector of 24000 values was taken by `alter` in a test deck; the longest here is about 7800.
+A vector of 24000 values was taken by `alter` in a test deck; the longest here is about 7700 (ramp_slow at ss_cold).
 
 The overshoot is now counted from tho, the start of the hand-overs: ramp_slow from 0.5 ms (it was
 1 ms, after every hand-over of the 1 ms ramp, so it never saw one), brownout from the start (it was
@@ -125,6 +125,9 @@ The overshoot is now counted from tho, the start of the hand-overs: ramp_slow fr
 
 Command: `signoff sim signoff/pucker_bias.toml ... --corner tt,ss_cold,ff_hot -j 2` as above (pb_core,
 pb_thr, pb_guard extracted). Largest step inside the windows 0.771 to 0.798 ns in every run.
+A scratch copy of wake with the breakpoints taken away again before its second run printed `hand-over
+windows (s): 1.6002E-05 1.8044E-05; largest step inside them 20 ns` and `no overshoot figure: a step
+inside a hand-over window is longer than 1 ns` at tt; signoff read its row as not measured.
 
 | bench | corner | overshoot_pct | before (%) | overshoot_fc | isnk0, isnk1 (fC) | isrc0, isrc1 (fC) | itc (fC) |
 |---|---|---|---|---|---|---|---|

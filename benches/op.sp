@@ -1,12 +1,14 @@
-op: operating point without the transient fallback, pd low, trim code 8
+op: operating point without the transient fallback, pd low, trim code {trim_code}
 .include $ROOT/spice/pb_top.spice
 .include $ROOT/benches/fixture.spice
 xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top
+.param b0={trim_code-2*floor(trim_code/2)} b1={floor(trim_code/2)-2*floor(trim_code/4)}
+.param b2={floor(trim_code/4)-2*floor(trim_code/8)} b3={floor(trim_code/8)}
 Vsup vsup 0 dc {vdd}
-Vc0 c0 0 0
-Vc1 c1 0 0
-Vc2 c2 0 0
-Vc3 c3 0 1
+Vc0 c0 0 {b0}
+Vc1 c1 0 {b1}
+Vc2 c2 0 {b2}
+Vc3 c3 0 {b3}
 Vcpd cpd 0 dc 0
 .control
 set num_threads=1

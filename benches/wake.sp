@@ -10,9 +10,8 @@ Vc3 c3 0 1
 Vcpd cpd 0 0
 .control
 set num_threads=1
-* where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
-* timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
-optran 1 1 1 100n 40u 0
+* a zero step switches the transient op off: gmin and source stepping stay
+optran 1 1 1 0 1u 0
 save v(pd) i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) i(vl_itc) v(xdut.pg) v(rdy) v(xdut.en) v(xdut.alive) v(xdut.xwake.ok) v(xdut.itim) v(xdut.vref) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xdut.xwake.xpb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpdv.msky130_fd_pr__pfet_01v8[id] @m.xdut.xztc.xpda1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xwake.xps1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpnk.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpok.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpr3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpg.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptie.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptb1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xptb2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpx.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpe2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpgd.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpgi.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpq1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpa1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpa2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpy1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpy2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xwake.xpo.msky130_fd_pr__pfet_01v8[id]
 

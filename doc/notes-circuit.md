@@ -154,3 +154,116 @@ macro's op and were not edited.
 Proposed line for signoff/pending:
 
     pucker_bias:spec:op_converges_pd_low  no point at ss_cold (codes 0, 8, 15) without the transient fallback: the core's take-off is a fold on source stepping's path and gmin stepping loses the guard's loop; five attempts recorded; pb_casbias without its vcn-vcp loop converges everywhere but misses ramp_slow_rdy_error at ss_cold (2.07%)
+
+### Attempt 6: pb_casbias with a cascode and no loop of its own (design review X3, V1)
+
+The vcn branch keeps its cascode XPAC, whose gate now comes from vcq: a copy of the vcn and vcp
+branches at half width and half current (one string of two pg units into a half-width vcn stack, mirrored
+into a half-width vcp stack), uncascoded. vcq hangs on pg alone, vcp is made from vcn as before, so no
+node of the block feeds back to its own bias and the start-up device XPST with its switch XNST are gone.
+Power-down adds XNPQ (vb to vss) and XPPQ (vcq to vdd). The block draws 7.5 uA at tt (5 before; budget
+12), 10.8 uA at ff_hot.
+
+A first variant (6a, scratch only) kept XPAC on vcp and made the vcp branch's sink from its own pg copy
+into an nmos diode: it converged everywhere too, but vcp's current then followed the supply and DC
+rejection fell to 47.8 dB at ss_cold (50.0 before) and 1 MHz at code 0 to 26.18 dB. With vcq only
+XPAC's gate follows the supply, and XPAC's gate barely moves the vcn branch's current.
+
+Commit 115a652, blocks 1 to 3 extracted, blocks 4 to 7 schematic:
+`signoff sim signoff/pucker_bias.toml BENCH --corner tt,ss_cold,ff_hot -j 2` for every bench but
+loopbreak, loopbreak_schematic and model, and mismatch at tt (30 samples). tt / ss_cold / ff_hot:
+
+| row | limit | before (1477503) | attempt 6 | |
+|---|---|---|---|---|
+| op_converges_pd_low, codes 0 / 8 / 15 | 1 | 1 / no point / 1 | 1 at all nine | met |
+| op_converges_pd_high, codes 0 / 8 / 15 | 1 | 1 at all nine | 1 at all nine | met |
+| rejection_dc (code 8) | >= 40 dB | 56.3 / 50.0 / 60.9 | 56.1 / 49.96 / 61.0 | met |
+| rejection_dc_code0 / code15 (ss_cold) | >= 40 dB | 48.6 / 49.9 | 48.5 / 49.8 | met |
+| rejection_1mhz (code 8) | >= 26 dB | 32.0 / 29.2 / 34.7 | 32.1 / 29.25 / 34.8 | met |
+| rejection_1mhz_code0 | >= 26 dB | 29.8 / 26.25 / 33.0 | 29.9 / 26.32 / 33.1 | met, 0.32 dB of margin |
+| rejection_1mhz_code15 | >= 26 dB | 32.7 / 29.05 / 35.7 | 32.8 / 29.13 / 35.7 | met |
+| rejection_10mhz (stretch) | >= 12 dB | 14.5 / 11.91 / 17.3 | 14.5 / 11.92 / 17.3 | missed at ss_cold, as before |
+| rejection_itc_dc / 1mhz (ss_cold) | >= 40 / 26 dB | 49.2 / 28.7 | 49.2 / 28.8 | met |
+| supply_current (tt) | <= 100 uA | 37.7 | 40.2 | met |
+| mismatch_sink / source (tt) | <= 1 % | 0.63 / 0.45 | 0.61 / 0.38 | met |
+| ramp_slow_rdy_error | <= 2 % | 0.99 / 0.60 / 0.94 | 0.35 / **2.79** / 0.71 | artifact at ss_cold (below) |
+| ramp_slow_core_error | <= 2 % | 0.047 / 0.031 / 0.083 | worst 0.48 (ss_cold) | met; the same artifact |
+| ramp_fast_overshoot | <= 2 % | 0.33 / 0.36 / 0.56 | 0.60 / 0.39 / 0.40 | met |
+| wake_overshoot | <= 2 % | 0.52 / 0.47 / 0.57 | 0.55 worst (ff_hot) | met |
+| wake_rdy_error | <= 2 % | 0.99 (ff_hot) | 0.98 (ff_hot) | met |
+| brownout_rdy_error | <= 2 % | 0.55 / 1.00 / 1.17 | 0.75 / 1.42 / 1.17 | met |
+| pd_supply_current (tt, ss_cold), _hot | 100 / 2000 nA | 0.64 / 0.19; 196 | 0.65 / 0.19; 199 | met |
+| pd_output_current | <= 10 nA | 0.22 | 0.22 | met |
+| isrc0, code 8 (uA) | | 9.975 / 7.273 / 14.426 | 9.975 / 7.273 / 14.426 | |
+
+Every other row of the run is met with figures within a few tenths of the table above (settle, wake,
+pd_cycle, brownout, detector, trim, itc, vref, leakage, guard rows). The operating point converges by
+dynamic or true gmin stepping in 17 of the 18 cases; tt code 8 pd low needs source stepping.
+With `--schematic` (`signoff sim ... op op_pd --corner tt,ss_cold,ff_hot --schematic -j 1`) all 18
+converge as well, by Newton, dynamic or true gmin.
+
+Margins at 1.7 V, 125 C, code 8 (scratch copy of the op deck through a scratch configuration,
+`--at temp=125 --at vdd=1.7`, and a corner ss, res low, 125 C, 1.7 V): source cascode XPC0 0.091 V above
+its Vdsat at ff and 0.125 V at ss, res low (0.091 and 0.125 V before), sink mains 0.117 V, sink cascodes
+0.26 to 0.30 V. XPAC, inside the block, keeps 0.082 V at ff and 0.042 V at ss, res low (0.073 and 0.042 V
+before); it holds the vcn branch's current, not an output path.
+
+#### ramp_slow_rdy_error at ss_cold is trapezoidal ringing
+
+The run's nodes (scratch copy of benches/ramp_slow.sp writing vcn, vcp, vcq, ng, y0, en, enb, dk0 and
+the cascode and pin currents, `signoff sim build/scratch/a6/pb.toml rs_dbg --corner ss_cold`): every bias
+node is flat through the ramp, but the sink pin current alternates from one time point to the next
+(7.07, 7.47, 7.10, 7.42 uA against 7.276 uA) while the supply ramps, and the alternation stops on the
+point where the ramp ends. The deck's largest step is 1 us; trapezoidal integration at that step keeps a
+stiff node's response alternating and undamped. The same deck with the original pb_casbias alternates
+too (7.23 / 7.30 uA, 0.60%); attempt 6 only changes the amplitude. Same tree, ss_cold:
+
+| deck variant | rdy_err_pct | core_en_err_pct |
+|---|---|---|
+| as committed (trapezoidal, largest step 1 us) | 2.79 | 0.48 |
+| largest step 100 ns | 0.97 | 0.013 |
+| `.options method=gear`, largest step 1 us | 0.027 | 0.013 |
+
+So the 2.79% (and attempt 5's 2.07%, same mechanism by all appearances, not rerun) is a simulator
+artifact, not a circuit response; the circuit's figure is 0.03%. The deck belongs to the bench set; the
+proposal is gear integration, or a bounded step over the rdy window, in ramp_slow.sp.
+
+#### loopbreak_schematic at ss_cold lands on res_xhigh_po's false root
+
+`signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner ss_cold`: refused, "up sweep finds 1
+undecided spans" at code 8 (codes 0 and 15 one crossing each, 0.871 and 0.833 V). The same driver on the
+original pb_casbias (scratch root, `--codes 8`) gives one stable crossing at 0.853 V. A replay of the code 8
+sweep saving pb_thr's chain (`signoff sim build/scratch/a6/pb.toml lbdbg --corner ss_cold --schematic`):
+at 95.7 s (pg 0.947 V, up sweep) pb_thr jumps within one 0.1 s step to rt = 3.04 V over the 1.70 V
+supply, nd = -0.95 V and r1 = -9e10 V, with no logic edge in that step. ithr's sink is then off, so the
+guard never fires and pg 1.43 to 1.56 V reads as the undecided span. This is the res_xhigh_po false root
+of notes/tools.md and X1; which step it strikes on moves with any change to the netlist. It is kept out
+of every figure here; the row stays unjudged on this tree until the driver's fine-step reruns (Y2) or
+the rails check cover the sweep. The extracted loop-break was not run.
+
+### Decks without the transient fallback
+
+Scratch copies of the decks with `optran 1 1 1 0 1u 0` (a deck without an optran line got that line
+after `set num_threads=1`), through a scratch copy of the configuration pointing at them,
+`signoff sim build/scratch/nofb/pb.toml BENCH --corner tt,ss_cold,ff_hot -j 1`, tree 115a652:
+
+| deck | tt | ss_cold | ff_hot | figures against the fallback run |
+|---|---|---|---|---|
+| fvf_step, psrr, ramp_fast, ramp_slow, wake | converges | converges | converges | identical |
+| leak, supply, release_high, release_low, pd_idle (no optran line) | converges | converges | converges | identical |
+| brownout, detector, pd_cycle | the transient's op fails | converges | converges | tt unprinted |
+| itc_temp | 2 of its ops fail | converges | 1 op fails | tt, ff_hot unprinted |
+
+In brownout, detector and pd_cycle at tt the deck's first op converges by source stepping alone, and the
+transient's own op at the same supply then fails all three steps: at tt, code 8, the point is reached
+only by source stepping, as in op (tt code 8, pd low). fvf_step, psrr, ramp_fast, ramp_slow and wake had
+their `optran` lines (and the two comment lines above them) changed to switch the fallback off; the other
+decks keep theirs. pucker_bias/trim.py's deck starts its transient from a 0 V supply with `itl1=500`
+and has no optran line; model.py's decks keep `optran 1 1 1 100n 200u 0`. Neither was edited or run
+without the fallback.
+
+Proposed line for signoff/pending (replacing the previous round's):
+
+    pucker_bias:spec:one_crossing_schematic  ss_cold code 8: pb_thr's res_xhigh_po lands on its false root at 95.7 s of the up sweep (rt 3.04 V over 1.70 V), an undecided span follows; the original pb_casbias misses it by chance; simulator artifact (notes/tools.md)
+    pucker_bias:spec:crossing_stable_schematic  the same run
+    pucker_bias:spec:ramp_slow_rdy_error  ss_cold 2.79%: trapezoidal ringing at the deck's 1 us steps while the supply ramps; 0.027% with gear, 0.97% at 100 ns steps; a deck change for the bench set

@@ -12,9 +12,8 @@ Vc3 c3 0 {b3}
 Vcpd cpd 0 0
 .control
 set num_threads=1
-* where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
-* timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
-optran 1 1 1 100n 40u 0
+* a zero step switches the transient op off: gmin and source stepping stay
+optran 1 1 1 0 1u 0
 
 * dc output currents
 op

@@ -12,9 +12,8 @@ Vc3 c3 0 {b3}
 Vcpd cpd 0 0
 .control
 set num_threads=1
-* where gmin and source stepping fail, ngspice falls back to a transient op; it must run past the wake-up
-* timer (alive to en, up to 12 us), so it runs 40 us rather than its default 10 us
-optran 1 1 1 100n 40u 0
+* a zero step switches the transient op off: gmin and source stepping stay
+optran 1 1 1 0 1u 0
 save i(vl_isnk0) i(vl_isnk1) i(vl_isrc0) i(vl_isrc1) v(xdut.pg) i(vl_itc) v(rdy) v(xdut.en) v(xdut.alive) @m.xdut.xmirrors.xnc0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xnc1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmirrors.xpc0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirrors.xpc1.msky130_fd_pr__pfet_01v8_lvt[id] v(c0) v(c1) v(c2) v(c3)
 
 * references from the operating point

@@ -253,10 +253,16 @@ after `set num_threads=1`), through a scratch copy of the configuration pointing
 | leak, supply, release_high, release_low, pd_idle (no optran line) | converges | converges | converges | identical |
 | brownout, detector, pd_cycle | the transient's op fails | converges | converges | tt unprinted |
 | itc_temp | 2 of its ops fail | converges | 1 op fails | tt, ff_hot unprinted |
+| psrr_code, ramp_code (codes 0, 8, 15) | converges | converges | converges | psrr_code equal to psrr's |
+| mismatch (30 samples a corner) | 1 sample without a point | 11 samples voided (below) | converges | |
 
 In brownout, detector and pd_cycle at tt the deck's first op converges by source stepping alone, and the
 transient's own op at the same supply then fails all three steps: at tt, code 8, the point is reached
-only by source stepping, as in op (tt code 8, pd low). fvf_step, psrr, ramp_fast, ramp_slow and wake had
+only by source stepping, as in op (tt code 8, pd low). psrr_code and ramp_code ran through the same
+scratch configuration with `--at trim_code=0,8,15`. In mismatch, 12 of 90 runs gave no value: tt sample 17 has no point, and at ss_cold ngspice's arithmetic
+reports values out of range ("1.6e+157, 2 out of range for ^") in 11 samples; that was not traced,
+and the run with the fallback was made at tt only. fvf_step, psrr, psrr_code, ramp_code, ramp_fast,
+ramp_slow and wake had
 their `optran` lines (and the two comment lines above them) changed to switch the fallback off; the other
 decks keep theirs. pucker_bias/trim.py's deck starts its transient from a 0 V supply with `itl1=500`
 and has no optran line; model.py's decks keep `optran 1 1 1 100n 200u 0`. Neither was edited or run
@@ -267,3 +273,26 @@ Proposed line for signoff/pending (replacing the previous round's):
     pucker_bias:spec:one_crossing_schematic  ss_cold code 8: pb_thr's res_xhigh_po lands on its false root at 95.7 s of the up sweep (rt 3.04 V over 1.70 V), an undecided span follows; the original pb_casbias misses it by chance; simulator artifact (notes/tools.md)
     pucker_bias:spec:crossing_stable_schematic  the same run
     pucker_bias:spec:ramp_slow_rdy_error  ss_cold 2.79%: trapezoidal ringing at the deck's 1 us steps while the supply ramps; 0.027% with gear, 0.97% at 100 ns steps; a deck change for the bench set
+
+### wake_rdy_error at ff_hot with 1 ns steps: enb's last step at rdy's edge
+
+Scratch copy of benches/wake.sp with `tran 1n 40u 0 1n`, writing the outputs, the cascode currents,
+en, enb, ed, rdy and the bias nodes (`signoff sim build/scratch/a6/pb.toml wake1n --corner ff_hot`, tree
+115a652): rdy_err_pct 2.94 (3.05 on 1477503), overshoot 1.52%. The worst error falls 1 ns after rdy
+crosses half the supply (16.00 us), on every output at once: isrc0 2.94% low, isnk0 1.34% high, itc
+1.44% high, back inside 0.1% within 10 ns. The cascode currents (XNC0, XPC0) and every bias node (pg,
+vcn, vcp, vcq, ng) stay flat; ds0 dips 2.6 mV.
+
+Cause: enb's slow fall (ten l=8 nfets into XCeb) still has 70 mV to go when rdy rises (0.29 V at 15.5 us,
+0.09 V at 15.9 us). The keeper XNk (w=1 l=0.5, gate rdy) then takes enb from 71 mV to 0 in about 2 ns,
+and that step reaches the pins through the gates of the pass pmos XTS0p and XTS1p (w=8), XTK0p and XTK1p
+(w=4) and pb_ztc's: some 2 fC in 2 to 4 ns, sources down and sinks up, as a falling gate gives. The
+deck's 20 ns steps pass over the pulse.
+
+One cure tried (scratch, pb_wake not changed): the keeper as two nfets w=0.42 l=8 in series, to drain
+enb's last 70 mV over some 30 ns. Worse: rdy_err_pct 3.56, overshoot 3.56% (isrc0 high) at ff_hot, 1 ns
+steps. The long keeper's gate couples rdy's rising edge into enb (enb up from 0.087 to 0.175 V within
+5 ns), the opposite kick. What a cure needs: enb's last tens of mV taken slowly with no fast edge near
+enb, for example the small keeper gated by a slowed copy of rdy (rdy's own RC, as ed is made), or rdy
+held until enb is within a few mV of vss (costs about 0.3 us of wake-up time; wake_rdy is 11.0 us at
+ff_hot and 15.0 us at ss_cold against 20). Neither was tried in the time.

@@ -259,14 +259,13 @@ after `set num_threads=1`), through a scratch copy of the configuration pointing
 In brownout, detector and pd_cycle at tt the deck's first op converges by source stepping alone, and the
 transient's own op at the same supply then fails all three steps: at tt, code 8, the point is reached
 only by source stepping, as in op (tt code 8, pd low). psrr_code and ramp_code ran through the same
-scratch configuration with `--at trim_code=0,8,15`. In mismatch, 12 of 90 runs gave no value: tt sample 17 has no point, and at ss_cold ngspice's arithmetic
-reports values out of range ("1.6e+157, 2 out of range for ^") in 11 samples; that was not traced,
-and the run with the fallback was made at tt only. fvf_step, psrr, psrr_code, ramp_code, ramp_fast,
-ramp_slow and wake had
-their `optran` lines (and the two comment lines above them) changed to switch the fallback off; the other
-decks keep theirs. pucker_bias/trim.py's deck starts its transient from a 0 V supply with `itl1=500`
-and has no optran line; model.py's decks keep `optran 1 1 1 100n 200u 0`. Neither was edited or run
-without the fallback.
+scratch configuration with `--at trim_code=0,8,15`. In mismatch, 12 of 90 runs gave no value: tt sample
+17 has no point, and at ss_cold ngspice's arithmetic reports values out of range ("1.6e+157, 2 out of
+range for ^") in 11 samples; that was not traced, and the run with the fallback was made at tt only.
+fvf_step, psrr, psrr_code, ramp_code, ramp_fast, ramp_slow and wake had their `optran` lines (and the
+two comment lines above them) changed to switch the fallback off; the other decks keep theirs.
+pucker_bias/trim.py's deck starts its transient from a 0 V supply with `itl1=500` and has no optran
+line; model.py's decks keep `optran 1 1 1 100n 200u 0`. Neither was edited or run without the fallback.
 
 Proposed line for signoff/pending (replacing the previous round's):
 

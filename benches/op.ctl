@@ -1,6 +1,15 @@
 * the deck sets level (0: pd low, 1: pd high)
 alter @vcpd[dc] = level
 op
+set thr = xdut.xthr
+set ithrn = xdut.ithr
+* power-down cuts the threshold branch, so its band is read with pd low only
+if $&level = 0
+  set band_at = ( 0 )
+else
+  set band_at = ( -1 )
+end
+.include $ROOT/benches/rails.ctl
 * a failed op leaves its vectors empty, so the figures of that mode stay unprinted
 let npoints = length(i(vl_isrc0))
 if npoints > 0

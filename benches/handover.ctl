@@ -1,6 +1,7 @@
 * after a deck's first run; the deck sets vh and tho, the time after which the hand-overs count
 * a rise of en opens a window that closes at the next rise of rdy if it comes within 3 us, else 3 us on;
-* a later rise of rdy opens one of its own; 50 ns before and 100 ns after each; the source vbp gets a
+* a later rise of rdy opens one of its own; 50 ns before and 100 ns after each, widened by twice the first
+* run's largest step, since the second run places the edges to within about that; the source vbp gets a
 * breakpoint every 1.5 ns over each window, so that the deck's second, otherwise identical run takes
 * steps of at most 1 ns there (about 0.8 ns)
 set ho_after = "$&tho"
@@ -12,6 +13,7 @@ let ho_r = v(rdy) gt vh
 let ho_eup = (ho_e[1,ho_n-1] gt ho_e[0,ho_n-2]) and (ho_tb gt tho)
 let ho_rup = (ho_r[1,ho_n-1] gt ho_r[0,ho_n-2]) and (ho_tb gt tho)
 let ho_tend = time[ho_n-1]
+let ho_dt = vecmax(ho_tb - ho_ta)
 set ho_win = ( )
 let ho_w1 = 0
 let ho_m = 1
@@ -28,9 +30,9 @@ while vecmax(ho_eup + ho_rup) > 0
   if ho_tr le ho_te
     let ho_c = vecmin(ho_rup*ho_tb + (1 - ho_rup)*1e9)
   end
-  let ho_w0 = ho_w0 - 50n
+  let ho_w0 = ho_w0 - 50n - 2*ho_dt
   let ho_w0 = (ho_w0 gt ho_w1)*ho_w0 + (ho_w0 le ho_w1)*(ho_w1 + 1.5n)
-  let ho_w1 = ho_c + 100n
+  let ho_w1 = ho_c + 100n + 2*ho_dt
   let ho_w1 = (ho_w1 lt ho_tend)*ho_w1 + (ho_w1 ge ho_tend)*ho_tend
   * counted as printed, so that the breakpoints below agree
   set ho_s0 = "$&ho_w0"

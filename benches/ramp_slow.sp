@@ -8,6 +8,8 @@ Vc1 c1 0 0
 Vc2 c2 0 0
 Vc3 c3 0 1
 Vcpd cpd 0 0
+* gear: at 1 us steps along the ramp the trapezoidal rule rings the sink pins from point to point
+.options method=gear
 * breakpoints over the hand-overs (handover.ctl)
 Vbp bp 0 pwl(0 0)
 .control

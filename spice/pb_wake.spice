@@ -121,7 +121,13 @@ XNa10 ea9 gd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 
 * about 0.3 pF on enb: its fall starts gently, since the pass pmos and the sink dumps couple its edge into the pins
 XCeb vss enb vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * keeper: once rdy is high, enb is held hard at vss; the slow stack alone lets the supply reach the pass gates
-XNk enb rdy vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* its gate rk follows rdy over some 0.5 us: a keeper on rdy itself snapped enb's last 70 mV to vss in 2 ns,
+* and the pass pmos gates put that step on every pin (3% on isrc0 at ff_hot)
+XNk enb rk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPrk rk vss rdy vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCrk vss rk vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* rk emptied at once when rdy falls, so enb can rise
+XNrk rk rdyb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * rdy: about 0.5 us after enb has fallen, gated by go; the sources' dumps let go some 0.3 us after enb
 * a long pmos in triode (no res_xhigh_po: false solutions) into 1.9 pF; pmos capacitor, inverted over

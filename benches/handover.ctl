@@ -1,7 +1,8 @@
 * after a deck's first run; the deck sets vh and tho, the time after which the hand-overs count
 * a rise of en opens a window that closes at the next rise of rdy if it comes within 3 us, else 3 us on;
-* a later rise of rdy opens one of its own; 50 ns before and 100 ns after each, widened by twice the first
-* run's largest step, since the second run places the edges to within about that; the source vbp gets a
+* a later rise of rdy opens one of its own; 50 ns before and 1 us after each, widened by twice the first
+* run's largest step: the second run placed rdy's rise 0.37 us after the first's (brownout, ff_hot), since
+* rdy's delay starts on enb's slow tail; the source vbp gets a
 * breakpoint every 1.5 ns over each window, so that the deck's second, otherwise identical run takes
 * steps of at most 1 ns there (about 0.8 ns)
 set ho_after = "$&tho"
@@ -32,7 +33,7 @@ while vecmax(ho_eup + ho_rup) > 0
   end
   let ho_w0 = ho_w0 - 50n - 2*ho_dt
   let ho_w0 = (ho_w0 gt ho_w1)*ho_w0 + (ho_w0 le ho_w1)*(ho_w1 + 1.5n)
-  let ho_w1 = ho_c + 100n + 2*ho_dt
+  let ho_w1 = ho_c + 1u + 2*ho_dt
   let ho_w1 = (ho_w1 lt ho_tend)*ho_w1 + (ho_w1 ge ho_tend)*ho_tend
   * counted as printed, so that the breakpoints below agree
   set ho_s0 = "$&ho_w0"

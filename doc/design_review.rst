@@ -3,9 +3,9 @@ Design review
 
 The findings of the reviews of the plan (R1 to R9, S1, S2, U1 to U5), of the review of the first cut
 of the whole circuit (T1 to T6), of the drawn blocks and the model (V1 to V4), of the modes section (W1 to
-W6), and the project's own (P1 on). Each row gives the failing case, its
-severity, the fix or the reason for none, the test or run that covers it, and its status. "CI" is
-`signoff run` on the configurations in signoff/, as `.ci/run` makes it; "crossings" is `make
+W6), of the modes' first landing (X1 to X7), of the repair plan (Y1 to Y5), and the project's own (P1
+on). Each row gives the failing case, its severity, the fix or the reason for none, the test or run
+that covers it, and its status. "CI" is `signoff run` on the configurations in signoff/, as `.ci/run` makes it; "crossings" is `make
 crossings`, recorded in doc/records/crossings.md. A figure names its bench and says whether it comes
 from the schematic or the extracted layout.
 
@@ -214,6 +214,78 @@ a later change would fail a row; low, the project's form.
      - pb_ztc's pg copies are cascoded
      - pg's capacitance to vss measured at 1 MHz with pb_ztc alone (doc/design-notes.md, pb_ztc); rows rejection_1mhz* and rejection_itc_1mhz (CI)
      - Met: 1.45 fF at tt, 0.12 fF at ss_cold, 0.09 fF at ff_hot (pb_ztc alone, schematic); itc rejection at 1 MHz 29.1 dB or more
+   * - X1
+     - The loop-break refusals that took out the ordered release and the detector's reference cure came from a false root of the kit's res_xhigh_po (r1 at 269 V, r4 at 4e10 V, rt at 3.04 V over a 1.70 V supply, ithr's diode collapsed, the corrective held on), struck where pb_wake switches within one 0.1 s sweep step; under 30 mismatch samples the landed tree was refused 5 of 30 at ss_cold
+     - high
+     - a rails check on pb_thr's chain and ithr in every run that holds pb_thr (benches/rails.ctl in the decks; the driver, trim.py and model.py from the same limits), no figure on a trip, naming the node and the time; the loop-break sweep refines each step where pb_wake switches or the check trips; both cures restored
+     - tests/test_loopbreak.py (recorded sweeps with and without the root, the limits file); every deck of signoff/pucker_bias.toml (CI); make lb-mismatch (doc/records/loopbreak_mismatch.md)
+     - MISMATCH_STATUS
+   * - X2
+     - The supply detector's release rises above the lowest supply at a cold fs corner (1.724 V at code 15), so the outputs are never released
+     - high
+     - the window budget of the detector (release + 3 sigma <= 1.67 V, trip - 3 sigma >= v_fail + 20 mV, at codes 0, 8 and 15)
+     - detector rows at three codes (to come)
+     - Open: the next step of the order of work (the detector's window)
+   * - X3
+     - The operating point needed the transient fallback away from code 8 (code 15 at ss_cold), and psrr, fvf_step and itc_temp converged at ss_cold only by it
+     - high
+     - pb_casbias without a self-biased loop of its own: the vcn branch's cascode gate from a half-size copy fed by pg alone, no start-up device (spice/pb_casbias.spice); the op benches at codes 0, 8 and 15, pd low and high
+     - rows op_converges_pd_low and op_converges_pd_high at trim codes 0, 8, 15 (CI, every corner); the decks' optran lines
+     - OP_STATUS
+   * - X4
+     - The overshoot figure depended on the transient's time points (22.6% and 89.4% on nearly equal circuits)
+     - medium
+     - each overshoot bench runs twice: the first run finds the hand-overs, the second takes them at steps of at most 1 ns (breakpoints every 1.5 ns, checked) and prints the charge onto each pin above its reference in fC (benches/handover.ctl, ready.ctl)
+     - rows wake_overshoot, ramp_fast_overshoot, ramp_slow_overshoot (CI, every corner)
+     - Met: 0.03 to 0.35% at every corner (wake, ramp_fast, ramp_slow; extracted blocks 1 to 3), the worst charge 36 fC on the sinks at ff_hot
+   * - X5
+     - The 1 MHz and 10 MHz margins shrank with the modes (26.38 dB at code 0, ss_cold; 12.15 dB at 10 MHz)
+     - medium
+     - to be raised to 28 dB and 14 dB before pb_mirrors and pb_casbias are drawn (project goals)
+     - rows rejection_1mhz_code0, rejection_10mhz (CI)
+     - Open: 26.32 dB at 1 MHz (code 0) and 11.92 dB at 10 MHz (stretch, missed) at ss_cold; the next step of the order of work
+   * - X6
+     - vref follows the core's start-up overshoot, so the detector holds the timer in reset after each rescue
+     - medium
+     - a vref whose PTAT share does not follow the core's instantaneous current, or a budgeted hold (with X2)
+     - rows wake_timer and wake_timer_rx (to come)
+     - Open: the next step of the order of work; the timer is 11.5 us at ss_cold against 12
+   * - X7
+     - The block diagram named a port, idet, that the landed netlists did not have
+     - low
+     - README and datasheet diagrams drawn from spice/pb_top.spice (idet is a port again with the detector's reference cure)
+     - reading README.md, doc/datasheet.md against spice/pb_top.spice
+     - Done
+   * - Y1
+     - v_fail read on the macro as it is equals the trip
+     - high
+     - v_fail with the detector's decision held at supply good through a kit transistor
+     - detector bench (to come)
+     - Open: the next step of the order of work
+   * - Y2
+     - The loop-break sweep switches the whole of pb_wake within one 0.1 s step, so the headline rows passed or failed by chance
+     - high
+     - the driver reruns each span where alive, the detector's decision or en changes, or where the rails check trips or ngspice stops, from rest with that span at fine steps (1 mV in 1 us, held to 30 us, steps of at most 1 us), up to four passes, and prints each span; the opening supply ramp at fine steps
+     - tests/test_loopbreak.py (span finder, pass limit, PWL builder); rows one_crossing, crossing_stable and their schematic pair (CI); make lb-mismatch
+     - Y2_STATUS
+   * - Y3
+     - The timer's spread (2.5:1 over the _rx crossings) is wider than its window
+     - medium
+     - an R*C timer
+     - rows wake_timer at the _rx crossings (to come)
+     - Open: the next step of the order of work (crossings:wake_timer_rx in signoff/pending)
+   * - Y4
+     - The detector's budget leaves no room for mismatch or for the hold
+     - high
+     - release + 3 sigma and trip - 3 sigma within the window at codes 0, 8 and 15
+     - 30-sample detector runs (to come)
+     - Open: the next step of the order of work
+   * - Y5
+     - On a fast brown-out rdy stays high while the outputs are wrong
+     - medium
+     - rdy falls no later than en; the datasheet gives the fastest dip that rdy flags
+     - brownout benches with their fall rate (to come)
+     - Open: the next step of the order of work
    * - P1
      - Under the sign-off command's ngspice settings every .dc point is a fresh operating point
      - high

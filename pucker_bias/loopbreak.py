@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import SimError, check_log, read_table, run_ngspice
+from .spice import (THR_NODES, SimError, Trip, check_log, rails_trips, read_rails, read_table, run_ngspice,
+                    thr_columns)
 
 CODES = (0, 8, 15)          # untrimmed centre and both ends of the trim range (design review R6)
 STEP_MAX = 2e-3             # V, coarsest sweep step allowed
@@ -24,15 +25,26 @@ T_FIRST = 1e-9              # s, latest first point of the start-up: a run from 
 T_WINDOW = 10e-6            # s, pg is averaged over the last 10 us
 T_MAX_STEP = 50e-9          # s, at least 200 points in the averaging window
 T_PER_STEP = 0.1            # s of simulated time per sweep step: quasi-static (doc/loopbreak.md)
-T_PRE = 1.0                 # s, supply ramp (first half) and rest with pg at 0 V before the sweep
+T_PRE = 1.0                 # s, supply ramp and rest with pg at 0 V before the sweep
+T_OPEN_RAMP = 100e-6        # s, the sweep deck's supply ramp 0 to vdd, at fine steps
+T_OPEN = 300e-6             # s, fine steps from rest through the ramp and the wake-up after it
+T_FINE = 30e-6              # s a point in a refined span: a quick step of pg, then a hold; I read at its end
+T_RISE = 1e-6               # s, pg's step in a refined span
+T_CLOCK = 1e-6              # s, the largest time step inside the opening and the refined spans
+PAD = 3                     # points refined on either side of a step where a level changes
+PASSES = 4                  # sweep runs a code may take before a level change across a coarse step refuses
 POINTS_FACTOR = 5           # a run may take at most this many times its least number of timepoints:
                             # an oscillating circuit is stopped by count (`stop after`), not by seconds
 LEAVES = ("pb_core", "pb_thr", "pb_guard", "pb_casbias", "pb_mirrors", "pb_ztc", "pb_wake")
 OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1")
 LINES = (*OUTPUTS, "itc")                   # pins held at 0.9 V through a line
 
-SWEEP_COLUMNS = ("time", "v(xdut.pg)", "i(vbrk)", "i(vhold_isrc0)", "v(vsup)")
-START_COLUMNS = ("time", "v(xdut.pg)", "v(vsup)")
+LEVELS = ("xdut.alive", "xdut.xwake.ok", "xdut.en")     # the mode logic's decisions, read at vdd/2
+RAILS_FILE = Path("benches") / "rails.ctl"                # the rails check's limits, shared with the decks
+
+SWEEP_COLUMNS = ("time", "v(xdut.pg)", "i(vbrk)", "i(vhold_isrc0)", "v(vsup)",
+                 *(f"v({n})" for n in LEVELS), *thr_columns())
+START_COLUMNS = ("time", "v(xdut.pg)", "v(vsup)", *thr_columns())
 
 # A loop-break result that cannot be trusted: no figure may be printed.
 LoopBreakError = SimError
@@ -207,17 +219,21 @@ def resting_pg(t, v, vdd, vsup):
     return float(np.sum((vw[1:] + vw[:-1]) * np.diff(tw)) / 2 / (tw[-1] - tw[0]))
 
 
-def read_sweep(path, vdd, t0=0.0):
-    """A sweep file as (time, Sweep) from t0 on: V from the node, I into it, isrc0 output current."""
-    d = read_table(path, SWEEP_COLUMNS)
-    keep = d["time"] >= t0 - 1e-6           # the step grid, to the precision that wrdata writes
-    if not np.any(keep):
-        raise LoopBreakError(f"data file {Path(path).name} ends before the sweep starts at {t0:g} s")
-    d = {c: x[keep] for c, x in d.items()}
-    if np.any(np.abs(d["v(vsup)"] - vdd) > SUPPLY_TOL):
-        raise LoopBreakError(f"data file {Path(path).name}: the deck's supply is "
-                             f"{d['v(vsup)'][0]:.4f} V but --vdd is {vdd:.4f} V")
-    return d["time"], Sweep(v=d["v(xdut.pg)"], i=-d["i(vbrk)"], iout=d["i(vhold_isrc0)"])
+def sample(d, reads, name):
+    """Each column of a run's table d at the read times, interpolated between its time points."""
+    t = d["time"]
+    if reads[-1] > t[-1] + 1e-9:
+        raise LoopBreakError(f"data file {name} ends at {t[-1]:.6g} s, before its last point at {reads[-1]:.6g} s")
+    return {c: np.interp(reads, t, x) for c, x in d.items()}
+
+
+def sweep_of(pts, vdd, name):
+    """The sweep read at its points: V from the node, I into it, isrc0 output current."""
+    if np.any(np.abs(pts["v(vsup)"] - vdd) > SUPPLY_TOL):
+        k = int(np.argmax(np.abs(pts["v(vsup)"] - vdd) > SUPPLY_TOL))
+        raise LoopBreakError(f"data file {name}: the deck's supply is {pts['v(vsup)'][k]:.4f} V but --vdd "
+                             f"is {vdd:.4f} V")
+    return Sweep(v=pts["v(xdut.pg)"], i=-pts["i(vbrk)"], iout=pts["i(vhold_isrc0)"])
 
 
 def split_sweep(x, sw, top, dx):
@@ -228,6 +244,124 @@ def split_sweep(x, sw, top, dx):
     down = x >= top - dx / 2
     part = lambda m: Sweep(v=sw.v[m], i=sw.i[m], iout=sw.iout[m])
     return part(up), part(down)
+
+
+# refined spans (pure functions)
+
+@dataclass(frozen=True)
+class Schedule:
+    reads: np.ndarray   # s, the time each sweep point is read
+    pwl: list           # (s, V) corners of Vbrk
+    clock: list         # s, corners that hold the time step to T_CLOCK or less
+    end: float          # s, the run's stop time
+    least: int          # the least number of timepoints the run can take
+
+
+def sweep_points(vdd, step):
+    """pg at each point of the sweep in the order swept: up from 0 V to vdd, then down (the top once)."""
+    up = np.linspace(0.0, vdd, int(round(vdd / step)) + 1)
+    return np.concatenate((up, up[-2::-1]))
+
+
+def schedule(v, fine):
+    """Vbrk's corners and the read times of a sweep whose point k is reached by a coarse step (a ramp
+    over T_PER_STEP) or, where fine[k], by a fine one (a step over T_RISE, held to T_FINE, read at the
+    end of the hold). Corners fall only where a segment changes: a run of coarse steps in one
+    direction is one ramp, as in the first pass. The clock has a corner every T_CLOCK over the
+    opening and over each fine point."""
+    v, fine = np.asarray(v, float), np.asarray(fine, bool)
+    m = len(v)
+    if len(fine) != m or m < 2 or fine[0]:
+        raise LoopBreakError("sweep plan: the fine mask does not match the points, or marks the first")
+    reads = np.empty(m)
+    reads[0] = T_PRE
+    pwl = [(0.0, 0.0), (T_PRE, float(v[0]))]
+    windows = [(0.0, T_OPEN)]
+    t, coarse = T_PRE, 0
+    for k in range(1, m):
+        if fine[k]:
+            pwl += [(t + T_RISE, float(v[k])), (t + T_FINE, float(v[k]))]
+            windows.append((t, t + T_FINE))
+            t += T_FINE
+        else:
+            t += T_PER_STEP
+            coarse += 1
+            if k == m - 1 or fine[k + 1] or (v[k + 1] - v[k]) * (v[k] - v[k - 1]) <= 0:
+                pwl.append((t, float(v[k])))
+        reads[k] = t
+    clock = []
+    for a, b in windows:
+        n = int(round((b - a) / T_CLOCK))
+        grid = [a + j * (b - a) / n for j in range(n + 1)]
+        if clock and abs(grid[0] - clock[-1]) < T_CLOCK / 10:
+            grid = grid[1:]
+        clock += grid
+    least = coarse + int(round(T_PRE / T_PER_STEP)) + len(clock)
+    return Schedule(reads, pwl, clock, float(t), least)
+
+
+def level_steps(levels, vdd):
+    """Steps k (from point k-1 to point k) where any level crosses vdd/2; levels maps a name to its
+    values at the sweep points. Returns {k: [names]}."""
+    out = {}
+    for name, x in levels.items():
+        hi = np.asarray(x, float) > vdd / 2
+        for k in np.nonzero(hi[1:] != hi[:-1])[0] + 1:
+            out.setdefault(int(k), []).append(name)
+    return dict(sorted(out.items()))
+
+
+def refine(fine, steps, pad=PAD):
+    """The fine mask with each step k refined: points k - pad .. k + pad reached by fine steps, from
+    the last good point k - 1 - pad on (clipped to the sweep). Spans that meet merge."""
+    fine = np.array(fine, bool)
+    m = len(fine)
+    for k in steps:
+        if not 1 <= k < m:
+            raise LoopBreakError(f"sweep plan: step {k} is outside the sweep's {m} points")
+        fine[max(k - pad, 1):min(k + pad, m - 1) + 1] = True
+    return fine
+
+
+def fine_spans(fine):
+    """(a, b) of each run of fine points: a is the last coarse point before it, b its last point."""
+    fine = np.asarray(fine, bool)
+    out, k = [], 1
+    while k < len(fine):
+        if fine[k]:
+            b = k
+            while b + 1 < len(fine) and fine[b + 1]:
+                b += 1
+            out.append((k - 1, b))
+            k = b + 1
+        else:
+            k += 1
+    return out
+
+
+def trip_step(reads, t):
+    """The step k (point k-1 to point k) that holds time t; 0 for the opening, before the first point."""
+    return int(np.searchsorted(reads, t - 1e-12))
+
+
+def needs(fine, steps, trips):
+    """The coarse steps to refine next: those where a level changes (steps, from level_steps) and
+    those that hold a trip ((step, trip) pairs). A trip in the opening or inside a fine span cannot be
+    refined further and is refused."""
+    out = set()
+    for k, tr in trips:
+        if k == 0 or fine[k]:
+            where = "in the opening, before the sweep" if k == 0 else "inside a refined span"
+            raise LoopBreakError(f"pb_thr off the rails {where}: {tr}")
+        out.add(k)
+    out |= {k for k in steps if not fine[k]}
+    return sorted(out)
+
+
+def describe_span(v, a, b, top):
+    """Sweep direction and pg range of the fine points a+1 .. b."""
+    way = "up" if b <= top else "down" if a >= top else "up to vdd and down"
+    return f"{way} sweep, pg {v[a + 1]:.4f} to {v[b]:.4f} V, {b - a} points"
 
 
 # decks and runs
@@ -257,63 +391,177 @@ def _common(header, leaves, top, code, supply):
     return lines
 
 
-def sweep_time(vdd, step):
-    """Simulated time of each half of the quasi-static sweep: T_PER_STEP for each step to vdd."""
-    return round(vdd / step) * T_PER_STEP
+def _pwl(name, nodes, corners, fmt=".12g"):
+    """A PWL source, its corners a few to a line."""
+    pairs = [f"{t:{fmt}} {x:.9g}" for t, x in corners]
+    lines = [f"{name} {nodes} pwl("]
+    for k in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[k:k + 6]))
+    lines.append("+ )")
+    return lines
 
 
-def write_decks(folder, header, leaves, top, code, vdd, step):
-    """Write the sweep deck and the start-up deck of one trim code; return their paths."""
-    folder = Path(folder)
+def write_sweep_deck(folder, header, leaves, top, code, vdd, step, fine, passno=1):
+    """Write the sweep deck of one trim code and pass; return its path and schedule."""
     tag = f"lb_code{code:02d}"
-    n = f"{vdd:.9g}"
-    half = sweep_time(vdd, step)
-    sweep = [f"* pucker-bias loop-break sweep at pg, trim code {code}",
-             *_common(header, leaves, top, code, f"pwl(0 0 {T_PRE / 2:g} {{vdd}})"),
+    v = sweep_points(vdd, step)
+    sch = schedule(v, fine)
+    clock = [(t, float(j % 2)) for j, t in enumerate(sch.clock)]
+    out = f"{tag}_sweep_p{passno}.dat"
+    cols = " ".join(SWEEP_COLUMNS[1:])
+    lines = [f"* pucker-bias loop-break sweep at pg, trim code {code}, pass {passno}",
+             *_common(header, leaves, top, code, f"pwl(0 0 {T_OPEN_RAMP:g} {{vdd}})"),
              "* from rest, supply up with pg at 0 V; then pg up to vdd and back down, quasi-static:",
-             "* T_PER_STEP seconds a step",
+             "* T_PER_STEP seconds a step, and fine steps where the mode logic switches",
              "* gear: at 0.1 s steps the trapezoidal rule keeps a logic edge's capacitor currents",
              "* ringing from step to step, undamped, into i(vbrk)",
              ".options method=gear",
-             f"Vbrk xdut.pg 0 pwl(0 0 {T_PRE:g} 0 {T_PRE + half:.9g} {n} {T_PRE + 2 * half:.9g} 0)",
+             *_pwl("Vbrk", "xdut.pg 0", sch.pwl),
+             "* time step at most T_CLOCK over the opening and the fine spans: each pwl corner is a",
+             "* time point, and tmax would bind the whole sweep",
+             *_pwl("Vclk", "clk 0", clock),
+             "Rclk clk 0 1k",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save v(xdut.pg) i(vbrk) i(vhold_isrc0) v(vsup)",
-             f"stop after {POINTS_FACTOR * (round(T_PRE / T_PER_STEP) + 2 * round(vdd / step))}",
-             f"tran {T_PER_STEP:g} {T_PRE + 2 * half:.9g} 0 {T_PER_STEP:g} uic",
-             f"linearize v(xdut.pg) i(vbrk) i(vhold_isrc0) v(vsup)",
-             f"wrdata {tag}_sweep.dat v(xdut.pg) i(vbrk) i(vhold_isrc0) v(vsup)",
+             f"save {cols}",
+             f"stop after {POINTS_FACTOR * sch.least}",
+             f"tran {T_PER_STEP:g} {sch.end:.12g} 0 {T_PER_STEP:g} uic",
+             f"wrdata {out} {cols}",
              ".endc", ".end"]
-    start = [f"* pucker-bias start-up with pg free, trim code {code}",
+    path = Path(folder) / f"{tag}_sweep_p{passno}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, sch
+
+
+def write_start_deck(folder, header, leaves, top, code, vdd):
+    """Write the start-up deck of one trim code; return its path."""
+    tag = f"lb_code{code:02d}"
+    cols = " ".join(START_COLUMNS[1:])
+    lines = [f"* pucker-bias start-up with pg free, trim code {code}",
              *_common(header, leaves, top, code, f"pwl(0 0 {T_RAMP:g} {{vdd}})"),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "save v(xdut.pg) v(vsup)",
+             f"save {cols}",
              f"stop after {POINTS_FACTOR * round(T_STOP / T_MAX_STEP)}",
              f"tran 10n {T_STOP:g} 0 {T_MAX_STEP:g} uic",
-             f"wrdata {tag}_startup.dat v(xdut.pg) v(vsup)",
+             f"wrdata {tag}_startup.dat {cols}",
              ".endc", ".end"]
-    paths = folder / f"{tag}_sweep.sp", folder / f"{tag}_startup.sp"
-    for p, text in zip(paths, (sweep, start)):
-        p.write_text("\n".join(text) + "\n")
-    return paths
+    path = Path(folder) / f"{tag}_startup.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-def run_code(folder, header, leaves, top, code, vdd, step, timeout):
-    """Sweep, start-up and checks for one trim code.
+def write_decks(folder, header, leaves, top, code, vdd, step):
+    """The first pass's sweep deck and the start-up deck of one trim code; return their paths."""
+    fine = np.zeros(len(sweep_points(vdd, step)), bool)
+    return write_sweep_deck(folder, header, leaves, top, code, vdd, step, fine)[0], \
+        write_start_deck(folder, header, leaves, top, code, vdd)
 
-    Returns the crossings, the resting start-up pg and the up sweep's margin()."""
+
+def judge_pass(d, sch, vdd, lim, name):
+    """One sweep pass: its points, the steps where a level changes, and its trips as (step, trip)."""
+    pts = sample(d, sch.reads, name)
+    sw = sweep_of(pts, vdd, name)
+    steps = level_steps({n: pts[f"v({n})"] for n in LEVELS}, vdd)
+    raw = rails_trips(d["time"], d, lim, pg=d["v(xdut.pg)"])
+    band = rails_trips(sch.reads, pts, lim, band=np.ones(len(sch.reads), bool), pg=pts["v(xdut.pg)"],
+                       rails=False)
+    trips = [(trip_step(sch.reads, tr.time), tr) for tr in raw + band]
+    return pts, sw, steps, sorted(trips, key=lambda x: x[1].time)
+
+
+def opening_levels(d, sch, vdd):
+    """Refuse a level that changes between the end of the fine opening and the sweep's first point:
+    the coarse rest between them would hold an unrefined event."""
+    for n in LEVELS:
+        x = np.interp([T_OPEN, sch.reads[0]], d["time"], d[f"v({n})"]) > vdd / 2
+        if x[0] != x[1]:
+            raise LoopBreakError(f"{n} changes level between the end of the fine opening "
+                                 f"({T_OPEN * 1e6:.0f} us) and the sweep's start ({sch.reads[0]:g} s)")
+
+
+def run_passes(simulate, v, vdd, lim, log=None):
+    """The sweep at points v, rerun with fine spans until no level change falls across a coarse step
+    and pb_thr stays on the rails, at most PASSES runs. simulate(fine, p) runs pass p with the fine
+    mask and returns its table, Schedule and data file's name. Returns the last pass's Sweep and
+    points, the passes as (points, fine mask, first step with a trip) and the refined spans."""
+    fine = np.zeros(len(v), bool)
+    passes = []
+    for p in range(1, PASSES + 1):
+        d, sch, name = simulate(fine, p)
+        pts, sw, steps, trips = judge_pass(d, sch, vdd, lim, name)
+        opening_levels(d, sch, vdd)
+        passes.append((pts, fine, min((k for k, _ in trips), default=len(v))))
+        todo = needs(fine, steps, trips)
+        if log:
+            log(p, steps, trips, todo, v)
+        if not todo:
+            return sw, pts, passes, fine_spans(fine)
+        if p == PASSES:
+            k = todo[0]
+            why = ", ".join(steps.get(k, [])) or str(next(tr for s, tr in trips if s == k))
+            raise LoopBreakError(f"after {PASSES} passes a coarse step still needs refining: pg "
+                                 f"{v[k - 1]:.4f} to {v[k]:.4f} V ({why})")
+        fine = refine(fine, todo)
+
+
+def run_sweep(folder, header, leaves, top, code, vdd, step, timeout, lim, log=None):
+    """run_passes() on ngspice: one sweep deck a pass."""
     folder = Path(folder)
     tag = f"lb_code{code:02d}"
-    for suffix in ("_sweep.dat", "_startup.dat"):
-        (folder / (tag + suffix)).unlink(missing_ok=True)
-    sweep_deck, start_deck = write_decks(folder, header, leaves, top, code, vdd, step)
-    run_ngspice(sweep_deck, timeout)
-    up, down = split_sweep(*read_sweep(folder / f"{tag}_sweep.dat", vdd, T_PRE),
-                           T_PRE + sweep_time(vdd, step), T_PER_STEP)
-    run_ngspice(start_deck, timeout)
-    d = read_table(folder / f"{tag}_startup.dat", START_COLUMNS)
+
+    def simulate(fine, p):
+        name = f"{tag}_sweep_p{p}.dat"
+        (folder / name).unlink(missing_ok=True)
+        deck, sch = write_sweep_deck(folder, header, leaves, top, code, vdd, step, fine, p)
+        run_ngspice(deck, timeout)
+        return read_table(folder / name, SWEEP_COLUMNS), sch, name
+
+    return run_passes(simulate, sweep_points(vdd, step), vdd, lim, log)
+
+
+def agreement(pts, passes, a, b):
+    """Largest |I| difference between a refined span's fine points and the same points read after
+    coarse steps, in the last pass that took them coarse with no trip up to them; over the points
+    where both agree in every level. Returns (difference, points compared, pass number)."""
+    for p in range(len(passes), 0, -1):
+        q, fine, bad = passes[p - 1]
+        if not fine[a + 1:b + 1].any() and b < bad:
+            break
+    else:
+        return None, 0, None
+    ks = [k for k in range(a + 1, b + 1) if all(
+        (pts[f"v({n})"][k] > pts["v(vdd)"][k] / 2) == (q[f"v({n})"][k] > q["v(vdd)"][k] / 2) for n in LEVELS)]
+    if not ks:
+        return None, 0, p
+    return max(abs(pts["i(vbrk)"][k] - q["i(vbrk)"][k]) for k in ks), len(ks), p
+
+
+def run_code(folder, header, leaves, top, code, vdd, step, timeout, lim, log=None):
+    """Sweep (with its refined spans), start-up and checks for one trim code.
+
+    Returns the crossings, the resting start-up pg, the up sweep's margin() and the lines that
+    describe each refined span."""
+    folder = Path(folder)
+    tag = f"lb_code{code:02d}"
+    (folder / f"{tag}_startup.dat").unlink(missing_ok=True)
+    sw, pts, passes, spans = run_sweep(folder, header, leaves, top, code, vdd, step, timeout, lim, log)
+    n = len(sw.v) // 2
+    up, down = split_sweep(np.arange(len(sw.v)), sw, n, 1)
+    lines = []
+    for a, b in spans:
+        di, count, p = agreement(pts, passes, a, b)
+        agree = (f"I within {di * 1e9:.3f} nA of pass {p}'s coarse points at {count} points of equal levels"
+                 if count else "no coarse pass on the rails with equal levels there to compare")
+        lines.append(f"refined {describe_span(sw.v, a, b, n)}, {T_FINE * 1e6:.0f} us a point; {agree}")
+    run_ngspice(write_start_deck(folder, header, leaves, top, code, vdd), timeout)
+    name = f"{tag}_startup.dat"
+    d = read_table(folder / name, START_COLUMNS)
     pg = resting_pg(d["time"], d["v(xdut.pg)"], vdd, d["v(vsup)"])
+    settled = d["time"] > T_STOP - T_WINDOW
+    trips = rails_trips(d["time"], d, lim, band=settled, pg=d["v(xdut.pg)"])
+    if trips:
+        raise LoopBreakError(f"start-up: pb_thr off the rails: {trips[0]}")
     xs = find_crossings(up, down, vdd, step, pg)
-    return xs, pg, margin(up)
+    return xs, pg, margin(up), lines
 
 
 def margin(sw):
@@ -378,6 +626,7 @@ def main(argv=None):
             if not f.is_file():
                 raise LoopBreakError(f"missing file {f}")
         header, *leaves, top = (f.resolve() for f in files)
+        lim = read_rails(root / RAILS_FILE)
     except LoopBreakError as exc:
         say(f"loopbreak FAIL: {exc}", sys.stderr)
         return 1
@@ -390,11 +639,25 @@ def main(argv=None):
         folder = tmp.name
     Path(folder).mkdir(parents=True, exist_ok=True)
 
+    def log(code):
+        def one(p, steps, trips, todo, v):
+            ev = "; ".join(f"{', '.join(n)} at pg {v[k - 1]:.4f} to {v[k]:.4f} V" for k, n in steps.items())
+            say(f"code {code} pass {p}: level changes: {ev or 'none'}")
+            for _, tr in trips[:3]:
+                say(f"code {code} pass {p}: pb_thr off the rails: {tr}")
+            if len(trips) > 3:
+                say(f"code {code} pass {p}: {len(trips) - 3} more trips")
+            say(f"code {code} pass {p}: {len(todo)} coarse steps to refine" if todo else
+                f"code {code} pass {p}: no level change across a coarse step, pb_thr on the rails")
+            sys.stdout.flush()
+        return one
+
     results, failures = {}, []
     try:
         for code in a.codes:
             try:
-                results[code] = run_code(folder, header, leaves, top, code, a.vdd, step, a.timeout)
+                results[code] = run_code(folder, header, leaves, top, code, a.vdd, step, a.timeout, lim,
+                                         log(code))
             except LoopBreakError as exc:
                 failures.append(f"code {code}: {exc}")
     finally:
@@ -410,7 +673,9 @@ def main(argv=None):
         say("no figure printed: the loop-break result cannot be trusted")
         return 1
     for code in a.codes:
-        xs, pg, (i_min, v_min) = results[code]
+        xs, pg, (i_min, v_min), spans = results[code]
+        for line in spans:
+            say(f"code {code}: {line}")
         say(f"code {code}: start-up pg rests at {pg:.4f} V; closest approach of I to zero away from "
             f"crossings {i_min * 1e12:.1f} pA at {v_min:.4f} V (floor {FLOOR * 1e12:.0f} pA)")
         for k, x in enumerate(xs, 1):

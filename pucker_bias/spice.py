@@ -122,3 +122,93 @@ def run_ngspice(deck, timeout, check=None):
     if r.returncode != 0:
         raise SimError(f"{deck.name}: ngspice exited with status {r.returncode} (see {log.name})")
     (check or check_log)(r.stdout + r.stderr, log.name)
+
+
+# pb_thr's chain and the guard's threshold diode: res_xhigh_po has a false root of the body's voltage
+# coefficient (zero resistance near 550 V across a unit) that ngspice can land on when many nodes move
+# within one step. No figure may come from a run that sits on it.
+THR_NODES = ("xdut.xthr.rt", *(f"xdut.xthr.r{k}" for k in range(1, 8)), "xdut.xthr.nd", "xdut.ithr")
+RAILS_KEYS = ("rails_margin_v", "nd_min_v", "nd_max_v", "ithr_dio_min_v", "ithr_dio_max_v")
+
+
+def read_rails(path):
+    """The rails and band limits from benches/rails.ctl: lines `let NAME = NUMBER`, the single source
+    shared with the decks' own check. A missing file, line or number fails."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as exc:
+        raise SimError(f"rails limits {path.name} cannot be read: {exc.strerror}") from None
+    got = {}
+    for n, line in enumerate(lines, 1):
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        f = s.split()
+        try:
+            if len(f) != 4 or f[0] != "let" or f[2] != "=":
+                raise ValueError
+            value = float(f[3])
+        except ValueError:
+            raise SimError(f"rails limits {path.name} line {n} is garbled: {s}") from None
+        if f[1] in got:
+            raise SimError(f"rails limits {path.name} line {n} sets {f[1]} a second time")
+        got[f[1]] = value
+    missing = [k for k in RAILS_KEYS if k not in got]
+    if missing:
+        raise SimError(f"rails limits {path.name} has no line for {', '.join(missing)}")
+    lim = {k: got[k] for k in RAILS_KEYS}
+    if not (lim["rails_margin_v"] >= 0 and lim["nd_min_v"] < lim["nd_max_v"]
+            and lim["ithr_dio_min_v"] < lim["ithr_dio_max_v"]):
+        raise SimError(f"rails limits {path.name}: a margin below zero or a band that is empty")
+    return lim
+
+
+def thr_columns():
+    """The saved vectors the rails check reads, as wrdata names them."""
+    return ("v(vdd)", *(f"v({n})" for n in THR_NODES))
+
+
+class Trip:
+    """One point where pb_thr's chain leaves the rails or a band."""
+
+    def __init__(self, node, value, time, what, pg=None):
+        self.node, self.value, self.time, self.what, self.pg = node, value, time, what, pg
+
+    def __str__(self):
+        at = f" at {self.time:.6g} s" + ("" if self.pg is None else f", pg {self.pg:.4f} V")
+        return f"{self.node} at {self.value:.4g} V, {self.what}{at}"
+
+
+def rails_trips(t, d, lim, band=None, pg=None, rails=True):
+    """Every point of a run where a node of THR_NODES leaves the rails (below -margin or above
+    v(vdd) + margin; unless rails is False), and, where band (a mask over the points) is set, where nd
+    or the guard's ithr diode v(vdd) - v(xdut.ithr) leaves its band. d maps thr_columns() to arrays
+    over t. Returns the trips in time order, the first of each run of consecutive points per node and
+    kind."""
+    t = np.asarray(t, float)
+    vdd = np.asarray(d["v(vdd)"], float)
+    m = lim["rails_margin_v"]
+    checks = []
+    for n in THR_NODES if rails else ():
+        x = np.asarray(d[f"v({n})"], float)
+        checks.append((n, x, ~(x >= -m), f"below -{m:g} V"))
+        checks.append((n, x, ~(x <= vdd + m), f"above v(vdd) + {m:g} V"))
+    if band is not None:
+        band = np.asarray(band, bool)
+        nd = np.asarray(d["v(xdut.xthr.nd)"], float)
+        dio = vdd - np.asarray(d["v(xdut.ithr)"], float)
+        lo, hi = lim["nd_min_v"], lim["nd_max_v"]
+        checks.append(("xdut.xthr.nd", nd, band & ~((nd >= lo) & (nd <= hi)),
+                       f"outside its band {lo:g} to {hi:g} V"))
+        lo, hi = lim["ithr_dio_min_v"], lim["ithr_dio_max_v"]
+        checks.append(("the guard's ithr diode v(vdd) - v(xdut.ithr)", dio,
+                       band & ~((dio >= lo) & (dio <= hi)), f"outside its band {lo:g} to {hi:g} V"))
+    out = []
+    for node, x, bad, what in checks:
+        starts = np.nonzero(bad & ~np.concatenate(([False], bad[:-1])))[0]
+        for k in starts:
+            out.append(Trip(node, float(x[k]), float(t[k]), what,
+                            None if pg is None else float(np.asarray(pg)[k])))
+    return sorted(out, key=lambda r: r.time)
+

@@ -172,11 +172,14 @@ def test_undecided_span_below_floor_fails():
 
 
 def dead_core():
-    """sweep_dead.dat: a core without its guard, 2 mV steps at 1.8 V. I(V) = 10 uA/V2 * (V - 0.8604)
-    * (1.4504 - V) below 1.6 V (A stable at 0.8604 V, B unstable at 1.4504 V), then a dead state from
-    1.600 V to vdd where 3 pA flips sign from point to point; isrc0 gives 12.5 uA/V2 * (1.8 - V)^2."""
-    x, sw = lb.read_sweep(CASES / "sweep_dead.dat", VDD, lb.T_PRE)
-    return lb.split_sweep(x, sw, lb.T_PRE + lb.sweep_time(VDD, 2e-3), lb.T_PER_STEP)
+    """sweep_dead.dat: a core without its guard, 2 mV steps at 1.8 V, on the 0.1 s grid from 1 s on
+    (pg, i(vbrk), isrc0's line and the supply only). I(V) = 10 uA/V2 * (V - 0.8604) * (1.4504 - V)
+    below 1.6 V (A stable at 0.8604 V, B unstable at 1.4504 V), then a dead state from 1.600 V to vdd
+    where 3 pA flips sign from point to point; isrc0 gives 12.5 uA/V2 * (1.8 - V)^2."""
+    d = lb.read_table(CASES / "sweep_dead.dat", lb.SWEEP_COLUMNS[:5])
+    keep = d["time"] >= lb.T_PRE - 1e-6
+    sw = lb.sweep_of({c: x[keep] for c, x in d.items()}, VDD, "sweep_dead.dat")
+    return lb.split_sweep(d["time"][keep], sw, lb.T_PRE + 900 * lb.T_PER_STEP, lb.T_PER_STEP)
 
 
 def test_undecided_span_holding_the_rest_is_a_stable_crossing():
@@ -321,36 +324,33 @@ def test_log_with_convergence_aid_or_failure_fails(name, what):
 
 # data files
 
-def test_read_sweep_turns_the_source_current_into_the_current_delivered():
-    x, sw = lb.read_sweep(CASES / "sweep_good.dat", VDD)
-    assert list(x) == [0.0, 1e-3, 2e-3]
-    assert list(sw.v) == [0.0, 1e-3, 2e-3]
-    assert list(sw.i) == [-8.6e-6, -8.59e-6, -8.58e-6]        # I = -i(Vbrk)
-    assert sw.iout[1] == 1.25e-8                               # + i(Vhold_isrc0), out of the pin
+def test_sample_reads_each_column_at_the_read_times_and_the_current_delivered():
+    d = lb.read_table(CASES / "sweep_good.dat", lb.SWEEP_COLUMNS)
+    pts = lb.sample(d, np.array([0.5e-3, 2e-3]), "sweep_good.dat")
+    sw = lb.sweep_of(pts, VDD, "sweep_good.dat")
+    assert list(sw.v) == pytest.approx([0.5e-3, 2e-3])
+    assert list(sw.i) == pytest.approx([-8.595e-6, -8.58e-6])      # I = -i(Vbrk), interpolated
+    assert sw.iout[1] == 2.5e-8                                      # + i(Vhold_isrc0), out of the pin
+    with pytest.raises(LoopBreakError, match="ends at 0.002 s, before its last point at 0.0021 s"):
+        lb.sample(d, np.array([1e-3, 2.1e-3]), "sweep_good.dat")
 
 
-def test_read_sweep_drops_the_power_up_before_the_sweep():
-    x, sw = lb.read_sweep(CASES / "sweep_good.dat", VDD, t0=1e-3)
-    assert list(x) == [1e-3, 2e-3] and list(sw.i) == [-8.59e-6, -8.58e-6]
-    with pytest.raises(LoopBreakError, match="ends before the sweep starts"):
-        lb.read_sweep(CASES / "sweep_good.dat", VDD, t0=1.0)
-
-
-def test_read_sweep_checks_the_deck_supply_against_vdd():
+def test_sweep_checks_the_deck_supply_against_vdd():
+    d = lb.read_table(CASES / "sweep_good.dat", lb.SWEEP_COLUMNS)
     with pytest.raises(LoopBreakError, match="supply is 1.8000 V but --vdd is 1.9500 V"):
-        lb.read_sweep(CASES / "sweep_good.dat", 1.95)
+        lb.sweep_of(d, 1.95, "sweep_good.dat")
 
 
 @pytest.mark.parametrize("name, what", [
     ("absent.dat", "cannot be read"),
     ("sweep_garbled.dat", "line 3 is garbled"),
-    ("sweep_short_row.dat", "line 3 has 3 fields, not 5"),
+    ("sweep_short_row.dat", "line 3 has 3 fields, not 19"),
     ("sweep_wrong_header.dat", "header is not"),
 ])
 def test_missing_or_garbled_sweep_file_fails(name, what):
     assert (CASES / name).exists() == (name != "absent.dat")
     with pytest.raises(LoopBreakError, match=what):
-        lb.read_sweep(CASES / name, VDD)
+        lb.read_table(CASES / name, lb.SWEEP_COLUMNS)
 
 
 def test_split_sweep_halves_share_the_top_and_a_short_sweep_fails():
@@ -381,15 +381,27 @@ def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
             assert f"Vc{b} c{b} 0 dc {int(high)}\n" in d
             assert f"Bt{b} t{b}d 0 V=v(vdd)*v(c{b})\nRt{b} t{b}d trim{b} 1k\n" in d
     assert s.index("/h.spice") < s.index("/leaf.spice") < s.index("/top.spice")
-    assert "Vbrk xdut.pg 0 pwl(0 0 1 0 196 1.95 391 0)\n" in s and "Vbrk" not in t
-    assert "tran 0.1 391 0 0.1 uic\n" in s and "linearize v(xdut.pg) i(vbrk)" in s
-    # the most timepoints a run may take: five times its least (1950 steps up, 1950 down, 10 at rest;
-    # 4000 for the start-up at its largest step)
-    assert "stop after 19550\n" in s and "stop after 20000\n" in t
-    assert "Vsup vsup 0 pwl(0 0 0.5 {vdd})\n" in s and "Vsup vsup 0 pwl(0 0 1e-06 {vdd})\n" in t
+    # the first pass: one ramp up and one down, as before the refined spans
+    assert "Vbrk xdut.pg 0 pwl(\n+ 0 0 1 0 196 1.95 391 0\n+ )\n" in s and "Vbrk" not in t
+    assert "tran 0.1 391 0 0.1 uic\n" in s and "linearize" not in s
+    # the opening at fine steps: a clock corner every 1 us for 300 us
+    clock = s[s.index("Vclk clk 0 pwl("):s.index("Rclk clk 0 1k")]
+    nums = [float(x) for x in clock.replace("+", " ").split()[4:-1]]
+    assert nums[0::2] == pytest.approx([k * 1e-6 for k in range(301)]) and nums[1::2] == [k % 2 for k in range(301)]
+    # the most timepoints a run may take: five times its least (1950 steps up, 1950 down, 10 at rest
+    # and 301 clock corners; 4000 for the start-up at its largest step)
+    assert "stop after 21055\n" in s and "stop after 20000\n" in t
+    assert "Vsup vsup 0 pwl(0 0 0.0001 {vdd})\n" in s and "Vsup vsup 0 pwl(0 0 1e-06 {vdd})\n" in t
     assert "tran 10n 0.0002 0 5e-08 uic\n" in t
     # the quasi-static sweep integrates by gear; the start-up keeps the trapezoidal rule
     assert ".options method=gear\n" in s and "method" not in t
+    # both save and write pb_thr's nodes and ithr for the rails check; the sweep the mode levels too
+    for d in (s, t):
+        for n in ("xdut.xthr.rt", "xdut.xthr.r1", "xdut.xthr.r7", "xdut.xthr.nd", "xdut.ithr", "vdd"):
+            assert f" v({n})" in d.split("\nsave ")[1].split("\n")[0]
+            assert f" v({n})" in d.split("\nwrdata ")[1].split("\n")[0]
+    for n in ("xdut.alive", "xdut.xwake.ok", "xdut.en"):
+        assert f" v({n})" in s.split("\nwrdata ")[1] and f"v({n})" not in t
     for d in (s, t):
         assert "Rsup vsup vdd 1\n" in d and ".options gmin=1e-15 abstol=1e-15" in d
         assert "set num_threads=1" in d
@@ -402,16 +414,238 @@ def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
         assert "Cl_rdy rdy 0 100f\n" in d
 
 
+# the rails check's limits
+
+def test_rails_limits_read_from_the_project_file():
+    lim = lb.read_rails(ROOT / "benches" / "rails.ctl")
+    assert lim == {"rails_margin_v": 0.2, "nd_min_v": 0.15, "nd_max_v": 0.8,
+                   "ithr_dio_min_v": 0.15, "ithr_dio_max_v": 0.9}
+
+
+@pytest.mark.parametrize("name, what", [
+    ("absent.ctl", "rails limits absent.ctl cannot be read"),
+    ("rails_missing_line.ctl", "has no line for nd_max_v"),
+    ("rails_garbled.ctl", "line 3 is garbled: let nd_min_v = 0.1.5"),
+    ("rails_twice.ctl", "line 6 sets nd_min_v a second time"),
+    ("rails_empty_band.ctl", "a band that is empty"),
+])
+def test_rails_limits_missing_or_garbled_fail(name, what):
+    assert (CASES / name).exists() == (name != "absent.ctl")
+    with pytest.raises(LoopBreakError, match=re.escape(what)):
+        lb.read_rails(CASES / name)
+
+
+# the rails check on sweeps cut from real runs: loopbreak_schematic at ss_cold, code 0, before the
+# refined spans (pass 1, the detector switching within one 0.1 s step at pg 1.0607 V) and after them
+# (pass 3, the same pg taken at 30 us a point)
+
+LIM = {"rails_margin_v": 0.2, "nd_min_v": 0.15, "nd_max_v": 0.8, "ithr_dio_min_v": 0.15, "ithr_dio_max_v": 0.9}
+
+
+def test_rails_check_refuses_the_false_root_and_names_the_node():
+    d = lb.read_table(CASES / "sweep_root_ss_cold.dat", lb.SWEEP_COLUMNS)
+    trips = lb.rails_trips(d["time"], d, LIM, band=np.ones(len(d["time"]), bool), pg=d["v(xdut.pg)"])
+    first = trips[0]
+    assert first.node == "xdut.xthr.rt" and first.value == pytest.approx(-500.8, abs=0.1)
+    assert first.time == pytest.approx(107.0663, abs=1e-4) and first.pg == pytest.approx(1.0607, abs=1e-4)
+    assert str(first) == "xdut.xthr.rt at -500.8 V, below -0.2 V at 107.066 s, pg 1.0607 V"
+    got = {(tr.node, tr.what.split()[0]) for tr in trips}
+    assert ("xdut.xthr.r4", "below") in got and ("xdut.xthr.nd", "above") in got
+    assert ("xdut.xthr.nd", "outside") in got                      # nd at 3.1 V
+    assert ("the guard's ithr diode v(vdd) - v(xdut.ithr)", "outside") in got   # 1.63 V
+    # every trip falls in the step from 1.060 to 1.061 V of the first pass
+    sch = lb.schedule(lb.sweep_points(1.7, 1e-3), np.zeros(3401, bool))
+    assert {lb.trip_step(sch.reads, tr.time) for tr in trips} == {1061}
+    # the band alone, at the point read before the root and at the one after it
+    pts = lb.sample(d, sch.reads[1060:1062], "cut")
+    band = lb.rails_trips(sch.reads[1060:1062], pts, LIM, band=[True, True], rails=False)
+    assert [tr.node.split()[-1] for tr in band] == ["xdut.xthr.nd", "v(xdut.ithr)"]
+    assert all(tr.time == pytest.approx(sch.reads[1061]) for tr in band)
+
+
+def test_rails_check_accepts_the_refined_run():
+    d = lb.read_table(CASES / "sweep_refined_ss_cold.dat", lb.SWEEP_COLUMNS)
+    assert np.max(np.diff(d["time"][-100:])) <= lb.T_CLOCK * 1.001     # the fine point's steps
+    assert lb.rails_trips(d["time"], d, LIM, band=np.ones(len(d["time"]), bool)) == []
+    nd, dio = d["v(xdut.xthr.nd)"], d["v(vdd)"] - d["v(xdut.ithr)"]
+    assert 0.47 < nd.min() and nd.max() < 0.48 and 0.69 < dio.min() and dio.max() < 0.71
+
+
+def test_rails_check_each_bound_in_both_directions():
+    t = np.arange(6.0)
+    base = {"v(vdd)": np.full(6, 1.8), "v(xdut.ithr)": np.full(6, 1.3)}
+    base.update({f"v({n})": np.full(6, 0.5) for n in lb.THR_NODES if n != "xdut.ithr"})
+    assert lb.rails_trips(t, base, LIM, band=np.ones(6, bool)) == []
+    for node, x, what in [("xdut.xthr.r3", -0.21, "below -0.2 V"), ("xdut.xthr.r3", 2.01, "above v(vdd) + 0.2 V"),
+                          ("xdut.xthr.r7", np.nan, "below -0.2 V"),
+                          ("xdut.xthr.nd", 0.14, "outside its band 0.15 to 0.8 V"),
+                          ("xdut.xthr.nd", 0.81, "outside its band 0.15 to 0.8 V")]:
+        d = dict(base)
+        d[f"v({node})"] = np.where(t == 3, x, 0.5)
+        trips = lb.rails_trips(t, d, LIM, band=np.ones(6, bool))
+        assert [(tr.node, tr.time, tr.what) for tr in trips][:1] == [(node, 3.0, what)]
+    for ithr, ok in [(1.66, False), (1.64, True), (0.91, True), (0.89, False)]:   # diode 0.14 .. 0.91 V
+        d = dict(base, **{"v(xdut.ithr)": np.full(6, ithr)})
+        assert (lb.rails_trips(t, d, LIM, band=np.ones(6, bool)) == []) == ok
+    # the band binds only where asked: nd at 0.9 V outside the settled points passes
+    d = dict(base, **{"v(xdut.xthr.nd)": np.full(6, 0.9)})
+    assert lb.rails_trips(t, d, LIM, band=np.zeros(6, bool)) == []
+    assert len(lb.rails_trips(t, d, LIM, band=t > 4)) == 1
+
+
+# the refined spans
+
+def steps_of(n, vdd=1.8, **events):
+    """Levels at n points, each name falling (or rising, for a negative index) at its step."""
+    out = {}
+    for name, k in events.items():
+        hi = np.arange(n) < abs(k)
+        out[name] = np.where(hi if k > 0 else ~hi, vdd, 0.0)
+    return out
+
+
+def test_level_steps_rising_falling_and_at_both_ends():
+    n = 21
+    got = lb.level_steps(steps_of(n, alive=7, en=-12), 1.8)
+    assert got == {7: ["alive"], 12: ["en"]}
+    assert lb.level_steps(steps_of(n, ok=1), 1.8) == {1: ["ok"]}             # the sweep's first step
+    assert lb.level_steps(steps_of(n, ok=-20), 1.8) == {20: ["ok"]}          # and its last
+    assert lb.level_steps(steps_of(n, a=5, b=5), 1.8) == {5: ["a", "b"]}
+    # a level read at 0.95 V against vdd/2 = 0.9 V is high; at 0.85 V low
+    x = np.full(n, 0.95)
+    x[9:] = 0.85
+    assert lb.level_steps({"ok": x}, 1.8) == {9: ["ok"]} and lb.level_steps({"ok": x}, 1.95) == {}
+
+
+def test_refine_pads_merges_and_clips():
+    fine = lb.refine(np.zeros(41, bool), [10], pad=3)
+    assert lb.fine_spans(fine) == [(6, 13)]                   # from the last good point 6, 7 .. 13 fine
+    assert lb.fine_spans(lb.refine(fine, [15], pad=3)) == [(6, 18)]      # two events merged
+    assert lb.fine_spans(lb.refine(fine, [21], pad=3)) == [(6, 13), (17, 24)]
+    assert lb.fine_spans(lb.refine(np.zeros(41, bool), [1], pad=3)) == [(0, 4)]      # first step
+    assert lb.fine_spans(lb.refine(np.zeros(41, bool), [40], pad=3)) == [(36, 40)]   # last step
+    with pytest.raises(LoopBreakError, match="step 41 is outside"):
+        lb.refine(np.zeros(41, bool), [41])
+
+
+def test_needs_refines_coarse_steps_and_refuses_a_trip_it_cannot_refine():
+    fine = lb.refine(np.zeros(41, bool), [10], pad=3)
+    trip = lambda: lb.Trip("xdut.xthr.r4", 4e10, 2.5, "above v(vdd) + 0.2 V", 0.833)
+    assert lb.needs(fine, {10: ["alive"], 30: ["en"]}, []) == [30]       # 10 already fine
+    assert lb.needs(fine, {}, [(20, trip())]) == [20]
+    with pytest.raises(LoopBreakError, match="inside a refined span: xdut.xthr.r4 at 4e.10 V"):
+        lb.needs(fine, {}, [(12, trip())])
+    with pytest.raises(LoopBreakError, match="in the opening, before the sweep"):
+        lb.needs(fine, {}, [(0, trip())])
+
+
+def test_schedule_times_fine_steps_holds_and_reads():
+    v = lb.sweep_points(0.02, 1e-3)                          # 0 .. 20 mV .. 0: 41 points, top at 20
+    fine = lb.refine(np.zeros(41, bool), [5, 20], pad=2)     # 3..7 and 18..22, across the top
+    sch = lb.schedule(v, fine)
+    tp = np.array([t for t, _ in sch.pwl])
+    vp = np.array([x for _, x in sch.pwl])
+    assert np.all(np.diff(tp) > 0) and np.all(np.diff(sch.reads) > 0) and np.all(np.diff(sch.clock) > 0)
+    assert sch.reads[0] == lb.T_PRE and sch.reads[2] == pytest.approx(lb.T_PRE + 0.2)
+    dt = np.diff(sch.reads)
+    assert list(np.nonzero(dt < 1e-3)[0] + 1) == [3, 4, 5, 6, 7, 18, 19, 20, 21, 22]
+    assert dt[2:7] == pytest.approx([lb.T_FINE] * 5) and dt[7] == pytest.approx(lb.T_PER_STEP)
+    # Vbrk at each read point is that point's pg; a fine point is reached within T_RISE and held
+    assert np.interp(sch.reads, tp, vp) == pytest.approx(v, abs=1e-12)
+    for k in (3, 19, 22):
+        t0 = sch.reads[k] - lb.T_FINE
+        assert np.interp([t0 + lb.T_RISE, t0 + lb.T_FINE / 2], tp, vp) == pytest.approx([v[k], v[k]])
+        assert np.interp(t0 + lb.T_RISE / 2, tp, vp) == pytest.approx((v[k - 1] + v[k]) / 2)
+    # the clock's corners: every 1 us over the opening and over each fine point, nowhere else
+    c = np.array(sch.clock)
+    assert c[0] == 0 and np.max(np.diff(c[c <= lb.T_OPEN])) == pytest.approx(lb.T_CLOCK)
+    inside = (c > sch.reads[2]) & (c <= sch.reads[7])
+    assert np.count_nonzero(inside) == 5 * 30 and np.max(np.diff(c[inside])) == pytest.approx(lb.T_CLOCK)
+    assert not np.any((c > sch.reads[8]) & (c < sch.reads[17]))
+    # coarse ramps keep one corner for a run of steps in one direction
+    assert len(tp) == 2 + 1 + 2 * 5 + 1 + 2 * 5 + 1
+    assert sch.end == pytest.approx(sch.reads[-1]) and sch.least == 30 + 10 + len(sch.clock)
+
+
+def test_schedule_without_fine_points_is_the_first_pass():
+    sch = lb.schedule(lb.sweep_points(1.8, 1e-3), np.zeros(3601, bool))
+    assert sch.pwl == [(0.0, 0.0), (1.0, 0.0), pytest.approx((181.0, 1.8)), pytest.approx((361.0, 0.0))]
+    assert sch.reads == pytest.approx(1.0 + 0.1 * np.arange(3601))
+    with pytest.raises(LoopBreakError, match="marks the first"):
+        lb.schedule([0.0, 1e-3], [True, False])
+
+
+def fake_pass(vdd, event, tripped=None):
+    """A pass of a toy sweep read at its own points: I = 10 uA/V * (V - 0.8604), alive falling at the
+    step event(p), pb_thr at rest unless tripped(p) names a step whose point reads rt at -500 V."""
+    calls = []
+
+    def simulate(fine, p):
+        calls.append(fine.copy())
+        v = lb.sweep_points(vdd, 1e-3)
+        sch = lb.schedule(v, fine)
+        t = np.concatenate(([0.0, lb.T_OPEN], sch.reads))
+        vv = np.concatenate(([0.0, 0.0], v))
+        k = np.arange(len(t)) - 2
+        d = {"time": t, "v(xdut.pg)": vv, "i(vbrk)": -10e-6 * (vv - 0.8604), "i(vhold_isrc0)": 12.5e-6 * vv,
+             "v(vsup)": np.full(len(t), vdd), "v(xdut.alive)": np.where(k < event(p), vdd, 0.0),
+             "v(xdut.xwake.ok)": np.full(len(t), vdd), "v(xdut.en)": np.full(len(t), vdd),
+             "v(vdd)": np.full(len(t), vdd), "v(xdut.ithr)": np.full(len(t), vdd - 0.3)}
+        d.update({f"v({n})": np.full(len(t), 0.2) for n in lb.THR_NODES if n != "xdut.ithr"})
+        if tripped and tripped(p) is not None:
+            d["v(xdut.xthr.rt)"] = np.where(k == tripped(p), -500.0, 0.2)
+        return d, sch, f"pass{p}.dat"
+    return simulate, calls
+
+
+def test_passes_refine_until_no_level_change_falls_across_a_coarse_step():
+    sim, calls = fake_pass(0.2, lambda p: 50)
+    sw, pts, passes, spans = lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
+    assert len(calls) == 2 and spans == [(46, 53)] and len(sw.v) == 401
+    # the event moves into the padding on pass 2 (still fine): no third pass
+    sim, calls = fake_pass(0.2, lambda p: 50 + 2 * (p - 1))
+    assert len(lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)[3]) == 1 and len(calls) == 2
+    # a trip at a coarse step is refined like a level change; once refined, the pass is accepted
+    sim, calls = fake_pass(0.2, lambda p: 50, tripped=lambda p: 300 if p == 1 else None)
+    _, _, passes, spans = lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
+    assert spans == [(46, 53), (296, 303)] and [b for _, _, b in passes] == [300, 401]
+
+
+def test_passes_are_bounded():
+    # the event moves past the refined span on every pass: refused after PASSES runs
+    sim, calls = fake_pass(0.2, lambda p: 40 + 10 * p)
+    with pytest.raises(LoopBreakError, match=r"after 4 passes a coarse step still needs refining: pg "
+                                             r"0\.0790 to 0\.0800 V \(xdut\.alive\)"):
+        lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
+    assert len(calls) == lb.PASSES == 4
+    # a trip that comes back inside the refined span is refused at once, naming the node
+    sim, calls = fake_pass(0.2, lambda p: 50, tripped=lambda p: 300)
+    with pytest.raises(LoopBreakError, match="inside a refined span: xdut.xthr.rt at -500 V, below -0.2 V"):
+        lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
+    assert len(calls) == 2
+
+
+def test_agreement_compares_with_the_last_coarse_pass_on_the_rails():
+    sim, _ = fake_pass(0.2, lambda p: 50)
+    _, pts, passes, spans = lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
+    di, count, p = lb.agreement(pts, passes, *spans[0])
+    assert (di, count, p) == (0.0, 7, 1)
+
+
 # the command, end to end on a toy top cell
 
 def figures(text):
     return re.findall(r"^(\w+) = (\S+)$", text, re.M)
 
 
-def run_driver(tmp_path, *args, leaves="toy_leaves.spice", header="toy_header.spice", schematic=False):
+def run_driver(tmp_path, *args, leaves="toy_leaves.spice", header="toy_header.spice", schematic=False,
+               top="toy_top.spice", rails=True):
     root = tmp_path / "root"
     (root / "spice").mkdir(parents=True)
-    shutil.copy(CASES / "toy_top.spice", root / "spice" / "pb_top.spice")
+    (root / "benches").mkdir()
+    if rails:
+        shutil.copy(ROOT / "benches" / "rails.ctl", root / "benches" / "rails.ctl")
+    shutil.copy(CASES / top, root / "spice" / "pb_top.spice")
     if schematic:
         shutil.copy(CASES / leaves, root / "spice" / "pb_core.spice")
         for c in lb.LEAVES[1:]:
@@ -437,7 +671,15 @@ def test_end_to_end_on_toy_top(tmp_path, schematic):
     assert val[3::4] == pytest.approx([8.75, 10.75, 12.5], rel=1e-3)
     for line in r.stdout.splitlines():
         assert " = " not in line or re.match(r"^\w+ = \S+$", line)
-    assert (tmp_path / "run" / "lb_code08_sweep.sp").is_file()
+    assert (tmp_path / "run" / "lb_code08_sweep_p2.sp").is_file()
+    # the toy's alive falls as pg passes 1.2005 V: two passes, each event refined, up and down
+    for code in (0, 8, 15):
+        assert f"code {code} pass 1: level changes: xdut.alive at pg 1.2000 to 1.2010 V; xdut.alive at pg " \
+               f"1.2010 to 1.2000 V" in r.stdout
+        assert f"code {code} pass 2: no level change across a coarse step, pb_thr on the rails" in r.stdout
+        assert f"code {code}: refined up sweep, pg 1.1980 to 1.2040 V, 7 points, 30 us a point; I within " \
+               f"0.000 nA of pass 1's coarse points at 7 points of equal levels" in r.stdout
+        assert f"code {code}: refined down sweep, pg 1.2030 to 1.1970 V, 7 points" in r.stdout
 
 
 def test_end_to_end_dead_state_at_one_code_prints_no_figure(tmp_path):
@@ -464,10 +706,27 @@ def test_end_to_end_start_up_resting_in_the_dead_state_is_counted(tmp_path):
                      r"1\.50[12]0 V to 1\.8000 V", r.stdout)
 
 
+def test_end_to_end_false_root_that_refining_cannot_cure_prints_no_figure(tmp_path):
+    r = run_driver(tmp_path, "--vdd", "1.8", "--codes", "8", top="toy_top_root.spice")
+    assert r.returncode == 1 and figures(r.stdout) == []
+    # pass 1 meets the root on the way up, in the step from 1.300 to 1.301 V (1 s + 1301 steps)
+    assert re.search(r"code 8 pass 1: pb_thr off the rails: xdut.xthr.rt at -1 V, below -0.2 V at 131.0\d* s, "
+                     r"pg 1.300\d V", r.stdout)
+    # pass 2 takes 1.298 to 1.304 V at fine steps, 0.7 s earlier, and meets it again at once
+    assert re.search(r"FAIL code 8: pb_thr off the rails inside a refined span: xdut.xthr.rt at -1 V, below "
+                     r"-0.2 V at 129.9\d* s, pg 1.300\d V", r.stdout)
+
+
+def test_end_to_end_without_the_rails_limits_prints_no_figure(tmp_path):
+    r = run_driver(tmp_path, "--vdd", "1.8", "--codes", "8", rails=False)
+    assert r.returncode == 1 and figures(r.stdout) == []
+    assert "rails limits rails.ctl cannot be read" in r.stderr
+
+
 def test_end_to_end_gmin_stepping_in_the_log_prints_no_figure(tmp_path):
     r = run_driver(tmp_path, "--vdd", "1.8", "--codes", "8", header="toy_header_noopiter.spice")
     assert r.returncode == 1 and figures(r.stdout) == []
-    assert "lb_code08_sweep.log line" in r.stdout and "shows gmin stepping" in r.stdout
+    assert "lb_code08_sweep_p1.log line" in r.stdout and "shows gmin stepping" in r.stdout
 
 
 def test_startup_deck_starts_from_rest(tmp_path):
@@ -518,8 +777,8 @@ def test_runner_fails_on_ngspice_exit_status(tmp_path, monkeypatch):
 
 def test_runner_fails_on_a_missing_data_file(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Simulation executed from .control section'")
-    with pytest.raises(LoopBreakError, match="lb_code08_sweep.dat cannot be read"):
-        lb.run_code(tmp_path, "/h", ["/l"], "/t", 8, VDD, STEP, 60)
+    with pytest.raises(LoopBreakError, match="lb_code08_sweep_p1.dat cannot be read"):
+        lb.run_code(tmp_path, "/h", ["/l"], "/t", 8, VDD, STEP, 60, LIM)
 
 
 def test_runner_fails_without_ngspice(tmp_path, monkeypatch):

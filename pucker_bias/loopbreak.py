@@ -561,6 +561,11 @@ def run_code(folder, header, leaves, top, code, vdd, step, timeout, lim, log=Non
     if trips:
         raise LoopBreakError(f"start-up: pb_thr off the rails: {trips[0]}")
     xs = find_crossings(up, down, vdd, step, pg)
+    rng = lambda x: f"{np.min(x):.4f} to {np.max(x):.4f} V"
+    dio = lambda q, m=slice(None): q["v(vdd)"][m] - q["v(xdut.ithr)"][m]
+    lines.append(f"band held: nd {rng(pts['v(xdut.xthr.nd)'])} at the sweep's points, "
+                 f"{rng(d['v(xdut.xthr.nd)'][settled])} at rest; ithr's diode {rng(dio(pts))} and "
+                 f"{rng(dio(d, settled))}")
     return xs, pg, margin(up), lines
 
 

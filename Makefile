@@ -11,7 +11,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 OSDI := build/model/pb_model.osdi
 
-.PHONY: all check test signoff sim crossings layout model plots clean
+.PHONY: all check test signoff sim crossings lb-mismatch layout model plots clean
 
 all: check
 
@@ -66,6 +66,15 @@ crossings: layout
 	  test -n "$$code" || { echo "crossings: no trimmed code at $$c"; exit 1; }; \
 	  signoff sim $(CROSSINGS) psrr_code --corner $$c --at trim_code=$$code | head -1; \
 	done | tee build/crossings/psrr_trimmed.txt
+
+# one-off loop-break under 30 mismatch samples at tt and ss_cold, codes 0 and 8, blocks 1 to 3 extracted,
+# outside CI; recorded in doc/records/loopbreak_mismatch.md with the commit and command
+LB_MISMATCH := benches/lb_mismatch.toml
+LB_JOBS ?= 2
+lb-mismatch: layout
+	@mkdir -p build/lb_mismatch
+	-signoff sim $(LB_MISMATCH) loopbreak --samples 30 -j $(LB_JOBS) > build/lb_mismatch/run.txt 2>&1
+	@tail -4 build/lb_mismatch/run.txt
 
 clean:
 	rm -rf build .pytest_cache

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import SimError, check_log, read_table, refuse, run_folder, run_ngspice
+from .spice import (SimError, check_log, check_rails, read_rails, read_table, refuse, run_folder, run_ngspice,
+                    thr_columns)
 
 OUTPUTS = ("isnk0", "isnk1", "isrc0", "isrc1", "itc")
 SINKS, SOURCES, ITC = (0, 1), (2, 3), 4
@@ -263,15 +264,24 @@ def _control_head(columns):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(columns)]
 
 
-def _tran(plan, temp, out):
+THR = thr_columns()          # pb_thr's chain and ithr, for the rails check of the transistor runs
+
+
+def thr_name(out):
+    """The rails check's data file beside a run's own."""
+    return out.replace(".dat", "_thr.dat")
+
+
+def _tran(plan, temp, out, thr=False):
     stop = window_ends(len(plan))[-1]
     return [f"option temp={temp:g}", *stimulus(plan), "delete all",
             f"stop after {POINTS_FACTOR * round(stop / T_MAX_STEP)}",
             f"tran 10n {stop:.9g} 0 {T_MAX_STEP:g} uic",
-            f"wrdata {out} " + " ".join(COLUMNS[1:])]
+            f"wrdata {out} " + " ".join(COLUMNS[1:]),
+            *([f"wrdata {thr_name(out)} " + " ".join(THR)] if thr else [])]
 
 
-def wake_tran(out, vdd):
+def wake_tran(out, vdd, thr=False):
     """pd high from rest through the supply ramp, falling at T_PD; code 8; pd back low afterwards."""
     stop = T_PD + T_WAKE
     return [f"alter @vsup[pwl] = [ 0 0 {T_RAMP:g} {vdd:.9g} ]",
@@ -280,6 +290,7 @@ def wake_tran(out, vdd):
             f"stop after {POINTS_FACTOR * round(stop / T_MAX_STEP)}",
             f"tran 10n {stop:.9g} 0 {T_MAX_STEP:g} uic",
             f"wrdata {out} " + " ".join(WAKE_COLUMNS[1:]),
+            *([f"wrdata {thr_name(out)} " + " ".join(THR)] if thr else []),
             "alter @vcpd[pwl] = [ 0 0 ]"]
 
 
@@ -293,11 +304,12 @@ def transistor_deck(folder, includes, vdd, temp):
     """The transients of the fit and held-out windows."""
     lines = ["* pucker-bias model fit: transistor transients", *[f".include {f}" for f in includes],
              "xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top", *_sources(),
-             *_control_head(COLUMNS[1:])]
-    lines += _tran(main_plan(vdd), temp, "main.dat")
+             *_control_head(COLUMNS[1:] + THR[1:])]
+    lines += _tran(main_plan(vdd), temp, "main.dat", thr=True)
     for k, t in enumerate(TEMPS):
-        lines += _tran(temp_plan(vdd), t, f"temp_{k}.dat")
-    lines += [f"option temp={temp:g}", "save " + " ".join(WAKE_COLUMNS[1:]), *wake_tran("wake.dat", vdd)]
+        lines += _tran(temp_plan(vdd), t, f"temp_{k}.dat", thr=True)
+    lines += [f"option temp={temp:g}", "save " + " ".join(WAKE_COLUMNS[1:] + THR[1:]),
+              *wake_tran("wake.dat", vdd, thr=True)]
     lines += [".endc", ".end"]
     deck = Path(folder) / "model_tr.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -308,10 +320,11 @@ AC_COLUMNS = ("frequency", "re0", "im0", "re1", "im1", "re2", "im2", "re3", "im3
 OP_COLUMNS = ("vddop", "i0", "i1", "i2", "i3", "i4")
 
 
-def _ac_control(prefix):
+def _ac_control(prefix, thr=False):
     lines = ["op",
              "let vddop = v(vdd)", *[f"let i{k} = {CURRENTS[k]}" for k in range(NOUT)],
              f"wrdata {prefix}_op.dat " + " ".join(OP_COLUMNS),
+             *([f"wrdata {prefix}_op_thr.dat " + " ".join(THR)] if thr else []),
              f"ac {AC_POINTS}"]
     for k in range(NOUT):
         lines += [f"let re{k} = real({CURRENTS[k]})", f"let im{k} = imag({CURRENTS[k]})"]
@@ -324,7 +337,7 @@ def ac_deck(folder, includes):
              *[f".include {f}" for f in includes],
              "xdut vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pb_top", *_sources(),
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", OPTRAN,
-             *_ac_control("tr"), ".endc", ".end"]
+             *_ac_control("tr", thr=True), ".endc", ".end"]
     deck = Path(folder) / "model_ac.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -424,19 +437,41 @@ def windows(data, n, name):
     return Windows(cur, isup, vdd, pin)
 
 
-def _read_op(path):
-    """An .op's wrdata: a scale column whose name ngspice picks, then OP_COLUMNS, one row."""
+def _read_op(path, columns=OP_COLUMNS):
+    """An .op's wrdata: a scale column whose name ngspice picks, then columns, one row."""
     try:
         lines = [ln.split() for ln in Path(path).read_text().splitlines() if ln.strip()]
     except OSError as exc:
         raise SimError(f"data file {Path(path).name} cannot be read: {exc.strerror}") from None
-    if len(lines) != 2 or [c.lower() for c in lines[0][1:]] != list(OP_COLUMNS) or len(lines[1]) != len(lines[0]):
-        raise SimError(f"data file {Path(path).name}: not one row of {' '.join(OP_COLUMNS)}")
+    if len(lines) != 2 or [c.lower() for c in lines[0][1:]] != list(columns) or len(lines[1]) != len(lines[0]):
+        raise SimError(f"data file {Path(path).name}: not one row of {' '.join(columns)}")
     try:
         row = [float(x) for x in lines[1][1:]]
     except ValueError:
         raise SimError(f"data file {Path(path).name} is garbled") from None
-    return {c: np.array([v]) for c, v in zip(OP_COLUMNS, row)}
+    return {c: np.array([v]) for c, v in zip(columns, row)}
+
+
+def settled_mask(t, n):
+    """The points inside the averaging span at the end of each of n windows."""
+    t = np.asarray(t, dtype=float)
+    return np.any([(t > e - AVG) & (t <= e) for e in window_ends(n)], axis=0)
+
+
+def check_thr(folder, vdd, lim):
+    """The rails check on the transistor runs: pb_thr's chain and ithr inside the rails at every point
+    of every transient and at the ac run's operating point; nd and ithr's diode inside their bands
+    over each window's averaging span, the wake run's last WAKE_TAIL and the operating point."""
+    folder = Path(folder)
+    runs = [("main.dat", len(main_plan(vdd)))] + [(f"temp_{k}.dat", len(temp_plan(vdd))) for k in range(len(TEMPS))]
+    for out, n in runs:
+        d = read_table(folder / thr_name(out), ("time", *THR))
+        check_rails(d["time"], d, lim, band=settled_mask(d["time"], n), name=out.replace(".dat", ""))
+    d = read_table(folder / thr_name("wake.dat"), ("time", *THR))
+    check_rails(d["time"], d, lim, band=d["time"] > d["time"][-1] - WAKE_TAIL, name="wake")
+    d = _read_op(folder / "tr_op_thr.dat", [c.lower() for c in THR])
+    d = {c: d[c.lower()] for c in THR}
+    check_rails(np.zeros(1), d, lim, band=np.ones(1, bool), name="the ac run's operating point")
 
 
 def _first_rise(t, y, level, after):
@@ -768,11 +803,13 @@ def run(folder, root, header, netlist, osdi, vdd, temp, timeout):
     for f in folder.glob("*.dat"):
         f.unlink()
     includes = [header, netlist, top, fixture]
+    lim = read_rails(root / "benches" / "rails.ctl")
     run_ngspice(transistor_deck(folder, includes, vdd, temp), timeout)
     tr = read_runs(folder, vdd)
     deck = ac_deck(folder, includes)
     run_ngspice(deck, timeout, check=check_aided_log)
     ac = read_ac("tr", folder)
+    check_thr(folder, vdd, lim)
     i8 = tr.main.cur[8]
     if np.any(np.abs(ac[1] / i8 - 1) > OP_MATCH):
         raise SimError("the ac run's operating point is not the transient's: outputs "

@@ -212,3 +212,10 @@ def rails_trips(t, d, lim, band=None, pg=None, rails=True):
                             None if pg is None else float(np.asarray(pg)[k])))
     return sorted(out, key=lambda r: r.time)
 
+
+
+def check_rails(t, d, lim, band=None, name="run"):
+    """Raise on the first point where rails_trips() finds pb_thr off the rails or out of its band."""
+    trips = rails_trips(t, d, lim, band=band)
+    if trips:
+        raise SimError(f"{name}: pb_thr off the rails: {trips[0]}")

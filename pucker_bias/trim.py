@@ -25,7 +25,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .spice import SimError, read_table, refuse, run_folder, run_ngspice
+from .spice import SimError, check_rails, read_rails, read_table, refuse, run_folder, run_ngspice, thr_columns
 
 TARGET = 10e-6          # A, the specified output current
 CODES = range(16)
@@ -41,6 +41,7 @@ COLUMNS = ("time", "i(vl_isnk0)", "i(vl_isnk1)", "i(vl_isrc0)", "i(vl_isrc1)")
 SIGNS = (-1.0, -1.0, 1.0, 1.0)      # sinks draw from their 0.9 V source, sources push into it
 ITC_COLUMN = "i(vl_itc)"            # itc sinks as isnk does; the same code trims it
 ITC_SIGN = -1.0
+SAVED = (*COLUMNS, ITC_COLUMN, *thr_columns())    # pb_thr's chain for the rails check
 
 
 def window_end(code):
@@ -72,9 +73,9 @@ def write_deck(folder, header, leaves, top, fixture):
     lines += [f"Vc{b} c{b} 0 {bit_pwl(b)}" for b in range(4)]
     stop = window_end(CODES[-1])
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(COLUMNS[1:] + (ITC_COLUMN,)),
+              "save " + " ".join(SAVED[1:]),
               f"tran 10n {stop:.9g} 0 100n",
-              "wrdata trim.dat " + " ".join(COLUMNS[1:] + (ITC_COLUMN,)), ".endc", ".end"]
+              "wrdata trim.dat " + " ".join(SAVED[1:]), ".endc", ".end"]
     deck = Path(folder) / "trim.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
@@ -107,6 +108,12 @@ def code_currents(t, currents, signs=SIGNS, names=OUTPUTS):
                                f"({first * 1e6:.4f} then {second * 1e6:.4f} uA)")
             out[code, k] = second
     return out
+
+
+def settled(t):
+    """The points inside each code's averaging span, where pb_thr's band must hold."""
+    t = np.asarray(t, dtype=float)
+    return np.any([(t > window_end(c) - AVG) & (t <= window_end(c)) for c in CODES], axis=0)
 
 
 def _mean(t, y, a, b):
@@ -165,10 +172,12 @@ def main(argv=None):
             if not f.is_file():
                 raise SimError(f"missing file {f}")
         header, netlist, top, fixture = (f.resolve() for f in files)
+        lim = read_rails(root / "benches" / "rails.ctl")
         with run_folder(a.dir, "trim_") as folder:
             (folder / "trim.dat").unlink(missing_ok=True)
             run_ngspice(write_deck(folder, header, [netlist], top, fixture), a.timeout)
-            d = read_table(folder / "trim.dat", COLUMNS + (ITC_COLUMN,))
+            d = read_table(folder / "trim.dat", SAVED)
+        check_rails(d["time"], d, lim, band=settled(d["time"]), name="trim")
         table = code_currents(d["time"], [d[c] for c in COLUMNS[1:]])
         itc = code_currents(d["time"], [d[ITC_COLUMN]], (ITC_SIGN,), ("itc",))[:, 0]
         code, err = best_code(table)

@@ -303,3 +303,47 @@ def test_wake_file_missing_and_garbled(tmp_path):
     (tmp_path / "wake.dat").write_text("time v(rdy) i(vl_isrc0) v(vdd)\n0 0 0 1.8\n1e-6 0 zz 1.8\n")
     with pytest.raises(SimError, match="garbled"):
         m.read_wake(tmp_path / "wake.dat")
+
+
+def test_transistor_decks_write_pb_thr_and_the_model_deck_does_not(tmp_path):
+    tr = m.transistor_deck(tmp_path, ["/h"], 1.8, 27).read_text()
+    for out in ("main", "temp_0", "temp_7", "wake"):
+        assert f"\nwrdata {out}_thr.dat " + " ".join(m.THR) + "\n" in tr
+    assert "v(xdut.xthr.nd)" in tr.split("\nsave ")[1].split("\n")[0]
+    ac = m.ac_deck(tmp_path, ["/h"]).read_text()
+    assert "\nwrdata tr_op_thr.dat " + " ".join(m.THR) + "\n" in ac
+    assert ac.index("tr_op_thr.dat") < ac.index("\nac ")
+
+
+def test_band_binds_over_each_windows_averaging_span():
+    ends = m.window_ends(3)
+    t = np.array([ends[0] - m.AVG - 1e-8, ends[0] - 1e-8, ends[1] - m.AVG / 2, ends[1] + 1e-8, ends[2]])
+    assert list(m.settled_mask(t, 3)) == [False, True, True, False, True]
+
+
+def test_rails_check_reads_each_transistor_run(tmp_path):
+    lim = {"rails_margin_v": 0.2, "nd_min_v": 0.15, "nd_max_v": 0.8, "ithr_dio_min_v": 0.15, "ithr_dio_max_v": 0.9}
+    good = {"v(vdd)": 1.8, "v(xdut.ithr)": 1.1, **{c: 0.5 for c in m.THR if c not in ("v(vdd)", "v(xdut.ithr)")}}
+
+    def write(name, n, bad=None):
+        t = np.linspace(0, max(m.window_ends(n)), 50)
+        rows = [" ".join(["time", *m.THR])]
+        for k, x in enumerate(t):
+            vals = [good[c] if (bad is None or c != bad[0] or k < 40) else bad[1] for c in m.THR]
+            rows.append(" ".join(f"{v:.9e}" for v in (x, *vals)))
+        (tmp_path / name).write_text("\n".join(rows) + "\n")
+    write("main_thr.dat", len(m.main_plan(1.8)))
+    for k in range(len(m.TEMPS)):
+        write(f"temp_{k}_thr.dat", len(m.temp_plan(1.8)))
+    write("wake_thr.dat", 3)
+    (tmp_path / "tr_op_thr.dat").write_text(" ".join(["v-sweep", *m.THR]) + "\n" +
+                                           " ".join(f"{v:.6e}" for v in (0, *[good[c] for c in m.THR])) + "\n")
+    m.check_thr(tmp_path, 1.8, lim)
+    write("temp_3_thr.dat", len(m.temp_plan(1.8)), ("v(xdut.xthr.rt)", -494.0))
+    with pytest.raises(SimError, match="temp_3: pb_thr off the rails: xdut.xthr.rt at -494 V"):
+        m.check_thr(tmp_path, 1.8, lim)
+    write("temp_3_thr.dat", len(m.temp_plan(1.8)))
+    (tmp_path / "tr_op_thr.dat").write_text(" ".join(["v-sweep", *m.THR]) + "\n" + " ".join(
+        f"{v:.6e}" for v in (0, *[2.25 if c == "v(xdut.xthr.nd)" else good[c] for c in m.THR])) + "\n")
+    with pytest.raises(SimError, match="operating point: pb_thr off the rails: xdut.xthr.nd at 2.25 V, above"):
+        m.check_thr(tmp_path, 1.8, lim)

@@ -166,3 +166,30 @@ def test_main_without_environment_prints_no_figure(monkeypatch, capsys):
     assert trim.main(["--vdd", "1.8"]) == 1
     out = capsys.readouterr().out
     assert " = " not in out and "FAIL" in out
+
+
+def test_deck_saves_and_writes_pb_thr_for_the_rails_check(tmp_path):
+    text = trim.write_deck(tmp_path, "/h", ["/n"], "/t", "/f").read_text()
+    save = text.split("\nsave ")[1].split("\n")[0].split()
+    wr = text.split("\nwrdata trim.dat ")[1].split("\n")[0].split()
+    for n in ("v(vdd)", "v(xdut.xthr.rt)", "v(xdut.xthr.r4)", "v(xdut.xthr.nd)", "v(xdut.ithr)"):
+        assert n in save and n in wr
+    assert wr == list(trim.SAVED[1:])
+
+
+def test_band_binds_over_each_codes_averaging_span_only():
+    ends = [trim.window_end(c) for c in trim.CODES]
+    t = np.array([ends[0] - trim.AVG - 1e-7, ends[0] - trim.AVG / 2, ends[0], ends[0] + 1e-7, ends[15]])
+    assert list(trim.settled(t)) == [False, True, True, False, True]
+
+
+def test_rails_trip_in_the_trim_run_fails():
+    from pucker_bias.spice import THR_NODES, check_rails
+    lim = {"rails_margin_v": 0.2, "nd_min_v": 0.15, "nd_max_v": 0.8, "ithr_dio_min_v": 0.15, "ithr_dio_max_v": 0.9}
+    t = np.linspace(0, trim.window_end(15), 1001)
+    d = {"v(vdd)": np.full_like(t, 1.8), "v(xdut.ithr)": np.full_like(t, 1.1)}
+    d.update({f"v({n})": np.full_like(t, 0.5) for n in THR_NODES if n != "xdut.ithr"})
+    check_rails(t, d, lim, band=trim.settled(t), name="trim")
+    d["v(xdut.xthr.r1)"] = np.where(t > 100e-6, 269.0, 0.5)
+    with pytest.raises(SimError, match=r"trim: pb_thr off the rails: xdut.xthr.r1 at 269 V, above v\(vdd\) \+ 0.2 V"):
+        check_rails(t, d, lim, band=trim.settled(t), name="trim")

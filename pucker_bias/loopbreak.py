@@ -520,16 +520,19 @@ def run_sweep(folder, header, leaves, top, code, vdd, step, timeout, lim, log=No
 
 def agreement(pts, passes, a, b):
     """Largest |I| difference between a refined span's fine points and the same points read after
-    coarse steps, in the last pass that took them coarse with no trip up to them; over the points
-    where both agree in every level. Returns (difference, points compared, pass number)."""
+    coarse steps, in the last pass that took them coarse with no trip up to them; over the points away
+    from events: every level the same at the point and at both its neighbours, in both passes.
+    Returns (difference, points compared, pass number)."""
     for p in range(len(passes), 0, -1):
         q, fine, bad = passes[p - 1]
         if not fine[a + 1:b + 1].any() and b < bad:
             break
     else:
         return None, 0, None
+    hi = lambda r, n, k: r[f"v({n})"][k] > r["v(vdd)"][k] / 2
+    m = len(pts["v(vdd)"])
     ks = [k for k in range(a + 1, b + 1) if all(
-        (pts[f"v({n})"][k] > pts["v(vdd)"][k] / 2) == (q[f"v({n})"][k] > q["v(vdd)"][k] / 2) for n in LEVELS)]
+        hi(pts, n, j) == hi(pts, n, k) == hi(q, n, j) for n in LEVELS for j in (max(k - 1, 0), k, min(k + 1, m - 1)))]
     if not ks:
         return None, 0, p
     return max(abs(pts["i(vbrk)"][k] - q["i(vbrk)"][k]) for k in ks), len(ks), p
@@ -549,8 +552,8 @@ def run_code(folder, header, leaves, top, code, vdd, step, timeout, lim, log=Non
     lines = []
     for a, b in spans:
         di, count, p = agreement(pts, passes, a, b)
-        agree = (f"I within {di * 1e9:.3f} nA of pass {p}'s coarse points at {count} points of equal levels"
-                 if count else "no coarse pass on the rails with equal levels there to compare")
+        agree = (f"I within {di * 1e9:.3f} nA of pass {p}'s coarse points at {count} points away from events"
+                 if count else "no coarse pass on the rails with steady levels there to compare")
         lines.append(f"refined {describe_span(sw.v, a, b, n)}, {T_FINE * 1e6:.0f} us a point; {agree}")
     run_ngspice(write_start_deck(folder, header, leaves, top, code, vdd), timeout)
     name = f"{tag}_startup.dat"

@@ -629,7 +629,7 @@ def test_agreement_compares_with_the_last_coarse_pass_on_the_rails():
     sim, _ = fake_pass(0.2, lambda p: 50)
     _, pts, passes, spans = lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
     di, count, p = lb.agreement(pts, passes, *spans[0])
-    assert (di, count, p) == (0.0, 7, 1)
+    assert (di, count, p) == (0.0, 5, 1)          # the two points beside the event left out
 
 
 # the command, end to end on a toy top cell
@@ -678,7 +678,7 @@ def test_end_to_end_on_toy_top(tmp_path, schematic):
                f"1.2010 to 1.2000 V" in r.stdout
         assert f"code {code} pass 2: no level change across a coarse step, pb_thr on the rails" in r.stdout
         assert f"code {code}: refined up sweep, pg 1.1980 to 1.2040 V, 7 points, 30 us a point; I within " \
-               f"0.000 nA of pass 1's coarse points at 7 points of equal levels" in r.stdout
+               f"0.000 nA of pass 1's coarse points at 5 points away from events" in r.stdout
         assert f"code {code}: refined down sweep, pg 1.2030 to 1.1970 V, 7 points" in r.stdout
 
 
@@ -787,3 +787,23 @@ def test_runner_fails_without_ngspice(tmp_path, monkeypatch):
     deck.write_text("* d\n.end\n")
     with pytest.raises(LoopBreakError, match="ngspice is not on PATH"):
         lb.run_ngspice(deck, 60)
+
+
+def test_agreement_leaves_out_the_points_beside_an_event():
+    # tt, code 15, down sweep (blocks 1 to 3 extracted): the coarse read at 1.227 V falls within the step
+    # where alive rises and carries 18.0 uA against the fine run's 18.8 uA; the steady points agree
+    n = 12
+    lv = lambda k0: {f"v({x})": np.where(np.arange(n) < k0, 0.0, 1.8) for x in lb.LEVELS}
+    base = {"v(vdd)": np.full(n, 1.8)}
+    fine_i = np.where(np.arange(n) < 5, 18.8e-6, 1.35e-6)
+    coarse_i = fine_i.copy()
+    coarse_i[4] = 18.0e-6
+    coarse_i[8] += 0.2e-9
+    q = {**base, **lv(5), "i(vbrk)": coarse_i}
+    pts = {**base, **lv(5), "i(vbrk)": fine_i}
+    fine = np.zeros(n, bool)
+    fine[2:10] = True
+    di, count, p = lb.agreement(pts, [(q, np.zeros(n, bool), n), (pts, fine, n)], 1, 9)
+    assert (count, p) == (6, 1) and di == pytest.approx(0.2e-9)
+    # a pass with a trip before the span is not compared with
+    assert lb.agreement(pts, [(q, np.zeros(n, bool), 3), (pts, fine, n)], 1, 9) == (None, 0, None)

@@ -360,8 +360,8 @@ def needs(fine, steps, trips):
 
 def describe_span(v, a, b, top):
     """Sweep direction and pg range of the fine points a+1 .. b."""
-    way = "up" if b <= top else "down" if a >= top else "up to vdd and down"
-    return f"{way} sweep, pg {v[a + 1]:.4f} to {v[b]:.4f} V, {b - a} points"
+    way = "up sweep" if b <= top else "down sweep" if a >= top else "up and down sweeps across vdd"
+    return f"{way}, pg {v[a + 1]:.4f} to {v[b]:.4f} V, {b - a} points"
 
 
 # decks and runs

@@ -807,3 +807,20 @@ def test_agreement_leaves_out_the_points_beside_an_event():
     assert (count, p) == (6, 1) and di == pytest.approx(0.2e-9)
     # a pass with a trip before the span is not compared with
     assert lb.agreement(pts, [(q, np.zeros(n, bool), 3), (pts, fine, n)], 1, 9) == (None, 0, None)
+
+
+def test_a_level_that_changes_in_the_coarse_rest_before_the_sweep_fails():
+    sch = lb.schedule(lb.sweep_points(0.02, 1e-3), np.zeros(41, bool))
+    t = np.array([0.0, lb.T_OPEN, 0.5, lb.T_PRE])
+    d = {"time": t, **{f"v({n})": np.full(4, 1.8) for n in lb.LEVELS}}
+    lb.opening_levels(d, sch, 1.8)
+    d["v(xdut.en)"] = np.array([0.0, 0.0, 1.8, 1.8])
+    with pytest.raises(LoopBreakError, match=r"xdut.en changes level between the end of the fine opening \(300 us\)"):
+        lb.opening_levels(d, sch, 1.8)
+
+
+def test_describe_span_names_the_direction():
+    v = lb.sweep_points(0.02, 1e-3)
+    assert lb.describe_span(v, 2, 7, 20) == "up sweep, pg 0.0030 to 0.0070 V, 5 points"
+    assert lb.describe_span(v, 22, 25, 20) == "down sweep, pg 0.0170 to 0.0150 V, 3 points"
+    assert lb.describe_span(v, 18, 22, 20) == "up and down sweeps across vdd, pg 0.0190 to 0.0180 V, 4 points"

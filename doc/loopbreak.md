@@ -60,13 +60,15 @@ inside a fine span or in the opening cannot be refined and is refused.
 
 Each span refined is printed with its sweep direction, pg range, points and time a point, and the
 largest difference of I there from the same points read after coarse steps (in the last pass that
-took them coarse with pb_thr on the rails), over the points whose levels agree.
+took them coarse with pb_thr on the rails), over the points away from events: every level the same at
+the point and at both its neighbours, in both passes. A coarse point beside an event is an
+interpolation across the switching and is what the refinement replaces.
 
 ### Rails check
 
 Both decks save pb_thr's chain (`xdut.xthr.rt`, `xdut.xthr.r1` to `r7`, `xdut.xthr.nd`) and
 `xdut.ithr`. The limits are read from benches/rails.ctl, the single source that the benches' own
-check includes; a missing file, a missing line or a garbled line fails the command.
+check includes (its format is theirs); a missing file, a missing line or a garbled line fails the command.
 
 | check | where | refused when |
 |---|---|---|

@@ -88,7 +88,10 @@ at every span that has a coarse pass on the rails to compare with.
 Time a code: before, about 31 s (`signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner
 ss_cold` at 1477503, 92 s for three codes, schematic); after, 58 to 122 s (the table). A pass costs
 about 25 s, and a pass with fine spans about 41 s, of which the some 40 fine points take
-about 15 s; the start-up about 20 s (extracted).
+about 15 s; the start-up about 20 s (extracted). A corner of one bench takes the sum of its three
+codes: 226 to 292 s extracted, 183 to 261 s schematic, against about 95 s before. CI runs the six
+corner runs of the two benches side by side on its 8 cores, so they add some 3 minutes to its
+longest path; `make check` as a whole was not run here.
 
 ### Trim and model fit decks
 

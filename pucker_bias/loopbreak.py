@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import tempfile
 from dataclasses import dataclass
@@ -344,6 +345,28 @@ def trip_step(reads, t):
     return int(np.searchsorted(reads, t - 1e-12))
 
 
+class Stall:
+    """A pass that ngspice stopped with its time step too small, read up to where it stopped."""
+
+    def __init__(self, time, line):
+        self.time, self.line = time, line
+
+    def __str__(self):
+        return f"ngspice stopped at {self.time:.6g} s: {self.line}"
+
+
+STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+
+
+def stalled(log):
+    """The Stall in an ngspice log, or None."""
+    for line in log.splitlines():
+        m = STALL.search(line)
+        if m:
+            return Stall(float(m.group(1)), line.strip())
+    return None
+
+
 def needs(fine, steps, trips):
     """The coarse steps to refine next: those where a level changes (steps, from level_steps) and
     those that hold a trip ((step, trip) pairs). A trip in the opening or inside a fine span cannot be
@@ -352,6 +375,8 @@ def needs(fine, steps, trips):
     for k, tr in trips:
         if k == 0 or fine[k]:
             where = "in the opening, before the sweep" if k == 0 else "inside a refined span"
+            if isinstance(tr, Stall):
+                raise LoopBreakError(f"{where}, {tr}")
             raise LoopBreakError(f"pb_thr off the rails {where}: {tr}")
         out.add(k)
     out |= {k for k in steps if not fine[k]}
@@ -456,15 +481,16 @@ def write_decks(folder, header, leaves, top, code, vdd, step):
         write_start_deck(folder, header, leaves, top, code, vdd)
 
 
-def judge_pass(d, sch, vdd, lim, name):
-    """One sweep pass: its points, the steps where a level changes, and its trips as (step, trip)."""
-    pts = sample(d, sch.reads, name)
+def judge_pass(d, sch, vdd, lim, name, stall=None):
+    """One sweep pass: its points, the steps where a level changes, and its trips as (step, trip).
+    A stalled pass is judged up to where it stopped, the stall a trip of its own step."""
+    reads = sch.reads if stall is None else sch.reads[sch.reads <= d["time"][-1] + 1e-12]
+    pts = sample(d, reads, name)
     sw = sweep_of(pts, vdd, name)
     steps = level_steps({n: pts[f"v({n})"] for n in LEVELS}, vdd)
     raw = rails_trips(d["time"], d, lim, pg=d["v(xdut.pg)"])
-    band = rails_trips(sch.reads, pts, lim, band=np.ones(len(sch.reads), bool), pg=pts["v(xdut.pg)"],
-                       rails=False)
-    trips = [(trip_step(sch.reads, tr.time), tr) for tr in raw + band]
+    band = rails_trips(reads, pts, lim, band=np.ones(len(reads), bool), pg=pts["v(xdut.pg)"], rails=False)
+    trips = [(trip_step(sch.reads, tr.time), tr) for tr in raw + band + ([stall] if stall else [])]
     return pts, sw, steps, sorted(trips, key=lambda x: x[1].time)
 
 
@@ -481,14 +507,16 @@ def opening_levels(d, sch, vdd):
 def run_passes(simulate, v, vdd, lim, log=None):
     """The sweep at points v, rerun with fine spans until no level change falls across a coarse step
     and pb_thr stays on the rails, at most PASSES runs. simulate(fine, p) runs pass p with the fine
-    mask and returns its table, Schedule and data file's name. Returns the last pass's Sweep and
-    points, the passes as (points, fine mask, first step with a trip) and the refined spans."""
+    mask and returns its table, Schedule, data file's name and Stall (or None). Returns the last
+    pass's Sweep and points, the passes as (points, fine mask, first step with a trip) and the
+    refined spans."""
     fine = np.zeros(len(v), bool)
     passes = []
     for p in range(1, PASSES + 1):
-        d, sch, name = simulate(fine, p)
-        pts, sw, steps, trips = judge_pass(d, sch, vdd, lim, name)
-        opening_levels(d, sch, vdd)
+        d, sch, name, stall = simulate(fine, p)
+        pts, sw, steps, trips = judge_pass(d, sch, vdd, lim, name, stall)
+        if d["time"][-1] >= sch.reads[0]:
+            opening_levels(d, sch, vdd)
         passes.append((pts, fine, min((k for k, _ in trips), default=len(v))))
         todo = needs(fine, steps, trips)
         if log:
@@ -512,8 +540,16 @@ def run_sweep(folder, header, leaves, top, code, vdd, step, timeout, lim, log=No
         name = f"{tag}_sweep_p{p}.dat"
         (folder / name).unlink(missing_ok=True)
         deck, sch = write_sweep_deck(folder, header, leaves, top, code, vdd, step, fine, p)
-        run_ngspice(deck, timeout)
-        return read_table(folder / name, SWEEP_COLUMNS), sch, name
+        stall = None
+        try:
+            run_ngspice(deck, timeout)
+        except SimError:
+            # a time step too small at a coarse step is refined like a trip; anything else refuses
+            log = deck.with_suffix(".log")
+            stall = stalled(log.read_text()) if log.is_file() else None
+            if stall is None or not (folder / name).is_file():
+                raise
+        return read_table(folder / name, SWEEP_COLUMNS), sch, name, stall
 
     return run_passes(simulate, sweep_points(vdd, step), vdd, lim, log)
 
@@ -525,7 +561,7 @@ def agreement(pts, passes, a, b):
     Returns (difference, points compared, pass number)."""
     for p in range(len(passes), 0, -1):
         q, fine, bad = passes[p - 1]
-        if not fine[a + 1:b + 1].any() and b < bad:
+        if not fine[a + 1:b + 1].any() and b < bad and b + 1 < len(q["v(vdd)"]):
             break
     else:
         return None, 0, None
@@ -651,10 +687,14 @@ def main(argv=None):
         def one(p, steps, trips, todo, v):
             ev = "; ".join(f"{', '.join(n)} at pg {v[k - 1]:.4f} to {v[k]:.4f} V" for k, n in steps.items())
             say(f"code {code} pass {p}: level changes: {ev or 'none'}")
-            for _, tr in trips[:3]:
+            rails = [tr for _, tr in trips if not isinstance(tr, Stall)]
+            for tr in rails[:3]:
                 say(f"code {code} pass {p}: pb_thr off the rails: {tr}")
-            if len(trips) > 3:
-                say(f"code {code} pass {p}: {len(trips) - 3} more trips")
+            if len(rails) > 3:
+                say(f"code {code} pass {p}: {len(rails) - 3} more trips")
+            for _, tr in trips:
+                if isinstance(tr, Stall):
+                    say(f"code {code} pass {p}: {tr}; judged up to there")
             say(f"code {code} pass {p}: {len(todo)} coarse steps to refine" if todo else
                 f"code {code} pass {p}: no level change across a coarse step, pb_thr on the rails")
             sys.stdout.flush()

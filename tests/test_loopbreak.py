@@ -575,9 +575,10 @@ def test_schedule_without_fine_points_is_the_first_pass():
         lb.schedule([0.0, 1e-3], [True, False])
 
 
-def fake_pass(vdd, event, tripped=None):
+def fake_pass(vdd, event, tripped=None, stopped=None):
     """A pass of a toy sweep read at its own points: I = 10 uA/V * (V - 0.8604), alive falling at the
-    step event(p), pb_thr at rest unless tripped(p) names a step whose point reads rt at -500 V."""
+    step event(p), pb_thr at rest unless tripped(p) names a step whose point reads rt at -500 V, and
+    run to the end unless stopped(p) names a step where ngspice's time step fails."""
     calls = []
 
     def simulate(fine, p):
@@ -594,7 +595,14 @@ def fake_pass(vdd, event, tripped=None):
         d.update({f"v({n})": np.full(len(t), 0.2) for n in lb.THR_NODES if n != "xdut.ithr"})
         if tripped and tripped(p) is not None:
             d["v(xdut.xthr.rt)"] = np.where(k == tripped(p), -500.0, 0.2)
-        return d, sch, f"pass{p}.dat"
+        stall = None
+        if stopped and stopped(p) is not None:
+            # ngspice stops within the step to point stopped(p) and writes what it has
+            t_stop = sch.reads[stopped(p)] - lb.T_PER_STEP / 2 if not fine[stopped(p)] else sch.reads[stopped(p)] - 1e-6
+            keep = t <= t_stop
+            d = {c: x[keep] for c, x in d.items()}
+            stall = lb.Stall(t_stop, f"doAnalyses: TRAN:  Timestep too small; time = {t_stop:g}, timestep = 1.25e-13")
+        return d, sch, f"pass{p}.dat", stall
     return simulate, calls
 
 
@@ -824,3 +832,25 @@ def test_describe_span_names_the_direction():
     assert lb.describe_span(v, 2, 7, 20) == "up sweep, pg 0.0030 to 0.0070 V, 5 points"
     assert lb.describe_span(v, 22, 25, 20) == "down sweep, pg 0.0170 to 0.0150 V, 3 points"
     assert lb.describe_span(v, 18, 22, 20) == "up and down sweeps across vdd, pg 0.0190 to 0.0180 V, 4 points"
+
+
+def test_a_pass_that_ngspice_stops_is_judged_up_to_there_and_refined():
+    # ss_cold-like: pass 1 stops in the coarse step to point 300, after the event at 50
+    sim, calls = fake_pass(0.2, lambda p: 50, stopped=lambda p: 300 if p == 1 else None)
+    _, _, passes, spans = lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
+    assert len(calls) == 2 and spans == [(46, 53), (296, 303)]
+    assert len(passes[0][0]["time"]) == 300 and passes[0][2] == 300      # read up to the stop
+    # a stop that comes back inside the refined span refuses, saying where
+    sim, calls = fake_pass(0.2, lambda p: 50, stopped=lambda p: 300)
+    with pytest.raises(LoopBreakError, match=r"inside a refined span, ngspice stopped at 29.9003 s: doAnalyses: TRAN:  "
+                                             r"Timestep too small"):
+        lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
+
+
+def test_stall_read_from_the_log():
+    st = lb.stalled((CASES / "log_noconv.txt").read_text())
+    assert st is not None and st.line.startswith("doAnalyses: TRAN:  Timestep too small")
+    text = 'doAnalyses: TRAN:  Timestep too small; time = 254.704, timestep = 1.25e-13: trouble with node "bpd#branch"'
+    assert lb.stalled("x\n" + text + "\n").time == 254.704
+    assert lb.stalled((CASES / "log_clean.txt").read_text()) is None
+    assert lb.stalled((CASES / "log_interrupted.txt").read_text()) is None      # a stop by count is no stall

@@ -47,7 +47,10 @@ gone. A clock source (a PWL into a resistor on its own node) has a corner every 
 point and over the opening, which holds ngspice's time step there to 1 us; `tmax` would bind the whole
 sweep. The coarse part before a span is the first pass's run, and runs of coarse steps stay one ramp.
 Passes repeat until no level change falls across a coarse step and the rails check holds; a trip
-inside a fine span or in the opening cannot be refined and is refused.
+inside a fine span or in the opening cannot be refined and is refused. A pass that ngspice stops with
+its time step too small (the false root's aftermath, or a switching event taken in one step) is
+judged on what it wrote up to there, and the step where it stopped is refined like a trip; a stop
+inside a fine span or in the opening is refused, as is any other failure of a run.
 
 | setting | value |
 |---|---|
@@ -126,9 +129,9 @@ The driver prints no figure and exits with status 1 when any of these holds at a
 | supply | `--vdd` missing, or the deck's supply differs from it by more than 1 mV |
 | ends | a sweep does not run from 0 V to vdd (or back) within half a step |
 | points | points missing, extra, not monotonic, not finite, or a current of exactly zero |
-| log | ngspice exits non-zero, or its log shows gmin or source stepping, a transient operating point, a singular matrix, a convergence failure or a stop at the timepoint limit |
+| log | ngspice exits non-zero, or its log shows gmin or source stepping, a transient operating point, a singular matrix, a convergence failure or a stop at the timepoint limit (a sweep pass stopped by its time step is refined instead, above; the accepted pass has a clean log) |
 | rails | pb_thr's chain or ithr off the rails, or nd or ithr's diode out of its band (above), in the last pass, in a fine span, in the opening or in the start-up |
-| passes | a level change still falls across a coarse step after 4 passes, or a level changes between the end of the fine opening and the sweep's start |
+| passes | a level change, a trip or a stop of ngspice still falls in a coarse step after 4 passes; a stop inside a fine span or the opening; a level that changes between the end of the fine opening and the sweep's start |
 | agreement | the up and down sweeps differ in crossing count, place a crossing more than 2 steps apart, differ in slope sign, or differ in undecided spans |
 | undecided | a span below the floor holds no resting point |
 | start-up | not at rest, wrong length or supply, matches no crossing, or rests on a crossing called unstable |

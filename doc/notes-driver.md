@@ -46,6 +46,23 @@ the fine run's 18.8 uA). Cause: the coarse point is an interpolation across the 
 the refinement replaces. Fix: the agreement compares only points whose levels are steady at the point
 and at both neighbours in both passes.
 
+**Timestep too small after a root struck away from the mode logic** (first start of `make lb-mismatch`
+at 407d6a6, stopped after 5 samples at tt; blocks 1 to 3 extracted): samples 3 and 5 refused at
+code 0 with ngspice's "Timestep too small" (sample 3 pass 2 at 231.501 s, "trouble with node
+xdut.pdi"; sample 5 pass 1 at 254.704 s, "bpd#branch"). Both runs had written their data up to the
+stop, and the rails check on it shows the cause: pb_thr sat on the false root from 183.409 s (sample 3,
+rt -296.5 V, pg 1.7549 V) and from 184.372 s (sample 5, rt -369.2 V, pg 1.7663 V), both on the down
+sweep some 50 steps after the turn at vdd, where none of alive, ok or en changes; the stops came 50
+to 70 s later, with pb_thr's chain still at hundreds of volts. What moved in that step was not traced
+(only the driver's nodes were saved); the step-size regrowth after the PWL's corner at vdd is a
+candidate. A simulator artifact, not the circuit. Fix: a pass that ngspice stops with its time step
+too small is judged up to where it stopped, and the stop's step is refined like a trip (refused
+inside a fine span or the opening). Rerun of the two samples' code 0 with the stored headers and
+netlists (`python3 -m pucker_bias.loopbreak --vdd 1.8 --codes 0`, scratch folders): sample 3 in 3
+passes (the span at pg 1.757 to 1.751 V down refined, the stop's step merged into the span at the
+detector's event), crossing 1.11470 V, isrc0 8.1108 uA; sample 5 in 3 passes, crossing 1.11595 V,
+isrc0 7.9696 uA; each one stable crossing.
+
 ### Rails and band at the three corners (healthy tree)
 
 `signoff sim signoff/pucker_bias.toml loopbreak --corner tt,ss_cold,ff_hot -j 2` (blocks 1 to 3

@@ -52,7 +52,7 @@ code 0 with ngspice's "Timestep too small" (sample 3 pass 2 at 231.501 s, "troub
 xdut.pdi"; sample 5 pass 1 at 254.704 s, "bpd#branch"). Both runs had written their data up to the
 stop, and the rails check on it shows the cause: pb_thr sat on the false root from 183.409 s (sample 3,
 rt -296.5 V, pg 1.7549 V) and from 184.372 s (sample 5, rt -369.2 V, pg 1.7663 V), both on the down
-sweep some 50 steps after the turn at vdd, where none of alive, ok or en changes; the stops came 50
+sweep 35 to 45 steps after the turn at vdd, where none of alive, ok or en changes; the stops came 50
 to 70 s later, with pb_thr's chain still at hundreds of volts. What moved in that step was not traced
 (only the driver's nodes were saved); the step-size regrowth after the PWL's corner at vdd is a
 candidate. A simulator artifact, not the circuit. Fix: a pass that ngspice stops with its time step

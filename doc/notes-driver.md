@@ -53,9 +53,12 @@ xdut.pdi"; sample 5 pass 1 at 254.704 s, "bpd#branch"). Both runs had written th
 stop, and the rails check on it shows the cause: pb_thr sat on the false root from 183.409 s (sample 3,
 rt -296.5 V, pg 1.7549 V) and from 184.372 s (sample 5, rt -369.2 V, pg 1.7663 V), both on the down
 sweep 35 to 45 steps after the turn at vdd, where none of alive, ok or en changes; the stops came 50
-to 70 s later, with pb_thr's chain still at hundreds of volts. What moved in that step was not traced
-(only the driver's nodes were saved); the step-size regrowth after the PWL's corner at vdd is a
-candidate. A simulator artifact, not the circuit. Fix: a pass that ngspice stops with its time step
+to 70 s later, with pb_thr's chain still at hundreds of volts. Nothing moves in that step: in sample 2 of the restarted run (code 0, pass 1,
+the same signature at pg 1.7655 V), every saved node is steady over the 35 coarse steps from the turn
+to the trip (rt 1.7960 V, nd 0.4122 V, ithr's diode 0.5143 V, I falling 0.12 nA a step, alive, ok and
+en low), the step before is 0.1 s, and ngspice then takes a step of 24 us that lands on the root (rt
+-412.6 V, nd -0.895 V): a rejected 0.1 s step and its cut-back, the solver's own doing with no event
+in the circuit. A simulator artifact, not the circuit. Fix: a pass that ngspice stops with its time step
 too small is judged up to where it stopped, and the stop's step is refined like a trip (refused
 inside a fine span or the opening). Rerun of the two samples' code 0 with the stored headers and
 netlists (`python3 -m pucker_bias.loopbreak --vdd 1.8 --codes 0`, scratch folders): sample 3 in 3

@@ -26,13 +26,13 @@ every figure. Fix, two parts:
 The same code 0 then: pass 2 off the root at 1.0607 V, but the alive event on the way down, now
 reached on the true branch, struck the root in its coarse step (rt 3.09 V, r1 -4322 V at 243.552 s,
 pg 0.9465 V); pass 3 had no level change across a coarse step and no trip. One stable crossing at
-0.87074 V, isrc0 5.9453 uA, as before the modes. 86 s for the code.
+0.87074 V, isrc0 5.9453 uA, as in the earlier notes' runs. 86 s for the code.
 
 Settings tried (each once, on the runs of the tables below):
 
 | setting | value | outcome |
 |---|---|---|
-| fine point | 1 mV in 1 us, held to 30 us, read at the end | fine and coarse I agree within 0.15 nA away from events (tables below) |
+| fine point | 1 mV in 1 us, held to 30 us, read at the end | fine and coarse I agree within 0.144 nA away from events, over the 125 spans of the mismatch samples that have a coarse pass on the rails to compare with (doc/records/loopbreak_mismatch.md) |
 | time step in fine spans | at most 1 us by a clock PWL, a corner every 1 us | about 4.5 time points a microsecond (ngspice cuts the step to a tenth after each corner): some 130 a fine point, 40% of a code's time |
 | points refined either side of a step | 3 | events that moved by one step between passes stayed inside the span; no code needed a pass for a moved event |
 | passes | 4 at most | 2 at most codes; 3 where the root in pass 1 hid a later event (ss_cold code 8 extracted: alive on the way down) or struck again at one (ss_cold code 0 schematic, scratch run); never 4 |
@@ -102,8 +102,10 @@ schematic (pass 1, rt 3.134 V, r1 -1.2e4 V at pg 1.2261 V, down, alive), ss_cold
 (pass 1, rt -500.8 V at pg 1.0607 V, up, the detector; pass 2, rt 3.086 V at pg 0.9465 V, down,
 alive) and code 15 (pass 1, rt 3.111 V, r1 297 V at pg 0.9466 V, up, alive). Each was refined and the
 rerun stayed on the rails: the root never struck inside a fine span. The ss_cold schematic run is
-the one that refused codes 0 and 15 at 1477503. Every refined span is printed; away from events fine and coarse I agree within 0.15 nA
-at every span that has a coarse pass on the rails to compare with.
+the one that refused codes 0 and 15 at 1477503. Every refined span is printed. These runs compared every point of equal levels (before the
+agreement left out the points beside an event): within 0.15 nA at every span but two, 794 nA (tt,
+code 15, extracted, alive near 1.227 V down) and 909 nA (ss_cold, code 8, extracted, alive near
+0.947 V down), both from a coarse point inside the event's step (above).
 
 Time a code: before, about 31 s (`signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner
 ss_cold` at 1477503, 92 s for three codes, schematic); after, 58 to 122 s (the table). A pass costs

@@ -132,8 +132,9 @@ RAILS_KEYS = ("rails_margin_v", "nd_min_v", "nd_max_v", "ithr_dio_min_v", "ithr_
 
 
 def read_rails(path):
-    """The rails and band limits from benches/rails.ctl: lines `let NAME = NUMBER`, the single source
-    shared with the decks' own check. A missing file, line or number fails."""
+    """The rails and band limits from benches/rails.ctl: the lines `let NAME = NUMBER` that open the
+    file, the single source shared with the decks' own check, which follows them. A missing file, line
+    or number fails."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -142,8 +143,10 @@ def read_rails(path):
     got = {}
     for n, line in enumerate(lines, 1):
         s = line.strip()
-        if not s or s.startswith("*"):
+        if not s:
             continue
+        if not s.startswith("let "):
+            break
         f = s.split()
         try:
             if len(f) != 4 or f[0] != "let" or f[2] != "=":

@@ -418,7 +418,7 @@ def test_decks_drive_the_code_bits_and_break_only_the_sweep(tmp_path):
 
 def test_rails_limits_read_from_the_project_file():
     lim = lb.read_rails(ROOT / "benches" / "rails.ctl")
-    assert lim == {"rails_margin_v": 0.2, "nd_min_v": 0.15, "nd_max_v": 0.8,
+    assert lim == {"rails_margin_v": 0.5, "nd_min_v": 0.15, "nd_max_v": 0.8,
                    "ithr_dio_min_v": 0.15, "ithr_dio_max_v": 0.9}
 
 
@@ -718,11 +718,11 @@ def test_end_to_end_false_root_that_refining_cannot_cure_prints_no_figure(tmp_pa
     r = run_driver(tmp_path, "--vdd", "1.8", "--codes", "8", top="toy_top_root.spice")
     assert r.returncode == 1 and figures(r.stdout) == []
     # pass 1 meets the root on the way up, in the step from 1.300 to 1.301 V (1 s + 1301 steps)
-    assert re.search(r"code 8 pass 1: pb_thr off the rails: xdut.xthr.rt at -1 V, below -0.2 V at 131.0\d* s, "
+    assert re.search(r"code 8 pass 1: pb_thr off the rails: xdut.xthr.rt at -1 V, below -0.5 V at 131.0\d* s, "
                      r"pg 1.300\d V", r.stdout)
     # pass 2 takes 1.298 to 1.304 V at fine steps, 0.7 s earlier, and meets it again at once
     assert re.search(r"FAIL code 8: pb_thr off the rails inside a refined span: xdut.xthr.rt at -1 V, below "
-                     r"-0.2 V at 129.9\d* s, pg 1.300\d V", r.stdout)
+                     r"-0.5 V at 129.9\d* s, pg 1.300\d V", r.stdout)
 
 
 def test_end_to_end_without_the_rails_limits_prints_no_figure(tmp_path):

@@ -81,7 +81,7 @@ check includes (its format is theirs); a missing file, a missing line or a garbl
 
 | line in benches/rails.ctl | value |
 |---|---|
-| `let rails_margin_v` | 0.2 V |
+| `let rails_margin_v` | 0.5 V (a dead supply leaves the chain 0.34 V above it at ss_cold) |
 | `let nd_min_v`, `let nd_max_v` | 0.15 V, 0.8 V |
 | `let ithr_dio_min_v`, `let ithr_dio_max_v` | 0.15 V, 0.9 V |
 

@@ -1568,3 +1568,668 @@ The worst held-out windows sit at the far ends of code and temperature together:
 corner's own temperature. The planted slip trim_bit1_wrong_tap (tests/faults/) takes agree_pct to 12.0
 to 12.2% at the three corners (code 11, isrc1, 10.9 uA in the model against 12.4 uA in the transistors
 at tt).
+
+## The modes repaired: the false root, the overshoot at bounded steps, the operating point
+
+### The rails check on pb_thr (design review X1)
+
+res_xhigh_po's body resistance, r0*(1.1228 - 0.1228*sqrt(1 + (1.304*Efac*|V|)^2)), is zero near 550 V
+across a w=0.35 l=56.2 unit and negative beyond. ngspice lands on that root when many nodes move within
+one step, and a bench on it prints figures of a circuit that does not exist. benches/rails.ctl is
+included after every op and every tran of each deck that holds pb_thr, before the deck prints a figure:
+
+| check | where | limit |
+|---|---|---|
+| rails | rt, r1 to r7, nd of pb_thr and its ithr node, every saved point | -rails_margin_v to v(vdd) + rails_margin_v |
+| band | nd | nd_min_v to nd_max_v |
+| band | the guard's ithr diode, v(vdd) - v(ithr) | ithr_dio_min_v to ithr_dio_max_v |
+
+The band is read only where the threshold branch is on and settled: at an op with pd low, and at the
+instants each deck names (`set band_at`), where pd is low and the supply has been at its value for some
+microseconds. Power-down cuts the branch, so pd_idle names none. On a trip the check prints the node,
+its first value outside and its time, the farthest value, and `quit 1`; a node or instant that cannot be
+read (a failed op leaves no vectors) counts as a trip. signoff then prints `BENCH CORNER: ngspice: exit
+code 1` and the row `not measured: 1 of 1 runs gave no value`; no figure of that run is printed, since
+each deck runs the check before its first `print` or `meas`.
+
+| deck | pb_thr | ithr | band instants |
+|---|---|---|---|
+| wake | xdut.xthr | xdut.ithr | op; 40 us |
+| ramp_fast, ramp_code | xdut.xthr | xdut.ithr | op; 101 us |
+| ramp_slow | xdut.xthr | xdut.ithr | op; 1.1 ms |
+| brownout | xdut.xthr | xdut.ithr | op; 4.9, 49, 100 us |
+| pd_cycle | xdut.xthr | xdut.ithr | op; 4.9, 249, 314, 360 us |
+| detector | xdut.xthr | xdut.ithr | op; 4.9, 250 us |
+| release_high, release_low | xdut.xthr | xdut.ithr | 49, 155 us |
+| supply | xdut.xthr | xdut.ithr | 61 us |
+| pd_idle | xdut.xthr | xdut.ithr | none (pd high) |
+| psrr, psrr_code, mismatch | xdut.xthr | xdut.ithr | each op |
+| itc_temp | xdut.xthr | xdut.ithr | each op (13 temperatures) |
+| leak | xthr | ithr | 61 us |
+| fvf_step | xthr | ithr | both ops; 12 us of both runs |
+| thr_ithr (signoff/pb_thr.toml) | xdut | ithr (the bench's diode) | 20 us |
+
+core_alone, core_branch and guard_decide hold no pb_thr. op.sp and op_pd.sp hold pb_top but are not
+changed here (see Open).
+
+#### Failure: a dead supply holds the chain above it
+
+Cause: pd_cycle turns the supply off for 10 us (1 us edges) with pd high. The chain keeps its charge:
+rt to nd sit at 0.245 V (tt) and 0.336 V (ss_cold) while the pin's vdd is 0.02 to 0.09 V, since nd's
+diode is deep in weak inversion and the only other path is rt's drain junction, forward biased by
+0.3 V at -40 C. That is physical, and with rails_margin_v = 0.2 the check voided pd_cycle at tt and
+ss_cold. Fix: rails_margin_v = 0.5, 0.16 V above the worst healthy case. The root's signatures seen so
+far are far beyond it (rt 1.34 V over a 1.70 V supply, -494 V, 4e10 V); nd at 2.25 V over 1.70 V (0.55 V)
+would be caught by both the rails and the band.
+
+#### Figures
+
+Healthy: every deck in the table at tt, ss_cold and ff_hot passes. Command: `signoff sim
+signoff/pucker_bias.toml ramp_slow brownout pd_cycle ramp_fast wake itc_temp psrr detector release_high
+release_low fvf_step supply leak pd_idle mismatch --corner tt,ss_cold,ff_hot -j 2` (pb_core, pb_thr,
+pb_guard extracted, the other four blocks on their schematics), and `signoff sim signoff/pb_thr.toml
+thr_ithr --corner tt,ss_cold,ff_hot -j 2` (extracted). Band values read by the check:
+
+| corner | nd at the op (V) | ithr diode at the op (V) | nd, all readings (V) | ithr diode, all readings (V) |
+|---|---|---|---|---|
+| tt | 0.412 | 0.516 | 0.348 to 0.462 | 0.353 to 0.632 |
+| ss_cold | 0.473 | 0.700 | 0.356 to 0.474 | 0.417 to 0.703 |
+| ff_hot | 0.342 | 0.297 | 0.341 to 0.454 | 0.292 to 0.570 |
+| band | | | 0.15 to 0.8 | 0.15 to 0.9 |
+
+"All readings" spans itc_temp's 13 temperatures and the 30 mismatch samples. Least margins: the diode
+0.14 V over its floor at ff_hot, 0.20 V under its ceiling at ss_cold; nd 0.19 V and 0.33 V.
+
+Mismatch at ss_cold (30 samples, no row there): 7 samples print `Error: ... out of range for ^` in
+res_xhigh_po's body source during the op's source stepping, and signoff voids them; in sample 20 the op
+left no vectors and the check said `rails: 0 of 11 nodes and instants could be read`. The same 7
+samples fail on the tree before this change.
+
+Trip, provoked (scratch deck, not kept): pb_top with pg held at 0 V, the supply ramped over 0.5 s in
+0.1 s steps as the loop-break sweep's opening ramp (gear, gmin and abstol 1e-15, uic), at ss_cold:
+
+    rails: xdut.xthr.rt leaves the rails at 0.121264 s at -881.873 V (vdd 0.410989 V), farthest -1037.83 V at 0.125134 s
+    rails: xdut.xthr.r1 leaves the rails at 0.121264 s at 1.27899E+06 V (vdd 0.410989 V), farthest 6.7021E+11 V at 1 s
+    ... r2 to r7 alike ...
+    rails: xdut.xthr.nd leaves the rails at 0.121264 s at -0.967682 V (vdd 0.410989 V), farthest -0.967701 V at 0.121268 s
+    rails: at 1 s nd at -0.967685 V, ithr diode at 0.101323 V
+    rails: nd or the ithr diode outside its band (0.15 to 0.8 V, 0.15 to 0.9 V)
+    rails: no figure from this run
+
+signoff printed `steps ss_cold: ngspice: exit code 1` and `row steps_fig, not measured: 1 of 3 runs
+gave no value`. The same deck at 10 ms steps, and at tt and ff_hot in 0.1 s steps, stays on the
+physical root and passes. A scratch copy of release_low with nd_max_v = 0.3 gave `tight ss_cold:
+ngspice: exit code 1` and no figure.
+
+### The overshoot at bounded steps (design review X4)
+
+The peak of a hand-over (the outputs released from their dumps to the pins) read differently with the
+transient's time points. Each bench that prints an overshoot (wake, ramp_fast, ramp_slow, brownout,
+ramp_code) now runs its transient twice:
+
+1. the deck's transient as before; benches/handover.ctl finds each rise of en after tho and the rise of
+   rdy that follows, and sets windows: from 50 ns before en's rise to 100 ns after rdy's, or 3 us after
+   en's rise when rdy comes later, a later rise of rdy getting a window of its own;
+2. the same transient with an isolated source, vbp, given a PWL point every 1.5 ns over each window
+   (`alter @vbp[pwl] = vector`). ngspice lands on each point and cuts its step after it, so the steps
+   there are about 0.8 ns.
+
+ready.ctl then checks, on the second run, that the largest step inside each window is at most 1 ns
+and that every rise of en and rdy after tho lies inside a window, or prints no overshoot figure. Every
+figure of these decks comes from the second run. Beside overshoot_pct it prints the charge onto each
+pin above its reference inside the windows, the integral of max(i - iref, 0), in fC: q_isnk0_fc,
+q_isnk1_fc, q_isrc0_fc, q_isrc1_fc, q_itc_fc, and the worst, overshoot_fc. Breakpoints every 1 ns
+give steps of about 0.53 ns at the same number of points a breakpoint, so 1.5 ns costs a third less.
+A vector of 24000 values was taken by `alter` in a test deck; the longest here is about 7700 (ramp_slow at ss_cold).
+
+The overshoot is now counted from tho, the start of the hand-overs: ramp_slow from 0.5 ms (it was
+1 ms, after every hand-over of the 1 ms ramp, so it never saw one), brownout from the start (it was
+62 us, after the second dip).
+
+#### Failures and fixes
+
+- First cut: the windows were counted from the values in memory and the breakpoints from their printed
+  form, so the PWL's last point fell back to 0 s (`vbp has non-increasing PWL time points`). Fix: both
+  counted from the printed values.
+- A window from en's rise to rdy's rise is 348 us long on ramp_slow at ss_cold (en at 0.624 ms, rdy at
+  0.969 ms), 230000 points. Fix: 3 us after en's rise when rdy comes later, rdy's rise its own window.
+
+#### Figures
+
+Command: `signoff sim signoff/pucker_bias.toml ... --corner tt,ss_cold,ff_hot -j 2` as above (pb_core,
+pb_thr, pb_guard extracted). Largest step inside the windows 0.771 to 0.798 ns in every run.
+A scratch copy of wake with the breakpoints taken away again before its second run printed `hand-over
+windows (s): 1.6002E-05 1.8044E-05; largest step inside them 20 ns` and `no overshoot figure: a step
+inside a hand-over window is longer than 1 ns` at tt; signoff read its row as not measured.
+
+| bench | corner | overshoot_pct | before (%) | overshoot_fc | isnk0, isnk1 (fC) | isrc0, isrc1 (fC) | itc (fC) |
+|---|---|---|---|---|---|---|---|
+| wake | tt | 0.332 | 0.522 | 15.6 | 15.6 | 0.95 | 4.75 |
+| wake | ss_cold | 0.348 | 0.469 | 12.4 | 12.4 | 2.08 | 2.55 |
+| wake | ff_hot | 1.557 | 0.574 | 34.4 | 34.4 | 4.04 | 14.6 |
+| ramp_fast | tt | 0.333 | 0.334 | 15.7 | 15.7 | 1.01 | 4.77 |
+| ramp_fast | ss_cold | 0.348 | 0.363 | 12.4 | 12.4 | 2.04 | 2.51 |
+| ramp_fast | ff_hot | 1.541 | 0.558 | 34.5 | 34.5 | 3.88 | 14.8 |
+| ramp_slow | tt | 0.194 | 0.006 | 5.91 | 5.91 | 0.02 | 0.13 |
+| ramp_slow | ss_cold | 0.298 | 0.030 | 10.5 | 10.5 | 1.36 | 1.00 |
+| ramp_slow | ff_hot | 1.192 | 0.004 | 2.50 | 2.50 | 0 | 1.57 |
+| brownout | tt | 0.641 | 1.542 | 19.3 | 19.3 | 0.64 | 5.12 |
+| brownout | ss_cold | 0.653 | 1.906 | 24.0 | 24.0 | 4.19 | 4.72 |
+| brownout | ff_hot | 1.515 | 1.203 | 22.8 | 22.8 | 1.64 | 10.4 |
+
+"Before" is the same bench on the tree before this change (20 ns steps in wake and ramp_fast, 1 us in
+ramp_slow, counted after 1 ms, 100 ns in brownout, counted after 62 us). The rows wake_overshoot,
+ramp_fast_overshoot and ramp_slow_overshoot (2%) are met at the three corners.
+
+ramp_code (benches/crossings.toml, outside CI; run here through a scratch configuration of the three
+locked corners, `--at trim_code=0,15`):
+
+| corner | code | overshoot_pct | overshoot_fc | isrc0, isrc1 (fC) | itc (fC) | rdy_err_pct |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.439 | 18.5 | 1.58 | 5.93 | 1.11 |
+| tt | 15 | 0.259 | 13.5 | 0.76 | 3.85 | 0.72 |
+| ss_cold | 0 | 0.431 | 12.9 | 2.88 | 2.87 | 0.29 |
+| ss_cold | 15 | 0.277 | 12.0 | 0.46 | 1.86 | 0.21 |
+| ff_hot | 0 | 2.001 | 44.3 | 6.72 | 19.2 | 3.74 |
+| ff_hot | 15 | 1.186 | 25.3 | 1.95 | 10.8 | 2.45 |
+
+The worst charge is on the sinks in every run (overshoot_fc equals q_isnk0_fc and q_isnk1_fc). ramp_code
+has no overshoot row; at ff_hot, code 0, it reads 2.0006%.
+
+In wake and ramp_fast at ff_hot the peak is not the hand-over but rdy's rising edge, 100 ns before
+the window's end: in wake (rdy at 15.8146 us) isnk0 and itc step up 1.4 and 1.6% and isrc0 down 3.06% for about 3 ns
+(below -2% from 15.8152 to 15.8179 us, read from wake.dat of the second run); ramp_fast's peak, 1.40%
+on isnk0, lies 6 ns after its rdy. With 20 ns steps that edge fell between points. The rows
+that read any error while rdy is high now miss at ff_hot: wake_rdy_error 3.06% (0.99% before),
+ramp_fast_rdy_error 3.04% (1.01%), brownout_rdy_error 3.14% (1.17%); tt and ss_cold stay under 1.01%.
+The step moves with rdy's edge and is resolved by four points or more; its path into the outputs is
+not traced here (the circuit is outside this work).
+
+After en's rise the pins first carry current the wrong way: in wake at ff_hot isnk0 and itc reach -2.2
+times their reference and isrc0 -1.5 times, for about 0.4 us (14.004 to 14.39 us for isnk0). Neither
+figure counts it: both read the excess above the reference.
+
+Run time at ss_cold, one `signoff sim` a bench, two at once on a shared machine:
+
+| bench | before (s) | after (s) |
+|---|---|---|
+| wake | 22.0 | 53.1 |
+| ramp_fast | 36.5 | 71.9 |
+| ramp_slow | 20.9 | 80.5 |
+| brownout | 33.9 | 86.7 |
+| pd_cycle | 50.6 | 41.3 |
+| itc_temp | 55.6 | 60.2 |
+| psrr | 53.8 | 61.9 |
+| detector | 31.0 | 30.7 |
+| release_high | 13.9 | 14.7 |
+| release_low | 14.6 | 19.2 |
+| supply | 9.4 | 8.9 |
+| pd_idle | 8.0 | 9.9 |
+| fvf_step | 75.4 | 84.2 |
+| leak | 9.3 | 10.6 |
+| mismatch (30 samples) | 56.6 | 96.7 |
+
+The four overshoot benches add about 180 s at ss_cold. The rails check is a few vector operations a
+run; the other decks differ by -9 to +40 s, which the shared machine's load does not let this
+comparison resolve. All fifteen at three corners took 15.6 min on two cores
+(30.5 min of CPU).
+
+### Open after the bench change
+
+- op.sp and op_pd.sp now include the rails check after their op (`set band_at = ( 0 )` with pd low,
+  `( -1 )` with pd high; op.ctl).
+- psrr at the crossing tt_reslow (signoff/pucker_bias_crossings.toml, run in CI) prints `Error:
+  4.01343e+202, 2 out of range for ^` from res_xhigh_po's body source during the op's stepping and gets
+  no value for rejection_dc; the final op is on the physical root (the rails check passes) and the tree
+  before this change gives the same error. Listed in signoff/pending under the row's key.
+- rdy's edge at ff_hot, above: traced and mended in pb_wake (below, "wake_rdy_error at ff_hot with 1 ns
+  steps" and "The keeper's gate on a slowed copy of rdy").
+
+### The restored cures held to their rows
+
+Commit 1477503 (ordered release and the detector's reference cure restored), blocks 1 to 3 extracted,
+blocks 4 to 7 schematic: `signoff sim signoff/pucker_bias.toml BENCH --corner tt,ss_cold,ff_hot -j 2`
+for every bench but loopbreak, loopbreak_schematic and model; mismatch at tt (30 samples). Figures are
+tt / ss_cold / ff_hot.
+
+| row | limit | figure | |
+|---|---|---|---|
+| wake_overshoot | <= 2 % | 0.52 / 0.47 / 0.57 | met |
+| ramp_fast_overshoot | <= 2 % | 0.33 / 0.36 / 0.56 | met |
+| ramp_slow_rdy_error | <= 2 % | 0.99 / 0.60 / 0.94 | met |
+| ramp_slow_rdy_above_trip | >= 1.5 V | 1.631 / 1.652 / 1.647 | met |
+| wake_timer | <= 12 us | 9.54 / 11.46 / 7.76 | met |
+| wake_running_current | <= 2 uA | 1.22 / 1.08 / 1.37 | met |
+| wake_rdy, wake_settle | <= 20 us | 12.9 / 15.1 / 10.8; 12.1 / 14.0 / 10.3 | met |
+| wake_early, wake_rdy_error, wake_core_error | <= 2 % | worst 0.54, 0.99, 0.37 (ff_hot) | met |
+| wake_timer_margin | >= 0 us | 2.89 / 5.22 / 1.47 | met |
+| ramp_fast_rdy_error, ramp_fast_core_error | <= 2 % | worst 1.01, 0.37 (ff_hot) | met |
+| ramp_slow_overshoot, ramp_slow_core_error | <= 2 % | worst 0.030, 0.083 | met |
+| settle_ramp_1us / 1ms / release_high / release_low | <= 20 us | worst 15.2 / 0 / 14.2 / 12.7 (ss_cold) | met |
+| function_corners_low / high | >= 5 / <= 20 uA | 7.273 / 14.428 | met |
+| rejection_dc (code 8) | >= 40 dB | 56.3 / 50.0 / 60.9 | met |
+| rejection_1mhz (code 8) | >= 26 dB | 32.0 / 29.2 / 34.7 | met |
+| rejection_10mhz (stretch) | >= 12 dB | 14.5 / 11.91 / 17.3 | missed at ss_cold (12.2 at 25b1327) |
+| rejection_dc_code0 / code15 | >= 40 dB | worst 48.6 / 49.9 (ss_cold) | met |
+| rejection_1mhz_code0 | >= 26 dB | 29.8 / 26.25 / 33.0 | met, 0.25 dB of margin |
+| rejection_1mhz_code15 | >= 26 dB | 32.7 / 29.05 / 35.7 | met |
+| rejection_itc_dc / 1mhz | >= 40 / 26 dB | worst 49.2 / 28.7 (ss_cold) | met |
+| pd_cycle (six rows) | <= 20 us | worst 15.7 (in-ramp rdy, ss_cold) | met |
+| brownout settle (0.9 V, 1.2 V) | <= 20 us | 7.8 / 9.2 / 6.5; 7.4 / 9.1 / 6.1 | met |
+| brownout_rdy_error, brownout_core_error | <= 2 % | 0.55 / 1.00 / 1.17; worst 0.050 | met |
+| brownout rdy drops, timer resets (four rows) | 1 | 1 at every corner | met |
+| detector_trip / release / hysteresis | 1.5-1.7 V / < 1.7 V / >= 30 mV | 1.569 / 1.588 / 1.585; 1.615 / 1.635 / 1.632; 46.7 / 47.2 / 47.2 | met |
+| pd_supply_current (tt, ss_cold), _hot | 100 / 2000 nA | 0.64 / 0.19; 196 | met |
+| pd_output_current | <= 10 nA | worst 0.22 (ff_hot) | met |
+| corrective_leakage | <= 1 % | worst 0.00028 | met |
+| guard_loop_overshoot | <= 20 % | worst 9.6 | met |
+| mismatch_sink / source (tt) | <= 1 % | 0.63 / 0.45 | met |
+| supply_current (tt) | <= 100 uA | 37.7 | met |
+| itc_tempco (tt), itc_tempco_corners | 100 / 200 ppm/C | 36.6; 97.7 / 39.5 | met |
+| vref band | 0.576 to 0.624 V | 0.5971 to 0.6062 | met |
+| trimmed_low / high, itc_trimmed | 9.5 to 10.5 uA | 9.975 to 10.141; 9.67 to 10.31 | met |
+| op_converges_pd_low (code 8) | 1 | 1 / no value / 1 | missed at ss_cold (below) |
+| op_converges_pd_high (code 8) | 1 | 1 / 1 / 1 | met |
+
+With `--corner` the tt-only rows function_typical_low and high and the tt and ss_cold row
+pd_supply_current are also judged at the other corners, where they read as missed; at their own corners
+they are met. core_alone gives no figure on this configuration (its `@m` probes need the schematic);
+it has no row here.
+
+The four rows that had been open (wake_overshoot, ramp_fast_overshoot, ramp_slow_rdy_error,
+ramp_slow_rdy_above_trip) are met at the three corners. Nothing in blocks 4 to 7 was changed for them.
+
+**The 10 MHz stretch figure at ss_cold is below 12 dB** (11.91 dB; 12.2 dB before the cures). It is a
+stretch row and gates nothing; no cure was tried.
+
+#### Overshoot with 1 ns steps
+
+Scratch copy of benches/wake.sp with `tran 1n 40u 0 1n` (the largest step 1 ns over the whole run),
+through a scratch copy of the configuration, `signoff sim build/scratch/step1n/pb.toml wake --corner
+tt,ss_cold,ff_hot -j 1`, tree 1477503:
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| wake.overshoot_pct | 0.33 | 0.35 | 1.53 | <= 2 |
+| wake.rdy_err_pct | 0.92 | 0.23 | 3.05 | <= 2, missed at ff_hot |
+| wake.early_pct | 0.13 | 0.21 | 1.20 | <= 2 |
+| wake.timer_us | 9.55 | 11.47 | 7.75 | <= 12 |
+
+With 1 ns steps the overshoot stays inside 2%, but the worst error while rdy is high at ff_hot reads
+3.05% against 0.99% with the deck's own steps: an excursion after rdy that the deck's 20 ns steps do
+not resolve. Its mechanism was not traced in the time (the waveforms are in the scratch run folder). The
+same check of ramp_fast at 1 ns (101 us, about three times the wake run) was not run in the time.
+
+### Operating point at codes 0, 8 and 15 (design review X3, V1)
+
+benches/op.sp and op_pd.sp take a parameter trim_code (the bits as in benches/psrr_code.sp); the rows
+op_converges_pd_low and op_converges_pd_high have `at = {trim_code = [0, 8, 15]}`, so each code is a run
+of its own. `signoff sim signoff/pucker_bias.toml op op_pd --corner tt,ss_cold,ff_hot -j 2`, tree
+1477503 with this bench change, blocks 1 to 3 extracted:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pd low, codes 0 / 8 / 15 | 1 / 1 / 1 | no point at any code | 1 / 1 / 1 |
+| pd high, codes 0 / 8 / 15 | 1 / 1 / 1 | 1 / 1 / 1 | 1 / 1 / 1 |
+
+On this tree code 8 fails at ss_cold too (README's 1 / 1 / 1 is from 25b1327, before the cures).
+
+#### Diagnosis on this tree
+
+Scratch replays of the op deck (build/scratch/op, the same header and extracted cells as signoff's
+run, `optran 1 1 1 0 1u 0`), ss_cold, code 8, pd low:
+
+| variant | result |
+|---|---|
+| this tree | no point: dynamic gmin, true gmin and source stepping fail (source stepping stops at 0.542 V) |
+| blocks 4 to 7 of 25b1327 | converges by source stepping |
+| this tree, pb_mirrors of 25b1327 | fails |
+| the detector's tail back on vdd, XNv removed | fails |
+| XNv removed alone; XNk, XPtie or XNh removed | fails |
+
+So the cures did not bring in a new failure mechanism: the point stood by source stepping's luck before
+them. A quasi-static ramp of every source (0 to 1 over 1 s, from rest, the path source stepping
+follows) shows why: the core stays dead up to 0.62 V, the corrective then pulls pg, and at 0.651 to
+0.654 V the core jumps (pg 0.34 to 0.012 V, ng 0.107 to 0.528 V): a fold, identical with the blocks of
+25b1327.
+
+#### Attempts
+
+**Attempt 4, a pull-down on pg** (10 Mohm from pg to vss in pb_mirrors, scratch): the fold moves down to
+0.39 V, the core's own loop taking off through its cascode replicas, which no port of pb_core reaches;
+the op still fails. Not kept.
+
+**Bench settings, not cures**: `.options itl1=500`, `itl1=1000 gminfactor=3`, `itl6=500 srcsteps=200`,
+`gminfactor=2`: all fail. A nodeset on pg; on pg, icopy and ithr; on 13 nodes of blocks 1 to 7; on
+pb_thr's chain (rt, r1 to r7, nd) with and without pg: all fail. A nodeset of all 398 nodes at the
+transient op's point converges by Newton at once.
+
+**Attempt 5, pb_casbias without its second loop.** The vcn branch's cascode XPAC had its gate on vcp,
+and vcp is made from vcn: a second self-biased loop with its own dead state (vcn low, vcp at vdd), held
+off only by the start-up device XPST. The vcn strings taken straight to vcn, XPAC, XPST and XNST
+removed: the op converges without the fallback at all 18 cases (codes 0, 8, 15, pd low and high, three
+corners, `signoff sim ... op op_pd`), and pd low on the schematic at all nine (scratch). Other rows,
+same command over every bench (tt / ss_cold / ff_hot):
+
+| row | before | with attempt 5 |
+|---|---|---|
+| rejection_dc (code 8) | 56.3 / 50.0 / 60.9 | 53.5 / 47.8 / 58.1 |
+| rejection_dc_code0 | 55.3 / 48.6 / 58.4 | 52.6 / 46.6 / 58.1 |
+| rejection_1mhz_code0 | 29.8 / 26.25 / 33.0 | 29.9 / 26.36 / 33.0 |
+| rejection_10mhz (stretch) | 14.5 / 11.91 / 17.3 | 14.5 / 11.92 / 17.3 |
+| ramp_slow_rdy_error | 0.99 / 0.60 / 0.94 | 0.33 / **2.07** / 0.71 |
+| ramp_slow_core_error | 0.047 / 0.031 / 0.083 | 0.022 / 0.318 / 0.037 |
+| wake_overshoot | 0.52 / 0.47 / 0.57 | 0.33 / 0.37 / 0.54 |
+| isrc0, code 8 (uA) | 9.975 / 7.273 / 14.426 | 9.980 / 7.281 / 14.430 |
+
+Every other row stays met. Cause of the miss: without the cascode the vcn branch's pmos strings have
+the supply across them, so vcn, and the sinks' mains' Vds that it sets, follow the supply; on the 1 ms
+ramp rdy rises at 1.651 V, 50 mV under the final supply, and the sinks are then 2% low at ss_cold.
+Strings of three units (three strings, the same current) gave 2.29%: the loss is headroom, not output
+resistance. Not kept: pb_casbias is unchanged.
+
+#### State
+
+V1 and X3 stay open: pd low at ss_cold has no point without the transient fallback at codes 0, 8 and
+15; pd high converges everywhere. Best figure: attempt 5, all 18 cases met, at the cost of
+ramp_slow_rdy_error at ss_cold (2.07%). The cure to try next keeps a cascode on the vcn branch with a
+gate that does not come from vcn (a bias from pg alone). Since no tree converges at ss_cold, no deck's
+`optran` line was changed; the scratch decks with the fallback off (build/scratch/nofb) were not run to
+the end. The decks of pucker_bias/trim.py and model.py (model.py's `optran 1 1 1 100n 200u 0`) share the
+macro's op and were not edited.
+
+
+### Attempt 6: pb_casbias with a cascode and no loop of its own (design review X3, V1)
+
+The vcn branch keeps its cascode XPAC, whose gate now comes from vcq: a copy of the vcn and vcp
+branches at half width and half current (one string of two pg units into a half-width vcn stack, mirrored
+into a half-width vcp stack), uncascoded. vcq hangs on pg alone, vcp is made from vcn as before, so no
+node of the block feeds back to its own bias and the start-up device XPST with its switch XNST are gone.
+Power-down adds XNPQ (vb to vss) and XPPQ (vcq to vdd). The block draws 7.5 uA at tt (5 before; budget
+12), 10.8 uA at ff_hot.
+
+A first variant (6a, scratch only) kept XPAC on vcp and made the vcp branch's sink from its own pg copy
+into an nmos diode: it converged everywhere too, but vcp's current then followed the supply and DC
+rejection fell to 47.8 dB at ss_cold (50.0 before) and 1 MHz at code 0 to 26.18 dB. With vcq only
+XPAC's gate follows the supply, and XPAC's gate barely moves the vcn branch's current.
+
+Commit 115a652, blocks 1 to 3 extracted, blocks 4 to 7 schematic:
+`signoff sim signoff/pucker_bias.toml BENCH --corner tt,ss_cold,ff_hot -j 2` for every bench but
+loopbreak, loopbreak_schematic and model, and mismatch at tt (30 samples). tt / ss_cold / ff_hot:
+
+| row | limit | before (1477503) | attempt 6 | |
+|---|---|---|---|---|
+| op_converges_pd_low, codes 0 / 8 / 15 | 1 | 1 / no point / 1 | 1 at all nine | met |
+| op_converges_pd_high, codes 0 / 8 / 15 | 1 | 1 at all nine | 1 at all nine | met |
+| rejection_dc (code 8) | >= 40 dB | 56.3 / 50.0 / 60.9 | 56.1 / 49.96 / 61.0 | met |
+| rejection_dc_code0 / code15 (ss_cold) | >= 40 dB | 48.6 / 49.9 | 48.5 / 49.8 | met |
+| rejection_1mhz (code 8) | >= 26 dB | 32.0 / 29.2 / 34.7 | 32.1 / 29.25 / 34.8 | met |
+| rejection_1mhz_code0 | >= 26 dB | 29.8 / 26.25 / 33.0 | 29.9 / 26.32 / 33.1 | met, 0.32 dB of margin |
+| rejection_1mhz_code15 | >= 26 dB | 32.7 / 29.05 / 35.7 | 32.8 / 29.13 / 35.7 | met |
+| rejection_10mhz (stretch) | >= 12 dB | 14.5 / 11.91 / 17.3 | 14.5 / 11.92 / 17.3 | missed at ss_cold, as before |
+| rejection_itc_dc / 1mhz (ss_cold) | >= 40 / 26 dB | 49.2 / 28.7 | 49.2 / 28.8 | met |
+| supply_current (tt) | <= 100 uA | 37.7 | 40.2 | met |
+| mismatch_sink / source (tt) | <= 1 % | 0.63 / 0.45 | 0.61 / 0.38 | met |
+| ramp_slow_rdy_error | <= 2 % | 0.99 / 0.60 / 0.94 | 0.35 / **2.79** / 0.71 | artifact at ss_cold (below) |
+| ramp_slow_core_error | <= 2 % | 0.047 / 0.031 / 0.083 | worst 0.48 (ss_cold) | met; the same artifact |
+| ramp_fast_overshoot | <= 2 % | 0.33 / 0.36 / 0.56 | 0.60 / 0.39 / 0.40 | met |
+| wake_overshoot | <= 2 % | 0.52 / 0.47 / 0.57 | 0.55 worst (ff_hot) | met |
+| wake_rdy_error | <= 2 % | 0.99 (ff_hot) | 0.98 (ff_hot) | met |
+| brownout_rdy_error | <= 2 % | 0.55 / 1.00 / 1.17 | 0.75 / 1.42 / 1.17 | met |
+| pd_supply_current (tt, ss_cold), _hot | 100 / 2000 nA | 0.64 / 0.19; 196 | 0.65 / 0.19; 199 | met |
+| pd_output_current | <= 10 nA | 0.22 | 0.22 | met |
+| isrc0, code 8 (uA) | | 9.975 / 7.273 / 14.426 | 9.975 / 7.273 / 14.426 | |
+
+Every other row of the run is met with figures within a few tenths of the table above (settle, wake,
+pd_cycle, brownout, detector, trim, itc, vref, leakage, guard rows). The operating point converges by
+dynamic or true gmin stepping in 17 of the 18 cases; tt code 8 pd low needs source stepping.
+With `--schematic` (`signoff sim ... op op_pd --corner tt,ss_cold,ff_hot --schematic -j 1`) all 18
+converge as well, by Newton, dynamic or true gmin.
+
+Margins at 1.7 V, 125 C, code 8 (scratch copy of the op deck through a scratch configuration,
+`--at temp=125 --at vdd=1.7`, and a corner ss, res low, 125 C, 1.7 V): source cascode XPC0 0.091 V above
+its Vdsat at ff and 0.125 V at ss, res low (0.091 and 0.125 V before), sink mains 0.117 V, sink cascodes
+0.26 to 0.30 V. XPAC, inside the block, keeps 0.082 V at ff and 0.042 V at ss, res low (0.073 and 0.042 V
+before); it holds the vcn branch's current, not an output path.
+
+#### ramp_slow_rdy_error at ss_cold is trapezoidal ringing
+
+The run's nodes (scratch copy of benches/ramp_slow.sp writing vcn, vcp, vcq, ng, y0, en, enb, dk0 and
+the cascode and pin currents, `signoff sim build/scratch/a6/pb.toml rs_dbg --corner ss_cold`): every bias
+node is flat through the ramp, but the sink pin current alternates from one time point to the next
+(7.07, 7.47, 7.10, 7.42 uA against 7.276 uA) while the supply ramps, and the alternation stops on the
+point where the ramp ends. The deck's largest step is 1 us; trapezoidal integration at that step keeps a
+stiff node's response alternating and undamped. The same deck with the original pb_casbias alternates
+too (7.23 / 7.30 uA, 0.60%); attempt 6 only changes the amplitude. Same tree, ss_cold:
+
+| deck variant | rdy_err_pct | core_en_err_pct |
+|---|---|---|
+| as committed (trapezoidal, largest step 1 us) | 2.79 | 0.48 |
+| largest step 100 ns | 0.97 | 0.013 |
+| `.options method=gear`, largest step 1 us | 0.027 | 0.013 |
+
+So the 2.79% (and attempt 5's 2.07%, same mechanism by all appearances, not rerun) is a simulator
+artifact, not a circuit response; the circuit's figure is 0.03%. Fix: ramp_slow.sp integrates by gear
+(`.options method=gear`); the row then reads 0.020 / 0.025 / 0.063% (below, "The keeper's gate").
+
+#### loopbreak_schematic at ss_cold lands on res_xhigh_po's false root
+
+`signoff sim signoff/pucker_bias.toml loopbreak_schematic --corner ss_cold`: refused, "up sweep finds 1
+undecided spans" at code 8 (codes 0 and 15 one crossing each, 0.871 and 0.833 V). The same driver on the
+original pb_casbias (scratch root, `--codes 8`) gives one stable crossing at 0.853 V. A replay of the code 8
+sweep saving pb_thr's chain (`signoff sim build/scratch/a6/pb.toml lbdbg --corner ss_cold --schematic`):
+at 95.7 s (pg 0.947 V, up sweep) pb_thr jumps within one 0.1 s step to rt = 3.04 V over the 1.70 V
+supply, nd = -0.95 V and r1 = -9e10 V, with no logic edge in that step. ithr's sink is then off, so the
+guard never fires and pg 1.43 to 1.56 V reads as the undecided span. This is the res_xhigh_po false root
+of notes/tools.md and X1; which step it strikes on moves with any change to the netlist. It is kept out
+of every figure here. The driver's rails check and refined spans (section "The loop-break sweep off the
+false root") now catch such a step and rerun it. The extracted loop-break was not run on this tree.
+
+### Decks without the transient fallback
+
+Scratch copies of the decks with `optran 1 1 1 0 1u 0` (a deck without an optran line got that line
+after `set num_threads=1`), through a scratch copy of the configuration pointing at them,
+`signoff sim build/scratch/nofb/pb.toml BENCH --corner tt,ss_cold,ff_hot -j 1`, tree 115a652:
+
+| deck | tt | ss_cold | ff_hot | figures against the fallback run |
+|---|---|---|---|---|
+| fvf_step, psrr, ramp_fast, ramp_slow, wake | converges | converges | converges | identical |
+| leak, supply, release_high, release_low, pd_idle (no optran line) | converges | converges | converges | identical |
+| brownout, detector, pd_cycle | the transient's op fails | converges | converges | tt unprinted |
+| itc_temp | 2 of its ops fail | converges | 1 op fails | tt, ff_hot unprinted |
+| psrr_code, ramp_code (codes 0, 8, 15) | converges | converges | converges | psrr_code equal to psrr's |
+| mismatch (30 samples a corner) | 1 sample without a point | 11 samples voided (below) | converges | |
+
+In brownout, detector and pd_cycle at tt the deck's first op converges by source stepping alone, and the
+transient's own op at the same supply then fails all three steps: at tt, code 8, the point is reached
+only by source stepping, as in op (tt code 8, pd low). psrr_code and ramp_code ran through the same
+scratch configuration with `--at trim_code=0,8,15`. In mismatch, 12 of 90 runs gave no value: tt sample
+17 has no point, and at ss_cold ngspice's arithmetic reports values out of range ("1.6e+157, 2 out of
+range for ^") in 11 samples; that was not traced, and the run with the fallback was made at tt only.
+fvf_step, psrr, psrr_code, ramp_code, ramp_fast, ramp_slow and wake had their `optran` lines (and the
+two comment lines above them) changed to switch the fallback off; the other decks keep theirs.
+pucker_bias/trim.py's deck starts its transient from a 0 V supply with `itl1=500` and has no optran
+line; model.py's decks keep `optran 1 1 1 100n 200u 0`. Neither was edited or run without the fallback.
+
+
+### wake_rdy_error at ff_hot with 1 ns steps: enb's last step at rdy's edge
+
+Scratch copy of benches/wake.sp with `tran 1n 40u 0 1n`, writing the outputs, the cascode currents,
+en, enb, ed, rdy and the bias nodes (`signoff sim build/scratch/a6/pb.toml wake1n --corner ff_hot`, tree
+115a652): rdy_err_pct 2.94 (3.05 on 1477503), overshoot 1.52%. The worst error falls 1 ns after rdy
+crosses half the supply (16.00 us), on every output at once: isrc0 2.94% low, isnk0 1.34% high, itc
+1.44% high, back inside 0.1% within 10 ns. The cascode currents (XNC0, XPC0) and every bias node (pg,
+vcn, vcp, vcq, ng) stay flat; ds0 dips 2.6 mV.
+
+Cause: enb's slow fall (ten l=8 nfets into XCeb) still has 70 mV to go when rdy rises (0.29 V at 15.5 us,
+0.09 V at 15.9 us). The keeper XNk (w=1 l=0.5, gate rdy) then takes enb from 71 mV to 0 in about 2 ns,
+and that step reaches the pins through the gates of the pass pmos XTS0p and XTS1p (w=8), XTK0p and XTK1p
+(w=4) and pb_ztc's: some 2 fC in 2 to 4 ns, sources down and sinks up, as a falling gate gives. The
+deck's 20 ns steps pass over the pulse.
+
+One cure tried (scratch, pb_wake not changed): the keeper as two nfets w=0.42 l=8 in series, to drain
+enb's last 70 mV over some 30 ns. Worse: rdy_err_pct 3.56, overshoot 3.56% (isrc0 high) at ff_hot, 1 ns
+steps. The long keeper's gate couples rdy's rising edge into enb (enb up from 0.087 to 0.175 V within
+5 ns), the opposite kick. What a cure needs: enb's last tens of mV taken slowly with no fast edge near
+enb, for example the small keeper gated by a slowed copy of rdy (rdy's own RC, as ed is made), or rdy
+held until enb is within a few mV of vss (costs about 0.3 us of wake-up time; wake_rdy is 11.0 us at
+ff_hot and 15.0 us at ss_cold against 20). Neither was tried in the time.
+
+#### The keeper's gate on a slowed copy of rdy
+
+**Fix** for the step above: XNk's gate is rk, rdy through a long pmos in triode (XPrk, w=0.42 l=20) into
+about 0.8 pF (XCrk), so the keeper turns on over some 0.5 us and takes enb's last tens of mV slowly;
+XNrk empties rk at once when rdy falls (gate rdyb), so enb can rise. psrr sees the keeper fully on, as
+before. Commit dfdb5bb with 0c9ee7c (the hand-over windows, below), blocks 1 to 3 extracted,
+`signoff sim signoff/pucker_bias.toml BENCH --corner tt,ss_cold,ff_hot -j 3`, the overshoot benches
+taking their hand-overs at steps of at most 1 ns:
+
+| row | tt | ss_cold | ff_hot | before at ff_hot (1 ns steps) | limit |
+|---|---|---|---|---|---|
+| wake_overshoot (%) | 0.335 | 0.349 | 0.309 | 1.557 | <= 2 |
+| wake_rdy_error (%) | 0.031 | 0.031 | 0.096 | 3.06 | <= 2 |
+| ramp_fast_overshoot (%) | 0.336 | 0.348 | 0.314 | 1.541 | <= 2 |
+| ramp_fast_rdy_error (%) | 0.031 | 0.031 | 0.098 | 3.04 | <= 2 |
+| ramp_slow_overshoot (%) | 0.162 | 0.298 | 0.029 | 1.192 | <= 2 |
+| ramp_slow_rdy_error (%), gear | 0.020 | 0.025 | 0.063 | | <= 2 |
+| ramp_slow_rdy_above_trip (V) | 1.630 | 1.651 | 1.645 | | >= 1.5 |
+| brownout_rdy_error (%) | 0.275 | 1.007 | 1.175 | 3.14 | <= 2 |
+| rejection_dc, code 8 (dB) | 56.13 | 49.96 | 60.98 | | >= 40 |
+| rejection_1mhz_code0 (dB) | 29.88 | 26.32 | 33.06 | | >= 26 |
+| rejection_10mhz, code 8 (dB, stretch) | 14.54 | 11.92 | 17.33 | | >= 12 |
+
+pd_cycle's six rows are met (worst 15.6 us). The 10 MHz stretch figure at ss_cold stays 0.08 dB short.
+
+**The hand-over windows missed rdy** (ramp_slow at the three corners and brownout at ff_hot, no
+overshoot figure: "en or rdy rises ... outside the hand-over windows"). The second run placed rdy's rise
+0.64 us (ramp_slow, tt, gear, 1 us steps) and 0.37 us (brownout, ff_hot) after the first run's, since
+rdy's delay starts on enb's slow tail. Fix: each window runs from 50 ns before en's rise to 1 us after
+rdy's, both widened by twice the first run's largest step (benches/handover.ctl).
+
+### Operating point at tt, code 8, pd low: what stops gmin stepping (design review X3, V1)
+
+Tree dfdb5bb, blocks 1 to 3 extracted, blocks 4 to 7 schematic. Every run below is a scratch replay of
+benches/op.sp at tt, code 8, pd low (build/scratch/b3: the header and cells.spice of the run
+`signoff sim signoff/pucker_bias.toml op --corner tt` wrote, `optran 1 1 1 0 1u 0`), unless a row says
+otherwise. On this tree that case converges by source stepping alone: dynamic and true gmin fail.
+
+#### Where each homotopy stops
+
+`set ngdebug` prints each step. Dynamic gmin steps the conductance on every diagonal from 1e-3 S down and
+stops at 3.918e-7 S ("Last gmin step failed"); true gmin steps the devices' gmin and stops at 1.896e-6 S.
+The path of each was followed by solving at a fixed value: `.option gshunt=G` (the diagonal conductance
+held at G) and `.option gmin=G`.
+
+Dynamic gmin's path, the macro with pb_wake, pb_ztc, pb_mirrors and pb_casbias replaced by fixed levels and
+1 Gohm loads (blocks 1 to 3 alone):
+
+| G (S) | pg | icopy | ithr | core ng | core ncg | guard sgc | guard sgt | guard h | guard cg | alive |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1e-6 | 0.814 | 0.926 | 0.926 | 0.639 | 0.213 | 0.793 | 0.563 | 0.470 | 0.950 | 0.000 |
+| 4e-7 | 0.934 | 0.404 | 1.062 | 0.973 | 0.428 | 1.643 | 0.100 | 0.604 | 0.975 | 0.000 |
+| 3e-7 | 1.070 | 1.078 | 1.081 | 0.619 | 0.245 | 0.776 | 0.485 | 0.643 | 0.620 | 1.463 |
+| 1e-10 | 1.089 | 1.195 | 1.284 | 0.596 | 0.779 | 0.681 | 0.154 | 1.799 | 0.000 | 1.800 |
+
+The conductance starves the guard's small nodes: h is fed ithr/4 (0.1 uA at the point) and sits at
+0.6 V against 0.24 uA into the stepping conductance, so the inverter keeps the corrective on (cg 0.97)
+while the core already runs far above its point. On the macro with pb_wake replaced by fixed levels,
+between 3.95e-7 and 3.90e-7 S the corrective lets go and pg, the core's cascode bias ncg and the guard's
+pair jump together (pg 0.933 to 1.038 V, ng 0.946 to 0.635 V, cg 0.974 to 0.698 V): a fold, which the
+step cannot follow. On true gmin's path the fold is the
+opposite event: at device gmin 1.9e-6 S the core is nearly dead (pg 1.390 V) and between 1.9e-6 and
+1.8e-6 S the corrective turns on (cg 0.61 to 1.46 V, pg to 0.936 V, alive 1.45 to 0.04 V).
+
+Both folds lie in the loop of blocks 1 to 3 (core, guard, pb_thr), with blocks 4 to 7 or without them
+(dynamic gmin stops at 3.928e-7 S on blocks 1 to 3 alone, 3.918e-7 S on the macro; the true gmin path of
+blocks 1 to 3 alone jumps between 1.9e-6 and 1.8e-6 S as the macro's does). Blocks 4 to 7 hang on pg and
+pb_guard's itim and alive, and return only pdi and pdib, which pd sets; they decide only whether
+Newton's step gets across the fold: blocks 1 to 3 alone complete by true gmin, the whole macro does not.
+`.option itl2=200`, `500` and `1000` (Newton iterations a step, 100 at least in ngspice 45) complete
+the macro by true, true and dynamic gmin. So on the macro the jump needs more than 100 iterations, and
+whether the 100 suffice is luck. That is a setting, not a cure, and no deck was given it.
+
+#### Holding nodes
+
+Each of 278 nodes of xdut held at its value at the point by a source (scratch, one run a node): dynamic gmin
+35, true gmin 161, source stepping 77, no point 5. Dynamic gmin completes only when a node of blocks 1 to
+3 (pg, ng, pcg, pdg, ndg, xa, xb, ithr, nd, guard a, sgc, sgt), one of seven pb_wake nodes or one
+resistor body of pb_ztc is held. Holds that should not matter change the outcome as well: along pb_ztc's
+rc ladder the taps cf1 to cf4 give source, true, source and true gmin in turn. So no single node stops
+the stepping; the margin is about nil.
+
+Same case, the deck unchanged but for one option (ngspice's gmin 1e-15 or 1e-11, gshunt 1e-12 or 1e-14,
+klu, reltol 1e-4, abstol 1e-13), eight runs; "by gmin" counts dynamic or true gmin:
+
+| netlist | by gmin |
+|---|---|
+| macro as it is | 3 of 8 |
+| pb_mirrors replaced by 1 Gohm loads | 8 of 8 |
+| pb_mirrors without its MOS capacitors | 7 of 8 |
+| pb_mirrors without its sources, or without its sinks | 8 of 8 |
+| pb_ztc replaced | 7 of 8 |
+| pb_wake replaced by fixed levels | 7 of 8 |
+| blocks 1 to 3 alone | 8 of 8 |
+
+With six of these runs (all but reltol and abstol) at codes 0, 8 and 15 and the three corners, only tt
+code 8 is short (3 of 6); the other eight cases give 6 of 6.
+
+#### Attempts
+
+**Attempt 7, a fixed sink on pg.** A sink on pg that does not follow the core keeps the core
+from running nearly dead on true gmin's path. An ideal 100 Mohm from pg to vss: all nine pd-low cases
+(codes 0, 8, 15, three corners) by gmin in all six runs each, 54 of 54. The same from kit devices in a
+scratch copy of pb_top: ithr/32 (a guard pmos unit on ithr into an nmos diode w=4 l=4, copied by w=0.5 l=4
+onto pg; off in power-down with ithr), 54 of 54 too, and through a scratch configuration
+(`signoff sim build/scratch/b3/cfg/pb.toml op op_pd --corner tt,ss_cold,ff_hot -j 2`) op and op_pd give
+1 at all 18 cases, pd low by dynamic gmin at ff_hot, true gmin at ss_cold and tt (dynamic at tt code 0).
+Its cost (`signoff sim build/scratch/b3/cfg/pb.toml psrr --corner tt,ss_cold,ff_hot -j 2`), tt /
+ss_cold / ff_hot:
+
+| row | limit | 115a652 (doc/notes-circuit.md) | attempt 7 |
+|---|---|---|---|
+| rejection_dc (code 8) | >= 40 dB | 56.1 / 49.96 / 61.0 | **39.1 / 38.4 / 39.8** |
+| rejection_dc_code0 | >= 40 dB | 48.5 (ss_cold) | **37.6 / 36.8 / 38.3** |
+| rejection_dc_code15 | >= 40 dB | 49.8 (ss_cold) | 40.3 / **39.6** / 40.9 |
+| rejection_1mhz_code0 | >= 26 dB | 26.32 (ss_cold) | 26.46 (ss_cold) |
+| isrc0, code 8 (uA) | | 9.975 / 7.273 / 14.426 | 10.032 / 7.306 / 14.519 |
+
+Cause: ithr, and a resistor's current from pg, follow the supply (ithr is vdd across pb_thr's
+resistor), and 11 nA into pg moves isrc0 by 57 nA at tt. The DC sensitivity of isrc0 (two ops 10 mV
+apart, scratch, code 8) is 0.084 / 0.18 %/V at tt / ss_cold as it is, 0.57 / 0.71 %/V with ithr/32 and
+0.46 / 0.68 %/V with the ideal 100 Mohm. The same scratch configuration with itc_temp's fallback off
+(`signoff sim build/scratch/b3/cfg/pb.toml itc_temp --corner tt,ss_cold,ff_hot -j 2`): the 27 C op
+converges by true gmin, the -40 C op then fails every homotopy at tt and ff_hot, as without the sink
+(doc/notes-circuit.md); ss_cold prints all its figures. Not kept: nothing drawn, pb_top unchanged.
+
+**Attempt 8, a sink on pg that follows the core.** A sink in proportion to the core's current has no
+supply term: four or eight nmos w=0.42 l=20 in series from pg, gates on pb_mirrors' ng (about 1.2% and
+0.6% on isrc0 at tt), or four on pb_casbias' vb, kit devices placed at the top of the deck (scratch).
+Eight on ng: tt by gmin at codes 0, 8 and 15 in 17 of 18 runs, ss_cold no point at codes 0, 8 and 15 in
+any of the six runs, source stepping included; four on ng and four on vb: tt code 8 6 of 6, ss_cold code 8
+no point in any run. The sink feeds the core's current back into its own high node, positive feedback
+in the core's loop; that it brings a fold of its own at ss_cold is likely but was not traced. Not kept.
+
+**Attempt 9, a smaller fixed sink.** To bound attempt 7's cost on rejection, ideal 1 nA and 3 nA sinks
+from pg (scratch): tt code 8 gives 6 of 6 runs by gmin at 1 nA and 4 of 6 at 3 nA (ss_cold code 8 6 of
+6 both). An outcome that does not follow the size is the solver's margin, as attempt 1 found; no kit
+device was sized for it. Not kept.
+
+#### State
+
+No cure holds: blocks 1 to 7 and every deck are unchanged, and the decks brownout, detector, pd_cycle,
+itc_temp and mismatch keep the transient fallback. Not run, since no cure stood to be judged: the bench
+set at the three corners, the loop-break at ss_cold, the scratch decks of brownout, detector, pd_cycle and
+mismatch with attempt 7. Best figure: attempt 7 gives all 18 op cases by gmin, but it misses
+rejection_dc at every corner (38.4 dB worst against 40) and fails itc_temp's -40 C op at tt and ff_hot.
+
+Both folds lie in blocks 1 to 3: the guard's corrective changes state on each homotopy's path, since h
+is fed ithr/4 against the stepping conductance. The sinks on pg tried from blocks 4 to 7 either move the
+cost to rejection (attempt 7) or bring a failure of their own (attempt 8). The cure to try next is in
+pb_guard: h and the corrective's gate driven so that the corrective does not engage while the core runs
+above its threshold, for example h fed from a larger share of ithr with the trip scaled to match (not
+tried). pb_guard is drawn; its layout script and extraction change with it.
+
+op_converges_pd_low and op_converges_pd_high are met at all 18 cases, and no row judges whether the other
+decks need the transient fallback. What stays open of design review X3 (its rule that no bench at a
+locked corner needs the fallback), listed in signoff/pending: brownout, detector and pd_cycle
+at tt, itc_temp at tt and ff_hot, mismatch at tt and ss_cold.

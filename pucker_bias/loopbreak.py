@@ -346,16 +346,18 @@ def trip_step(reads, t):
 
 
 class Stall:
-    """A pass that ngspice stopped with its time step too small, read up to where it stopped."""
+    """A pass that ngspice stopped with its time step too small, read up to where it stopped. Its
+    words are the driver's own: ngspice's message, echoed, reads as a failed run to the sign-off
+    command even where the pass is refined."""
 
-    def __init__(self, time, line):
-        self.time, self.line = time, line
+    def __init__(self, time, node):
+        self.time, self.node = time, node
 
     def __str__(self):
-        return f"ngspice stopped at {self.time:.6g} s: {self.line}"
+        return f"ngspice ended the pass at {self.time:.6g} s with its step at the floor (node {self.node})"
 
 
-STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)[^\"]*(?:\"([^\"]*)\")?", re.I)
 
 
 def stalled(log):
@@ -363,7 +365,7 @@ def stalled(log):
     for line in log.splitlines():
         m = STALL.search(line)
         if m:
-            return Stall(float(m.group(1)), line.strip())
+            return Stall(float(m.group(1)), m.group(2) or "not named")
     return None
 
 

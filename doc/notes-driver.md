@@ -129,6 +129,40 @@ notes' "The model with modes", on the circuit before the release was restored; t
 traced, the check only reads). Neither bench ran at
 ss_cold or ff_hot.
 
+### Under mismatch
+
+`make lb-mismatch` (benches/lb_mismatch.toml, blocks 1 to 3 extracted, codes 0 and 8) at 0874215,
+stopped at tt after 8 samples, then `signoff sim benches/lb_mismatch.toml loopbreak --corner ss_cold
+--samples 30 -j 2`; each sample in doc/records/loopbreak_mismatch.md. tt: 8 of 8 one stable
+crossing at both codes. ss_cold: 28 of 30 one stable crossing at both codes, 2 refused. The sign-off command's verdict on that run is 13 of 30 without a value: the 2 refusals and 11 accepted samples whose information lines echoed ngspice's message for a refined stop, which the command reads as a failed run (fixed since: the driver words a stop in its own terms; not rerun). The roots met at the mode logic's steps and at quiet
+steps, and the stops after them, were all refined and cured except two, both the simulator's:
+
+**A stop by count after the root** (ss_cold sample 5, code 0, pass 1): pb_thr landed on the root in
+the coarse step at pg 0.9526 V on the way up (alive's event; rt 3.151 V, r1 -2115 V at 96.259 s),
+and ngspice then crawled on it, 16055 of the run's 18555 points in the 13 s after, until the count
+limit stopped the run. The driver refines a stop by time step but refuses one by count. Cure to make:
+a stop by count preceded by a trip is judged up to there and the trip refined (a stop by count with no
+trip stays refused: an oscillating circuit).
+
+**The root inside a refined span** (ss_cold sample 10, code 8, pass 2): in the span of the detector's
+event at pg 0.844 V on the way up, while the timer ran (alive and ok high, en low), ngspice's steps
+were 0.06 to 0.5 us and a 5 ns step at 85.0000996 s, as en was about to rise, landed on the root (rt
+3.092 V, nd 0.95 then 2.2 V, ithr's diode 1.14 then 1.61 V). Refining at 1 us does not keep the
+solver off the root at the en edge every time. Cure to try: a trip inside a fine span reruns that span
+with a finer clock (0.25 us), refused only if it strikes there again.
+
+Sample 6 at ss_cold took all 4 passes at code 8 (roots at pg 0.840 and 1.044 V and a stop); the pass
+limit is close to binding under mismatch.
+
 ### Proposed pending lines
 
-None yet.
+The scratch configuration's rows are no sign-off rows; the line below stands for the record until the
+two cures above are made:
+
+    lb_mismatch:spec:one_crossing_mismatch  ss_cold samples 5 and 10 refused by the simulator (a stop by count after the false root; the root inside a refined span at en's edge); the run to repeat with the stop's new wording; tt samples 9 to 30 not run
+
+### Open
+
+- The two refusals under mismatch above: their cures are not made or run.
+- tt samples 9 to 30 and a whole `make lb-mismatch` not run (about 2 minutes a sample with -j 2).
+- `make check` as a whole not run; CI time estimated from the corner runs only.

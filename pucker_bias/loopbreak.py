@@ -32,6 +32,8 @@ T_OPEN = 300e-6             # s, fine steps from rest through the ramp and the w
 T_FINE = 30e-6              # s a point in a refined span: a quick step of pg, then a hold; I read at its end
 T_RISE = 1e-6               # s, pg's step in a refined span
 T_CLOCK = 1e-6              # s, the largest time step inside the opening and the refined spans
+FINER = 4                   # a trip inside a refined span reruns it with its clock this many times finer
+CLOCKS = 2                  # clock levels a refined span may take: 1 us, then 0.25 us
 PAD = 3                     # points refined on either side of a step where a level changes
 PASSES = 4                  # sweep runs a code may take before a level change across a coarse step refuses
 POINTS_FACTOR = 5           # a run may take at most this many times its least number of timepoints:
@@ -264,25 +266,30 @@ def sweep_points(vdd, step):
     return np.concatenate((up, up[-2::-1]))
 
 
+def clock_step(level):
+    """The clock's period over a fine point of this level (1, 2, ...)."""
+    return T_CLOCK / FINER ** (int(level) - 1)
+
+
 def schedule(v, fine):
     """Vbrk's corners and the read times of a sweep whose point k is reached by a coarse step (a ramp
-    over T_PER_STEP) or, where fine[k], by a fine one (a step over T_RISE, held to T_FINE, read at the
-    end of the hold). Corners fall only where a segment changes: a run of coarse steps in one
-    direction is one ramp, as in the first pass. The clock has a corner every T_CLOCK over the
-    opening and over each fine point."""
-    v, fine = np.asarray(v, float), np.asarray(fine, bool)
+    over T_PER_STEP) or, where fine[k] (a clock level, 1 or more), by a fine one (a step over T_RISE,
+    held to T_FINE, read at the end of the hold). Corners fall only where a segment changes: a run of
+    coarse steps in one direction is one ramp, as in the first pass. The clock has a corner every
+    T_CLOCK over the opening and every clock_step(level) over each fine point."""
+    v, fine = np.asarray(v, float), np.asarray(fine, int)
     m = len(v)
     if len(fine) != m or m < 2 or fine[0]:
         raise LoopBreakError("sweep plan: the fine mask does not match the points, or marks the first")
     reads = np.empty(m)
     reads[0] = T_PRE
     pwl = [(0.0, 0.0), (T_PRE, float(v[0]))]
-    windows = [(0.0, T_OPEN)]
+    windows = [(0.0, T_OPEN, T_CLOCK)]
     t, coarse = T_PRE, 0
     for k in range(1, m):
         if fine[k]:
             pwl += [(t + T_RISE, float(v[k])), (t + T_FINE, float(v[k]))]
-            windows.append((t, t + T_FINE))
+            windows.append((t, t + T_FINE, clock_step(fine[k])))
             t += T_FINE
         else:
             t += T_PER_STEP
@@ -291,10 +298,10 @@ def schedule(v, fine):
                 pwl.append((t, float(v[k])))
         reads[k] = t
     clock = []
-    for a, b in windows:
-        n = int(round((b - a) / T_CLOCK))
+    for a, b, dt in windows:
+        n = int(round((b - a) / dt))
         grid = [a + j * (b - a) / n for j in range(n + 1)]
-        if clock and abs(grid[0] - clock[-1]) < T_CLOCK / 10:
+        if clock and abs(grid[0] - clock[-1]) < dt / 10:
             grid = grid[1:]
         clock += grid
     least = coarse + int(round(T_PRE / T_PER_STEP)) + len(clock)
@@ -312,15 +319,17 @@ def level_steps(levels, vdd):
     return dict(sorted(out.items()))
 
 
-def refine(fine, steps, pad=PAD):
-    """The fine mask with each step k refined: points k - pad .. k + pad reached by fine steps, from
-    the last good point k - 1 - pad on (clipped to the sweep). Spans that meet merge."""
-    fine = np.array(fine, bool)
+def refine(fine, steps, pad=PAD, level=1):
+    """The fine mask (clock levels, 0 coarse) with each step k refined: points k - pad .. k + pad
+    reached by fine steps of at least this clock level, from the last good point k - 1 - pad on
+    (clipped to the sweep). Spans that meet merge."""
+    fine = np.array(fine, int)
     m = len(fine)
     for k in steps:
         if not 1 <= k < m:
             raise LoopBreakError(f"sweep plan: step {k} is outside the sweep's {m} points")
-        fine[max(k - pad, 1):min(k + pad, m - 1) + 1] = True
+        part = slice(max(k - pad, 1), min(k + pad, m - 1) + 1)
+        fine[part] = np.maximum(fine[part], level)
     return fine
 
 
@@ -357,32 +366,48 @@ class Stall:
         return f"ngspice ended the pass at {self.time:.6g} s with its step at the floor (node {self.node})"
 
 
+class Halt(Stall):
+    """A pass that ngspice stopped at its timepoint limit. Refined like a trip only where pb_thr had
+    already left the rails before it (the root's slow crawl); otherwise the circuit may oscillate, and
+    the pass refuses."""
+
+    def __str__(self):
+        return f"ngspice ended the pass at {self.time:.6g} s at its timepoint limit"
+
+
 STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)[^\"]*(?:\"([^\"]*)\")?", re.I)
 
 
-def stalled(log):
-    """The Stall in an ngspice log, or None."""
+def stalled(log, end=None):
+    """The Stall in an ngspice log, or a Halt at the data's last time end where the run stopped at its
+    timepoint limit, or None."""
     for line in log.splitlines():
         m = STALL.search(line)
         if m:
             return Stall(float(m.group(1)), m.group(2) or "not named")
+    if end is not None and any("condition met" in line.lower() for line in log.splitlines()):
+        return Halt(float(end), "")
     return None
 
 
 def needs(fine, steps, trips):
-    """The coarse steps to refine next: those where a level changes (steps, from level_steps) and
-    those that hold a trip ((step, trip) pairs). A trip in the opening or inside a fine span cannot be
-    refined further and is refused."""
-    out = set()
+    """The steps to refine next, as (step, clock level): coarse steps where a level changes (steps,
+    from level_steps) or that hold a trip ((step, trip) pairs) at level 1, and a fine step that holds a
+    trip at the next finer clock. A trip in the opening or at the finest clock cannot be refined
+    further and is refused."""
+    out = {}
     for k, tr in trips:
-        if k == 0 or fine[k]:
-            where = "in the opening, before the sweep" if k == 0 else "inside a refined span"
+        if k == 0 or fine[k] >= CLOCKS:
+            where = ("in the opening, before the sweep" if k == 0 else
+                     f"inside a refined span at its finest clock ({clock_step(CLOCKS) * 1e6:g} us)")
             if isinstance(tr, Stall):
                 raise LoopBreakError(f"{where}, {tr}")
             raise LoopBreakError(f"pb_thr off the rails {where}: {tr}")
-        out.add(k)
-    out |= {k for k in steps if not fine[k]}
-    return sorted(out)
+        out[k] = max(out.get(k, 0), int(fine[k]) + 1)
+    for k in steps:
+        if not fine[k]:
+            out.setdefault(k, 1)
+    return sorted(out.items())
 
 
 def describe_span(v, a, b, top):
@@ -492,6 +517,8 @@ def judge_pass(d, sch, vdd, lim, name, stall=None):
     steps = level_steps({n: pts[f"v({n})"] for n in LEVELS}, vdd)
     raw = rails_trips(d["time"], d, lim, pg=d["v(xdut.pg)"])
     band = rails_trips(reads, pts, lim, band=np.ones(len(reads), bool), pg=pts["v(xdut.pg)"], rails=False)
+    if isinstance(stall, Halt) and not any(tr.time < stall.time for tr in raw):
+        raise LoopBreakError(f"{stall}, pb_thr on the rails up to there: the circuit may oscillate")
     trips = [(trip_step(sch.reads, tr.time), tr) for tr in raw + band + ([stall] if stall else [])]
     return pts, sw, steps, sorted(trips, key=lambda x: x[1].time)
 
@@ -512,7 +539,7 @@ def run_passes(simulate, v, vdd, lim, log=None):
     mask and returns its table, Schedule, data file's name and Stall (or None). Returns the last
     pass's Sweep and points, the passes as (points, fine mask, first step with a trip) and the
     refined spans."""
-    fine = np.zeros(len(v), bool)
+    fine = np.zeros(len(v), int)
     passes = []
     for p in range(1, PASSES + 1):
         d, sch, name, stall = simulate(fine, p)
@@ -526,11 +553,12 @@ def run_passes(simulate, v, vdd, lim, log=None):
         if not todo:
             return sw, pts, passes, fine_spans(fine)
         if p == PASSES:
-            k = todo[0]
+            k = todo[0][0]
             why = ", ".join(steps.get(k, [])) or str(next(tr for s, tr in trips if s == k))
-            raise LoopBreakError(f"after {PASSES} passes a coarse step still needs refining: pg "
+            raise LoopBreakError(f"after {PASSES} passes a step still needs refining: pg "
                                  f"{v[k - 1]:.4f} to {v[k]:.4f} V ({why})")
-        fine = refine(fine, todo)
+        for level in sorted({lv for _, lv in todo}):
+            fine = refine(fine, [k for k, lv in todo if lv == level], level=level)
 
 
 def run_sweep(folder, header, leaves, top, code, vdd, step, timeout, lim, log=None):
@@ -548,8 +576,11 @@ def run_sweep(folder, header, leaves, top, code, vdd, step, timeout, lim, log=No
         except SimError:
             # a time step too small at a coarse step is refined like a trip; anything else refuses
             log = deck.with_suffix(".log")
-            stall = stalled(log.read_text()) if log.is_file() else None
-            if stall is None or not (folder / name).is_file():
+            data = folder / name
+            if not (log.is_file() and data.is_file()):
+                raise
+            stall = stalled(log.read_text(), read_table(data, SWEEP_COLUMNS)["time"][-1])
+            if stall is None:
                 raise
         return read_table(folder / name, SWEEP_COLUMNS), sch, name, stall
 
@@ -592,7 +623,9 @@ def run_code(folder, header, leaves, top, code, vdd, step, timeout, lim, log=Non
         di, count, p = agreement(pts, passes, a, b)
         agree = (f"I within {di * 1e9:.3f} nA of pass {p}'s coarse points at {count} points away from events"
                  if count else "no coarse pass on the rails with steady levels there to compare")
-        lines.append(f"refined {describe_span(sw.v, a, b, n)}, {T_FINE * 1e6:.0f} us a point; {agree}")
+        dt = clock_step(np.max(passes[-1][1][a + 1:b + 1]))
+        lines.append(f"refined {describe_span(sw.v, a, b, n)}, {T_FINE * 1e6:.0f} us a point, time steps "
+                     f"of at most {dt * 1e6:g} us; {agree}")
     run_ngspice(write_start_deck(folder, header, leaves, top, code, vdd), timeout)
     name = f"{tag}_startup.dat"
     d = read_table(folder / name, START_COLUMNS)

@@ -531,12 +531,28 @@ def test_refine_pads_merges_and_clips():
 def test_needs_refines_coarse_steps_and_refuses_a_trip_it_cannot_refine():
     fine = lb.refine(np.zeros(41, bool), [10], pad=3)
     trip = lambda: lb.Trip("xdut.xthr.r4", 4e10, 2.5, "above v(vdd) + 0.2 V", 0.833)
-    assert lb.needs(fine, {10: ["alive"], 30: ["en"]}, []) == [30]       # 10 already fine
-    assert lb.needs(fine, {}, [(20, trip())]) == [20]
-    with pytest.raises(LoopBreakError, match="inside a refined span: xdut.xthr.r4 at 4e.10 V"):
-        lb.needs(fine, {}, [(12, trip())])
+    assert lb.needs(fine, {10: ["alive"], 30: ["en"]}, []) == [(30, 1)]      # 10 already fine
+    assert lb.needs(fine, {}, [(20, trip())]) == [(20, 1)]
+    # a trip inside a refined span: the span again at the finer clock, then refused
+    assert lb.needs(fine, {}, [(12, trip())]) == [(12, 2)]
+    finer = lb.refine(fine, [12], pad=3, level=2)
+    assert list(finer[7:17]) == [1, 1, 2, 2, 2, 2, 2, 2, 2, 0]
+    with pytest.raises(LoopBreakError, match=r"inside a refined span at its finest clock \(0.25 us\): "
+                                             r"xdut.xthr.r4 at 4e.10 V"):
+        lb.needs(finer, {}, [(12, trip())])
     with pytest.raises(LoopBreakError, match="in the opening, before the sweep"):
         lb.needs(fine, {}, [(0, trip())])
+
+
+def test_schedule_takes_a_finer_clock_where_asked():
+    v = lb.sweep_points(0.02, 1e-3)
+    fine = lb.refine(lb.refine(np.zeros(41, bool), [10], pad=1), [10], pad=0, level=2)   # 9, 11 at 1 us, 10 at 0.25 us
+    sch = lb.schedule(v, fine)
+    clock = np.array(sch.clock)
+    for k, dt in ((9, 1e-6), (10, 0.25e-6), (11, 1e-6)):
+        inside = clock[(clock > sch.reads[k] - lb.T_FINE + 1e-9) & (clock <= sch.reads[k] + 1e-12)]
+        assert np.allclose(np.diff(inside), dt) and abs(inside[-1] - sch.reads[k]) < 1e-12
+        assert len(inside) == round(lb.T_FINE / dt)
 
 
 def test_schedule_times_fine_steps_holds_and_reads():
@@ -575,7 +591,7 @@ def test_schedule_without_fine_points_is_the_first_pass():
         lb.schedule([0.0, 1e-3], [True, False])
 
 
-def fake_pass(vdd, event, tripped=None, stopped=None):
+def fake_pass(vdd, event, tripped=None, stopped=None, halt=False):
     """A pass of a toy sweep read at its own points: I = 10 uA/V * (V - 0.8604), alive falling at the
     step event(p), pb_thr at rest unless tripped(p) names a step whose point reads rt at -500 V, and
     run to the end unless stopped(p) names a step where ngspice's time step fails."""
@@ -601,7 +617,7 @@ def fake_pass(vdd, event, tripped=None, stopped=None):
             t_stop = sch.reads[stopped(p)] - lb.T_PER_STEP / 2 if not fine[stopped(p)] else sch.reads[stopped(p)] - 1e-6
             keep = t <= t_stop
             d = {c: x[keep] for c, x in d.items()}
-            stall = lb.Stall(t_stop, "xdut.pdi")
+            stall = lb.Halt(t_stop, "") if halt else lb.Stall(t_stop, "xdut.pdi")
         return d, sch, f"pass{p}.dat", stall
     return simulate, calls
 
@@ -622,15 +638,17 @@ def test_passes_refine_until_no_level_change_falls_across_a_coarse_step():
 def test_passes_are_bounded():
     # the event moves past the refined span on every pass: refused after PASSES runs
     sim, calls = fake_pass(0.2, lambda p: 40 + 10 * p)
-    with pytest.raises(LoopBreakError, match=r"after 4 passes a coarse step still needs refining: pg "
+    with pytest.raises(LoopBreakError, match=r"after 4 passes a step still needs refining: pg "
                                              r"0\.0790 to 0\.0800 V \(xdut\.alive\)"):
         lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
     assert len(calls) == lb.PASSES == 4
-    # a trip that comes back inside the refined span is refused at once, naming the node
+    # a trip that comes back inside the refined span is taken once more at the finer clock, then
+    # refused, naming the node
     sim, calls = fake_pass(0.2, lambda p: 50, tripped=lambda p: 300)
-    with pytest.raises(LoopBreakError, match="inside a refined span: xdut.xthr.rt at -500 V, below -0.2 V"):
+    with pytest.raises(LoopBreakError, match=r"inside a refined span at its finest clock \(0.25 us\): "
+                                             r"xdut.xthr.rt at -500 V, below -0.2 V"):
         lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
-    assert len(calls) == 2
+    assert len(calls) == 3 and calls[1][300] == 1 and calls[2][300] == 2
 
 
 def test_agreement_compares_with_the_last_coarse_pass_on_the_rails():
@@ -685,7 +703,8 @@ def test_end_to_end_on_toy_top(tmp_path, schematic):
         assert f"code {code} pass 1: level changes: xdut.alive at pg 1.2000 to 1.2010 V; xdut.alive at pg " \
                f"1.2010 to 1.2000 V" in r.stdout
         assert f"code {code} pass 2: no level change across a coarse step, pb_thr on the rails" in r.stdout
-        assert f"code {code}: refined up sweep, pg 1.1980 to 1.2040 V, 7 points, 30 us a point; I within " \
+        assert f"code {code}: refined up sweep, pg 1.1980 to 1.2040 V, 7 points, 30 us a point, time steps of " \
+               f"at most 1 us; I within " \
                f"0.000 nA of pass 1's coarse points at 5 points away from events" in r.stdout
         assert f"code {code}: refined down sweep, pg 1.2030 to 1.1970 V, 7 points" in r.stdout
 
@@ -720,8 +739,10 @@ def test_end_to_end_false_root_that_refining_cannot_cure_prints_no_figure(tmp_pa
     # pass 1 meets the root on the way up, in the step from 1.300 to 1.301 V (1 s + 1301 steps)
     assert re.search(r"code 8 pass 1: pb_thr off the rails: xdut.xthr.rt at -1 V, below -0.5 V at 131.0\d* s, "
                      r"pg 1.300\d V", r.stdout)
-    # pass 2 takes 1.298 to 1.304 V at fine steps, 0.7 s earlier, and meets it again at once
-    assert re.search(r"FAIL code 8: pb_thr off the rails inside a refined span: xdut.xthr.rt at -1 V, below "
+    # pass 2 takes 1.298 to 1.304 V at fine steps, 0.7 s earlier, and meets it again at once; pass 3
+    # at the finer clock too
+    assert re.search(r"FAIL code 8: pb_thr off the rails inside a refined span at its finest clock \(0.25 us\): "
+                     r"xdut.xthr.rt at -1 V, below "
                      r"-0.5 V at 129.9\d* s, pg 1.300\d V", r.stdout)
 
 
@@ -841,9 +862,25 @@ def test_a_pass_that_ngspice_stops_is_judged_up_to_there_and_refined():
     assert len(calls) == 2 and spans == [(46, 53), (296, 303)]
     assert len(passes[0][0]["time"]) == 300 and passes[0][2] == 300      # read up to the stop
     # a stop that comes back inside the refined span refuses, saying where
+    # (pass 2 at the 1 us clock, pass 3 at 0.25 us)
     sim, calls = fake_pass(0.2, lambda p: 50, stopped=lambda p: 300)
-    with pytest.raises(LoopBreakError, match=r"inside a refined span, ngspice ended the pass at 29.9003 s with its step at the floor \(node xdut.pdi\)"):
+    with pytest.raises(LoopBreakError, match=r"inside a refined span at its finest clock \(0.25 us\), ngspice "
+                                             r"ended the pass at [0-9.]+ s with its step at the floor \(node xdut.pdi\)"):
         lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
+    assert len(calls) == 3 and calls[2][300] == 2
+
+
+def test_a_pass_stopped_by_count_is_refined_only_after_a_trip():
+    # the root's crawl: rt off the rails at point 290, then the timepoint limit within the step to 300
+    sim, calls = fake_pass(0.2, lambda p: 50, tripped=lambda p: 290 if p == 1 else None,
+                           stopped=lambda p: 300 if p == 1 else None, halt=True)
+    _, _, passes, spans = lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
+    assert len(calls) == 2 and spans == [(46, 53), (286, 293), (296, 303)]
+    # the same stop with pb_thr on the rails may be an oscillation: refused
+    sim, calls = fake_pass(0.2, lambda p: 50, stopped=lambda p: 300, halt=True)
+    with pytest.raises(LoopBreakError, match=r"timepoint limit, pb_thr on the rails up to there"):
+        lb.run_passes(sim, lb.sweep_points(0.2, 1e-3), 0.2, LIM)
+    assert len(calls) == 1
 
 
 def test_stall_read_from_the_log():
@@ -857,3 +894,12 @@ def test_stall_read_from_the_log():
     assert "timestep" not in str(st).lower() and "too small" not in str(st).lower()
     assert lb.stalled((CASES / "log_clean.txt").read_text()) is None
     assert lb.stalled((CASES / "log_interrupted.txt").read_text()) is None      # a stop by count is no stall
+
+
+def test_halt_at_the_timepoint_limit_read_from_the_log():
+    text = "Warning: 1 : condition met: stop after 5075\n"
+    h = lb.stalled("x\n" + text, end=246.5)
+    assert isinstance(h, lb.Halt) and h.time == 246.5
+    assert str(h) == "ngspice ended the pass at 246.5 s at its timepoint limit"
+    assert lb.stalled("x\n" + text) is None                  # no data to read it to: not refined
+    assert lb.stalled((CASES / "log_clean.txt").read_text(), end=1.0) is None

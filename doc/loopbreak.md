@@ -46,17 +46,19 @@ in 1 us, is held to 30 us, and I is read at the end of the hold, when pg's displ
 gone. A clock source (a PWL into a resistor on its own node) has a corner every 1 us over each fine
 point and over the opening, which holds ngspice's time step there to 1 us; `tmax` would bind the whole
 sweep. The coarse part before a span is the first pass's run, and runs of coarse steps stay one ramp.
-Passes repeat until no level change falls across a coarse step and the rails check holds; a trip
-inside a fine span or in the opening cannot be refined and is refused. A pass that ngspice stops with
-its time step too small (the false root's aftermath, or a switching event taken in one step) is
-judged on what it wrote up to there, and the step where it stopped is refined like a trip; a stop
-inside a fine span or in the opening is refused, as is any other failure of a run.
+Passes repeat until no level change falls across a coarse step and the rails check holds. A trip
+inside a fine span takes that span again with its clock four times finer (a corner every 0.25 us); a
+trip at that clock or in the opening is refused. A pass that ngspice stops with its time step too
+small (the false root's aftermath, or a switching event taken in one step), or at its timepoint limit
+after pb_thr has left the rails (the root's slow crawl), is judged on what it wrote up to there, and
+the step where it stopped is refined like a trip. A stop at the timepoint limit with pb_thr on the rails
+may be an oscillating circuit and is refused, as is any other failure of a run.
 
 | setting | value |
 |---|---|
 | levels | `xdut.alive`, `xdut.xwake.ok`, `xdut.en`, against vdd/2 |
 | fine point | 1 mV step in 1 us, held to 30 us, read at the end |
-| time step in fine spans and the opening | 1 us at most |
+| time step in fine spans and the opening | 1 us at most; 0.25 us where a fine span tripped |
 | points refined either side of an event | 3 |
 | passes | 4 at most |
 | opening | supply 0 to vdd in 100 us, fine steps to 300 us, rest to 1 s |
@@ -129,9 +131,9 @@ The driver prints no figure and exits with status 1 when any of these holds at a
 | supply | `--vdd` missing, or the deck's supply differs from it by more than 1 mV |
 | ends | a sweep does not run from 0 V to vdd (or back) within half a step |
 | points | points missing, extra, not monotonic, not finite, or a current of exactly zero |
-| log | ngspice exits non-zero, or its log shows gmin or source stepping, a transient operating point, a singular matrix, a convergence failure or a stop at the timepoint limit (a sweep pass stopped by its time step is refined instead, above; the accepted pass has a clean log) |
+| log | ngspice exits non-zero, or its log shows gmin or source stepping, a transient operating point, a singular matrix, a convergence failure or a stop at the timepoint limit (a sweep pass stopped by its time step, or by its timepoint limit after a trip, is refined instead, above; the accepted pass has a clean log) |
 | rails | pb_thr's chain or ithr off the rails, or nd or ithr's diode out of its band (above), in the last pass, in a fine span, in the opening or in the start-up |
-| passes | a level change, a trip or a stop of ngspice still falls in a coarse step after 4 passes; a stop inside a fine span or the opening; a level that changes between the end of the fine opening and the sweep's start |
+| passes | a level change, a trip or a stop of ngspice still needs refining after 4 passes; a trip or a stop inside a fine span at the 0.25 us clock or in the opening; a stop at the timepoint limit with pb_thr on the rails; a level that changes between the end of the fine opening and the sweep's start |
 | agreement | the up and down sweeps differ in crossing count, place a crossing more than 2 steps apart, differ in slope sign, or differ in undecided spans |
 | undecided | a span below the floor holds no resting point |
 | start-up | not at rest, wrong length or supply, matches no crossing, or rests on a crossing called unstable |

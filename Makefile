@@ -70,7 +70,7 @@ crossings: layout
 # one-off loop-break under 30 mismatch samples at tt and ss_cold, codes 0 and 8, blocks 1 to 3 extracted,
 # outside CI; recorded in doc/records/loopbreak_mismatch.md with the commit and command
 LB_MISMATCH := benches/lb_mismatch.toml
-LB_JOBS ?= 2
+LB_JOBS ?= 3
 lb-mismatch: layout
 	@mkdir -p build/lb_mismatch
 	-signoff sim $(LB_MISMATCH) loopbreak --samples 30 -j $(LB_JOBS) > build/lb_mismatch/run.txt 2>&1

@@ -4,6 +4,8 @@ import os
 import re
 import sys
 import tempfile
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -679,6 +681,8 @@ def main(argv=None):
     ap.add_argument("--codes", type=int, nargs="+", default=list(CODES), help="trim codes (default 0 8 15)")
     ap.add_argument("--step", type=float, default=STEP_DEFAULT, help="largest sweep step in volts (<= 2 mV)")
     ap.add_argument("--timeout", type=float, default=1800, help="seconds for one ngspice run")
+    ap.add_argument("--jobs", type=int, default=0,
+                    help="trim codes run side by side, one ngspice process each (default: all of them)")
     a = ap.parse_args(argv)
 
     try:
@@ -688,6 +692,8 @@ def main(argv=None):
             raise LoopBreakError(f"--step {a.step} V is not in (0, {STEP_MAX}] V")
         if any(not 0 <= c <= 15 for c in a.codes):
             raise LoopBreakError("trim codes are 0 to 15")
+        if a.jobs < 0:
+            raise LoopBreakError(f"--jobs {a.jobs} is not a count")
         root = Path(a.root).resolve()
         header = os.environ.get("SIGNOFF_HEADER")
         if not header:
@@ -718,8 +724,14 @@ def main(argv=None):
         folder = tmp.name
     Path(folder).mkdir(parents=True, exist_ok=True)
 
+    printing = threading.Lock()
+
     def log(code):
         def one(p, steps, trips, todo, v):
+            with printing:
+                lines(p, steps, trips, todo, v)
+
+        def lines(p, steps, trips, todo, v):
             ev = "; ".join(f"{', '.join(n)} at pg {v[k - 1]:.4f} to {v[k]:.4f} V" for k, n in steps.items())
             say(f"code {code} pass {p}: level changes: {ev or 'none'}")
             rails = [tr for _, tr in trips if not isinstance(tr, Stall)]
@@ -735,17 +747,21 @@ def main(argv=None):
             sys.stdout.flush()
         return one
 
-    results, failures = {}, []
+    # each code has its own decks and data files in the folder, so codes run side by side
+    def one_code(code):
+        try:
+            return run_code(folder, header, leaves, top, code, a.vdd, step, a.timeout, lim, log(code))
+        except LoopBreakError as exc:
+            return exc
+
     try:
-        for code in a.codes:
-            try:
-                results[code] = run_code(folder, header, leaves, top, code, a.vdd, step, a.timeout, lim,
-                                         log(code))
-            except LoopBreakError as exc:
-                failures.append(f"code {code}: {exc}")
+        with ThreadPoolExecutor(max_workers=a.jobs or len(a.codes)) as pool:
+            done = dict(zip(a.codes, pool.map(one_code, a.codes)))
     finally:
         if tmp:
             tmp.cleanup()
+    results = {c: r for c, r in done.items() if not isinstance(r, LoopBreakError)}
+    failures = [f"code {c}: {r}" for c, r in done.items() if isinstance(r, LoopBreakError)]
 
     say(f"loop-break at pg, vdd {a.vdd:.4f} V, step {step * 1e3:.4f} mV, "
         f"{'schematic leaves' if a.schematic else 'leaves from SIGNOFF_NETLIST'}")

@@ -162,8 +162,9 @@ python3 -m pucker_bias.loopbreak --vdd "$SIGNOFF_VDD"                # leaves fr
 python3 -m pucker_bias.loopbreak --vdd "$SIGNOFF_VDD" --schematic    # leaves from spice/*.spice
 ```
 
-$SIGNOFF_HEADER (models, temperature, `.param vdd`) is always included. `--codes`, `--step`, `--dir`
-and `--root` serve design runs.
+$SIGNOFF_HEADER (models, temperature, `.param vdd`) is always included. The trim codes run side by
+side, one ngspice process each (`--jobs` caps them); each code has its own decks and data files. `--codes`,
+`--step`, `--dir` and `--root` serve design runs.
 
 `make lb-mismatch` runs it under 30 mismatch samples at tt and ss_cold, codes 0 and 8, blocks 1 to 3
 extracted (benches/lb_mismatch.toml), outside CI; the result is in doc/records/loopbreak_mismatch.md.

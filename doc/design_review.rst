@@ -159,7 +159,7 @@ a later change would fail a row; low, the project's form.
      - medium
      - three attempts at a circuit cure, none kept (doc/design-notes.md, operating point): the corrective at l=16 (passes by the solver's luck), a 1.03 Mohm DC path on vcp, a 47 kohm resistor under the corrective; the fallback's point at ss_cold lies inside the wake-up timer, so the benches give ngspice's transient op 40 us
      - bench op: .op with the transient fallback switched off at pd low and pd high, rows op_converges_pd_low and op_converges_pd_high (CI, every corner)
-     - Met in CI at every corner (pd low 1 / 1 / 1, pd high 1 / 1 / 1) on the circuit without the two cures that were taken out (doc/design-notes.md); no circuit cure was kept, so the margin is the solver's and the rows guard it
+     - Met in CI at every corner and at codes 0, 8 and 15 (pd low and high) after attempt 6 of X3 (pb_casbias without a loop of its own); tt, code 8, pd low converges only by source stepping, and five decks still need the fallback (X3, signoff/pending)
    * - V2
      - The loop-break driver printed no figure when the start-up rested in an undecided dead state, so kick_on_icopy was no catch and the guard-less core was refused instead of reported with two points
      - medium
@@ -171,7 +171,7 @@ a later change would fail a row; low, the project's form.
      - high
      - outputs steered to a dump at each cascode's drain until the wake-up timer has run (pb_mirrors, pb_ztc, pb_wake)
      - rows ramp_fast_overshoot, ramp_slow_overshoot, wake_overshoot (CI, every corner)
-     - Met in CI: overshoot 90.36% after a 1 us ramp, 0.02% after 1 ms, 100.86% after a wake-up (worst corner, extracted blocks 1 to 3)
+     - Met: overshoot at most 0.35% after a 1 us ramp, 0.30% after 1 ms, 0.35% after a wake-up, at steps of at most 1 ns over the hand-over (X4; worst corner, extracted blocks 1 to 3)
    * - V4
      - The 1 MHz and 10 MHz rejection margins were under 1 dB at ss_cold, set by the undrawn pb_mirrors
      - medium
@@ -195,13 +195,13 @@ a later change would fail a row; low, the project's form.
      - high
      - steering at each output cascode's drain: a pass gate to the pin while en is high, a dump to vss (sources) or vdd (sinks, itc) while en is low; rdy follows en
      - rows wake_overshoot, wake_early, ramp_fast_overshoot, pd_output_current, and the rejection rows at codes 0, 8, 15 and itc's (CI)
-     - Met in CI after an ordered release (en first, enb slow, the dumps held near the pin's level, rdy after enb): wake overshoot 100.86%, early 0.30%, output leakage in power-down 0.30 nA
+     - Met with the ordered release restored (en first, enb slow, the dumps held near the pin's level, rdy after enb, the enb keeper's gate following rdy slowly): wake overshoot 0.35% or less, error while rdy is high 0.10% or less at every corner
    * - W4
      - rdy stayed high while the supply was too low for the outputs (ithr falls with the supply)
      - high
      - a supply detector in pb_wake (a switched res_high_po divider against pb_ztc's vref) holds the timer in reset below about 1.6 V
      - bench detector (trip, release, hysteresis), bench brownout (dips to 0.9 and 1.2 V), row ramp_slow_rdy_above_trip (CI, every corner)
-     - Met in CI: trip 1.569 to 1.589 V, release 1.637 V or less, hysteresis 49 mV or more; rdy on the 1 ms ramp at 1.083 V or more, after the detector was made to read a missing vref as a low supply
+     - Met: trip 1.569 to 1.588 V, release 1.635 V or less, hysteresis 46.7 mV or more; with the detector's reference cure restored (a missing vref reads as a low supply) rdy rises on the 1 ms ramp at 1.630 V or more
    * - W5
      - itc's temperature and accuracy budgets failed with ladder units and a PMOS threshold
      - high

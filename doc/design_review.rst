@@ -219,7 +219,7 @@ a later change would fail a row; low, the project's form.
      - high
      - a rails check on pb_thr's chain and ithr in every run that holds pb_thr (benches/rails.ctl in the decks; the driver, trim.py and model.py from the same limits), no figure on a trip, naming the node and the time; the loop-break sweep refines each step where pb_wake switches or the check trips; both cures restored
      - tests/test_loopbreak.py (recorded sweeps with and without the root, the limits file); every deck of signoff/pucker_bias.toml (CI); make lb-mismatch (doc/records/loopbreak_mismatch.md)
-     - MISMATCH_STATUS
+     - Met: one stable crossing at every code and locked corner on both netlists (CI), and in 60 of 60 mismatch samples at tt and ss_cold, codes 0 and 8 (make lb-mismatch at 5baa2a1, extracted blocks 1 to 3); the ordered release and the detector's reference cure are back in; no figure comes from a run off the rails
    * - X2
      - The supply detector's release rises above the lowest supply at a cold fs corner (1.724 V at code 15), so the outputs are never released
      - high
@@ -231,7 +231,7 @@ a later change would fail a row; low, the project's form.
      - high
      - pb_casbias without a self-biased loop of its own: the vcn branch's cascode gate from a half-size copy fed by pg alone, no start-up device (spice/pb_casbias.spice); the op benches at codes 0, 8 and 15, pd low and high
      - rows op_converges_pd_low and op_converges_pd_high at trim codes 0, 8, 15 (CI, every corner); the decks' optran lines
-     - OP_STATUS
+     - Partly met: op and op_pd converge without the fallback at codes 0, 8 and 15, pd low and high, at the three corners (CI), and seven decks run with it off; brownout, detector, pd_cycle, itc_temp and mismatch still need it at tt (and itc_temp at ff_hot), nine attempts recorded (signoff/pending, decks:transient_fallback)
    * - X4
      - The overshoot figure depended on the transient's time points (22.6% and 89.4% on nearly equal circuits)
      - medium
@@ -267,7 +267,7 @@ a later change would fail a row; low, the project's form.
      - high
      - the driver reruns each span where alive, the detector's decision or en changes, or where the rails check trips or ngspice stops, from rest with that span at fine steps (1 mV in 1 us, held to 30 us, steps of at most 1 us), up to four passes, and prints each span; the opening supply ramp at fine steps
      - tests/test_loopbreak.py (span finder, pass limit, PWL builder); rows one_crossing, crossing_stable and their schematic pair (CI); make lb-mismatch
-     - Y2_STATUS
+     - Met: every refined span printed; under mismatch two to four passes a code, the root struck only in coarse steps that were then refined (doc/records/loopbreak_mismatch.md); the pass limit of 4 was reached by one tt sample
    * - Y3
      - The timer's spread (2.5:1 over the _rx crossings) is wider than its window
      - medium

@@ -12,7 +12,10 @@ operating points in a square-root domain first-order filter" (De La Cruz-Blas, L
 Sarmiento), Section 4.1. The winner drives one long-L NMOS corrective transistor on the core's PMOS gate
 line, off in normal operation. A loop-break driver (`pucker_bias/loopbreak.py`, doc/loopbreak.md)
 breaks the core loop at that line, sweeps it rail to rail and back, and shows that one stable crossing
-remains.
+remains. The kit's res_xhigh_po has a non-physical operating point that ngspice can land on when many
+nodes switch in one time step; every run that holds pb_thr checks pb_thr's nodes against the rails
+(benches/rails.ctl) and gives no figure off them, and the loop-break sweep takes each step where the
+mode logic switches again at fine time steps.
 
 Status: the whole circuit in transistors (hand-written SPICE on the kit's devices), the modes included:
 power-down with a timed wake-up and rdy (pb_wake), and the temperature-compensated output itc (pb_ztc).

@@ -2403,3 +2403,16 @@ op_converges_pd_low and op_converges_pd_high are met at all 18 cases, and no row
 decks need the transient fallback. What stays open of design review X3 (its rule that no bench at a
 locked corner needs the fallback), listed in signoff/pending: brownout, detector and pd_cycle
 at tt, itc_temp at tt and ff_hot, mismatch at tt and ss_cold.
+
+### The mismatch bench from a transient
+
+**Two of 30 samples at tt gave no value** (`signoff run signoff/pucker_bias.toml` on a clean clone of
+4874718, rows mismatch_sink and mismatch_source: "ngspice: Error: 6.73585e+224, 2 out of range for ^"
+in tt sample 6 and one more). The bench's .op passed, on its gmin and source stepping, a point where
+res_xhigh_po's body expression overflows, and ngspice's error voids the run; the circuit's point is not
+at fault (the same samples settle normally from rest). Fix: the bench takes its currents from a
+transient from rest (supply up in 1 us, the outputs averaged over 55 to 60 us, after the wake-up has
+released them), with the rails check at its end; no .op. `signoff sim signoff/pucker_bias.toml mismatch
+--corner tt -j 7` (blocks 1 to 3 extracted): 30 of 30 samples, sink 0.614%, source 0.376% (sigma of 30;
+0.61 and 0.38% from the .op on the tree before).
+

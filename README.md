@@ -81,7 +81,9 @@ from the built GDS by doc/plots/layout_png.py (`make plots`).
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot (ff, 1.95 V, 125 C,
 res and cap low). Outputs held at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, pd low, code 8
 unless stated. Simulated in ngspice 45 with the kit's models. Every figure below is from `signoff run
-signoff/pucker_bias.toml` at commit 25b1327: pb_core, pb_thr and pb_guard extracted from their
+signoff/pucker_bias.toml` in `.ci/run` on a clean clone of commit 4874718, except the two mismatch rows,
+from `signoff sim signoff/pucker_bias.toml mismatch --corner tt` at 4d48973 (the bench taken from a transient
+from rest, since two samples' .op met an overflow of res_xhigh_po's model on the way): pb_core, pb_thr and pb_guard extracted from their
 layouts (capacitance only), the other four blocks on their schematics, which the sign-off report labels
 "met on the schematic" since part of the netlist is schematic. Per-corner values are in that run's
 `build/signoff/pucker_bias/spec/values.csv`. The model rows are figures of the fitted Verilog-A model and
@@ -92,64 +94,64 @@ its held-out comparison with the transistors.
 | loop-break crossings, codes 0, 8, 15 (each) | 1 | 1 / 1 / 1 | loopbreak |
 | stable crossings, codes 0, 8, 15 (each) | 1 | 1 / 1 / 1 | loopbreak |
 | loop-break crossings on the schematic | 1 | 1 / 1 / 1 | loopbreak_schematic |
-| settle after a 1 us supply ramp (us) | <= 20 | 11.02 / 13.60 / 8.98 | ramp_fast |
+| settle after a 1 us supply ramp (us) | <= 20 | 12.85 / 15.61 / 10.30 | ramp_fast |
 | settle after a 1 ms supply ramp (us) | <= 20 | 0.00 / 0.00 / 0.00 | ramp_slow |
-| settle after pg released from vdd (us) | <= 20 | 10.88 / 13.02 / 8.64 | release_high |
-| settle after pg released from vss (us) | <= 20 | 10.78 / 12.26 / 9.24 | release_low |
+| settle after pg released from vdd (us) | <= 20 | 11.85 / 13.53 / 9.88 | release_high |
+| settle after pg released from vss (us) | <= 20 | 12.16 / 12.73 / 10.20 | release_low |
 | smallest output after power-up, untrimmed (uA) | >= 9.5 at tt; >= 5 | 9.975 / 7.273 / 14.426 | ramp_fast |
 | largest output after power-up, untrimmed (uA) | <= 10.5 at tt; <= 20 | 9.977 / 7.276 / 14.428 | ramp_fast |
 | outputs at the best trim code, 27 C, smallest (uA) | >= 9.5 | 9.97 / 10.14 / 10.04 | trim |
 | outputs at the best trim code, 27 C, largest (uA) | <= 10.5 | 9.98 / 10.14 / 10.05 | trim |
 | untrimmed mean output, 27 C (uA, reported) | - | 9.98 / 8.75 / 11.74 | trim |
-| supply rejection at DC (dB) | >= 40 | 56.3 / 50.0 / 60.9 | psrr |
-| supply rejection at 1 MHz (dB) | >= 26 | 31.9 / 29.2 / 34.6 | psrr |
-| supply rejection at 10 MHz (dB, stretch) | >= 12 | 14.8 / 12.2 / 17.6 | psrr |
-| rejection at DC, code 0 (project row, dB) | >= 40 | 55.3 / 48.6 / 58.4 | psrr |
-| rejection at 1 MHz, code 0 (project row, dB) | >= 26 | 29.9 / 26.4 / 33.0 | psrr |
-| rejection at DC, code 15 (project row, dB) | >= 40 | 54.8 / 49.9 / 57.5 | psrr |
-| rejection at 1 MHz, code 15 (project row, dB) | >= 26 | 32.8 / 29.4 / 35.7 | psrr |
+| supply rejection at DC (dB) | >= 40 | 56.1 / 50.0 / 61.0 | psrr |
+| supply rejection at 1 MHz (dB) | >= 26 | 32.1 / 29.2 / 34.8 | psrr |
+| supply rejection at 10 MHz (dB, stretch) | >= 12 | 14.5 / 11.9 / 17.3 | psrr |
+| rejection at DC, code 0 (project row, dB) | >= 40 | 55.1 / 48.5 / 61.3 | psrr |
+| rejection at 1 MHz, code 0 (project row, dB) | >= 26 | 29.9 / 26.3 / 33.1 | psrr |
+| rejection at DC, code 15 (project row, dB) | >= 40 | 54.7 / 49.8 / 57.5 | psrr |
+| rejection at 1 MHz, code 15 (project row, dB) | >= 26 | 32.8 / 29.1 / 35.7 | psrr |
 | corrective leakage / core current (%) | <= 1 | 0.00002 / 0.00002 / 0.00028 | leak |
 | guard follower overshoot, worst state (%) | <= 20 | 9.5 / 8.9 / 9.6 | fvf_step |
-| sink pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.63 (tt) | mismatch |
-| source pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.45 (tt) | mismatch |
-| supply current less sourced outputs (uA) | <= 100 | 37.5 (tt) | supply |
+| sink pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.61 (tt) | mismatch |
+| source pair mismatch, sigma of 30 seeds (%) | <= 1 | 0.38 (tt) | mismatch |
+| supply current less sourced outputs (uA) | <= 100 | 40.2 (tt) | supply |
 | model agreement with transistors, held-out points (%) | <= 2 | 0.52 / 0.70 / 0.77 | model |
 | model: untrimmed drift, -40 to 125 C (ppm/C, stretch) | - | 2402 / 2409 / 2396 | model |
-| model: peak ripple under the digital aggressor (%, stretch) | - | 1.08 / 1.52 / 0.72 | model |
+| model: peak ripple under the digital aggressor (%, stretch) | - | 1.14 / 1.60 / 0.75 | model |
 
 Project rows of the modes (signoff/pucker_bias.toml):
 
 | row | limit | tt / ss_cold / ff_hot | bench |
 |---|---|---|---|
-| wake-up, pd falling to rdy (us) | <= 20 | 12.2 / 14.6 / 9.9 | wake |
-| outputs within 2% after pd falls (us) | <= 20 | 11.2 / 13.4 / 9.1 | wake |
-| overshoot after pd falls (%) | <= 2 | 22.8 / 100.9 / 22.2 | wake |
-| output error when rdy rises (%) | <= 2 | 0.27 / 0.14 / 0.30 | wake |
-| output error while rdy is high (%) | <= 2 | 0.30 / 0.14 / 0.45 | wake |
-| the core's own error when en rises (%) | <= 2 | 0.18 / 0.19 / 0.41 | wake |
-| timer, alive to en (us) | <= 12 | 9.6 / 11.7 / 7.8 | wake |
-| timer less the outputs' settling after alive less 1 us (us) | >= 0 | 3.0 / 5.4 / 1.4 | wake |
-| overshoot after a 1 us ramp (%) | <= 2 | 23.1 / 90.4 / 22.3 | ramp_fast |
-| overshoot after a 1 ms ramp (%) | <= 2 | 0.02 / 0.02 / 0.00 | ramp_slow |
-| output error while rdy is high, 1 us ramp (%) | <= 2 | 0.31 / 0.19 / 0.40 | ramp_fast |
-| output error while rdy is high, 1 ms ramp (%) | <= 2 | 1.46 / 100.41 / 1.01 | ramp_slow |
-| supply when rdy rises on the 1 ms ramp (V) | >= 1.5 | 1.631 / 1.083 / 1.648 | ramp_slow |
-| supply current in power-down (nA) | <= 100, 100, 2000 | 0.59 / 0.15 / 182 | pd_idle |
-| worst output in power-down (nA) | <= 10 | 0.006 / 0.006 / 0.301 | pd_idle |
-| pd pattern: settle / rdy after the last fall (us) | <= 20 | 15.3 / 13.7 (worst) | pd_cycle |
-| pd high through a 1 us ramp: settle / rdy (us) | <= 20 | 13.6 / 14.8 (worst) | pd_cycle |
-| pd falling in the ramp: settle / rdy (us) | <= 20 | 15.7 / 15.2 (worst) | pd_cycle |
-| dip to 0.9 V: settle after its end (us) | <= 20 | 7.4 / 13.0 / 6.0 | brownout |
-| dip to 1.2 V: settle after its end (us) | <= 20 | 6.9 / 12.9 / 5.1 | brownout |
-| brown-out: output error while rdy is high (%) | <= 2 | 1.45 / 14.19 / 1.16 | brownout |
-| detector trip, falling supply (V) | 1.5 to 1.7 | 1.569 / 1.589 / 1.586 | detector |
-| detector release, rising supply (V) | < 1.7 | 1.618 / 1.637 / 1.635 | detector |
-| detector hysteresis (mV) | >= 30 | 49 / 49 / 49 | detector |
-| itc temperature coefficient, box, code 8 (ppm/C) | <= 100, 200, 200 | 35 / 98 / 39 | itc_temp |
+| wake-up, pd falling to rdy (us) | <= 20 | 13.0 / 15.1 / 11.0 | wake |
+| outputs within 2% after pd falls (us) | <= 20 | 12.2 / 13.9 / 10.5 | wake |
+| overshoot after pd falls (%) | <= 2 | 0.34 / 0.35 / 0.31 | wake |
+| output error when rdy rises (%) | <= 2 | 0.03 / 0.03 / 0.10 | wake |
+| output error while rdy is high (%) | <= 2 | 0.03 / 0.03 / 0.10 | wake |
+| the core's own error when en rises (%) | <= 2 | 0.13 / 0.03 / 0.38 | wake |
+| timer, alive to en (us) | <= 12 | 9.6 / 11.4 / 7.9 | wake |
+| timer less the outputs' settling after alive less 1 us (us) | >= 0 | 2.9 / 5.2 / 1.5 | wake |
+| overshoot after a 1 us ramp (%) | <= 2 | 0.34 / 0.35 / 0.31 | ramp_fast |
+| overshoot after a 1 ms ramp (%) | <= 2 | 0.16 / 0.30 / 0.03 | ramp_slow |
+| output error while rdy is high, 1 us ramp (%) | <= 2 | 0.03 / 0.03 / 0.10 | ramp_fast |
+| output error while rdy is high, 1 ms ramp (%) | <= 2 | 0.02 / 0.03 / 0.06 | ramp_slow |
+| supply when rdy rises on the 1 ms ramp (V) | >= 1.5 | 1.630 / 1.651 / 1.645 | ramp_slow |
+| supply current in power-down (nA) | <= 100, 100, 2000 | 0.65 / 0.20 / 199 | pd_idle |
+| worst output in power-down (nA) | <= 10 | 0.010 / 0.010 / 0.217 | pd_idle |
+| pd pattern: settle / rdy after the last fall (us) | <= 20 | 11.3 / 12.4 (worst) | pd_cycle |
+| pd high through a 1 us ramp: settle / rdy (us) | <= 20 | 14.6 / 15.2 (worst) | pd_cycle |
+| pd falling in the ramp: settle / rdy (us) | <= 20 | 15.0 / 15.6 (worst) | pd_cycle |
+| dip to 0.9 V: settle after its end (us) | <= 20 | 8.1 / 9.2 / 6.5 | brownout |
+| dip to 1.2 V: settle after its end (us) | <= 20 | 7.5 / 9.2 / 6.0 | brownout |
+| brown-out: output error while rdy is high (%) | <= 2 | 0.28 / 1.01 / 1.17 | brownout |
+| detector trip, falling supply (V) | 1.5 to 1.7 | 1.568 / 1.588 / 1.585 | detector |
+| detector release, rising supply (V) | < 1.7 | 1.615 / 1.635 / 1.632 | detector |
+| detector hysteresis (mV) | >= 30 | 47 / 47 / 47 | detector |
+| itc temperature coefficient, box, code 8 (ppm/C) | <= 100, 200, 200 | 36 / 98 / 39 | itc_temp |
 | itc at the trimmed code, 27 C (uA) | 9.5 to 10.5 | 9.87 / 10.31 / 9.67 | trim |
-| itc rejection at DC / 1 MHz (dB) | >= 40 / 26 | 49.2 / 29.1 (worst) | psrr |
+| itc rejection at DC / 1 MHz (dB) | >= 40 / 26 | 49.2 / 28.8 (worst) | psrr |
 | vref over -40 to 125 C (V) | 0.576 to 0.624 | 0.5971 to 0.6062 (all corners) | itc_temp |
-| .op without the transient fallback, pd low / pd high | 1 | 1 / 1 / 1; 1 / 1 / 1 | op, op_pd |
+| .op without the transient fallback, pd low / pd high | 1 | 1 / 1 / 1; 1 / 1 / 1 (codes 0, 8, 15) | op, op_pd |
 
 "n/a" is a row that gave no value at that corner; signoff/pending says why.
 

@@ -80,9 +80,11 @@ Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, res and cap high), ff_hot 
 res and cap low). Outputs at 0.9 V through 1 kohm and 2 pF, supply through 1 ohm, pd low, code 8 unless
 stated. Min and max are over the three corners; typ is tt. Sources:
 
-- **E**: `signoff run signoff/pucker_bias.toml` at commit 25b1327: pb_core, pb_thr and pb_guard
-  extracted from their layouts with capacitance, pb_casbias, pb_mirrors, pb_ztc and pb_wake on their
-  schematics.
+- **E**: `signoff run signoff/pucker_bias.toml` in `.ci/run` on a clean clone of commit 4874718:
+  pb_core, pb_thr and pb_guard extracted from their layouts with capacitance, pb_casbias, pb_mirrors,
+  pb_ztc and pb_wake on their schematics.
+- **E'**: `signoff sim signoff/pucker_bias.toml mismatch --corner tt` at commit 4d48973, the same
+  netlists, the bench taken from a transient from rest.
 - **M**: the Verilog-A model, model/pb_model.va, fitted at each corner by bench model in run E.
 
 | parameter | condition | min | typ | max | unit | source |
@@ -90,21 +92,21 @@ stated. Min and max are over the three corners; typ is tt. Sources:
 | output current, trimmed | best code at 27 C, each process | 9.97 | 9.97 | 10.14 | uA | E, bench trim |
 | output current, untrimmed | code 8, each corner | 7.27 | 9.97 | 14.43 | uA | E, ramp_fast |
 | untrimmed mean at 27 C | code 8, each process | 8.75 | 9.98 | 11.74 | uA | E, trim |
-| supply rejection, DC | worst output, code 8 | 50.0 | 56.3 | 60.9 | dB | E, psrr |
-| supply rejection, DC | worst output, codes 0 and 15 | 48.6, 49.9 | 55.3, 54.8 | | dB | E, psrr |
-| supply rejection, 1 MHz | worst output, code 8 | 29.2 | 31.9 | 34.6 | dB | E, psrr |
-| supply rejection, 1 MHz | worst output, codes 0 and 15 | 26.4, 29.4 | 29.9, 32.8 | | dB | E, psrr |
-| supply rejection, 10 MHz | worst output, code 8 | 12.2 | 14.8 | 17.6 | dB | E, psrr |
+| supply rejection, DC | worst output, code 8 | 50.0 | 56.1 | 61.0 | dB | E, psrr |
+| supply rejection, DC | worst output, codes 0 and 15 | 48.5, 49.8 | 55.1, 54.7 | | dB | E, psrr |
+| supply rejection, 1 MHz | worst output, code 8 | 29.2 | 32.1 | 34.8 | dB | E, psrr |
+| supply rejection, 1 MHz | worst output, codes 0 and 15 | 26.3, 29.1 | 29.9, 32.8 | | dB | E, psrr |
+| supply rejection, 10 MHz | worst output, code 8 | 11.9 | 14.5 | 17.3 | dB | E, psrr |
 | temperature drift, untrimmed | code 8, -40 to 125 C, box | 2,396 | 2,402 | 2,409 | ppm/C | M |
-| ripple under a digital aggressor | 100 mV p-p PRBS7, 50 Mb/s, 1 ns edges, 100 us | 0.72 | 1.08 | 1.52 | % | M |
-| settling after a 1 us supply ramp | 2% band, all outputs, the wake-up timer inside | 8.98 | 11.02 | 13.60 | us | E, ramp_fast |
+| ripple under a digital aggressor | 100 mV p-p PRBS7, 50 Mb/s, 1 ns edges, 100 us | 0.75 | 1.14 | 1.60 | % | M |
+| settling after a 1 us supply ramp | 2% band, all outputs, the wake-up timer inside | 10.30 | 12.85 | 15.61 | us | E, ramp_fast |
 | settling after a 1 ms supply ramp | 2% band | 0.00 | 0.00 | 0.00 | us | E, ramp_slow |
-| settling after pg released from vdd | 2% band, the guard's rescue and the timer inside | 8.64 | 10.88 | 13.02 | us | E, release_high |
-| settling after pg released from vss | 2% band | 9.24 | 10.78 | 12.26 | us | E, release_low |
+| settling after pg released from vdd | 2% band, the guard's rescue and the timer inside | 9.88 | 11.85 | 13.53 | us | E, release_high |
+| settling after pg released from vss | 2% band | 10.20 | 12.16 | 12.73 | us | E, release_low |
 | operating points | loop-break sweep, codes 0, 8, 15 | 1 | 1 | 1 | stable crossing | E, loopbreak |
 | corrective-transistor leakage | share of core current | | 0.00002 | 0.00028 | % | E, leak |
-| mismatch, sink pair and source pair | sigma, 30 fixed seeds, tt | | 0.63 / 0.45 | | % | E, mismatch |
-| supply current less sourced outputs | code 8, tt | | 37.5 | | uA | E, supply |
+| mismatch, sink pair and source pair | sigma, 30 fixed seeds, tt, settled after a 1 us ramp | | 0.61 / 0.38 | | % | E', mismatch |
+| supply current less sourced outputs | code 8, tt | | 40.2 | | uA | E, supply |
 | model agreement | worst output, held-out points | 0.52 | 0.52 | 0.77 | % | E, model |
 
 The untrimmed core is PTAT by design (n*UT*ln(K)/R); itc is the temperature-compensated output.
@@ -124,34 +126,37 @@ a node forced from outside.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| wake-up, pd falling to rdy | 1 ns edge, settled power-down, supply steady | 12.2 | 14.6 | 9.9 | <= 20 | us | E, wake |
-| outputs within 2% after pd falls | | 11.2 | 13.4 | 9.1 | <= 20 | us | E, wake |
-| timer, alive to en | | 9.6 | 11.7 | 7.8 | <= 12 | us | E, wake |
-| timer less the outputs' own settling less 1 us | | 3.0 | 5.4 | 1.4 | >= 0 | us | E, wake |
-| worst output error when rdy rises | | 0.27 | 0.14 | 0.30 | <= 2 | % | E, wake |
-| worst output error while rdy is high | | 0.30 | 0.14 | 0.45 | <= 2 | % | E, wake |
-| the core's own error when en rises | current into the dumps | 0.18 | 0.19 | 0.41 | <= 2 | % | E, wake |
-| overshoot above the final value | after pd falls | 22.8 | 100.9 | 22.2 | <= 2 | % | E, wake |
-| overshoot above the final value | after a 1 us supply ramp | 23.1 | 90.4 | 22.3 | <= 2 | % | E, ramp_fast |
-| overshoot above the final value | after a 1 ms supply ramp | 0.02 | 0.02 | 0.00 | <= 2 | % | E, ramp_slow |
-| supply current in power-down | settled transient | 0.59 | 0.15 | 182 | 100, 100, 2000 | nA | E, pd_idle |
-| worst output current in power-down | pins at 0.9 V | 0.006 | 0.006 | 0.301 | <= 10 | nA | E, pd_idle |
-| detector trip, falling supply | | 1.569 | 1.589 | 1.586 | 1.5 to 1.7 | V | E, detector |
-| detector release, rising supply | | 1.618 | 1.637 | 1.635 | < 1.7 | V | E, detector |
-| detector hysteresis | | 49 | 49 | 49 | >= 30 | mV | E, detector |
-| supply when rdy rises on a 1 ms ramp | | 1.631 | 1.083 | 1.648 | >= 1.5 | V | E, ramp_slow |
-| outputs within 2% after a dip to 0.9 V | 10 us dip, 1 us edges; rdy drops, the timer restarts | 7.4 | 13.0 | 6.0 | <= 20 | us | E, brownout |
-| outputs within 2% after a dip to 1.2 V | as above; the core lives, the detector trips | 6.9 | 12.9 | 5.1 | <= 20 | us | E, brownout |
-| rdy after the last fall of a pd pattern | pulses and gaps of 100 ns to 100 us | 8.5 | 13.7 | 7.3 | <= 20 | us | E, pd_cycle |
-| rdy after pd falls, pd high through a 1 us ramp | | 12.1 | 14.8 | 9.9 | <= 20 | us | E, pd_cycle |
-| rdy after pd falls halfway up a 1 us ramp | | 12.6 | 15.2 | 10.0 | <= 20 | us | E, pd_cycle |
+| wake-up, pd falling to rdy | 1 ns edge, settled power-down, supply steady | 13.0 | 15.1 | 11.0 | <= 20 | us | E, wake |
+| outputs within 2% after pd falls | | 12.2 | 13.9 | 10.5 | <= 20 | us | E, wake |
+| timer, alive to en | | 9.6 | 11.4 | 7.9 | <= 12 | us | E, wake |
+| timer less the outputs' own settling less 1 us | | 2.9 | 5.2 | 1.5 | >= 0 | us | E, wake |
+| worst output error when rdy rises | | 0.03 | 0.03 | 0.10 | <= 2 | % | E, wake |
+| worst output error while rdy is high | | 0.03 | 0.03 | 0.10 | <= 2 | % | E, wake |
+| the core's own error when en rises | current into the dumps | 0.13 | 0.03 | 0.38 | <= 2 | % | E, wake |
+| overshoot above the final value | after pd falls | 0.34 | 0.35 | 0.31 | <= 2 | % | E, wake |
+| overshoot above the final value | after a 1 us supply ramp | 0.34 | 0.35 | 0.31 | <= 2 | % | E, ramp_fast |
+| overshoot above the final value | after a 1 ms supply ramp | 0.16 | 0.30 | 0.03 | <= 2 | % | E, ramp_slow |
+| supply current in power-down | settled transient | 0.65 | 0.20 | 199 | 100, 100, 2000 | nA | E, pd_idle |
+| worst output current in power-down | pins at 0.9 V | 0.010 | 0.010 | 0.217 | <= 10 | nA | E, pd_idle |
+| detector trip, falling supply | | 1.568 | 1.588 | 1.585 | 1.5 to 1.7 | V | E, detector |
+| detector release, rising supply | | 1.615 | 1.635 | 1.632 | < 1.7 | V | E, detector |
+| detector hysteresis | | 47 | 47 | 47 | >= 30 | mV | E, detector |
+| supply when rdy rises on a 1 ms ramp | | 1.630 | 1.651 | 1.645 | >= 1.5 | V | E, ramp_slow |
+| outputs within 2% after a dip to 0.9 V | 10 us dip, 1 us edges; rdy drops, the timer restarts | 8.1 | 9.2 | 6.5 | <= 20 | us | E, brownout |
+| outputs within 2% after a dip to 1.2 V | as above; the core lives, the detector trips | 7.5 | 9.2 | 6.0 | <= 20 | us | E, brownout |
+| rdy after the last fall of a pd pattern | pulses and gaps of 100 ns to 100 us | 11.0 | 12.4 | 9.3 | <= 20 | us | E, pd_cycle |
+| rdy after pd falls, pd high through a 1 us ramp | | 12.9 | 15.2 | 11.1 | <= 20 | us | E, pd_cycle |
+| rdy after pd falls halfway up a 1 us ramp | | 13.3 | 15.6 | 11.1 | <= 20 | us | E, pd_cycle |
 
 ![wake-up](plots/wakeup.png)
 
 After a wake-up or a power-up the outputs stay at their dumps until en rises, so the start-up
 transient of the core, several times the final current for a microsecond or two, never reaches a load.
-The hand-over itself moves the charge of each cascode's drain onto the pin within a few nanoseconds;
-with the benches' 1 kohm and 2 pF line that reads as the overshoot above, before rdy rises.
+The hand-over is ordered make before break: en rises first, enb falls slowly some 0.2 us later, and
+each dump holds its node near the pin's level, so the pin sees a short dip rather than a spike. The
+overshoot figures above are taken at time steps of at most 1 ns over the hand-over; the charge moved onto
+a pin above its final current there is at most 36 fC (sinks, ff_hot). The plots in this datasheet are
+from the run at commit 25b1327, before the ordered release was restored, and were not regenerated.
 
 ## Temperature-compensated output
 

@@ -576,7 +576,7 @@ def run_sweep(folder, header, leaves, top, code, vdd, step, timeout, lim, log=No
         try:
             run_ngspice(deck, timeout)
         except SimError:
-            # a time step too small at a coarse step is refined like a trip; anything else refuses
+            # a stop by time step, or by count after a trip, is judged up to there; anything else refuses
             log = deck.with_suffix(".log")
             data = folder / name
             if not (log.is_file() and data.is_file()):

@@ -320,10 +320,13 @@ AC_COLUMNS = ("frequency", "re0", "im0", "re1", "im1", "re2", "im2", "re3", "im3
 OP_COLUMNS = ("vddop", "i0", "i1", "i2", "i3", "i4")
 
 
+def _op_control(prefix):
+    return ["op", "let vddop = v(vdd)", *[f"let i{k} = {CURRENTS[k]}" for k in range(NOUT)],
+            f"wrdata {prefix}_op.dat " + " ".join(OP_COLUMNS)]
+
+
 def _ac_control(prefix, thr=False):
-    lines = ["op",
-             "let vddop = v(vdd)", *[f"let i{k} = {CURRENTS[k]}" for k in range(NOUT)],
-             f"wrdata {prefix}_op.dat " + " ".join(OP_COLUMNS),
+    lines = [*_op_control(prefix),
              *([f"wrdata {prefix}_op_thr.dat " + " ".join(THR)] if thr else []),
              f"ac {AC_POINTS}"]
     for k in range(NOUT):
@@ -367,6 +370,22 @@ def model_deck(folder, osdi, fixture, p, vdd, temp):
                   f"wrdata mod_drift_c{code}.dat " + " ".join(CURRENTS)]
     lines += [".endc", ".end"]
     deck = Path(folder) / "model_va.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def defaults_deck(folder, osdi, fixture, vdd, temp):
+    """The compiled model as shipped, a .model card with no parameters: the op at each of FIT_CODES."""
+    lines = ["* pucker-bias model: pb_model.va with its own defaults",
+             f".param vdd={vdd:.9g}", f".temp {temp:g}", f".include {fixture}",
+             "Nmod vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pbm", ".model pbm pb_model",
+             *_sources(),
+             ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for code in FIT_CODES:
+        lines += [f"alter @vc{b}[dc] = {code >> b & 1}" for b in range(4)]
+        lines += _op_control(f"def_c{code}")
+    lines += [".endc", ".end"]
+    deck = Path(folder) / "model_defaults.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
@@ -530,6 +549,18 @@ def read_ac(prefix, folder):
     if np.any(idc <= 0) or not np.all(np.isfinite(h)) or np.any(np.diff(f) <= 0):
         raise SimError(f"{prefix} ac: outputs not positive or the data not finite")
     return float(op["vddop"][0]), idc, f, h
+
+
+def read_defaults(folder):
+    """The shipped model's five outputs (A, positive) at each of FIT_CODES, shape (3, 5)."""
+    cur = []
+    for code in FIT_CODES:
+        op = _read_op(Path(folder) / f"def_c{code}_op.dat")
+        i = np.array([SIGNS[k] * op[f"i{k}"][0] for k in range(NOUT)])
+        if not np.all(np.isfinite(i)) or np.any(i <= 0):
+            raise SimError(f"defaults: an output at code {code} is not positive and finite")
+        cur.append(i)
+    return np.array(cur)
 
 
 def check_aided_log(text, name):
@@ -825,7 +856,9 @@ def run(folder, root, header, netlist, osdi, vdd, temp, timeout):
     dr = {c: read_table(folder / f"mod_drift_c{c}.dat", ("temp-sweep", *CURRENTS)) for c in DRIFT_CODES}
     ag = read_table(folder / "mod_aggressor.dat", ("time", *CURRENTS))
     wake_mod = read_wake(folder / "mod_wake.dat")
-    return tr, ac, p, mod, mac, dr, ag, (wake_tr, wake_mod)
+    run_ngspice(defaults_deck(folder, osdi, fixture, vdd, temp), timeout)
+    dflt = read_defaults(folder)
+    return tr, ac, p, mod, mac, dr, ag, (wake_tr, wake_mod), dflt
 
 
 def stack(data):
@@ -869,7 +902,7 @@ def main(argv=None):
         if not header or not netlist:
             raise SimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         with run_folder(a.dir, "model_") as folder:
-            tr, ac, p, mod, mac, dr, ag, wake = run(folder, root, Path(header).resolve(), Path(netlist).resolve(),
+            tr, ac, p, mod, mac, dr, ag, wake, dflt = run(folder, root, Path(header).resolve(), Path(netlist).resolve(),
                                               (root / a.osdi).resolve(), a.vdd, a.temp, a.timeout)
             rows = points(tr, a.vdd, a.temp)
             record(folder / "model.json", a.vdd, a.temp, rows, p, tr, mod, ac, mac, dr)
@@ -883,6 +916,8 @@ def main(argv=None):
             raise SimError(f"the compiled model differs from the fit's equations by {miss * 100:.3f}%")
         agree, w, k = agreement(tr_cur, mod_cur, held)
         fit_pct, wf, kf = agreement(tr_cur, mod_cur, fit_mask)
+        # the main run's first windows are codes 0 to 15 at the corner's supply, pins at 0.9 V
+        dflt_pct, wd, kd = agreement(tr.main.cur[list(FIT_CODES)], dflt, np.ones(len(FIT_CODES), bool))
         d8 = dr[8]
         drift = drift_ppm(d8["temp-sweep"], np.stack([SIGNS[j] * d8[CURRENTS[j]] for j in MAINS], 1))
         comp_snk, comp_src = compliance(p)
@@ -899,6 +934,8 @@ def main(argv=None):
     say(f"worst held-out: {rows[w][7]}, {OUTPUTS[k]}: model {mod_cur[w, k] * 1e6:.4f} uA, "
         f"transistors {tr_cur[w, k] * 1e6:.4f} uA")
     say(f"worst fit: {rows[wf][7]}, {OUTPUTS[kf]}")
+    say(f"shipped defaults, worst: code {FIT_CODES[wd]}, {OUTPUTS[kd]}: model {dflt[wd, kd] * 1e6:.4f} uA, "
+        f"transistors {tr.main.cur[FIT_CODES[wd], kd] * 1e6:.4f} uA")
     err_itc = np.abs(mod_cur[held, ITC] / tr_cur[held, ITC] - 1) * 100
     say(f"itc, worst held-out: {err_itc.max():.4f}% (within agree_pct)")
     (en_tr, rdy_tr), (en_mod, rdy_mod) = wake
@@ -908,6 +945,7 @@ def main(argv=None):
         + " ".join(f"{x:.1f}" for x in rej_tr) + ", model " + " ".join(f"{x:.1f}" for x in rej_mod))
     print(f"agree_pct = {agree:.4f}")
     print(f"fit_pct = {fit_pct:.4f}")
+    print(f"defaults_pct = {dflt_pct:.4f}")
     print(f"drift_ppm_per_c = {drift:.2f}")
     print(f"aggressor_ripple_pct = {agg:.4f}")
     for name, x in zip(("rej_dc_db", "rej_1mhz_db", "rej_10mhz_db"), rej_mod):

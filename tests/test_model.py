@@ -347,3 +347,67 @@ def test_rails_check_reads_each_transistor_run(tmp_path):
         f"{v:.6e}" for v in (0, *[2.25 if c == "v(xdut.xthr.nd)" else good[c] for c in m.THR])) + "\n")
     with pytest.raises(SimError, match="operating point: pb_thr off the rails: xdut.xthr.nd at 2.25 V, above"):
         m.check_thr(tmp_path, 1.8, lim)
+
+
+def write_defaults(folder, cur, codes=m.FIT_CODES):
+    for code, i in zip(codes, cur):
+        (folder / f"def_c{code}_op.dat").write_text(
+            " ".join(["v-sweep", *m.OP_COLUMNS]) + "\n"
+            + " ".join(f"{x:.9e}" for x in (0, 1.8, *(m.SIGNS * i))) + "\n")
+
+
+def test_defaults_read_each_code_in_order(tmp_path):
+    cur = np.array([[8.15, 8.16, 8.14, 8.13, 8.33], [9.98, 9.99, 9.97, 9.96, 10.0],
+                    [12.36, 12.37, 12.35, 12.34, 12.12]]) * 1e-6
+    write_defaults(tmp_path, cur)
+    assert np.allclose(m.read_defaults(tmp_path), cur, rtol=1e-9)
+
+
+@pytest.mark.parametrize("worst", [0, 2])
+def test_defaults_figure_sees_itc_at_either_end_of_the_codes(worst):
+    tr = np.array([[8.085, 8.1, 8.1, 8.1, 8.085], [9.87, 9.87, 9.87, 9.87, 9.869],
+                   [12.19, 12.19, 12.19, 12.19, 12.193]]) * 1e-6
+    mod = tr * 1.0012
+    mod[worst, 4] = tr[worst, 4] * 1.0307
+    pct, w, k = m.agreement(tr, mod, np.ones(3, bool))
+    assert pct == pytest.approx(3.07, rel=1e-6) and (w, k) == (worst, 4)
+
+
+def test_defaults_missing_garbled_or_reversed_fail(tmp_path):
+    cur = np.full((3, 5), 10e-6)
+    write_defaults(tmp_path, cur[:2], codes=m.FIT_CODES[:2])
+    with pytest.raises(SimError):
+        m.read_defaults(tmp_path)                      # code 15 missing
+    write_defaults(tmp_path, cur)
+    (tmp_path / "def_c8_op.dat").write_text(" ".join(["v-sweep", *m.OP_COLUMNS]) + "\n0 1.8 -1e-5 x 1e-5 1e-5 -1e-5\n")
+    with pytest.raises(SimError, match="garbled"):
+        m.read_defaults(tmp_path)
+    rev = cur.copy()
+    rev[1, 2] = -rev[1, 2]                             # a source read with the sinks' sign
+    write_defaults(tmp_path, rev)
+    with pytest.raises(SimError, match="code 8"):
+        m.read_defaults(tmp_path)
+
+
+def test_defaults_deck_runs_the_model_card_bare(tmp_path):
+    deck = m.defaults_deck(tmp_path, "/o.osdi", "/f.spice", 1.8, 27).read_text().splitlines()
+    assert ".model pbm pb_model" in deck and not any(ln.startswith(".model pbm pb_model ") for ln in deck)
+    ops = [k for k, ln in enumerate(deck) if ln == "op"]
+    assert len(ops) == 3
+    for code, k in zip(m.FIT_CODES, ops):
+        assert deck[k - 4:k] == [f"alter @vc{b}[dc] = {code >> b & 1}" for b in range(4)]
+        assert f"wrdata def_c{code}_op.dat " + " ".join(m.OP_COLUMNS) in deck[k:k + 8]
+
+
+def test_params_defaults_are_the_va_defaults():
+    va = (Path(__file__).parents[1] / "model" / "pb_model.va").read_text()
+    found = {}
+    for ln in va.splitlines():
+        words = ln.split()
+        if words[:2] == ["parameter", "real"]:
+            found[words[2]] = float(words[4].rstrip(";"))
+    # vtw, the trim inputs' logic width, is not in the fit's equations
+    assert set(found) - {"vtw"} == {f.name for f in m.fields(m.Params)}
+    found.pop("vtw")
+    for name, x in found.items():
+        assert getattr(m.Params(), name) == x, name

@@ -90,6 +90,7 @@ its own.
 |---|---|
 | aggressor | 100 us of a 50 Mb/s PRBS7 digital line on the supply, 0.1 V peak to peak about the corner's supply, 1 ns edges |
 | drift | code 8 (and 0 and 15 for the datasheet) from -40 to 125 C in 1 C steps at the corner's supply |
+| defaults | the model with its shipped defaults (`.model pbm pb_model`, no parameters): the op at codes 0, 8 and 15 at the corner's supply and temperature |
 
 ## Figures
 
@@ -97,6 +98,7 @@ its own.
 |---|---|---|
 | agree_pct | worst \|I_model - I_transistors\| / I_transistors over the held-out windows, any of the five outputs (itc included) | model against transistors |
 | fit_pct | the same over the fit windows | model against transistors |
+| defaults_pct | the same for the defaults run against the main run's settled windows at codes 0, 8 and 15; judged at tt only (row model_defaults), the corner the defaults are fitted at | shipped model against transistors |
 | drift_ppm_per_c | code 8: (max - min) / I(27 C) / 165 C, worst of the four main outputs | model |
 | aggressor_ripple_pct | peak \|I - I_before\| / I_before at the loads over the aggressor, worst output | model |
 | rej_dc_db, rej_1mhz_db, rej_10mhz_db | supply rejection, worst of the four main outputs | model |

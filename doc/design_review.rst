@@ -364,3 +364,9 @@ a later change would fail a row; low, the project's form.
      - Mfs at l=8 (spice/pb_core.spice, layout/pb_core.tcl)
      - bench core_branch prints the block's supply current (signoff/pb_core.toml, CI)
      - 19.7 uA at ff_hot, extracted
+   * - P14
+     - model/pb_model.va's defaults were placeholders: a bare .model card put itc 3.07% off the transistors, tt, code 0
+     - high
+     - defaults set to the tt fit
+     - row model_defaults (tt); test_params_defaults_are_the_va_defaults
+     - Met: 0.11% (signoff sim, tt, extracted)

@@ -1,7 +1,8 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// defaults: the fit at tt (blocks 1 to 3 extracted); pucker_bias/model.py fits them at each corner
+// defaults: bench model's fit at tt, blocks 1 to 3 extracted, run at aae659e; pucker_bias/model.py
+// fits every corner and passes its set as instance parameters
 module pb_model(vdd, vss, trim0, trim1, trim2, trim3, pd, isnk0, isnk1, isrc0, isrc1, itc, rdy);
     inout vdd, vss, trim0, trim1, trim2, trim3, pd, isnk0, isnk1, isrc0, isrc1, itc, rdy;
     electrical vdd, vss, trim0, trim1, trim2, trim3, pd, isnk0, isnk1, isrc0, isrc1, itc, rdy;
@@ -11,7 +12,7 @@ module pb_model(vdd, vss, trim0, trim1, trim2, trim3, pd, isnk0, isnk1, isrc0, i
     electrical ws;
 
     // core, at code 8, tnom, vnom and 0.9 V on the pins
-    parameter real inom = 9.983e-06 from (0:inf);
+    parameter real inom = 9.9825e-06 from (0:inf);
     parameter real tnom = 27;
     parameter real vnom = 1.8 from (0:inf);
     parameter real vout0 = 0.9 from (0:inf);
@@ -19,41 +20,41 @@ module pb_model(vdd, vss, trim0, trim1, trim2, trim3, pd, isnk0, isnk1, isrc0, i
     parameter real tcr1 = 3.9e-4;
     parameter real tcr2 = 0.93e-6;
     // fitted corrections: n and ln(K) against temperature, current against R
-    parameter real kt1 = -0.0005462;
-    parameter real kt2 = 2.397e-06;
-    parameter real pexp = 1.111 from (0:inf);
+    parameter real kt1 = -0.000546374;
+    parameter real kt2 = 2.39772e-06;
+    parameter real pexp = 1.11101 from (0:inf);
     // each output's ratio to the core
-    parameter real gsnk0 = 1 from (0:inf);
-    parameter real gsnk1 = 1 from (0:inf);
-    parameter real gsrc0 = 0.9999 from (0:inf);
-    parameter real gsrc1 = 0.9999 from (0:inf);
+    parameter real gsnk0 = 1.00013 from (0:inf);
+    parameter real gsnk1 = 1.00013 from (0:inf);
+    parameter real gsrc0 = 0.999874 from (0:inf);
+    parameter real gsrc1 = 0.999874 from (0:inf);
     // static supply slope (1/V)
-    parameter real ssnk = 0.0007193;
-    parameter real ssrc = 0.002422;
+    parameter real ssnk = 0.000776814;
+    parameter real ssrc = 0.00380006;
     // supply ripple above the pole tp: slope grsnk, grsrc (1/V)
-    parameter real grsnk = 0.009891;
-    parameter real tpsnk = 1.592e-06 from (0:inf);
-    parameter real grsrc = 0.1329;
-    parameter real tpsrc = 1.853e-08 from (0:inf);
+    parameter real grsnk = 0.00840592;
+    parameter real tpsnk = 1.59155e-06 from (0:inf);
+    parameter real grsrc = 0.156817;
+    parameter real tpsrc = 1.40023e-08 from (0:inf);
     // compliance: knee voltage, knee sharpness, slope of the flat part (1/V), fitted together
-    parameter real vksnk = 0.1311 from (0:inf);
-    parameter real nksnk = 1.045 from [1:inf);
-    parameter real gosnk = -0.0007943;
-    parameter real vksrc = 0.1413 from (0:inf);
+    parameter real vksnk = 0.135924 from (0:inf);
+    parameter real nksnk = 1.0601 from [1:inf);
+    parameter real gosnk = -0.00101088;
+    parameter real vksrc = 0.14794 from (0:inf);
     parameter real nksrc = 1 from [1:inf);
-    parameter real gosrc = -0.001707;
+    parameter real gosrc = -0.00309346;
     // itc at code 8, tnom, vnom, 0.9 V: its own temperature law and code exponent, static supply slope
-    parameter real itnom = 1e-05 from (0:inf);
-    parameter real kc1 = 0;
-    parameter real kc2 = 0;
-    parameter real pitc = 1 from (0:inf);
-    parameter real sitc = 0;
+    parameter real itnom = 9.8702e-06 from (0:inf);
+    parameter real kc1 = -2.72471e-05;
+    parameter real kc2 = -2.43977e-07;
+    parameter real pitc = 1.09652 from (0:inf);
+    parameter real sitc = 0.000844793;
     // supply current besides the outputs
-    parameter real iq = 2.769e-05 from [0:inf);
+    parameter real iq = 4.02387e-05 from [0:inf);
     // wake-up: state time constant, the state's levels at which the outputs and rdy are released
-    parameter real tw = 1e-05 from (0:inf);
-    parameter real sen = 0.5 from (0:1);
-    parameter real srdy = 0.55 from (0:1);
+    parameter real tw = 1.87501e-05 from (0:inf);
+    parameter real sen = 0.475704 from (0:1);
+    parameter real srdy = 0.5 from (0:1);
     // trim inputs: logic threshold at half the supply, this wide (V)
     parameter real vtw = 0.02 from (0:inf);
 

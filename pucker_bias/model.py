@@ -76,41 +76,41 @@ class State:
 
 @dataclass
 class Params:
-    """pb_model.va's parameters (names and defaults as in the .va: the fit at tt)."""
-    inom: float = 9.983e-06
+    """pb_model.va's parameters, names and defaults as in the .va (its fit at tt)."""
+    inom: float = 9.9825e-06
     tnom: float = 27.0
     vnom: float = 1.8
     vout0: float = 0.9
     tcr1: float = 3.9e-4
     tcr2: float = 0.93e-6
-    kt1: float = -0.0005462
-    kt2: float = 2.397e-06
-    pexp: float = 1.111
-    gsnk0: float = 1
-    gsnk1: float = 1
-    gsrc0: float = 0.9999
-    gsrc1: float = 0.9999
-    ssnk: float = 0.0007193
-    ssrc: float = 0.002422
-    grsnk: float = 0.009891
-    tpsnk: float = 1.592e-06
-    grsrc: float = 0.1329
-    tpsrc: float = 1.853e-08
-    vksnk: float = 0.1311
-    nksnk: float = 1.045
-    gosnk: float = -0.0007943
-    vksrc: float = 0.1413
+    kt1: float = -0.000546374
+    kt2: float = 2.39772e-06
+    pexp: float = 1.11101
+    gsnk0: float = 1.00013
+    gsnk1: float = 1.00013
+    gsrc0: float = 0.999874
+    gsrc1: float = 0.999874
+    ssnk: float = 0.000776814
+    ssrc: float = 0.00380006
+    grsnk: float = 0.00840592
+    tpsnk: float = 1.59155e-06
+    grsrc: float = 0.156817
+    tpsrc: float = 1.40023e-08
+    vksnk: float = 0.135924
+    nksnk: float = 1.0601
+    gosnk: float = -0.00101088
+    vksrc: float = 0.14794
     nksrc: float = 1
-    gosrc: float = -0.001707
-    iq: float = 2.769e-05
-    itnom: float = 1e-05
-    kc1: float = 0.0
-    kc2: float = 0.0
-    pitc: float = 1.0
-    sitc: float = 0.0
-    tw: float = 1e-05
-    sen: float = 0.5
-    srdy: float = 0.55
+    gosrc: float = -0.00309346
+    iq: float = 4.02387e-05
+    itnom: float = 9.8702e-06
+    kc1: float = -2.72471e-05
+    kc2: float = -2.43977e-07
+    pitc: float = 1.09652
+    sitc: float = 0.000844793
+    tw: float = 1.87501e-05
+    sen: float = 0.475704
+    srdy: float = 0.5
 
     def gains(self):
         return np.array([self.gsnk0, self.gsnk1, self.gsrc0, self.gsrc1])

@@ -196,10 +196,17 @@ in its footer. Circles are transistors (blocks 1 to 3 extracted), lines the fitt
 
 model/pb_model.va, compiled with OpenVAF (`make model`, build/model/pb_model.osdi; in ngspice
 `pre_osdi build/model/pb_model.osdi`, then an N instance on a `.model NAME pb_model`). Pins as the
-macro's. Defaults are the fit at tt; bench model prints each corner's fitted set in its log.
+macro's. Its defaults are the fit at tt of `signoff sim signoff/pucker_bias.toml model --corner tt` at
+commit aae659e (pb_core, pb_thr and pb_guard extracted). With them, a `.model` card with no parameters
+gives the five outputs within 0.11% of the transistors at codes 0, 8 and 15, 1.8 V, 27 C, pins at 0.9 V
+(row model_defaults; the same command once the defaults were set). At ss_cold and ff_hot the same
+defaults are 14.1% and 15.4% off (the same command at those corners), so there give it that corner's
+fitted set, which bench model prints in its log.
 
     I_out  = g_out * I_core * (1 + s (vdd - 1.8) + g_r (vdd - V_lp)) * knee(V_pin) / knee(0.9 V)
     I_core = inom * (T / 300.15 K) * (1 + kt1 dT + kt2 dT^2) / ((1 + tcr1 dT + tcr2 dT^2) * rho^pexp)
+    I_itc  = itnom * (1 + kc1 dT + kc2 dT^2) / rho^pitc * (1 + sitc (vdd - 1.8) + g_r,snk (vdd - V_lp))
+             * knee_snk(V_itc) / knee_snk(0.9 V)
     rho    = R(code) / R(8), the ladder's designed ratio; V_lp = vdd / (1 + j w tp)
 
 It holds: output current against supply, temperature, trim code and pin voltage, the supply ripple to

@@ -83,8 +83,9 @@ and 15 and supplies 1.7 and 1.95 V, and code 8 at -20, 27 and 75 C.
 
 ## Model runs
 
-The fitted model (`build/model/pb_model.osdi`) runs the same transients and the `.ac`, then two runs of
-its own.
+The fitted model (`build/model/pb_model.osdi`, every parameter on its `.model` card) runs the same
+transients and the `.ac`, then runs of its own. The .va's defaults are this bench's fit at tt; the
+defaults run holds them to the transistors.
 
 | run | what it does |
 |---|---|

@@ -369,4 +369,4 @@ a later change would fail a row; low, the project's form.
      - high
      - defaults set to the tt fit
      - row model_defaults (tt); test_params_defaults_are_the_va_defaults
-     - Met: 0.11% (signoff sim, tt, extracted)
+     - Met in CI at 5109afb: 0.112% at tt (extracted)

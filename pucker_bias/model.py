@@ -347,17 +347,23 @@ def ac_deck(folder, includes):
 
 
 def model_line(p):
+    """The .model card: p's values, or none (the .va's defaults) for p None."""
+    if p is None:
+        return ".model pbm pb_model"
     values = " ".join(f"{f.name}={getattr(p, f.name):.10g}" for f in fields(p))
     return f".model pbm pb_model {values}"
 
 
+def _model_head(title, osdi, fixture, p, vdd, temp):
+    return [f"* pucker-bias model: {title}", f".param vdd={vdd:.9g}", f".temp {temp:g}", f".include {fixture}",
+            "Nmod vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pbm", model_line(p),
+            *_sources(),
+            ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+
+
 def model_deck(folder, osdi, fixture, p, vdd, temp):
     """The fitted model: the same transients, the .ac, the fine temperature sweep, the aggressor."""
-    lines = ["* pucker-bias model: pb_model.va with the fitted parameters",
-             f".param vdd={vdd:.9g}", f".temp {temp:g}", f".include {fixture}",
-             "Nmod vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pbm", model_line(p),
-             *_sources(),
-             ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines = [*_model_head("pb_model.va with the fitted parameters", osdi, fixture, p, vdd, temp),
              "save " + " ".join(COLUMNS[1:])]
     lines += _tran(main_plan(vdd), temp, "mod_main.dat")
     for k, t in enumerate(TEMPS):
@@ -376,11 +382,7 @@ def model_deck(folder, osdi, fixture, p, vdd, temp):
 
 def defaults_deck(folder, osdi, fixture, vdd, temp):
     """The compiled model as shipped, a .model card with no parameters: the op at each of FIT_CODES."""
-    lines = ["* pucker-bias model: pb_model.va with its own defaults",
-             f".param vdd={vdd:.9g}", f".temp {temp:g}", f".include {fixture}",
-             "Nmod vdd 0 trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy pbm", ".model pbm pb_model",
-             *_sources(),
-             ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines = _model_head("pb_model.va with its own defaults", osdi, fixture, None, vdd, temp)
     for code in FIT_CODES:
         lines += [f"alter @vc{b}[dc] = {code >> b & 1}" for b in range(4)]
         lines += _op_control(f"def_c{code}")
@@ -561,6 +563,16 @@ def read_defaults(folder):
             raise SimError(f"defaults: an output at code {code} is not positive and finite")
         cur.append(i)
     return np.array(cur)
+
+
+def defaults_agreement(main_cur, dflt):
+    """(defaults_pct, code, output index) of the shipped model's ops dflt (3, 5) at FIT_CODES against the
+    main run's windows main_cur, whose first 16 are codes 0 to 15 at the corner's supply."""
+    main_cur = np.asarray(main_cur, float)
+    if main_cur.ndim != 2 or len(main_cur) < len(CODES):
+        raise SimError("defaults: the main run has fewer windows than trim codes")
+    pct, w, k = agreement(main_cur[list(FIT_CODES)], dflt, np.ones(len(FIT_CODES), bool))
+    return pct, FIT_CODES[w], k
 
 
 def check_aided_log(text, name):
@@ -916,8 +928,7 @@ def main(argv=None):
             raise SimError(f"the compiled model differs from the fit's equations by {miss * 100:.3f}%")
         agree, w, k = agreement(tr_cur, mod_cur, held)
         fit_pct, wf, kf = agreement(tr_cur, mod_cur, fit_mask)
-        # the main run's first windows are codes 0 to 15 at the corner's supply, pins at 0.9 V
-        dflt_pct, wd, kd = agreement(tr.main.cur[list(FIT_CODES)], dflt, np.ones(len(FIT_CODES), bool))
+        dflt_pct, cd, kd = defaults_agreement(tr.main.cur, dflt)
         d8 = dr[8]
         drift = drift_ppm(d8["temp-sweep"], np.stack([SIGNS[j] * d8[CURRENTS[j]] for j in MAINS], 1))
         comp_snk, comp_src = compliance(p)
@@ -934,8 +945,8 @@ def main(argv=None):
     say(f"worst held-out: {rows[w][7]}, {OUTPUTS[k]}: model {mod_cur[w, k] * 1e6:.4f} uA, "
         f"transistors {tr_cur[w, k] * 1e6:.4f} uA")
     say(f"worst fit: {rows[wf][7]}, {OUTPUTS[kf]}")
-    say(f"shipped defaults, worst: code {FIT_CODES[wd]}, {OUTPUTS[kd]}: model {dflt[wd, kd] * 1e6:.4f} uA, "
-        f"transistors {tr.main.cur[FIT_CODES[wd], kd] * 1e6:.4f} uA")
+    say(f"shipped defaults, worst: code {cd}, {OUTPUTS[kd]}: model {dflt[FIT_CODES.index(cd), kd] * 1e6:.4f} uA, "
+        f"transistors {tr.main.cur[cd, kd] * 1e6:.4f} uA")
     err_itc = np.abs(mod_cur[held, ITC] / tr_cur[held, ITC] - 1) * 100
     say(f"itc, worst held-out: {err_itc.max():.4f}% (within agree_pct)")
     (en_tr, rdy_tr), (en_mod, rdy_mod) = wake

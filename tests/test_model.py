@@ -1,7 +1,5 @@
-"""Tests of the model's fit and figures (pucker_bias/model.py): known answers, both orders, bad inputs."""
-
 import math
-from dataclasses import replace
+from dataclasses import fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -363,14 +361,15 @@ def test_defaults_read_each_code_in_order(tmp_path):
     assert np.allclose(m.read_defaults(tmp_path), cur, rtol=1e-9)
 
 
-@pytest.mark.parametrize("worst", [0, 2])
-def test_defaults_figure_sees_itc_at_either_end_of_the_codes(worst):
-    tr = np.array([[8.085, 8.1, 8.1, 8.1, 8.085], [9.87, 9.87, 9.87, 9.87, 9.869],
-                   [12.19, 12.19, 12.19, 12.19, 12.193]]) * 1e-6
-    mod = tr * 1.0012
-    mod[worst, 4] = tr[worst, 4] * 1.0307
-    pct, w, k = m.agreement(tr, mod, np.ones(3, bool))
-    assert pct == pytest.approx(3.07, rel=1e-6) and (w, k) == (worst, 4)
+@pytest.mark.parametrize("worst", [0, 15])
+def test_defaults_agreement_takes_codes_0_8_15_of_the_main_run(worst):
+    main = np.outer(1 + 0.05 * np.arange(len(m.main_plan(VDD))), np.full(5, 8e-6))
+    dflt = main[list(m.FIT_CODES)] * 1.0012
+    dflt[m.FIT_CODES.index(worst), 4] *= 1.0307 / 1.0012
+    pct, code, k = m.defaults_agreement(main, dflt)
+    assert pct == pytest.approx(3.07, rel=1e-6) and (code, k) == (worst, 4)
+    with pytest.raises(SimError):
+        m.defaults_agreement(main[:12], dflt)
 
 
 def test_defaults_missing_garbled_or_reversed_fail(tmp_path):
@@ -407,7 +406,7 @@ def test_params_defaults_are_the_va_defaults():
         if words[:2] == ["parameter", "real"]:
             found[words[2]] = float(words[4].rstrip(";"))
     # vtw, the trim inputs' logic width, is not in the fit's equations
-    assert set(found) - {"vtw"} == {f.name for f in m.fields(m.Params)}
+    assert set(found) - {"vtw"} == {f.name for f in fields(m.Params)}
     found.pop("vtw")
     for name, x in found.items():
         assert getattr(m.Params(), name) == x, name

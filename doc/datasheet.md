@@ -199,9 +199,9 @@ model/pb_model.va, compiled with OpenVAF (`make model`, build/model/pb_model.osd
 macro's. Its defaults are the fit at tt of `signoff sim signoff/pucker_bias.toml model --corner tt` at
 commit aae659e (pb_core, pb_thr and pb_guard extracted). With them, a `.model` card with no parameters
 gives the five outputs within 0.11% of the transistors at codes 0, 8 and 15, 1.8 V, 27 C, pins at 0.9 V
-(row model_defaults; the same command once the defaults were set). At ss_cold and ff_hot the same
-defaults are 14.1% and 15.4% off (the same command at those corners), so there give it that corner's
-fitted set, which bench model prints in its log.
+(row model_defaults), and 14.1% and 15.4% off at ss_cold and ff_hot, so there give it the corner's
+fitted set from bench model's log. Figures from `signoff run signoff/pucker_bias.toml` in `.ci/run` on
+a clean clone of 5109afb.
 
     I_out  = g_out * I_core * (1 + s (vdd - 1.8) + g_r (vdd - V_lp)) * knee(V_pin) / knee(0.9 V)
     I_core = inom * (T / 300.15 K) * (1 + kt1 dT + kt2 dT^2) / ((1 + tcr1 dT + tcr2 dT^2) * rho^pexp)

@@ -370,3 +370,9 @@ a later change would fail a row; low, the project's form.
      - defaults set to the tt fit
      - row model_defaults (tt); test_params_defaults_are_the_va_defaults
      - Met in CI at 5109afb: 0.112% at tt (extracted)
+   * - P15
+     - Documents claimed more than held: rdy pulsing in a 1 us ramp, reverse pin current before rdy, the brown-out row, aggressor ripple, rdy on code changes
+     - medium
+     - stated in README and datasheet
+     - signoff/pending
+     - Open

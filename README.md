@@ -58,7 +58,8 @@ not met is listed, with its reason and best figure, in `signoff/pending`.
 Pins: `vdd vss trim0 trim1 trim2 trim3 pd isnk0 isnk1 isrc0 isrc1 itc rdy` (`spice/pb_top.spice`). Trim
 code 8 (1000) is the untrimmed centre; code 0 raises the core resistor 20%, code 15 lowers it 17.5%.
 pd high is power-down; rdy rises once the supply is above the detector's trip (about 1.6 V), the guard
-sees the core alive and the wake-up timer has run.
+sees the core alive and the wake-up timer has run. With pd low, rdy can pulse high during a supply ramp
+of about 1 us, before the supply reaches the detector's trip and while the outputs are off.
 
 ## Blocks
 
@@ -133,7 +134,7 @@ Project rows of the modes (signoff/pucker_bias.toml):
 | timer less the outputs' settling after alive less 1 us (us) | >= 0 | 2.9 / 5.2 / 1.5 | wake |
 | overshoot after a 1 us ramp (%) | <= 2 | 0.34 / 0.35 / 0.31 | ramp_fast |
 | overshoot after a 1 ms ramp (%) | <= 2 | 0.16 / 0.30 / 0.03 | ramp_slow |
-| output error while rdy is high, 1 us ramp (%) | <= 2 | 0.03 / 0.03 / 0.10 | ramp_fast |
+| output error while rdy is high, 1 us ramp (%), read from the ramp's end; read from its start it fails (rdy's pulse during the ramp) | <= 2 | 0.03 / 0.03 / 0.10 | ramp_fast |
 | output error while rdy is high, 1 ms ramp (%) | <= 2 | 0.02 / 0.03 / 0.06 | ramp_slow |
 | supply when rdy rises on the 1 ms ramp (V) | >= 1.5 | 1.630 / 1.651 / 1.645 | ramp_slow |
 | supply current in power-down (nA) | <= 100, 100, 2000 | 0.65 / 0.20 / 199 | pd_idle |
@@ -143,7 +144,7 @@ Project rows of the modes (signoff/pucker_bias.toml):
 | pd falling in the ramp: settle / rdy (us) | <= 20 | 15.0 / 15.6 (worst) | pd_cycle |
 | dip to 0.9 V: settle after its end (us) | <= 20 | 8.1 / 9.2 / 6.5 | brownout |
 | dip to 1.2 V: settle after its end (us) | <= 20 | 7.5 / 9.2 / 6.0 | brownout |
-| brown-out: output error while rdy is high (%) | <= 2 | 0.28 / 1.01 / 1.17 | brownout |
+| brown-out: output error while rdy is high (%), at the bench's 100 ns step outside its hand-overs; fails at ss_cold and ff_hot on a 1 us fall to 0.9 V, since rdy falls after the outputs have left 2% | <= 2 | 0.28 / 1.01 / 1.17 | brownout |
 | detector trip, falling supply (V) | 1.5 to 1.7 | 1.568 / 1.588 / 1.585 | detector |
 | detector release, rising supply (V) | < 1.7 | 1.615 / 1.635 / 1.632 | detector |
 | detector hysteresis (mV) | >= 30 | 47 / 47 / 47 | detector |

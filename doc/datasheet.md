@@ -56,7 +56,7 @@ Blocks 1 to 3 are drawn (layout/*.tcl); 4 to 7 are schematics (spice/).
 | isnk0, isnk1 | analog output | 10 uA sinks: current flows into the pin |
 | isrc0, isrc1 | analog output | 10 uA sources: current flows out of the pin |
 | itc | analog output | 10 uA sink, temperature-compensated |
-| rdy | digital output | high once the supply is above the detector's trip, the guard sees the core alive and the wake-up timer has run; drives 100 fF |
+| rdy | digital output | high once the supply is above the detector's trip, the guard sees the core alive and the wake-up timer has run; drives 100 fF; with pd low, rdy can pulse high during a supply ramp of about 1 us, before the supply reaches the detector's trip and while the outputs are off |
 
 ## Operating conditions
 
@@ -98,7 +98,7 @@ stated. Min and max are over the three corners; typ is tt. Sources:
 | supply rejection, 1 MHz | worst output, codes 0 and 15 | 26.3, 29.1 | 29.9, 32.8 | | dB | E, psrr |
 | supply rejection, 10 MHz | worst output, code 8 | 11.9 | 14.5 | 17.3 | dB | E, psrr |
 | temperature drift, untrimmed | code 8, -40 to 125 C, box | 2,396 | 2,402 | 2,409 | ppm/C | M |
-| ripple under a digital aggressor | 100 mV p-p PRBS7, 50 Mb/s, 1 ns edges, 100 us | 0.75 | 1.14 | 1.60 | % | M |
+| ripple under a digital aggressor | 100 mV p-p PRBS7, 50 Mb/s, 1 ns edges, 100 us; the model's one-pole ripple only; the transistors' ripple under this aggressor is larger and is not given here | 0.75 | 1.14 | 1.60 | % | M |
 | settling after a 1 us supply ramp | 2% band, all outputs, the wake-up timer inside | 10.30 | 12.85 | 15.61 | us | E, ramp_fast |
 | settling after a 1 ms supply ramp | 2% band | 0.00 | 0.00 | 0.00 | us | E, ramp_slow |
 | settling after pg released from vdd | 2% band, the guard's rescue and the timer inside | 9.88 | 11.85 | 13.53 | us | E, release_high |
@@ -153,10 +153,12 @@ a node forced from outside.
 After a wake-up or a power-up the outputs stay at their dumps until en rises, so the start-up
 transient of the core, several times the final current for a microsecond or two, never reaches a load.
 The hand-over is ordered make before break: en rises first, enb falls slowly some 0.2 us later, and
-each dump holds its node near the pin's level, so the pin sees a short dip rather than a spike. The
-overshoot figures above are taken at time steps of at most 1 ns over the hand-over; the charge moved onto
-a pin above its final current there is at most 36 fC (sinks, ff_hot). The plots in this datasheet are
-from the run at commit 25b1327, before the ordered release was restored, and were not regenerated.
+each dump holds its node near the pin's level, so the pin sees no spike above its final current; a pin
+held at a fixed voltage carries a brief reverse current (a sink sources, a source sinks) between en's
+rise and rdy's. The overshoot figures above are taken at time steps of at most 1 ns over the hand-over;
+the charge moved onto a pin above its final current there is at most 36 fC (sinks, ff_hot). The plots
+in this datasheet are from the run at commit 25b1327, before the ordered release was restored, and were
+not regenerated.
 
 ## Temperature-compensated output
 
@@ -218,8 +220,9 @@ and the supply current. It does not hold: start-up, the guard, mismatch, noise, 
 
 **Load compliance.** Keep each sink pin (isnk0, isnk1, itc) at or above 0.45 V and each source pin at or
 below vdd - 0.5 V: there the output stays within 1% of its value at 0.9 V at every corner. Beyond them
-the output falls off as its cascode enters triode. In power-down and until rdy, the pins carry no
-current; a pin's own line must hold its voltage.
+the output falls off as its cascode enters triode. In power-down the pins carry no current; between en's
+rise and rdy a pin held at a fixed voltage carries a brief reverse current. A pin's own line must hold its
+voltage.
 
 **Decoupling.** The macro decouples its own internal lines (pg and vcp to vdd, ng and vcn to vss)
 and brings none of them out; the benches load each output with 2 pF through 1 kohm and feed the
@@ -230,14 +233,14 @@ femtofarad from pg to vss costs about 0.04%/V of rejection at 1 MHz (the budget 
 **Trim.** Code 8 is the centre; higher codes give more current. Search the 16 codes at 27 C and keep
 the one whose worst output is nearest 10 uA, as bench trim does; the same code trims itc. Drive the
 trim pins rail to rail from the vdd domain, since they are the gates of the ladder's switches. A change
-of code while running moves vref with it, and the supply detector can read that step as a dip: rdy
-falls and the outputs go to their dumps for a full timer (about 9 us at tt). Set the code before pd
-falls, or wait for rdy after changing it.
+of code while running moves the outputs and vref with it; rdy need not fall on a code change, so set the
+code before pd falls.
 
 **Power-down and start-up.** pd may be at any level while the supply comes up. The guard needs no
 enable or kick: from any supply ramp between 1 us and 1 ms, and after any pd pattern, the outputs reach
-their pins only when rdy is about to rise, and rdy rises within 20 us. Read the outputs after rdy;
-before it they are 0. rdy is a CMOS output for 100 fF; it falls when pd rises, when the supply dips
+their pins only shortly before rdy's last rise, and rdy rises within 20 us. Read the outputs after rdy's
+last rise, qualified by the chip's power-on reset: on a fast supply ramp rdy can pulse high while the
+outputs are still off. rdy is a CMOS output for 100 fF; it falls when pd rises, when the supply dips
 below the detector's trip (about 1.6 V), and when the guard sees the core dead.
 
 **Operating point in a chip-level simulation.** The macro's .op converges by gmin or source stepping
@@ -245,4 +248,4 @@ at the three corners in ngspice (bench op, pd low and high), but with a thin mar
 -40 C) earlier versions of the same circuit needed ngspice's transient op, whose point lies inside the
 wake-up timer (en low, outputs in their dumps). Start a chip-level simulation from a supply ramp, or
 let a transient op run 40 us or more (ngspice: `optran 1 1 1 100n 40u 0`), and read the outputs only
-after rdy.
+after rdy's last rise.

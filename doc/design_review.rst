@@ -373,6 +373,6 @@ a later change would fail a row; low, the project's form.
    * - P15
      - Documents claimed more than held: rdy pulsing in a 1 us ramp, reverse pin current before rdy, the brown-out row, aggressor ripple, rdy on code changes
      - medium
-     - stated in README and datasheet
-     - signoff/pending
+     - documents corrected
+     - no bench yet; pending rows modes:rdy_ramp_pulse, modes:brownout_rdy_error
      - Open
